@@ -3,8 +3,8 @@
 * input driven by a ramp whose slew-threshold time is the SDC's
 * input_transition (ramp 0-100 = slew x slew_derate / (upper - lower
 * threshold)), other inputs tied low, every output loaded with the SDC's
-* set_load.  The kit's model library sets scale=1u: w/l in um.
-.lib @MODELS@ @PROCESS@
+* set_load.  The models are the kit's model lines (kits/KIT.tcl).
+@MODELS@
 .temp @TEMP@
 .include @NETLIST@
 VDD vdd 0 @VDD@

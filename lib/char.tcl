@@ -1,82 +1,141 @@
 # char.tcl -- characterises one cell at one corner into a Liberty cell dict.
 #
-# ngspice sessions per cell and corner, each one control script:
-#   1. truth  DC truth table -> function, and each arc's timing_sense
-#   2. arcs   one per arc: the 7 x 7 sweep, both edges, then the input
-#             pin's rise/fall capacitance (charge over the swing) in the
-#             session of the pin's first arc
-# Nothing is typed in: function and timing_sense come from simulation.
+# Two ngspice sessions per cell and corner, each one control script on the
+# cell's one deck (decks/cell.sp):
+#   1. dc     the DC points: truth table (-> function, arcs and their
+#             timing_sense), leakage per input state, the drive current of
+#             each output (its weakest sets the cell's load index and the
+#             settling time of the sweep)
+#   2. sweep  every timing arc of the cell, both edges, the whole
+#             input_net_transition x total_output_net_capacitance grid, then
+#             the rise/fall capacitance of every input pin
+# Nothing is typed in: function, timing_sense, tables come from simulation.
 
 namespace eval cibra::char {}
 
 proc cibra::char::cmd {argv} {
-    set o [cibra::flags::parse $argv {-cell required -corner tt_025C_1v80 -kit sky130A -o required -library {}} {1 1}]
+    set o [cibra::flags::parse $argv {-cell required -corner {} -kit {} -o required -library {}} {1 1}]
+    set kit [cibra::kit::resolve [dict get $o kit]]
+    set corner [cibra::kit::defaultcorner $kit [dict get $o corner]]
+    set out [Outfile [dict get $o o]]
     set netlist [lindex [dict get $o args] 0]
-    set cell [characterise $netlist [dict get $o cell] [dict get $o kit] [dict get $o corner]]
+    set cell [characterise $netlist [dict get $o cell] $kit $corner]
     set lib [dict get $o library]
-    if {$lib eq ""} { set lib cibra_[dict get $o corner] }
-    cibra::liberty::write [dict get $o o] $lib [dict get $o kit] [dict get $o corner] [list $cell]
-    puts "wrote [dict get $o o]"
+    if {$lib eq ""} { set lib cibra_$corner }
+    cibra::liberty::write $out $lib $kit $corner [list $cell]
+    puts "wrote $out"
     return 0
 }
 
-# The index values of the grid, in SI.
-proc cibra::char::grid {} {
-    set n [cibra::spec::get grid_points]
-    return [list \
-        [cibra::spec::geometric [cibra::spec::get slew_min] [cibra::spec::get slew_max] $n] \
-        [cibra::spec::geometric [cibra::spec::get load_min] [cibra::spec::get load_max] $n]]
+# An output file path, checked before any simulation: its folder exists and
+# is writable, and the path is no folder.
+proc cibra::char::Outfile {file} {
+    set dir [file dirname [file normalize $file]]
+    if {[file isdirectory $file]} {
+        cibra::report::error BADVALUE "-o $file is a folder, not a file"
+    }
+    if {![file isdirectory $dir]} {
+        cibra::report::error NOFILE "-o $file: folder $dir does not exist"
+    }
+    if {![file writable $dir] || ([file exists $file] && ![file writable $file])} {
+        cibra::report::error NOFILE "-o $file is not writable"
+    }
+    return $file
 }
 
-# Deck mapping shared by the cell decks.
-proc cibra::char::Map {kit corner netlist sub purpose} {
-    set m [cibra::deck::corner_map $kit $corner]
-    dict set m CELL [dict get $sub name]
-    dict set m CORNER $corner
-    dict set m NETLIST [file normalize $netlist]
-    dict set m PURPOSE $purpose
-    return $m
+# The input_net_transition index values (SI): the same for every cell.
+proc cibra::char::slews {} {
+    return [cibra::spec::geometric [cibra::spec::get slew_min] [cibra::spec::get slew_max] \
+        [cibra::spec::get grid_points]]
 }
 
-# Truth table of a cell: dict {inputs outputs table {k -> {out -> 0|1}}}.
+# The total_output_net_capacitance index values (SI) of a cell whose weakest
+# drive current is idrive at supply vdd (spec load_rule): the largest load
+# is the one idrive swings through VDD in max_transition, rounded to two
+# significant digits; the smallest is load_span times smaller.
+proc cibra::char::loads {idrive vdd} {
+    set max [expr {$idrive * [cibra::spec::get slew_max] / $vdd}]
+    set e [expr {floor(log10($max)) - 1}]
+    set max [expr {round($max / pow(10, $e)) * pow(10, $e)}]
+    set min [expr {$max / [cibra::spec::get load_span]}]
+    return [cibra::spec::geometric $min $max [cibra::spec::get grid_points]]
+}
+
+# The grid of a cell: {slews loads}.
+proc cibra::char::grid {idrive vdd} {
+    return [list [slews] [loads $idrive $vdd]]
+}
+
+# The DC session of a cell: truth table, leakage and drive.
+#   truth NETLIST CELL KIT CORNER -> dict
+#     sub inputs outputs vdd dir
+#     table   {k -> {out -> 0|1}}
+#     idd     {k -> A}  (supply current, per input combination k)
+#     igs     {k -> A}  (ground current)
+#     drive   {out -> {pull_up A pull_down A}}  (weakest over the states)
+#     idrive  the weakest of them all (A)
+# TruthJob plans the session (a runner job and what collecting needs),
+# TruthCollect reads its output.
 proc cibra::char::truth {netlist cellname kit corner} {
-    set sub [cibra::deck::subckt $netlist $cellname]
-    set roles [cibra::deck::pinroles [dict get $sub pins]]
-    set inputs [dict get $roles inputs]
-    set vdd [dict get [cibra::kit::corner $corner] vdd]
+    set plan [TruthJob $netlist $cellname $kit $corner]
+    return [TruthCollect $plan {*}[cibra::runner::run {*}[dict get $plan job]]]
+}
+
+proc cibra::char::TruthJob {netlist cellname kit corner} {
+    set sub [cibra::deck::cell $kit $netlist $cellname]
+    set inputs [dict get $sub roles inputs]
+    set outputs [dict get $sub roles outputs]
+    set vdd [dict get [cibra::kit::corner $corner $kit] vdd]
+    set deck [cibra::deck::celldeck $kit $corner $sub dc]
+    set control [cibra::control::script [cibra::control::dc $inputs $outputs $vdd]]
+    return [dict create sub $sub vdd $vdd job [list dc_[dict get $sub name] $deck $control \
+        [dict create cell [dict get $sub name] corner $corner kit $kit purpose dc]]]
+}
+
+proc cibra::char::TruthCollect {plan dir text} {
+    set sub [dict get $plan sub]
+    set vdd [dict get $plan vdd]
+    set inputs [dict get $sub roles inputs]
+    set outputs [dict get $sub roles outputs]
+    set v [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs $outputs]]
+    set margin [cibra::spec::get logic_margin]
     set table [dict create]
-    foreach out [dict get $roles outputs] {
-        set netmap [dict create $out out]
-        set sources {}
-        foreach pin $inputs {
-            dict set netmap $pin [string tolower $pin]
-            lappend sources "V_[string tolower $pin] [string tolower $pin] 0 0"
-        }
-        set m [Map $kit $corner $netlist $sub truth]
-        dict set m SOURCES [join $sources \n]
-        dict set m DUT [cibra::deck::instance dut [dict get $sub name] [dict get $sub pins] $netmap]
-        set deck [cibra::deck::fill truth $m]
-        set control [cibra::control::script [cibra::control::truth $inputs $out $vdd]]
-        lassign [cibra::runner::run truth_[dict get $sub name]_$out $deck $control \
-            [dict create cell [dict get $sub name] corner $corner kit $kit purpose truth]] dir text
-        set names {}
-        for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
-            lappend names [cibra::measure::name dcout $out c$k]
-        }
-        dict for {name v} [cibra::measure::collect $dir $text $names] {
-            set k [dict get [cibra::measure::decode $name] point c]
+    set idd [dict create]
+    set igs [dict create]
+    set drive [dict create]
+    for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
+        dict set idd $k [dict get $v [cibra::measure::name idd VDD c$k]]
+        dict set igs $k [dict get $v [cibra::measure::name igs GND c$k]]
+        foreach out $outputs {
+            set level [dict get $v [cibra::measure::name dcout $out c$k]]
             # A level within logic_margin of neither rail is no logic value.
-            set margin [cibra::spec::get logic_margin]
-            if {$v > (1 - $margin) * $vdd} {
-                dict set table $k $out 1
-            } elseif {$v < $margin * $vdd} {
-                dict set table $k $out 0
+            if {$level > (1 - $margin) * $vdd} {
+                set bit 1
+            } elseif {$level < $margin * $vdd} {
+                set bit 0
             } else {
-                cibra::report::error BADNETLIST "[dict get $sub name]: output $out rests at $v V for input combination $k"
+                cibra::report::error BADNETLIST "[dict get $sub name]: output $out rests at $level V for input combination $k"
+            }
+            dict set table $k $out $bit
+            set net [expr {$bit ? "pull_up" : "pull_down"}]
+            set i [dict get $v [cibra::measure::name drive $out c$k]]
+            if {![dict exists $drive $out $net] || $i < [dict get $drive $out $net]} {
+                dict set drive $out $net $i
             }
         }
     }
-    return [dict create sub $sub inputs $inputs outputs [dict get $roles outputs] table $table]
+    set idrive {}
+    dict for {out nets} $drive {
+        foreach net {pull_up pull_down} {
+            if {![dict exists $nets $net]} {
+                cibra::report::error BADNETLIST "[dict get $sub name]: output $out is never [expr {$net eq "pull_up" ? 1 : 0}]: no $net network to characterise"
+            }
+            set i [dict get $nets $net]
+            if {$idrive eq "" || $i < $idrive} { set idrive $i }
+        }
+    }
+    return [dict create sub $sub inputs $inputs outputs $outputs table $table \
+        idd $idd igs $igs drive $drive idrive $idrive vdd $vdd dir $dir]
 }
 
 # Boolean function in Liberty syntax from the truth table (sum of minterms,
@@ -125,8 +184,22 @@ proc cibra::char::function {inputs table out} {
     return [join $products " | "]
 }
 
-# Arcs: for each input and output, side inputs at a level that lets the
-# input steer the output; the sense from the output's direction.
+# The Liberty `when` of an input combination k over pins (all of them).
+proc cibra::char::when {inputs k} {
+    set lits {}
+    set i 0
+    foreach pin $inputs {
+        lappend lits [expr {(($k >> $i) & 1) ? $pin : "!$pin"}]
+        incr i
+    }
+    return [join $lits &]
+}
+
+# Arcs: for each input and output, every setting of the side inputs that
+# lets the input steer the output, with the sense it gives (settings: a
+# list of {sides SENSE}).  The arc's sense is the one all settings share,
+# non_unate where they differ; the arc is characterised at its first
+# setting (sides).
 proc cibra::char::arcs {truth} {
     set inputs [dict get $truth inputs]
     set table [dict get $truth table]
@@ -134,7 +207,7 @@ proc cibra::char::arcs {truth} {
     foreach out [dict get $truth outputs] {
         set i 0
         foreach pin $inputs {
-            set found 0
+            set settings {}
             foreach k [lsort -integer [dict keys $table]] {
                 if {($k >> $i) & 1} continue
                 set k1 [expr {$k | (1 << $i)}]
@@ -147,10 +220,13 @@ proc cibra::char::arcs {truth} {
                     if {$p ne $pin} { dict set sides $p [expr {($k >> $j) & 1}] }
                     incr j
                 }
-                lappend arcs [dict create from $pin to $out sides $sides \
-                    sense [expr {$y1 ? "positive_unate" : "negative_unate"}]]
-                set found 1
-                break
+                lappend settings [list $sides [expr {$y1 ? "positive_unate" : "negative_unate"}]]
+            }
+            if {[llength $settings]} {
+                set senses [lsort -unique [lmap s $settings {lindex $s 1}]]
+                lappend arcs [dict create from $pin to $out sides [lindex $settings 0 0] \
+                    sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}] \
+                    settings $settings]
             }
             incr i
         }
@@ -158,117 +234,127 @@ proc cibra::char::arcs {truth} {
     return $arcs
 }
 
-# Cell deck for one arc.
-proc cibra::char::Deck {kit corner netlist sub arc purpose} {
-    set vdd [dict get [cibra::kit::corner $corner] vdd]
-    set netmap [dict create [dict get $arc from] in [dict get $arc to] out]
-    set sides {}
-    dict for {p level} [dict get $arc sides] {
-        set net side_[string tolower $p]
-        dict set netmap $p $net
-        lappend sides "V_$net $net 0 [expr {$level ? $vdd : 0}]"
-    }
-    # Other outputs float.
-    foreach p [dict get [cibra::deck::pinroles [dict get $sub pins]] outputs] {
-        if {![dict exists $netmap $p]} { dict set netmap $p float_[string tolower $p] }
-    }
-    set m [Map $kit $corner $netlist $sub $purpose]
-    dict set m SIDES [join $sides \n]
-    dict set m DUT [cibra::deck::instance dut [dict get $sub name] [dict get $sub pins] $netmap]
-    dict set m T0 1e-10
-    dict set m RAMP 1e-11
-    dict set m WIDTH 1e-9
-    dict set m PERIOD 1
-    dict set m LOAD 1e-15
-    return [cibra::deck::fill cell $m]
+# Characterise: returns a cell dict for the Liberty writer:
+#   name inputs outputs function{out} pins{pin -> {rise_capacitance fall_capacitance}}
+#   arcs {list of {from to sense sides settings tables{quantity -> rows (SI)}}}
+#   leakage {list of {when W}} cell_leakage_power W  drive idrive
+#   index_1 index_2 (SI) netlist
+proc cibra::char::characterise {netlist cellname kit corner} {
+    return [lindex [cellset [list [list $netlist $cellname]] $kit $corner] 0]
 }
 
-# Characterise: returns a cell dict for the Liberty writer:
-#   name function{out} pins{pin -> {rise_capacitance fall_capacitance}}
-#   arcs {list of {from to sense tables{quantity -> 7x7 rows (SI)}}}
-#   index_1 index_2 (SI)
-proc cibra::char::characterise {netlist cellname kit corner} {
-    set header [cibra::kit::header $kit]
-    set vdd [dict get [cibra::kit::corner $corner] vdd]
-    set truth [truth $netlist $cellname $kit $corner]
+# Characterise a set of cells (a list of {netlist cellname}): the DC
+# sessions of all side by side, then the sweep sessions of all side by
+# side.  Returns the cell dicts in the same order.
+proc cibra::char::cellset {cells kit corner} {
+    set header [cibra::kit::header $kit $corner]
+    set plans [lmap c $cells {TruthJob {*}$c $kit $corner}]
+    set truths [lmap p $plans r [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
+        TruthCollect $p {*}$r
+    }]
+    set sweeps [lmap t $truths {SweepJob $t $kit $corner $header}]
+    return [lmap p $sweeps r [cibra::runner::batch [lmap p $sweeps {dict get $p job}]] {
+        SweepCollect $p {*}$r $header
+    }]
+}
+
+# Plan the sweep session of a cell from its DC session's result.
+proc cibra::char::SweepJob {truth kit corner header} {
+    set vdd [dict get $truth vdd]
     set sub [dict get $truth sub]
     set name [dict get $sub name]
     set arcs [arcs $truth]
-    lassign [grid] slews loads
-    set ns [llength $slews]; set nl [llength $loads]
-
-    # Each input's pin capacitance is measured in the session of its first
-    # arc, after that arc's sweep: one session per arc, the models loaded once.
-    set capin [dict create]
-    foreach pin [dict get $truth inputs] {
-        set found 0
-        foreach a $arcs {
-            if {[dict get $a from] eq $pin} { set found 1; break }
+    set idrive [dict get $truth idrive]
+    lassign [grid $idrive $vdd] slews loads
+    foreach arc $arcs {
+        if {[dict get $arc sense] eq "non_unate"} {
+            cibra::report::error BADNETLIST "$name: arc [dict get $arc from] -> [dict get $arc to] is non_unate; Cibra characterises unate arcs only"
         }
-        if {!$found} {
+    }
+    # Every input steers an output; its capacitance is measured with the
+    # side inputs of its first arc.
+    set first [dict create]
+    foreach arc $arcs {
+        if {![dict exists $first [dict get $arc from]]} { dict set first [dict get $arc from] $arc }
+    }
+    foreach pin [dict get $truth inputs] {
+        if {![dict exists $first $pin]} {
             cibra::report::error BADNETLIST "$name: input $pin steers no output"
         }
     }
-    set jobs {}
+    # One session: every arc's sweep, then every pin's capacitance.
+    set body {}
     foreach arc $arcs {
-        set deck [Deck $kit $corner $netlist $sub $arc arcs]
-        set body [cibra::control::arcsweep $arc $slews $loads $header $vdd]
-        set pin [dict get $arc from]
-        if {![dict exists $capin $pin]} {
-            dict set capin $pin [llength $jobs]
-            set mid [lindex $slews [expr {$ns / 2}]]
-            append body \n [cibra::control::pincap $pin [list $mid] [lindex $loads 0] $header $vdd]
-        }
-        lappend jobs [list arcs_${name}_[dict get $arc from]_[dict get $arc to] $deck [cibra::control::script $body] \
-            [dict create cell $name corner $corner kit $kit arc $arc purpose arcs]]
+        lappend body [cibra::control::arcsweep $arc $slews $loads $header $vdd $idrive]
     }
-    set results [cibra::runner::batch $jobs]
+    set mid [lindex $slews [expr {[llength $slews] / 2}]]
+    foreach pin [dict get $truth inputs] {
+        lappend body [cibra::control::pincap [dict get $first $pin] [list $mid] [lindex $loads 0] $header $vdd $idrive]
+    }
+    set deck [cibra::deck::celldeck $kit $corner $sub sweep]
+    set job [list sweep_$name $deck [cibra::control::script [join $body \n]] \
+        [dict create cell $name corner $corner kit $kit purpose sweep \
+             arcs [lmap a $arcs {dict remove $a settings}] index_1 $slews index_2 $loads]]
+    return [dict create truth $truth arcs $arcs slews $slews loads $loads job $job]
+}
 
+proc cibra::char::SweepCollect {plan dir text header} {
+    set truth [dict get $plan truth]
+    set arcs [dict get $plan arcs]
+    set slews [dict get $plan slews]
+    set loads [dict get $plan loads]
+    set ns [llength $slews]; set nl [llength $loads]
+    set vdd [dict get $truth vdd]
+    set sub [dict get $truth sub]
+    set names {}
+    foreach arc $arcs { lappend names {*}[cibra::control::arcnames $arc $ns $nl] }
+    foreach pin [dict get $truth inputs] {
+        lappend names [cibra::measure::name qin_rise $pin c0] [cibra::measure::name qin_fall $pin c0]
+    }
+    set v [cibra::measure::collect $dir $text $names]
     set pins [dict create]
-    dict for {pin k} $capin {
-        lassign [lindex $results $k] dir text
-        set qr [cibra::measure::name qin_rise $pin c0]
-        set qf [cibra::measure::name qin_fall $pin c0]
-        set v [cibra::measure::collect $dir $text [list $qr $qf]]
+    foreach pin [dict get $truth inputs] {
         # Charge into the pin over the swing, per volt.
         dict set pins $pin [dict create \
-            rise_capacitance [expr {abs([dict get $v $qr]) / $vdd}] \
-            fall_capacitance [expr {abs([dict get $v $qf]) / $vdd}]]
+            rise_capacitance [expr {abs([dict get $v [cibra::measure::name qin_rise $pin c0]]) / $vdd}] \
+            fall_capacitance [expr {abs([dict get $v [cibra::measure::name qin_fall $pin c0]]) / $vdd}]]
     }
-    set k 0
     set arcout {}
     foreach arc $arcs {
-        lassign [lindex $results $k] dir text
-        set v [cibra::measure::collect $dir $text [cibra::control::arcnames $arc $ns $nl]]
+        set where [dict get $arc from]_to_[dict get $arc to]
         set tables [dict create]
-        dict for {n value} $v {
-            set s [cibra::measure::decode $n]
-            set i [dict get $s point s]
-            set j [dict get $s point l]
-            if {[string match *_transition [dict get $s quantity]]} {
-                set value [expr {$value / [dict get $header slew_derate_from_library]}]
-            }
-            dict set tables [dict get $s quantity] $i $j $value
-        }
-        set rows [dict create]
-        dict for {q t} $tables {
+        foreach q {cell_rise cell_fall rise_transition fall_transition} {
             set m {}
             for {set i 0} {$i < $ns} {incr i} {
                 set row {}
-                for {set j 0} {$j < $nl} {incr j} { lappend row [dict get $t $i $j] }
+                for {set j 0} {$j < $nl} {incr j} {
+                    set value [dict get $v [cibra::measure::name $q $where s${i}_l$j]]
+                    if {[string match *_transition $q]} {
+                        set value [expr {$value / [dict get $header slew_derate_from_library]}]
+                    }
+                    lappend row $value
+                }
                 lappend m $row
             }
-            dict set rows $q $m
+            dict set tables $q $m
         }
-        lappend arcout [dict create from [dict get $arc from] to [dict get $arc to] \
-            sense [dict get $arc sense] sides [dict get $arc sides] tables $rows]
-        incr k
+        lappend arcout [dict merge $arc [dict create tables $tables]]
     }
     set functions [dict create]
     foreach out [dict get $truth outputs] {
         dict set functions $out [function [dict get $truth inputs] [dict get $truth table] $out]
     }
-    return [dict create name $name inputs [dict get $truth inputs] outputs [dict get $truth outputs] \
+    # Leakage power per input state (supply current x VDD) and its mean.
+    set leakage {}
+    set sum 0.0
+    dict for {k i} [dict get $truth idd] {
+        set p [expr {$i * $vdd}]
+        lappend leakage [list [when [dict get $truth inputs] $k] $p]
+        set sum [expr {$sum + $p}]
+    }
+    return [dict create name [dict get $sub name] inputs [dict get $truth inputs] outputs [dict get $truth outputs] \
         function $functions pins $pins arcs $arcout index_1 $slews index_2 $loads \
-        netlist [file normalize $netlist]]
+        leakage $leakage cell_leakage_power [expr {$sum / [dict size [dict get $truth idd]]}] \
+        drive [dict get $truth drive] idrive [dict get $truth idrive] netlist [file normalize [dict get $sub file]] \
+        runs [list [dict get $truth dir] $dir]]
 }

@@ -31,48 +31,132 @@ proc cibra::control::num {x} {
     return [format %.6g $x]
 }
 
-# Truth table: one op per input combination.  inputs: list of pin names;
-# sources are V_<pin>.  Prints dcout__<OUT>__c<k> for combination k (bit i
-# of k is input i, first input the least significant bit).
-proc cibra::control::truth {inputs out vdd} {
+# The DC points of a cell (decks/cell.sp): one op per input combination
+# (bit i of combination k is input i, the first input the least
+# significant bit), printing for each output its level
+# dcout__OUT__cK, the supply current idd__VDD__cK (into the cell from VDD)
+# and the ground current igs__GND__cK (out of the cell's ground pins); then
+# with drive 1 a second op per combination and output, the output forced
+# through RF to the rail opposite its level, printing the current it drives
+# there, drive__OUT__cK (|Vgs| = |Vds| = VDD on the conducting network).
+proc cibra::control::dc {inputs outputs vdd {drive 1}} {
     set body {}
     set n [llength $inputs]
+    set half [num [expr {$vdd / 2.0}]]
+    foreach out $outputs {
+        lappend body "alter [cibra::deck::net rf $out] = [num [cibra::spec::get dc_open]]" \
+            "alter [cibra::deck::net vf $out] dc = 0"
+    }
     for {set k 0} {$k < (1 << $n)} {incr k} {
         set i 0
         foreach pin $inputs {
             set v [expr {(($k >> $i) & 1) ? $vdd : 0}]
-            lappend body "alter v_[string tolower $pin] dc = [num $v]"
+            lappend body "alter [cibra::deck::net src $pin] dc = [num $v]"
             incr i
         }
-        set name [cibra::measure::name dcout $out c$k]
-        lappend body op "let $name = v(out)" "print $name"
+        lappend body op
+        foreach out $outputs {
+            set name [cibra::measure::name dcout $out c$k]
+            lappend body "let $name = v([cibra::deck::net out $out])" "print $name"
+        }
+        foreach {q where expr} {idd VDD -i(vdd) igs GND i(vgs)} {
+            set name [cibra::measure::name $q $where c$k]
+            lappend body "let $name = $expr" "print $name"
+        }
+        if {!$drive} continue
+        foreach out $outputs {
+            set o [cibra::deck::net out $out]
+            set rf [cibra::deck::net rf $out]
+            set vf [cibra::deck::net vf $out]
+            set name [cibra::measure::name drive $out c$k]
+            lappend body "let vforce = (v($o) lt $half) * [num $vdd]" \
+                "alter $vf dc = \$&vforce" "alter $rf = [num [cibra::spec::get dc_short]]" op \
+                "let $name = abs(i($vf))" "print $name" \
+                "alter $rf = [num [cibra::spec::get dc_open]]" "alter $vf dc = 0"
+        }
     }
     return [join $body \n]
+}
+
+# Measure names dc prints.
+proc cibra::control::dcnames {inputs outputs {drive 1}} {
+    set names {}
+    for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
+        foreach out $outputs {
+            lappend names [cibra::measure::name dcout $out c$k]
+            if {$drive} { lappend names [cibra::measure::name drive $out c$k] }
+        }
+        lappend names [cibra::measure::name idd VDD c$k] [cibra::measure::name igs GND c$k]
+    }
+    return $names
+}
+
+# The pulse of an input source: a ramp 0 -> VDD at t0, back after width.
+proc cibra::control::Pulse {vdd t0 ramp width} {
+    return "\[ 0 [num $vdd] [num $t0] $ramp $ramp $width 1 \]"
+}
+
+# Lines that set every input of an arc: the driven one's pulse (given as
+# text, may hold $&vectors) and each side input held at its level.
+proc cibra::control::Inputs {arc pulse vdd} {
+    set lines [list "alter @[cibra::deck::net src [dict get $arc from]]\[pulse\] = $pulse"]
+    dict for {p level} [dict get $arc sides] {
+        set v [num [expr {$level ? $vdd : 0}]]
+        lappend lines "alter @[cibra::deck::net src $p]\[pulse\] = \[ $v $v 0 1e-12 1e-12 1 2 \]"
+    }
+    return $lines
+}
+
+# Time an input stays at a level after its edge: the ramp, then
+# settle_charge times the time the cell's weakest drive current takes to
+# swing the load through VDD, then settle_fixed.  As an ngspice expression
+# of ramp and load, or a number where both are numbers.
+proc cibra::control::Settle {ramp load vdd idrive} {
+    set per [num [expr {[cibra::spec::get settle_charge] * $vdd / $idrive}]]
+    set fixed [num [cibra::spec::get settle_fixed]]
+    if {[string is double -strict $ramp] && [string is double -strict $load]} {
+        return [num [expr {$ramp + $load * $per + $fixed}]]
+    }
+    return "$ramp + $load * $per + $fixed"
+}
+
+# The largest time step of a timing tran: (ramp + C x VDD / idrive) times
+# sweep_tmax_ramp, plus sweep_tmax_floor -- a step in proportion to the
+# slower of the input's ramp and the output's own swing.
+proc cibra::control::Tmax {ramp load vdd idrive} {
+    set a [num [cibra::spec::get sweep_tmax_ramp]]
+    set b [num [cibra::spec::get sweep_tmax_floor]]
+    set per [num [expr {$vdd / $idrive}]]
+    if {[string is double -strict $ramp] && [string is double -strict $load]} {
+        return [num [expr {($ramp + $load * $per) * $a + $b}]]
+    }
+    return "($ramp + $load * $per) * $a + $b"
 }
 
 # The timing sweep of one arc: a nested foreach over input_net_transition
 # (index s) and total_output_net_capacitance (index l).  Both edges in one
 # tran: the input rises at t0 and falls at t0+width.
-#   arc:    dict from to sense (positive_unate|negative_unate)
+#   arc:    dict from to sense (positive_unate|negative_unate) sides
 #   slews, loads: index values in SI (input_net_transition is the 20-80
 #           time over slew derate; the ramp is the full 0-100 swing)
-#   header: the kit header (thresholds); vdd
+#   header: the kit header (thresholds); vdd; idrive the cell's weakest
+#           drive current (the settling time)
 # Measures: cell_rise cell_fall rise_transition fall_transition __FROM_to_TO__sI_lJ
-proc cibra::control::arcsweep {arc slews loads header vdd} {
+proc cibra::control::arcsweep {arc slews loads header vdd idrive} {
     set th [Thresholds $header $vdd]
-    set lines {}
+    set cl [cibra::deck::net cl [dict get $arc to]]
+    set lines [list "* arc [dict get $arc from] -> [dict get $arc to], side inputs [dict get $arc sides]"]
     lappend lines "let s = 0"
     lappend lines "foreach slew [join [lmap x $slews {num $x}]]"
     lappend lines "  let l = 0"
     lappend lines "  foreach load [join [lmap x $loads {num $x}]]"
     lappend lines "    let ramp = \$slew * [num [Ramp $th 1]]"
-    # Settling time per point: generous in slew and load (count, not seconds).
-    lappend lines "    let width = 4 * ramp + \$load * 2e5 + 2e-9"
+    lappend lines "    let width = [Settle ramp \$load $vdd $idrive]"
     lappend lines "    let tstop = 1e-10 + 2 * width + 2 * ramp"
-    lappend lines "    let tstep = 1e-12"
-    lappend lines "    alter @vin\[pulse\] = \[ 0 [num $vdd] 1e-10 \$&ramp \$&ramp \$&width 1 \]"
-    lappend lines "    alter cl = \$load"
-    lappend lines "    tran \$&tstep \$&tstop"
+    lappend lines "    let tmax = [Tmax ramp \$load $vdd $idrive]"
+    foreach l [Inputs $arc [Pulse $vdd 1e-10 {$&ramp} {$&width}] $vdd] { lappend lines "    $l" }
+    lappend lines "    alter $cl = \$load"
+    lappend lines "    tran 1e-12 \$&tstop 0 \$&tmax"
     foreach line [EdgeMeasures $arc $th "s{\$&s}_l{\$&l}"] {
         lappend lines "    $line"
     }
@@ -98,15 +182,17 @@ proc cibra::control::Edges {arc} {
 # output at their thresholds) and EDGE_transition (output slew thresholds).
 proc cibra::control::EdgeMeasures {arc th point} {
     set where [dict get $arc from]_to_[dict get $arc to]
+    set in [cibra::deck::net in [dict get $arc from]]
+    set out [cibra::deck::net out [dict get $arc to]]
     set lines {}
     foreach edge [Edges $arc] inedge {rise fall} {
-        lappend lines "meas tran cell_${edge}__${where}__$point trig v(in) val=[num [dict get $th in_$inedge]] $inedge=1 targ v(out) val=[num [dict get $th out_$edge]] $edge=1"
+        lappend lines "meas tran cell_${edge}__${where}__$point trig v($in) val=[num [dict get $th in_$inedge]] $inedge=1 targ v($out) val=[num [dict get $th out_$edge]] $edge=1"
         if {$edge eq "rise"} {
             set a [dict get $th lo_rise]; set b [dict get $th hi_rise]
         } else {
             set a [dict get $th hi_fall]; set b [dict get $th lo_fall]
         }
-        lappend lines "meas tran ${edge}_transition__${where}__$point trig v(out) val=[num $a] $edge=1 targ v(out) val=[num $b] $edge=1"
+        lappend lines "meas tran ${edge}_transition__${where}__$point trig v($out) val=[num $a] $edge=1 targ v($out) val=[num $b] $edge=1"
     }
     return $lines
 }
@@ -127,48 +213,51 @@ proc cibra::control::arcnames {arc nslew nload} {
 
 # Single points (verify): list of {slew load} pairs, index p; adds the
 # output's settled level after each input edge (vout_after_inrise/infall).
-proc cibra::control::arcpoints {arc points header vdd tag} {
+proc cibra::control::arcpoints {arc points header vdd idrive tag} {
     set th [Thresholds $header $vdd]
     set where [dict get $arc from]_to_[dict get $arc to]
-    set lines {}
+    set out [cibra::deck::net out [dict get $arc to]]
+    set lines [list "* arc [dict get $arc from] -> [dict get $arc to], side inputs [dict get $arc sides]"]
     set p 0
     foreach pt $points {
         lassign $pt slew load
         set ramp [Ramp $th $slew]
-        set width [expr {4 * $ramp + $load * 2e5 + 2e-9}]
+        set width [Settle $ramp $load $vdd $idrive]
         set tstop [expr {1e-10 + 2 * $width + 2 * $ramp}]
-        lappend lines "alter @vin\[pulse\] = \[ 0 [num $vdd] 1e-10 [num $ramp] [num $ramp] [num $width] 1 \]"
-        lappend lines "alter cl = [num $load]"
-        lappend lines "tran 1e-12 [num $tstop]"
+        lappend lines {*}[Inputs $arc [Pulse $vdd 1e-10 [num $ramp] [num $width]] $vdd]
+        lappend lines "alter [cibra::deck::net cl [dict get $arc to]] = [num $load]"
+        lappend lines "tran 1e-12 [num $tstop] 0 [Tmax $ramp $load $vdd $idrive]"
         lappend lines {*}[EdgeMeasures $arc $th ${tag}$p]
         foreach inedge {rise fall} tend [list [expr {1e-10 + $ramp + $width}] $tstop] {
-            lappend lines "meas tran [cibra::measure::name vout_after_in$inedge $where ${tag}$p] find v(out) at=[num [expr {$tend - 1e-12}]]"
+            lappend lines "meas tran [cibra::measure::name vout_after_in$inedge $where ${tag}$p] find v($out) at=[num [expr {$tend - 1e-12}]]"
         }
         incr p
     }
     return [join $lines \n]
 }
 
-# Input pin capacitance: charge the driven input's source delivers over a
-# ramp, over the supply.  Prints rise_capacitance / fall_capacitance
-# __PIN__cK for each ramp K in slews.
-proc cibra::control::pincap {pin slews load header vdd} {
+# Input pin capacitance: the charge the pin's source delivers over a ramp,
+# over the supply.  The other inputs held as in arc (the pin's first arc).
+# Prints qin_rise / qin_fall __PIN__cK for each ramp K in slews.
+proc cibra::control::pincap {arc slews load header vdd idrive} {
     set th [Thresholds $header $vdd]
-    set lines {}
+    set pin [dict get $arc from]
+    set src [cibra::deck::net src $pin]
+    set lines [list "* pin capacitance of $pin"]
     set k 0
     foreach slew $slews {
         set ramp [Ramp $th $slew]
-        set width [expr {4 * $ramp + $load * 2e5 + 2e-9}]
+        set width [Settle $ramp $load $vdd $idrive]
         set t0 1e-10
         set tstop [expr {$t0 + 2 * $width + 2 * $ramp}]
-        lappend lines "alter @vin\[pulse\] = \[ 0 [num $vdd] [num $t0] [num $ramp] [num $ramp] [num $width] 1 \]"
-        lappend lines "alter cl = [num $load]"
-        lappend lines "tran 1e-12 [num $tstop]"
+        lappend lines {*}[Inputs $arc [Pulse $vdd $t0 [num $ramp] [num $width]] $vdd]
+        lappend lines "alter [cibra::deck::net cl [dict get $arc to]] = [num $load]"
+        lappend lines "tran 1e-12 [num $tstop] 0 [Tmax $ramp $load $vdd $idrive]"
         # Charge into the pin while it rises (0 -> t0+width) and falls.
         set qr [cibra::measure::name qin_rise $pin c$k]
         set qf [cibra::measure::name qin_fall $pin c$k]
-        lappend lines "meas tran $qr integ i(vin) from=0 to=[num [expr {$t0 + $width}]]"
-        lappend lines "meas tran $qf integ i(vin) from=[num [expr {$t0 + $width}]] to=[num $tstop]"
+        lappend lines "meas tran $qr integ i($src) from=0 to=[num [expr {$t0 + $width}]]"
+        lappend lines "meas tran $qf integ i($src) from=[num [expr {$t0 + $width}]] to=[num $tstop]"
         incr k
     }
     return [join $lines \n]

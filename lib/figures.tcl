@@ -14,8 +14,19 @@ proc cibra::figures::reset {} {
     set rows [dict create]
 }
 
-# Add a figure.  kind: max (value <= limit passes), min (value >= limit),
-# eq (value == limit), or report (no gate).
+# The field's unit of an SI unit, and the factor from SI to it: times in
+# ps, capacitance in fF, charge in fC, current in uA, power in nW (the
+# Liberty's leakage unit).  Other units are kept.
+proc cibra::figures::fieldunit {unit} {
+    set map {s {ps 1e12} F {fF 1e15} C {fC 1e15} A {uA 1e6} W {nW 1e9}}
+    if {[dict exists $map $unit]} { return [dict get $map $unit] }
+    return [list $unit 1]
+}
+
+# Add a figure, its value and limit given in SI (s, F, C, A, W) or as a
+# ratio, count, V: the row holds them in the field's units (fieldunit).
+# kind: max (value <= limit passes), min (value >= limit), eq (value ==
+# limit), or report (no gate).  The verdict is taken in SI.
 proc cibra::figures::add {figure value unit limit kind} {
     variable rows
     if {[dict exists $rows $figure]} {
@@ -31,7 +42,10 @@ proc cibra::figures::add {figure value unit limit kind} {
         report { set verdict REPORTED; set limit - }
         default { cibra::report::error BADVALUE "figure kind \"$kind\" is not max, min, eq or report" }
     }
-    dict set rows $figure [list $figure [Fmt $value] $unit [Fmt $limit] $verdict]
+    lassign [fieldunit $unit] fu f
+    set shown [expr {[string is double -strict $value] ? $value * $f : $value}]
+    if {$limit ne "-" && [string is double -strict $limit]} { set limit [expr {$limit * $f}] }
+    dict set rows $figure [list $figure [Fmt $shown] $fu [Fmt $limit] $verdict]
     return $verdict
 }
 
@@ -51,11 +65,25 @@ proc cibra::figures::failed {} {
     return [lmap r [rows] {expr {[lindex $r 4] eq "FAIL" ? [lindex $r 0] : [continue]}}]
 }
 
-proc cibra::figures::write {file} {
+# Write the figures to FILE, sorted.  Rows of FILE whose figure starts with
+# one of the keep prefixes (another producer's: the benchmarks write bench.)
+# stay as they are unless this run gives them anew.
+proc cibra::figures::write {file {keep {}}} {
+    variable rows
+    set all $rows
+    if {[llength $keep] && [file exists $file]} {
+        foreach r [read $file] {
+            set f [lindex $r 0]
+            if {[dict exists $all $f]} continue
+            foreach p $keep {
+                if {[string match $p* $f]} { dict set all $f $r; break }
+            }
+        }
+    }
     file mkdir [file dirname $file]
     set fh [open $file w]
     puts $fh [join {figure value unit limit verdict} \t]
-    foreach r [rows] { puts $fh [join $r \t] }
+    foreach k [lsort [dict keys $all]] { puts $fh [join [dict get $all $k] \t] }
     close $fh
     return $file
 }

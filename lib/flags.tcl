@@ -1,6 +1,6 @@
 # flags.tcl -- the one way commands parse their arguments.
 #
-#   cibra::flags::parse $argv {-cell required -corner tt_025C_1v80 -o {} -jobs {}} positional
+#   cibra::flags::parse $argv {-cell required -corner {} -o {} -jobs {}} positional
 # returns a dict of flag values (without the leading dash) plus key "args"
 # holding the positional words.  A spec value of "required" means the
 # flag must be given; "bool" marks a switch that takes no value.

@@ -1,21 +1,95 @@
-# kit.tcl -- the process kits Cibra knows, corner names, and the kit header.
+# kit.tcl -- the process kits: their facts as data (kits/NAME.tcl, one file
+# per kit), corner names, the shipped Liberty's header, and the checks of a
+# netlist against the kit's device minima.
 #
-# Corner names follow the kit: PROCESS_TEMPC_SUPPLY, e.g. tt_025C_1v80,
-# ss_n40C_1v44.  Process is one of tt ss ff sf fs, temperature -40..125 C
-# (spec temp_min/temp_max), supply any positive value.
+# A kit is known when kits/NAME.tcl exists; any other name is NOKIT
+# ("nokit: NAME", exit 2).  Nothing here names a kit: the default kit is the
+# one whose file says "default 1", the default corner is that kit's.
 
 namespace eval cibra::kit {
-    # Kits the project knows.  ihp-sg13g2 is the next release (UNMET.md).
-    variable known {sky130A}
+    variable kits {}
     variable headerCache {}
 }
 
-proc cibra::kit::check {kit} {
-    variable known
-    if {$kit ni $known} {
+# The folder of the kit files.
+proc cibra::kit::Dir {} {
+    return [file join $::cibra::root kits]
+}
+
+# Names of the kits that have a file, sorted.
+proc cibra::kit::known {} {
+    return [lsort [lmap f [glob -nocomplain -directory [Dir] *.tcl] {file rootname [file tail $f]}]]
+}
+
+# The kit's facts as a dict (kits/NAME.tcl); NOKIT for a name without a file.
+proc cibra::kit::facts {kit} {
+    variable kits
+    if {[dict exists $kits $kit]} { return [dict get $kits $kit] }
+    if {$kit ni [known]} {
         cibra::report::error NOKIT "nokit: $kit"
     }
+    set d [readfile [file join [Dir] $kit.tcl] $kit]
+    dict set kits $kit $d
+    return $d
+}
+
+# Read and check a kit file: every fact Cibra reads is there, and the file
+# names the kit it is for.
+proc cibra::kit::readfile {file kit} {
+    set d [cibra::spec::readdict $file]
+    foreach key {name models length_unit pins corners liberty stdcells magic devices} {
+        if {![dict exists $d $key]} {
+            cibra::report::error BADSPEC "kit file $file has no \"$key\""
+        }
+    }
+    foreach key {power ground nwell pwell outputs} {
+        if {![dict exists $d pins $key]} {
+            cibra::report::error BADSPEC "kit file $file: pins has no \"$key\""
+        }
+    }
+    if {[dict get $d name] ne $kit} {
+        cibra::report::error BADSPEC "kit file $file names kit \"[dict get $d name]\", not $kit"
+    }
+    return $d
+}
+
+proc cibra::kit::check {kit} {
+    facts $kit
     return $kit
+}
+
+# One fact of a kit: cibra::kit::get KIT KEY ?KEY ...?
+proc cibra::kit::get {kit args} {
+    set d [facts $kit]
+    if {![dict exists $d {*}$args]} {
+        cibra::report::error BADSPEC "kit $kit has no fact \"[join $args .]\""
+    }
+    return [dict get $d {*}$args]
+}
+
+# The default kit: the one kit file that says "default 1".
+proc cibra::kit::default {} {
+    set found {}
+    foreach k [known] {
+        set d [facts $k]
+        if {[dict exists $d default] && [dict get $d default]} { lappend found $k }
+    }
+    if {[llength $found] != 1} {
+        cibra::report::error BADSPEC "exactly one kit file must say \"default 1\"; found [llength $found] ([join $found {, }])"
+    }
+    return [lindex $found 0]
+}
+
+# A kit name, or the default kit for "".
+proc cibra::kit::resolve {kit} {
+    if {$kit eq ""} { return [default] }
+    return [check $kit]
+}
+
+# A corner name, or the kit's default corner for "".
+proc cibra::kit::defaultcorner {kit {corner {}}} {
+    if {$corner eq ""} { return [get $kit corners default] }
+    return $corner
 }
 
 proc cibra::kit::pdkroot {} {
@@ -25,57 +99,95 @@ proc cibra::kit::pdkroot {} {
     return /opt/pdk
 }
 
-# The model library that every deck loads, and the section for a process.
+# A kit path (relative to $PDK_ROOT/KIT) with @CORNER@ / @CELL@ filled.
+proc cibra::kit::path {kit rel {map {}}} {
+    set m {}
+    dict for {k v} $map { lappend m @$k@ $v }
+    return [file join [pdkroot] $kit [string map $m $rel]]
+}
+
+# The model library every deck loads.
 proc cibra::kit::models {kit} {
-    check $kit
-    set file [file join [pdkroot] $kit libs.tech combined sky130.lib.spice]
+    set file [path $kit [get $kit models library]]
     if {![file readable $file]} {
         cibra::report::error NOFILE "model library $file is not readable"
     }
     return $file
 }
 
+# The deck lines that load the models for a process: .lib FILE SECTION.
+proc cibra::kit::modellines {kit process} {
+    set sections [get $kit models sections]
+    if {![dict exists $sections $process]} {
+        cibra::report::error BADCORNER "kit $kit has no model section for process \"$process\""
+    }
+    return ".lib [models $kit] [dict get $sections $process]"
+}
+
 # The kit's shipped standard-cell Liberty of a corner (read for its header
 # and to compare, never copied from).
 proc cibra::kit::shippedlib {kit corner} {
-    check $kit
-    return [file join [pdkroot] $kit libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__${corner}.lib]
+    return [path $kit [get $kit liberty shipped] [dict create CORNER $corner]]
 }
 
 proc cibra::kit::cellnetlist {kit} {
-    check $kit
-    return [file join [pdkroot] $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    return [path $kit [get $kit stdcells netlist]]
 }
 
 proc cibra::kit::celllayout {kit cell} {
-    check $kit
-    return [file join [pdkroot] $kit libs.ref sky130_fd_sc_hd mag $cell.mag]
+    return [path $kit [get $kit stdcells layout] [dict create CELL $cell]]
 }
 
-# Parse a corner name into a dict {name process temp vdd}.
-proc cibra::kit::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> process neg temp vi vf]} {
-        cibra::report::error BADCORNER "corner \"$name\" is not PROCESS_TEMPC_SUPPLY with process tt, ss, ff, sf or fs (e.g. tt_025C_1v80, ss_n40C_1v44)"
+# Pin roles: power ground nwell pwell -> pin name; outputs -> names.
+proc cibra::kit::pins {kit} {
+    return [get $kit pins]
+}
+
+# The supply pins of a kit with the rail each is tied to: dict pin -> vdd|0.
+proc cibra::kit::supplies {kit} {
+    set p [pins $kit]
+    return [dict create [dict get $p power] vdd [dict get $p nwell] vdd \
+        [dict get $p ground] 0 [dict get $p pwell] 0]
+}
+
+# Parse a corner name into a dict {name process temp vdd}, checked against
+# the kit's grammar and bounds and the statement's temperature bounds.
+proc cibra::kit::corner {name {kit {}}} {
+    set kit [resolve $kit]
+    set c [get $kit corners]
+    set groups [regexp -inline [dict get $c pattern] $name]
+    if {![llength $groups]} {
+        cibra::report::error BADCORNER "corner \"$name\" is not [dict get $c describe]"
     }
-    set temp [expr {[scan $temp %d] * ($neg eq "n" ? -1 : 1)}]
-    set lo [cibra::spec::get temp_min]
-    set hi [cibra::spec::get temp_max]
+    foreach field [dict get $c fields] value [lrange $groups 1 end] {
+        set f($field) $value
+    }
+    set temp [expr {[scan $f(temp) %d] * ($f(neg) eq "n" ? -1 : 1)}]
+    lassign [dict get $c temp] klo khi
+    set lo [expr {max($klo, [cibra::spec::get temp_min])}]
+    set hi [expr {min($khi, [cibra::spec::get temp_max])}]
     if {$temp < $lo || $temp > $hi} {
         cibra::report::error BADTEMP "corner \"$name\": temperature $temp C lies outside $lo to $hi C"
     }
-    set vdd [expr {double("[scan $vi %d].$vf")}]
-    if {$vdd <= 0} {
-        cibra::report::error BADCORNER "corner \"$name\": supply must be positive"
+    set vdd [expr {double("[scan $f(vint) %d].$f(vfrac)")}]
+    lassign [dict get $c vdd] vlo vhi
+    if {$vdd < $vlo || $vdd > $vhi} {
+        cibra::report::error BADCORNER "corner \"$name\": supply $vdd V lies outside the $vlo to $vhi V the devices of kit $kit are rated for"
     }
-    return [dict create name $name process $process temp $temp vdd $vdd]
+    return [dict create name $name process $f(process) temp $temp vdd $vdd]
 }
 
 # The header of the kit's shipped Liberty: units, thresholds, slew derate,
 # as a dict of attribute -> value text (quotes stripped).  Read up to the
-# first cell group.
-proc cibra::kit::header {kit {corner tt_025C_1v80}} {
+# first cell group, from the corner's own file or, where the kit ships none
+# for it, from the kit's header_corner.
+proc cibra::kit::header {kit {corner {}}} {
     variable headerCache
+    set corner [defaultcorner $kit $corner]
     set file [shippedlib $kit $corner]
+    if {![file readable $file]} {
+        set file [shippedlib $kit [get $kit liberty header_corner]]
+    }
     if {[dict exists $headerCache $file]} {
         return [dict get $headerCache $file]
     }
@@ -93,7 +205,7 @@ proc cibra::kit::header {kit {corner tt_025C_1v80}} {
         }
     }
     close $fh
-    foreach key {time_unit voltage_unit current_unit capacitive_load_unit
+    foreach key {time_unit voltage_unit current_unit capacitive_load_unit leakage_power_unit
                  input_threshold_pct_rise input_threshold_pct_fall
                  output_threshold_pct_rise output_threshold_pct_fall
                  slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
@@ -107,7 +219,8 @@ proc cibra::kit::header {kit {corner tt_025C_1v80}} {
     return $header
 }
 
-# Scale factors from SI to the header's units: time, capacitance.
+# Scale factors from SI to the header's units: time, capacitance, and
+# (where the header has one) leakage power.
 proc cibra::kit::unitscale {header} {
     set t [dict get $header time_unit]
     if {![regexp {^([0-9.]+)\s*(ns|ps|us)$} $t -> n u]} {
@@ -120,5 +233,35 @@ proc cibra::kit::unitscale {header} {
         cibra::report::error BADLIB "capacitive_load_unit \"$u\" not understood"
     }
     set cscale [expr {$n * [dict get {pf 1e-12 ff 1e-15} $u]}]
-    return [dict create time $tscale cap $cscale]
+    set out [dict create time $tscale cap $cscale]
+    if {[dict exists $header leakage_power_unit]} {
+        set p [dict get $header leakage_power_unit]
+        if {![regexp {^([0-9.]+)\s*(mW|uW|nW|pW|fW)$} $p -> n u]} {
+            cibra::report::error BADLIB "leakage_power_unit \"$p\" not understood"
+        }
+        dict set out power [expr {$n * [dict get {mW 1e-3 uW 1e-6 nW 1e-9 pW 1e-12 fW 1e-15} $u]}]
+    }
+    return $out
+}
+
+# Check the devices of a subcircuit against the kit's minima, before any
+# simulation: a device of the kit's below its W or L minimum is BADNETLIST,
+# naming the device and its W (or L).  sub is a cibra::deck::subckt dict.
+proc cibra::kit::checkdevices {kit sub} {
+    set minima [get $kit devices]
+    foreach d [cibra::deck::devices $sub] {
+        set model [dict get $d model]
+        if {![dict exists $minima $model]} continue
+        foreach {key what} {w W l L} {
+            set v [dict get $d $key]
+            set min [dict get $minima $model ${key}min]
+            if {![string is double -strict $v]} {
+                cibra::report::error BADNETLIST "[dict get $sub name] in [dict get $sub file]: device [dict get $d name] ($model) has $what \"$v\", not a number to check against the kit's minimum $min um"
+            }
+            if {$v < $min - 1e-9} {
+                cibra::report::error BADNETLIST "[dict get $sub name] in [dict get $sub file]: device [dict get $d name] ($model) has $what = $v um, below the kit's minimum $min um"
+            }
+        }
+    }
+    return $sub
 }

@@ -114,7 +114,7 @@ proc cibra::kitcompare::Pin {cellg pin} {
 proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
     variable quantities
     cibra::kit::check $kit
-    cibra::kit::corner $corner
+    cibra::kit::corner $corner $kit
     set shipped [cibra::kit::shippedlib $kit $corner]
     if {![file readable $shipped]} {
         cibra::report::error NOFILE "kit Liberty $shipped is not readable"
@@ -199,50 +199,62 @@ proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
     return $result
 }
 
-# The cross-check of issue 2, item 5: the kit cell characterised from the
-# kit's plain netlist and from the netlist Magic extracts from its layout,
-# each written as a Liberty under OUTDIR (default: the run root's
-# kitcheck folder) and compared.  Returns dict source -> compare result
-# (with lib, limit, verdicts) for sources plain and extracted.  Does not
-# gate: the caller gates each source's medians with its limit.
-proc cibra::kitcompare::crosscheck {kit cell corner {outdir {}} {sources {plain extracted}}} {
+# The cross-check: kit cells characterised from the kit's plain netlist and
+# from the netlist Magic extracts from their layout, each source's cells
+# written as one Liberty under OUTDIR (default: the run root's kitcheck
+# folder) and compared cell by cell.  Returns dict source -> cell -> compare
+# result (with lib, limit, verdicts) for sources plain and extracted.  Does
+# not gate: the caller gates each median with its limit.
+proc cibra::kitcompare::crosscheck {kit cells corner {outdir {}} {sources {plain extracted}}} {
     cibra::kit::check $kit
-    cibra::kit::corner $corner
+    cibra::kit::corner $corner $kit
     if {$outdir eq ""} {
         set outdir [file join [cibra::runner::root] kitcheck]
     }
     file mkdir $outdir
-    set area [cibra::layout::area $kit $cell]
     set out [dict create]
     foreach source $sources {
-        set netlist [cibra::layout::netlist $kit $cell $source]
-        set c [cibra::char::characterise $netlist $cell $kit $corner]
-        dict set c area $area
-        set lib [file join $outdir ${cell}__${source}__$corner.lib]
-        cibra::liberty::write $lib cibra_${source}_$corner $kit $corner [list $c]
-        set r [compare $lib $cell $kit $corner [cibra::spec::get kit_median_$source]]
-        dict set r netlist [file normalize $netlist]
-        dict set r area $area
-        dict set out $source $r
+        set list {}
+        set netlists [dict create]
+        foreach cell $cells {
+            set netlist [cibra::layout::netlist $kit $cell $source]
+            dict set netlists $cell $netlist
+            lappend list [list $netlist $cell]
+        }
+        set chars [cibra::char::cellset $list $kit $corner]
+        set chars [lmap c $chars {dict set c area [cibra::layout::area $kit [dict get $c name]]}]
+        set lib [file join $outdir cibra_${source}_$corner.lib]
+        cibra::liberty::write $lib cibra_${source}_$corner $kit $corner $chars
+        foreach cell $cells {
+            set r [compare $lib $cell $kit $corner [cibra::spec::get kit_median_$source]]
+            dict set r netlist [file normalize [dict get $netlists $cell]]
+            dict set r area [cibra::layout::area $kit $cell]
+            dict set out $source $cell $r
+        }
     }
     return $out
 }
 
 # Rows for cibra::figures::add of one source's compare RESULT: each table
-# type's median (gated, kind max, against the result's limit) and each input
-# pin's capacitance errors (reported).  Returns a list of
+# type's median of |relative error| (gated, kind max, against the result's
+# limit), its signed median (reported: + ours slower) and each input pin's
+# capacitance errors (reported).  Returns a list of
 # {figure value unit limit kind}; the caller adds them.
 proc cibra::kitcompare::figures {result source} {
     if {![dict exists $result limit]} {
         cibra::report::error BADVALUE "kit cross-check result of $source has no limit"
     }
     set rows {}
+    set cell [dict get $result cell]
     dict for {q m} [dict get $result medians] {
-        lappend rows [list kit_median.$source.$q $m ratio [dict get $result limit] max]
+        lappend rows [list kit_median.$source.$cell.$q $m ratio [dict get $result limit] max]
+    }
+    dict for {q t} [dict get $result tables] {
+        lappend rows [list kit_signed.$source.$cell.$q [dict get $t signed] ratio - report]
     }
     dict for {pin caps} [dict get $result pins] {
         dict for {attr v} $caps {
-            lappend rows [list kit_pin_error.$source.[string tolower $pin].$attr [dict get $v error] ratio - report]
+            lappend rows [list kit_pin_error.$source.$cell.[string tolower $pin].$attr [dict get $v error] ratio - report]
         }
     }
     return $rows

@@ -18,8 +18,7 @@ namespace eval cibra::layout {
 
 
 proc cibra::layout::magicrc {kit} {
-    cibra::kit::check $kit
-    return [file join [cibra::kit::pdkroot] $kit libs.tech magic $kit.magicrc]
+    return [cibra::kit::path $kit [cibra::kit::get $kit magic rc]]
 }
 
 proc cibra::layout::script {} {
@@ -78,76 +77,31 @@ proc cibra::layout::Tail {file} {
     return [join [lrange $lines end-4 end] " | "]
 }
 
-# A SPICE number with an engineering suffix: 650000u -> 0.65, 1.5f -> 1.5e-15.
-proc cibra::layout::number {text} {
-    set t [string tolower [string trim $text]]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $t -> mant suffix]} {
-        cibra::report::error BADNETLIST "\"$text\" is not a SPICE number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set found 0
-        foreach {s f} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
-            if {[string match $s* $suffix]} { set scale $f; set found 1; break }
-        }
-        if {!$found} {
-            cibra::report::error BADNETLIST "\"$text\": unknown suffix \"$suffix\""
-        }
-    }
-    return [expr {double($mant) * $scale}]
-}
-
 # The devices and capacitors of a subcircuit:
 #   dict pins {...} devices {list of {name model nets{d g s b} w l m}}
 #        caps {list of {name a b value}} ctotal F
 # Devices are X or M cards; w and l as written (um under the kit's scale).
 proc cibra::layout::contents {file cell} {
     set sub [cibra::deck::subckt $file $cell]
-    set devices {}
+    set devices [cibra::deck::devices $sub]
+    foreach d $devices {
+        foreach k {w l} {
+            if {![string is double -strict [dict get $d $k]]} {
+                cibra::report::error BADNETLIST "$file: device [dict get $d name] of $cell has $k \"[dict get $d $k]\", not a number"
+            }
+        }
+    }
     set caps {}
     set ctotal 0.0
     foreach line [split [dict get $sub text] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} continue
-        set first [lindex $words 0]
-        # Dot cards (.subckt, .ends) and comments are no elements.
-        if {[string index $first 0] in {. *}} continue
-        switch -glob -- [string tolower $first] {
-            x* - m* {
-                set params [dict create]
-                set plain {}
-                foreach w [lrange $words 1 end] {
-                    if {[regexp {^([A-Za-z_]+)=(.+)$} $w -> k v]} {
-                        dict set params [string tolower $k] $v
-                    } else {
-                        lappend plain $w
-                    }
-                }
-                if {[llength $plain] != 5} {
-                    cibra::report::error BADNETLIST "$file: device $first of $cell has [expr {[llength $plain] - 1}] terminals, not 4 (d g s b)"
-                }
-                foreach k {w l} {
-                    if {![dict exists $params $k]} {
-                        cibra::report::error BADNETLIST "$file: device $first of $cell has no $k="
-                    }
-                }
-                set m 1
-                foreach k {m mult} {
-                    if {[dict exists $params $k]} { set m [expr {round([number [dict get $params $k]])}] }
-                }
-                lappend devices [dict create name $first model [string tolower [lindex $plain end]] \
-                    nets [lrange $plain 0 3] \
-                    w [number [dict get $params w]] l [number [dict get $params l]] m $m]
-            }
-            c* {
-                if {[llength $words] < 4} {
-                    cibra::report::error BADNETLIST "$file: capacitor $first of $cell lacks a value"
-                }
-                set v [number [lindex $words 3]]
-                lappend caps [dict create name $first a [lindex $words 1] b [lindex $words 2] value $v]
-                set ctotal [expr {$ctotal + $v}]
-            }
+        if {![string match -nocase c* [lindex $words 0]]} continue
+        if {[llength $words] < 4} {
+            cibra::report::error BADNETLIST "$file: capacitor [lindex $words 0] of $cell lacks a value"
         }
+        set v [cibra::deck::number [lindex $words 3]]
+        lappend caps [dict create name [lindex $words 0] a [lindex $words 1] b [lindex $words 2] value $v]
+        set ctotal [expr {$ctotal + $v}]
     }
     return [dict create pins [dict get $sub pins] devices $devices caps $caps ctotal $ctotal]
 }
@@ -200,7 +154,7 @@ proc cibra::layout::check {netlist reference cell} {
 proc cibra::layout::Lambda {kit} {
     variable techLambda
     if {[dict exists $techLambda $kit]} { return [dict get $techLambda $kit] }
-    set tech [file join [cibra::kit::pdkroot] $kit libs.tech magic $kit.tech]
+    set tech [cibra::kit::path $kit [cibra::kit::get $kit magic tech]]
     set text [cibra::deck::slurp $tech]
     if {![regexp -line {^\s*scalefactor\s+([0-9.]+)\s*(nanometers|microns)?} $text -> f unit]} {
         cibra::report::error BADLAYOUT "$tech has no cifoutput scalefactor"

@@ -13,10 +13,21 @@ proc cibra::liberty::Row {values scale} {
     return "\"[join [lmap v $values {F [expr {$v / $scale}]}] {, }]\""
 }
 
+# The power and ground pins of a kit, as pg_pin groups take them:
+# list of {pin pg_type rail related_bias_pin-or-{} physical-or-{}}.
+proc cibra::liberty::Pgpins {kit} {
+    set p [cibra::kit::pins $kit]
+    return [lsort -index 0 [list \
+        [list [dict get $p ground] primary_ground 0 [dict get $p pwell] {}] \
+        [list [dict get $p pwell] pwell 0 {} device_layer] \
+        [list [dict get $p nwell] nwell vdd {} device_layer] \
+        [list [dict get $p power] primary_power vdd [dict get $p nwell] {}]]]
+}
+
 # write FILE LIBNAME KIT CORNER CELLS
 proc cibra::liberty::write {file libname kit corner cells} {
-    set h [cibra::kit::header $kit]
-    set c [cibra::kit::corner $corner]
+    set h [cibra::kit::header $kit $corner]
+    set c [cibra::kit::corner $corner $kit]
     set u [cibra::kit::unitscale $h]
     set ts [dict get $u time]
     set cs [dict get $u cap]
@@ -24,7 +35,7 @@ proc cibra::liberty::write {file libname kit corner cells} {
     lassign [dict get $h capacitive_load_unit] cn cu
     set L {}
     lappend L "/* Written by Cibra [set ::cibra::version] from its own ngspice runs; header units and"
-    lappend L "   thresholds as in the kit's sky130_fd_sc_hd header. Corner $corner. */"
+    lappend L "   thresholds as in the shipped Liberty header of kit $kit. Corner $corner. */"
     lappend L "library (\"$libname\") \{"
     lappend L "    technology (\"cmos\");"
     lappend L "    delay_model : \"table_lookup\";"
@@ -48,13 +59,15 @@ proc cibra::liberty::write {file libname kit corner cells} {
     lappend L "        voltage : [F $vdd];"
     lappend L "        tree_type : \"balanced_tree\";"
     lappend L "    \}"
-    foreach {net v} [list VGND 0 VNB 0 VPB $vdd VPWR $vdd] {
-        lappend L "    voltage_map (\"$net\", [F $v]);"
+    foreach pg [lsort -index 0 [Pgpins $kit]] {
+        lassign $pg name type rail
+        lappend L "    voltage_map (\"$name\", [F [expr {$rail eq "vdd" ? $vdd : 0.0}]]);"
     }
     set slewmax [cibra::spec::get slew_max]
     lappend L "    default_max_transition : [F [expr {$slewmax / $ts}]];"
+    lappend L "    default_cell_leakage_power : [F 0];"
     set templates {}
-    foreach cell $cells {
+    foreach cell [lsort -index 1 $cells] {
         set t [Template $cell]
         if {[dict exists $templates $t]} continue
         dict set templates $t 1
@@ -66,7 +79,7 @@ proc cibra::liberty::write {file libname kit corner cells} {
         lappend L "    \}"
     }
     foreach cell [lsort -index 1 $cells] {
-        lappend L {*}[Cell $cell $ts $cs]
+        lappend L {*}[Cell $cell $kit $u]
     }
     lappend L "\}"
     set fh [open $file w]
@@ -79,31 +92,51 @@ proc cibra::liberty::Template {cell} {
     return "cibra_[llength [dict get $cell index_1]]x[llength [dict get $cell index_2]]_[string range [sha1::sha1 -hex "[dict get $cell index_1] [dict get $cell index_2]"] 0 5]"
 }
 
-proc cibra::liberty::Cell {cell ts cs} {
+# A leakage power value in the library's unit: significant digits, not
+# fixed decimals (values span pW to nW).
+proc cibra::liberty::P {x} { return [format %.6g $x] }
+
+proc cibra::liberty::Cell {cell kit units} {
+    set ts [dict get $units time]
+    set cs [dict get $units cap]
+    set ps [dict get $units power]
     set t [Template $cell]
+    set p [cibra::kit::pins $kit]
+    set power [dict get $p power]
+    set ground [dict get $p ground]
     set L {}
     lappend L "    cell (\"[dict get $cell name]\") \{"
     if {[dict exists $cell area]} {
         lappend L "        area : [F [dict get $cell area]];"
     }
-    lappend L "        pg_pin (\"VGND\") \{ pg_type : \"primary_ground\"; voltage_name : \"VGND\"; related_bias_pin : \"VNB\"; \}"
-    lappend L "        pg_pin (\"VNB\") \{ pg_type : \"pwell\"; voltage_name : \"VNB\"; physical_connection : \"device_layer\"; \}"
-    lappend L "        pg_pin (\"VPB\") \{ pg_type : \"nwell\"; voltage_name : \"VPB\"; physical_connection : \"device_layer\"; \}"
-    lappend L "        pg_pin (\"VPWR\") \{ pg_type : \"primary_power\"; voltage_name : \"VPWR\"; related_bias_pin : \"VPB\"; \}"
+    if {[dict exists $cell cell_leakage_power]} {
+        lappend L "        cell_leakage_power : [P [expr {[dict get $cell cell_leakage_power] / $ps}]];"
+        foreach lk [lsort -index 0 [dict get $cell leakage]] {
+            lassign $lk when value
+            lappend L "        leakage_power () \{ when : \"$when\"; value : [P [expr {$value / $ps}]]; related_pg_pin : \"$power\"; \}"
+        }
+    }
+    foreach pg [Pgpins $kit] {
+        lassign $pg name type rail bias phys
+        set text "pg_type : \"$type\"; voltage_name : \"$name\";"
+        if {$bias ne ""} { append text " related_bias_pin : \"$bias\";" }
+        if {$phys ne ""} { append text " physical_connection : \"$phys\";" }
+        lappend L "        pg_pin (\"$name\") \{ $text \}"
+    }
     set slewmax [F [expr {[lindex [dict get $cell index_1] end] / $ts}]]
     set capmax [F [expr {[lindex [dict get $cell index_2] end] / $cs}]]
     foreach pin [lsort [dict get $cell inputs]] {
-        set p [dict get $cell pins $pin]
-        set rc [expr {[dict get $p rise_capacitance] / $cs}]
-        set fc [expr {[dict get $p fall_capacitance] / $cs}]
+        set pp [dict get $cell pins $pin]
+        set rc [expr {[dict get $pp rise_capacitance] / $cs}]
+        set fc [expr {[dict get $pp fall_capacitance] / $cs}]
         lappend L "        pin (\"$pin\") \{"
         lappend L "            direction : \"input\";"
         lappend L "            capacitance : [F [expr {($rc + $fc) / 2}]];"
         lappend L "            rise_capacitance : [F $rc];"
         lappend L "            fall_capacitance : [F $fc];"
         lappend L "            max_transition : $slewmax;"
-        lappend L "            related_power_pin : \"VPWR\";"
-        lappend L "            related_ground_pin : \"VGND\";"
+        lappend L "            related_power_pin : \"$power\";"
+        lappend L "            related_ground_pin : \"$ground\";"
         lappend L "        \}"
     }
     foreach out [lsort [dict get $cell outputs]] {
@@ -112,8 +145,8 @@ proc cibra::liberty::Cell {cell ts cs} {
         lappend L "            function : \"[dict get $cell function $out]\";"
         lappend L "            max_capacitance : $capmax;"
         lappend L "            max_transition : $slewmax;"
-        lappend L "            related_power_pin : \"VPWR\";"
-        lappend L "            related_ground_pin : \"VGND\";"
+        lappend L "            related_power_pin : \"$power\";"
+        lappend L "            related_ground_pin : \"$ground\";"
         foreach arc [lsort -command {apply {{a b} {string compare [dict get $a from] [dict get $b from]}}} [dict get $cell arcs]] {
             if {[dict get $arc to] ne $out} continue
             lappend L "            timing () \{"

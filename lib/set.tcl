@@ -49,7 +49,7 @@ proc cibra::set::i0 {direction value} {
 
 # Options shared by the SET procs, with their defaults.
 proc cibra::set::Defaults {} {
-    return [dict create -kit sky130A -corner tt_025C_1v80 \
+    return [dict create -kit {} -corner {} \
         -length [cibra::spec::get chain_length_ci] -input 0 -node N1 \
         -tb [cibra::spec::get tau_beta_1]]
 }
@@ -58,8 +58,8 @@ proc cibra::set::Defaults {} {
 # dict netlist cell kit corner vdd length input node tb ta td tstop thresh
 #      sub inpin outpin
 proc cibra::set::Setup {netlist cell o} {
-    set kit [cibra::kit::check [dict get $o kit]]
-    set c [cibra::kit::corner [dict get $o corner]]
+    set kit [cibra::kit::resolve [dict get $o kit]]
+    set c [cibra::kit::corner [cibra::kit::defaultcorner $kit [dict get $o corner]] $kit]
     set length [cibra::flags::number -length [dict get $o length] int 2 1000]
     set input [dict get $o input]
     if {$input ni {0 1}} {
@@ -75,8 +75,8 @@ proc cibra::set::Setup {netlist cell o} {
     if {$tb <= $ta} {
         cibra::report::error BADVALUE "-tb ($tb s) must exceed tau_alpha ($ta s)"
     }
-    set sub [cibra::deck::subckt $netlist $cell]
-    set roles [cibra::deck::pinroles [dict get $sub pins]]
+    set sub [cibra::deck::cell $kit $netlist $cell]
+    set roles [dict get $sub roles]
     if {[llength [dict get $roles inputs]] != 1 || [llength [dict get $roles outputs]] != 1} {
         cibra::report::error BADNETLIST "a chain stage needs one input and one output; $cell has inputs \"[dict get $roles inputs]\" and outputs \"[dict get $roles outputs]\""
     }
@@ -174,10 +174,10 @@ proc cibra::set::deck {setup purpose input strike} {
     set sub [dict get $setup sub]
     set lines {}
     for {set k 1} {$k <= $length} {incr k} {
-        lappend lines [cibra::deck::instance s$k [dict get $sub name] [dict get $sub pins] \
+        lappend lines [cibra::deck::instance [dict get $setup kit] s$k [dict get $sub name] [dict get $sub pins] \
             [dict create [dict get $setup inpin] N[expr {$k - 1}] [dict get $setup outpin] N$k]]
     }
-    lappend lines [cibra::deck::instance sL [dict get $sub name] [dict get $sub pins] \
+    lappend lines [cibra::deck::instance [dict get $setup kit] sL [dict get $sub name] [dict get $sub pins] \
         [dict create [dict get $setup inpin] N$length [dict get $setup outpin] NL]]
     dict set m STAGES [join $lines \n]
     dict set m STRIKE $strike

@@ -3,16 +3,16 @@ namespace eval cibra::spec {
     variable entries {}
 }
 
-proc cibra::spec::load {{file {}}} {
-    variable entries
-    if {$file eq ""} {
-        set file [file join $::cibra::root spec spec.tcl]
+# A data file of Cibra's (spec/spec.tcl, kits/NAME.tcl): comment lines are
+# dropped, what is left is one Tcl dict.  BADSPEC when it is not.
+proc cibra::spec::readdict {file} {
+    if {![file readable $file]} {
+        cibra::report::error NOFILE "$file is not readable"
     }
     set fh [open $file]
     fconfigure $fh -encoding utf-8
     set text [read $fh]
     close $fh
-    # Strip comment lines; what is left is one dict.
     set body {}
     foreach line [split $text \n] {
         if {[string match "#*" [string trimleft $line]]} continue
@@ -21,6 +21,15 @@ proc cibra::spec::load {{file {}}} {
     if {[catch {dict size $body}]} {
         cibra::report::error BADSPEC "$file is not a dict of entries"
     }
+    return $body
+}
+
+proc cibra::spec::load {{file {}}} {
+    variable entries
+    if {$file eq ""} {
+        set file [file join $::cibra::root spec spec.tcl]
+    }
+    set body [readdict $file]
     dict for {name entry} $body {
         foreach key {value unit} {
             if {![dict exists $entry $key]} {

@@ -298,12 +298,14 @@ proc cibra::sta::truth {function inputs} {
 }
 
 # The mapping plan of a library: abc with >= 3 combinational cell classes
-# (cells of one function, as ABC counts them), else techmap of $_NOT_ onto
-# the smallest inverter.  Returns {flow abc|techmap classes N inverter CELL
-# in PIN out PIN sequential 0|1}.
+# (cells of one function, as ABC counts them), with ABC's classic mapper
+# where the library has no buffer; else techmap of $_NOT_ onto the smallest
+# inverter.  Returns {flow abc|techmap classes N buffer 0|1 sequential 0|1}
+# and script S (abc) or inverter CELL in PIN out PIN (techmap).
 proc cibra::sta::plan {cells} {
     set classes [dict create]
     set inverters {}
+    set buffer 0
     set seq 0
     foreach c $cells {
         if {[dict get $c sequential]} { set seq 1; continue }
@@ -315,10 +317,15 @@ proc cibra::sta::plan {cells} {
         if {[llength $inputs] == 1 && $v eq "10"} {
             lappend inverters [list [dict get $c area] [dict get $c name] [lindex $inputs 0] $out]
         }
+        if {[llength $inputs] == 1 && $v eq "01"} { set buffer 1 }
     }
-    set plan [dict create classes [dict size $classes] sequential $seq]
+    set plan [dict create classes [dict size $classes] sequential $seq buffer $buffer]
     if {[dict size $classes] >= 3} {
         dict set plan flow abc
+        # ABC's default liberty script ends in &nf, which crashes (yosys
+        # 0.69: "ABC failed with status B", a SIGSEGV) on a library without
+        # a buffer; its classic mapper "map" warns and maps.
+        dict set plan script [expr {$buffer ? "" : {+strash;ifraig;scorr;dc2;dretime;strash;map;topo}}]
         return $plan
     }
     if {![llength $inverters]} {
@@ -344,7 +351,7 @@ proc cibra::sta::yosysmap {lib design top} {
     if {[dict get $plan flow] eq "abc"} {
         set map {}
         if {[dict get $plan sequential]} { lappend map "dfflibmap -liberty $libw" }
-        lappend map "abc -liberty $libw"
+        lappend map "abc -liberty $libw[expr {[dict get $plan script] ne "" ? " -script [dict get $plan script]" : ""}]"
         set techmap {}
     } else {
         set techmap [join [list \
@@ -405,7 +412,8 @@ proc cibra::sta::Leftover {file} {
 
 # The SDC values of timed paths: spec sdc_period, sdc_input_transition,
 # sdc_load, sdc_derate; units from the kit header (the Liberty's units).
-proc cibra::sta::sdcdict {{kit sky130A}} {
+proc cibra::sta::sdcdict {{kit {}}} {
+    set kit [cibra::kit::resolve $kit]
     set u [cibra::kit::unitscale [cibra::kit::header $kit]]
     return [dict create clock vclk \
         period [cibra::spec::get sdc_period] \
@@ -644,7 +652,9 @@ proc cibra::sta::Node {net} {
 # output loaded with the SDC's load.  Returns a dict like pathdelay's:
 # rise, fall (s, input threshold to output threshold), rise_input, fall_input,
 # dir.
-proc cibra::sta::pathsim {spice netlist top from to {kit sky130A} {corner tt_025C_1v80} {sdcdict {}}} {
+proc cibra::sta::pathsim {spice netlist top from to {kit {}} {corner {}} {sdcdict {}}} {
+    set kit [cibra::kit::resolve $kit]
+    set corner [cibra::kit::defaultcorner $kit $corner]
     if {$sdcdict eq ""} { set sdcdict [sdcdict $kit] }
     set v [verilog $netlist $top]
     foreach {port list} [list $from inputs $to outputs] {
@@ -652,8 +662,8 @@ proc cibra::sta::pathsim {spice netlist top from to {kit sky130A} {corner tt_025
             cibra::report::error BADNETLIST "$top has no [string range $list 0 end-1] $port (has: [dict get $v $list])"
         }
     }
-    set h [cibra::kit::header $kit]
-    set vdd [dict get [cibra::kit::corner $corner] vdd]
+    set h [cibra::kit::header $kit $corner]
+    set vdd [dict get [cibra::kit::corner $corner $kit] vdd]
     foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
                output_threshold_pct_fall slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
         set th($k) [expr {[dict get $h $k] / 100.0}]
@@ -675,9 +685,9 @@ proc cibra::sta::pathsim {spice netlist top from to {kit sky130A} {corner tt_025
     set lines {}
     foreach inst [dict get $v instances] {
         lassign $inst name cell pins
-        set sub [cibra::deck::subckt $spice $cell]
+        set sub [cibra::deck::cell $kit $spice $cell]
         set netmap [dict map {p net} $pins {Node $net}]
-        lappend lines [cibra::deck::instance $name [dict get $sub name] [dict get $sub pins] $netmap]
+        lappend lines [cibra::deck::instance $kit $name [dict get $sub name] [dict get $sub pins] $netmap]
     }
     set ties {}
     foreach p [dict get $v inputs] {
@@ -764,7 +774,9 @@ proc cibra::sta::pathgate {simulated timed} {
 # Time the path in OpenSTA and simulate it in ngspice; per output edge a
 # dict {simulated timed input err verdict}, plus verdict (pass only if both
 # pass), sdc and dirs.
-proc cibra::sta::pathcheck {libs spice netlist top from to {kit sky130A} {corner tt_025C_1v80}} {
+proc cibra::sta::pathcheck {libs spice netlist top from to {kit {}} {corner {}}} {
+    set kit [cibra::kit::resolve $kit]
+    set corner [cibra::kit::defaultcorner $kit $corner]
     set d [sdcdict $kit]
     set timed [pathdelay $libs $netlist $top $d $from $to]
     set sim [pathsim $spice $netlist $top $from $to $kit $corner $d]

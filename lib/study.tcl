@@ -1,30 +1,73 @@
 # study.tcl -- the main job: `cibra study`.
 #
-# On the default cell and kit: characterise, write the Liberty sample,
-# verify it against transistor runs, sign it off in OpenSTA and Yosys,
-# cross-check the kit's inverter from its netlist and its layout against
-# the shipped tables, run the SET study on a Load1 chain, and write
-# reports/figures.tsv with the reports made from it.  Progress lines go to
-# stderr; exit 1 if any gated figure failed.
+# On the drawn cell set (tests/cases/cells.txt) and the default kit:
+# characterise every cell, write the set's Liberty sample, verify it against
+# transistor runs, sign it off in OpenSTA and Yosys (a 3-bit adder mapped
+# onto it and timed), cross-check the kit's own cells from their netlist and
+# their layout against the shipped tables, run the SET study on a Load1
+# chain of the list's first cell, and write reports/figures.tsv with the
+# reports made from it.  Progress lines go to stderr; exit 1 if any gated
+# figure failed that UNMET.md does not list.
 
 namespace eval cibra::study {
-    # The study's plan: what is characterised, from which netlist, at which
-    # corner and with which RC.  corners derives the corner-RC pairs from it
-    # (tests/spec.test compares them with the spec's corner_rc).
-    variable plan {
-        {cell cibra_inv_1 netlist tests/cases/cibra_inv_1.sp source drawn corner tt_025C_1v80 rc none}
-        {cell sky130_fd_sc_hd__inv_1 netlist kit source plain corner tt_025C_1v80 rc none compare only}
-        {cell sky130_fd_sc_hd__inv_1 netlist layout source extracted corner tt_025C_1v80 rc extracted}
-    }
+    # The drawn cell set: one cell a line, "CELL" or "CELL matches CELL2"
+    # (sized so its worst-case drive matches CELL2's); netlist CELL.sp beside.
+    variable cellsfile [file join $::cibra::root tests cases cells.txt]
     variable steps 7
+}
+
+# The drawn cells: a list of dicts {cell netlist matches}.
+proc cibra::study::cells {{file {}}} {
+    variable cellsfile
+    if {$file eq ""} { set file $cellsfile }
+    set out {}
+    set lineno 0
+    foreach line [split [cibra::deck::slurp $file] \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {!([llength $words] == 1 || ([llength $words] == 3 && [lindex $words 1] eq "matches"))} {
+            cibra::report::error BADVALUE "$file line $lineno: \"$line\" is neither CELL nor CELL matches CELL2"
+        }
+        set cell [lindex $words 0]
+        lappend out [dict create cell $cell netlist [file join [file dirname $file] $cell.sp] \
+            matches [lindex $words 2]]
+    }
+    if {![llength $out]} {
+        cibra::report::error BADVALUE "$file lists no cell"
+    }
+    set names [lmap c $out {dict get $c cell}]
+    foreach c $out {
+        if {[dict get $c matches] ne "" && [dict get $c matches] ni $names} {
+            cibra::report::error BADVALUE "$file: [dict get $c cell] matches [dict get $c matches], which the list lacks"
+        }
+    }
+    return $out
+}
+
+# The study's plan: what is characterised, from which netlist, at which
+# corner and with which RC.  corners derives the corner-RC pairs from it
+# (tests/spec.test compares them with the spec's corner_rc).
+proc cibra::study::plan {kit corner} {
+    set out {}
+    foreach c [cells] {
+        lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $corner rc none]
+    }
+    foreach cell [cibra::kit::get $kit stdcells crosscheck] {
+        lappend out [dict create cell $cell netlist kit source plain corner $corner rc none compare only]
+        lappend out [dict create cell $cell netlist layout source extracted corner $corner rc extracted]
+    }
+    return $out
 }
 
 # Corner-RC pairs of the plan: {corner rc ...}; a corner whose RC comes from
 # layout is written CORNER@layout.  The plain kit netlist is compared only.
-proc cibra::study::corners {} {
-    variable plan
+proc cibra::study::corners {{kit {}} {corner {}}} {
+    set kit [cibra::kit::resolve $kit]
+    set corner [cibra::kit::defaultcorner $kit $corner]
     set out {}
-    foreach p $plan {
+    foreach p [plan $kit $corner] {
         if {[dict exists $p compare]} continue
         set c [dict get $p corner]
         if {[dict get $p rc] eq "extracted"} { append c @layout }
@@ -42,10 +85,11 @@ proc cibra::study::Step {what} {
 }
 
 proc cibra::study::cmd {argv} {
-    set o [cibra::flags::parse $argv {-kit sky130A -corner tt_025C_1v80 -out {}} {0 0}]
+    set o [cibra::flags::parse $argv {-kit {} -corner {} -out {}} {0 0}]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
-    set r [run [dict get $o kit] [dict get $o corner] $out]
+    set kit [cibra::kit::resolve [dict get $o kit]]
+    set r [run $kit [cibra::kit::defaultcorner $kit [dict get $o corner]] $out]
     puts "wrote [join [dict get $r files] {, }]"
     set known [unmet]
     set failed [lmap f [dict get $r failed] {expr {$f in $known ? [continue] : $f}}]
@@ -61,32 +105,37 @@ proc cibra::study::cmd {argv} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     cibra::kit::check $kit
-    cibra::kit::corner $corner
+    cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
     set a0 [dict get [cibra::runner::stats] analysis]
     cibra::figures::reset
     set files {}
-    set cell cibra_inv_1
-    set netlist [file join $::cibra::root tests cases cibra_inv_1.sp]
+    set cells [cells]
     set lib [file join $out liberty cibra_${corner}.lib]
     file mkdir [file dirname $lib]
 
-    Step "characterise $cell at $corner"
-    set c [cibra::char::characterise $netlist $cell $kit $corner]
-    cibra::liberty::write $lib cibra_$corner $kit $corner [list $c]
+    Step "characterise [llength $cells] cells at $corner"
+    set chars [cibra::char::cellset [lmap c $cells {list [dict get $c netlist] [dict get $c cell]}] $kit $corner]
+    cibra::liberty::write $lib cibra_$corner $kit $corner $chars
     lappend files $lib
+    Drive $cells $chars
 
     Step "verify $lib against transistor runs"
-    foreach r [cibra::verify::verify $lib $netlist $kit $corner] {
+    foreach r [cibra::verify::verify $lib [file dirname [dict get [lindex $cells 0] netlist]] $kit $corner] {
         dict with r {
-            set unit [expr {[string match *capacitance $entry] ? "F" : ($entry in {timing_sense function} ? "V" : "s")}]
+            switch -glob -- $entry {
+                *capacitance { set unit F }
+                *leakage_power { set unit W }
+                timing_sense - function { set unit V }
+                default { set unit s }
+            }
             cibra::figures::add verify.$cell.$arc.$entry $err $unit $limit max
         }
     }
 
-    Signoff $lib $netlist $kit $corner $out
+    Signoff $lib [lindex $cells 0] $kit $corner $out files
     Kit $kit $corner $out files
-    Set $netlist $cell $kit $corner
+    Set [dict get [lindex $cells 0] netlist] [dict get [lindex $cells 0] cell] $kit $corner
 
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set analysis [expr {[dict get [cibra::runner::stats] analysis] - $a0}]
@@ -96,36 +145,84 @@ proc cibra::study::run {kit corner out} {
     cibra::figures::add study.ngspice_runs [dict get [cibra::runner::stats] runs] count - report
     cibra::figures::add study.ngspice_runs_cached [dict get [cibra::runner::stats] cached] count - report
 
-    set tsv [cibra::figures::write [file join $out reports figures.tsv]]
+    set tsv [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
     lappend files $tsv {*}[Reports $tsv [file join $out reports]]
-    return [dict create files $files failed [cibra::figures::failed]]
+    return [dict create files [lsort $files] failed [cibra::figures::failed]]
 }
 
-# OpenSTA reads the Liberty with no warning; Yosys maps a small design onto
-# it and OpenSTA times the result; a two-stage path timed in OpenSTA agrees
+# The drive of each cell (from its DC session) and, for a cell sized to
+# match another's, the relative difference of each network, gated at
+# spec drive_match.
+proc cibra::study::Drive {cells chars} {
+    set by [dict create]
+    foreach c $chars { dict set by [dict get $c name] $c }
+    foreach c $cells {
+        set cell [dict get $c cell]
+        dict for {out nets} [dict get $by $cell drive] {
+            dict for {net i} $nets {
+                cibra::figures::add drive.$cell.$out.$net $i A - report
+                set m [dict get $c matches]
+                if {$m eq ""} continue
+                set ref [dict get $by $m drive $out $net]
+                cibra::figures::add drive.$cell.$out.$net.rel_to_$m [expr {abs($i - $ref) / $ref}] ratio \
+                    [cibra::spec::get drive_match] max
+            }
+        }
+    }
+}
+
+# OpenSTA reads the Liberty with no warning; Yosys maps small designs onto
+# it (inv4, and the 3-bit ripple adder) and OpenSTA times them, the adder's
+# worst path written to reports/; a two-stage path timed in OpenSTA agrees
 # with ngspice.
-proc cibra::study::Signoff {lib netlist kit corner out} {
-    Step "sign-off: OpenSTA reads $lib, Yosys maps, a two-stage path"
+proc cibra::study::Signoff {lib first kit corner out filesVar} {
+    upvar 1 $filesVar files
+    Step "sign-off: OpenSTA reads $lib, Yosys maps inv4 and adder3, OpenSTA times them, a two-stage path"
     Readcheck $lib
     set cases [file join $::cibra::root tests cases]
     set name [file rootname [file tail $lib]]
-    if {[catch {cibra::sta::yosysmap $lib [file join $cases inv4.v] inv4} mapped opts]} {
-        if {[lindex [dict get $opts -errorcode] 1] ne "UNMAPPED"} { return -options $opts $mapped }
-        regexp {x(\d+)} $mapped -> n
-        cibra::figures::add yosys.$name.inv4.foreign_cells [expr {[info exists n] ? $n : 1}] count 0 eq
-    } else {
-        cibra::figures::add yosys.$name.inv4.foreign_cells 0 count 0 eq
-        set t [cibra::sta::pathdelay $lib $mapped inv4 [cibra::sta::sdcdict $kit]]
-        foreach e {rise fall} {
-            cibra::figures::add sta.$name.inv4_mapped.arrival_$e [dict get $t $e] s - report
+    foreach {design top} {inv4.v inv4 adder3.v adder3} {
+        if {[catch {cibra::sta::yosysmap $lib [file join $cases $design] $top} mapped opts]} {
+            if {[lindex [dict get $opts -errorcode] 1] ne "UNMAPPED"} { return -options $opts $mapped }
+            set n 0
+            foreach {-> k} [regexp -all -inline { x(\d+)} $mapped] { incr n $k }
+            cibra::figures::add yosys.$name.$top.foreign_cells [expr {max($n, 1)}] count 0 eq
+            continue
+        }
+        cibra::figures::add yosys.$name.$top.foreign_cells 0 count 0 eq
+        set v [cibra::sta::verilog $mapped $top]
+        cibra::figures::add yosys.$name.$top.cells [llength [dict get $v instances]] count - report
+        set t [cibra::sta::pathdelay $lib $mapped $top [cibra::sta::sdcdict $kit]]
+        if {$top eq "adder3"} {
+            cibra::figures::add sta.$name.adder3.worst_arrival [expr {max([dict get $t rise], [dict get $t fall])}] s - report
+            lappend files [Pathreport [file join $out reports sta_adder3.md] $name $mapped $t]
+        } else {
+            foreach e {rise fall} {
+                cibra::figures::add sta.$name.${top}_mapped.arrival_$e [dict get $t $e] s - report
+            }
         }
     }
-    set r [cibra::sta::pathcheck $lib $netlist [file join $cases two_stage.v] two_stage a y $kit $corner]
+    set r [cibra::sta::pathcheck $lib [dict get $first netlist] [file join $cases two_stage.v] two_stage a y $kit $corner]
     foreach e {rise fall} {
         cibra::figures::add path.two_stage.${e}_err [expr {abs([dict get $r $e err])}] ratio [cibra::spec::get tol_path] max
         cibra::figures::add path.two_stage.${e}_simulated [dict get $r $e simulated] s - report
         cibra::figures::add path.two_stage.${e}_timed [dict get $r $e timed] s - report
     }
+}
+
+# The worst timed path of a mapped design as a short markdown report.
+proc cibra::study::Pathreport {file lib mapped t} {
+    set v [cibra::sta::verilog $mapped adder3]
+    set count [dict create]
+    foreach i [dict get $v instances] { dict incr count [lindex $i 1] }
+    set L [list "# adder3 on $lib: the worst path in OpenSTA" "" \
+        "\`tests/cases/adder3.v\` (\`assign {cout, s} = a + b + cin;\`) mapped by Yosys (synth, abc -liberty) onto the project's Liberty \`liberty/$lib.lib\` only: [join [lmap {c n} [lsort -stride 2 -index 0 $count] {string cat "$n $c"}] {, }]. Timed by OpenSTA under the spec's SDC (input transition, load, no derate); the worst arrival over both output edges, with its path:" \
+        "" "\`\`\`" [string trimright [dict get $t report]] "\`\`\`" "" "Made by \`./cibra study\`."]
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts $fh [join $L \n]
+    close $fh
+    return $file
 }
 
 # OpenSTA reads a Liberty: a figure of its warnings (0 to pass).
@@ -139,18 +236,20 @@ proc cibra::study::Readcheck {lib} {
     }
 }
 
-# The kit's inverter from its plain netlist and from its layout, against the
-# kit's shipped tables.
+# The kit's own cells (kits/KIT.tcl stdcells crosscheck) from their plain
+# netlist and from their layout, against the kit's shipped tables.
 proc cibra::study::Kit {kit corner out filesVar} {
     upvar 1 $filesVar files
-    set cell sky130_fd_sc_hd__inv_1
-    Step "kit cross-check: $cell plain and extracted against the shipped $corner tables"
-    set r [cibra::kitcompare::crosscheck $kit $cell $corner]
+    set cells [cibra::kit::get $kit stdcells crosscheck]
+    Step "kit cross-check: [join $cells {, }] plain and extracted against the shipped $corner tables"
+    set r [cibra::kitcompare::crosscheck $kit $cells $corner]
     dict for {source res} $r {
-        foreach row [cibra::kitcompare::figures $res $source] {
-            cibra::figures::add {*}$row
+        dict for {cell c} $res {
+            foreach row [cibra::kitcompare::figures $c $source] {
+                cibra::figures::add {*}$row
+            }
         }
-        Readcheck [dict get $res lib]
+        Readcheck [dict get $c lib]
     }
 }
 
@@ -233,11 +332,14 @@ proc cibra::study::Reports {tsv dir} {
     set rows [cibra::figures::read $tsv]
     set files {}
     lappend files [cibra::figures::markdown [file join $dir liberty.md] "Liberty: verify and sign-off" \
-        "The Liberty sample against fresh transistor-level runs at points between the index values (worst error per entry type; gate 5 % or 2 ps), read by OpenSTA, mapped by Yosys, and a two-stage path timed in OpenSTA against ngspice (gate 10 %)." \
+        "The cell set's Liberty sample against fresh transistor-level runs, one session per cell, at points between the index values (worst error per cell, arc and entry type; gate 5 % or 2 ps; capacitance and leakage 5 %), read by OpenSTA, mapped by Yosys, and a two-stage path timed in OpenSTA against ngspice (gate 10 %). The adder's worst path is in sta_adder3.md." \
         {verify. sta. yosys. path.} $rows]
+    lappend files [cibra::figures::markdown [file join $dir cells.md] "The drawn cells: drive" \
+        "Each drawn cell's weakest pull-up and pull-down current per output (|Vgs| = |Vds| = VDD, from its DC session); the NAND2 and NOR2 are sized to match the x1 inverter (gate: spec drive_match). The weakest sets the cell's load index (spec load_rule)." \
+        {drive.} $rows]
     lappend files [cibra::figures::markdown [file join $dir kit.md] "Kit cross-check" \
-        "sky130_fd_sc_hd__inv_1 characterised by Cibra from the kit's plain netlist and from Magic's extraction of its layout, against the kit's shipped tt_025C_1v80 tables: median relative error per table type (gates 25 % plain, 10 % extracted)." \
-        {kit.} $rows]
+        "The kit's cells characterised by Cibra from the kit's plain netlist and from Magic's extraction of their layout, against the kit's shipped tables of the same corner at our index points: median of |relative error| per cell and table type (gates 25 % plain, 10 % extracted), the signed median (+ ours slower or larger), and the pin capacitance error." \
+        {kit_} $rows]
     lappend files [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
         "Critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths along a Load1 chain against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported)." \
         {set. qcrit. chain. model. seegen.} $rows]

@@ -11,8 +11,8 @@
 namespace eval cibra::verify {}
 
 proc cibra::verify::cmd {argv} {
-    set o [cibra::flags::parse $argv {-netlist required -kit sky130A -corner {}} {1 1}]
-    set rows [verify [lindex [dict get $o args] 0] [dict get $o netlist] [dict get $o kit] [dict get $o corner]]
+    set o [cibra::flags::parse $argv {-netlist required -kit {} -corner {}} {1 1}]
+    set rows [verify [lindex [dict get $o args] 0] [dict get $o netlist] [cibra::kit::resolve [dict get $o kit]] [dict get $o corner]]
     puts [format "%-22s %-10s %-22s %12s %12s %6s %s" cell arc entry worst_err limit points verdict]
     set bad 0
     foreach r $rows {
@@ -96,84 +96,79 @@ proc cibra::verify::netlistfor {where cell} {
 
 proc cibra::verify::verify {libfile netlists kit corner} {
     set lib [cibra::liberty::read $libfile]
+    set cells [cibra::liberty::children $lib cell]
+    if {![llength $cells]} {
+        cibra::report::error BADLIB "$libfile holds no cell: nothing to verify"
+    }
     if {$corner eq ""} {
         set corner [cibra::liberty::attr $lib default_operating_conditions]
     }
-    set c [cibra::kit::corner $corner]
+    if {$corner eq ""} {
+        cibra::report::error BADLIB "$libfile names no default_operating_conditions; give --corner"
+    }
+    set c [cibra::kit::corner $corner $kit]
     set vdd [dict get $c vdd]
-    set header [cibra::kit::header $kit]
+    set header [cibra::kit::header $kit $corner]
     # Our reader's values are in the library's units; convert to SI.
     set units [cibra::kit::unitscale [dict create time_unit [cibra::liberty::attr $lib time_unit] \
-        capacitive_load_unit [cibra::liberty::attr $lib capacitive_load_unit]]]
-    set ts [dict get $units time]
-    set cs [dict get $units cap]
+        capacitive_load_unit [cibra::liberty::attr $lib capacitive_load_unit] \
+        leakage_power_unit [cibra::liberty::attr $lib leakage_power_unit [dict get $header leakage_power_unit]]]]
     set templates [cibra::liberty::templates $lib]
-    set rows {}
-    foreach cellg [cibra::liberty::children $lib cell] {
+    # Plan every cell's session, run them side by side, then judge.
+    set plans {}
+    set jobs {}
+    foreach cellg $cells {
         set cell [lindex [dict get $cellg args] 0]
-        set netlist [netlistfor $netlists $cell]
-        lappend rows {*}[Cell $cellg $cell $netlist $kit $corner $vdd $header $templates $ts $cs]
+        set plan [Plan $cellg $cell [netlistfor $netlists $cell] $kit $corner $vdd $header $templates $units]
+        lappend plans $plan
+        lappend jobs [dict get $plan job]
+    }
+    set rows {}
+    foreach plan $plans run [cibra::runner::batch $jobs] {
+        lappend rows {*}[Judge $plan {*}$run $vdd $header $units]
     }
     return [lsort -index 1 [lsort -index 3 [lsort -index 5 $rows]]]
 }
 
 # Index values of an arc's first table, in SI: {index_1 index_2}.
-proc cibra::verify::Index {arc ts cs} {
+proc cibra::verify::Index {arc units} {
     set t [lindex [dict values [dict get $arc tables]] 0]
-    return [list [lmap v [dict get $t index_1] {expr {$v * $ts}}] [lmap v [dict get $t index_2] {expr {$v * $cs}}]]
+    return [list [lmap v [dict get $t index_1] {expr {$v * [dict get $units time]}}] \
+        [lmap v [dict get $t index_2] {expr {$v * [dict get $units cap]}}]]
 }
 
 proc cibra::verify::Row {cell arc entry err limit points verdict} {
     return [dict create cell $cell arc $arc entry $entry err $err limit $limit points $points verdict $verdict]
 }
 
-proc cibra::verify::Cell {cellg cell netlist kit corner vdd header templates ts cs} {
-    set rows {}
-    # 1. Function: the Liberty's against the simulated truth table.
-    set truth [cibra::char::truth $netlist $cell $kit $corner]
-    set inputs [dict get $truth inputs]
-    foreach out [dict get $truth outputs] {
-        set pin [lindex [lmap p [cibra::liberty::children $cellg pin] {
-            expr {[lindex [dict get $p args] 0] eq $out ? $p : [continue]}}] 0]
-        if {$pin eq ""} {
-            cibra::report::error BADLIB "cell $cell has no pin $out, which its netlist drives"
-        }
-        set worst 0.0
-        set n 0
-        dict for {k outs} [dict get $truth table] {
-            set levels {}
-            set i 0
-            foreach p $inputs { dict set levels $p [expr {($k >> $i) & 1}]; incr i }
-            set lv [evalfunction [cibra::liberty::attr $pin function] $levels]
-            set err [expr {abs($lv - [dict get $outs $out]) * $vdd}]
-            set worst [expr {max($worst, $err)}]
-            incr n
-        }
-        set limit [expr {[cibra::spec::get tol_rel] * $vdd}]
-        lappend rows [Row $cell $out function $worst $limit $n [expr {$worst <= $limit ? "PASS" : "FAIL"}]]
+proc cibra::verify::Pin {cellg name} {
+    foreach p [cibra::liberty::children $cellg pin] {
+        if {[lindex [dict get $p args] 0] eq $name} { return $p }
     }
-    # 2. Arcs as simulated (sense from the truth table, not from the Liberty).
+    return {}
+}
+
+# Plan one cell's verify session, on the cell's deck: its DC points (levels,
+# supply and ground currents, no drive), then every Liberty arc at points
+# between the index values (sense: the settled output after each edge),
+# then every input pin's capacitance at a slew and load no table used.
+# The cell's DC session of characterisation (cached) gives the arcs as the
+# netlist has them and the settling time.
+proc cibra::verify::Plan {cellg cell netlist kit corner vdd header templates units} {
+    set truth [cibra::char::truth $netlist $cell $kit $corner]
+    set sub [dict get $truth sub]
+    set inputs [dict get $truth inputs]
+    set outputs [dict get $truth outputs]
+    set idrive [dict get $truth idrive]
     set simarcs [cibra::char::arcs $truth]
     set libarcs [cibra::liberty::arcs $cellg $templates]
-    set sub [cibra::deck::subckt $netlist $cell]
-    # 3. Pin capacitance at a slew and load no fit used, measured in the
-    # session of the pin's first arc (or its own where the Liberty lacks it).
-    set caps [dict create]
-    foreach pin $inputs {
-        set sa {}
-        foreach a $simarcs { if {[dict get $a from] eq $pin} { set sa $a; break } }
-        set pg [lindex [lmap p [cibra::liberty::children $cellg pin] {
-            expr {[lindex [dict get $p args] 0] eq $pin ? $p : [continue]}}] 0]
-        if {$pg eq ""} { cibra::report::error BADLIB "cell $cell has no pin $pin" }
-        lassign [Index [lindex $libarcs 0] $ts $cs] i1 i2
-        set n [llength $i1]
-        set slew [expr {sqrt([lindex $i1 [expr {$n / 2 - 1}]] * [lindex $i1 [expr {$n / 2}]])}]
-        set load [expr {sqrt([lindex $i2 1] * [lindex $i2 2])}]
-        dict set caps $pin [dict create arc $sa pg $pg \
-            lines [cibra::control::pincap $pin [list $slew] $load $header $vdd]]
+    foreach out $outputs {
+        if {[Pin $cellg $out] eq ""} {
+            cibra::report::error BADLIB "cell $cell has no pin $out, which its netlist drives"
+        }
     }
-    set jobs {}
-    set plan {}
+    set body [list [cibra::control::dc $inputs $outputs $vdd 0]]
+    set arcs {}
     foreach la $libarcs {
         set from [dict get $la from]
         set to [dict get $la to]
@@ -184,42 +179,113 @@ proc cibra::verify::Cell {cellg cell netlist kit corner vdd header templates ts 
         if {$sa eq ""} {
             cibra::report::error BADLIB "cell $cell: arc $from -> $to of the Liberty does not exist in the netlist"
         }
-        lassign [Index $la $ts $cs] i1 i2
+        lassign [Index $la $units] i1 i2
         set pts [points $i1 $i2]
-        set body [cibra::control::arcpoints $sa $pts $header $vdd p]
-        set cap {}
-        if {[dict exists $caps $from] && [dict get $caps $from arc] eq $sa} {
-            append body \n [dict get $caps $from lines]
-            set cap [list $from [dict get $caps $from pg]]
-            dict unset caps $from
+        lappend body [cibra::control::arcpoints $sa $pts $header $vdd $idrive p]
+        lappend arcs [list $la $sa $pts]
+    }
+    if {![llength $arcs]} {
+        cibra::report::error BADLIB "cell $cell has no timing arc to verify"
+    }
+    set caps {}
+    foreach pin $inputs {
+        set pg [Pin $cellg $pin]
+        if {$pg eq ""} { cibra::report::error BADLIB "cell $cell has no pin $pin" }
+        set sa {}
+        foreach a $simarcs { if {[dict get $a from] eq $pin} { set sa $a; break } }
+        lassign [Index [lindex $libarcs 0] $units] i1 i2
+        set n [llength $i1]
+        set slew [expr {sqrt([lindex $i1 [expr {$n / 2 - 1}]] * [lindex $i1 [expr {$n / 2}]])}]
+        set load [expr {sqrt([lindex $i2 1] * [lindex $i2 2])}]
+        lappend body [cibra::control::pincap $sa [list $slew] $load $header $vdd $idrive]
+        lappend caps [list $pin $pg]
+    }
+    set deck [cibra::deck::celldeck $kit $corner $sub verify]
+    set job [list verify_$cell $deck [cibra::control::script [join $body \n]] \
+        [dict create cell $cell purpose verify netlist [file normalize $netlist] \
+             arcs [lmap a $arcs {list [dict get [lindex $a 1] from] [dict get [lindex $a 1] to] [lindex $a 2]}]]]
+    return [dict create cell $cell cellg $cellg inputs $inputs outputs $outputs arcs $arcs caps $caps job $job]
+}
+
+# Judge one cell's verify session: rows {cell arc entry err limit points verdict}.
+proc cibra::verify::Judge {plan dir text vdd header units} {
+    set cell [dict get $plan cell]
+    set cellg [dict get $plan cellg]
+    set inputs [dict get $plan inputs]
+    set outputs [dict get $plan outputs]
+    set rows {}
+    set vlimit [expr {[cibra::spec::get tol_rel] * $vdd}]
+    set margin [cibra::spec::get logic_margin]
+    # 1. Function: the Liberty's against the levels of this session's DC points.
+    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs $outputs 0]]
+    set nk [expr {1 << [llength $inputs]}]
+    foreach out $outputs {
+        set function [cibra::liberty::attr [Pin $cellg $out] function]
+        set worst 0.0
+        for {set k 0} {$k < $nk} {incr k} {
+            set levels {}
+            set i 0
+            foreach p $inputs { dict set levels $p [expr {($k >> $i) & 1}]; incr i }
+            set lv [expr {[evalfunction $function $levels] ? $vdd : 0.0}]
+            set sim [dict get $dc [cibra::measure::name dcout $out c$k]]
+            set worst [expr {max($worst, abs($lv - $sim))}]
         }
-        set deck [cibra::char::Deck $kit $corner $netlist $sub $sa verify]
-        lappend jobs [list verify_${cell}_${from}_$to $deck [cibra::control::script $body] \
-            [dict create cell $cell arc $sa points $pts purpose verify netlist [file normalize $netlist]]]
-        lappend plan [list $la $sa $pts $cap]
+        lappend rows [Row $cell $out function $worst $vlimit $nk [expr {$worst <= $vlimit ? "PASS" : "FAIL"}]]
     }
-    dict for {pin c} $caps {
-        set deck [cibra::char::Deck $kit $corner $netlist $sub [dict get $c arc] verify]
-        lappend jobs [list verifycap_${cell}_$pin $deck [cibra::control::script [dict get $c lines]] \
-            [dict create cell $cell pin $pin purpose verifycap]]
-        lappend plan [list pin {} {} [list $pin [dict get $c pg]]]
+    # 2. Leakage: each leakage_power against the ground-side current of the
+    # states its `when` holds in, times VDD; cell_leakage_power against the
+    # mean over all states.  Relative limit only: leakage has no 2 ps.
+    set ps [dict get $units power]
+    set sims {}
+    for {set k 0} {$k < $nk} {incr k} {
+        lappend sims [expr {[dict get $dc [cibra::measure::name igs GND c$k]] * $vdd}]
     }
-    set results [cibra::runner::batch $jobs]
-    foreach p $plan r $results {
-        lassign $r dir text
-        lassign $p la sa pts cap
-        if {$cap ne ""} {
-            lassign $cap pin pg
-            set names [list [cibra::measure::name qin_rise $pin c0] [cibra::measure::name qin_fall $pin c0]]
-            set v [cibra::measure::collect $dir $text $names]
-            foreach edge {rise fall} name $names {
-                set sim [expr {abs([dict get $v $name]) / $vdd}]
-                set libv [expr {[cibra::liberty::attr $pg ${edge}_capacitance [cibra::liberty::attr $pg capacitance]] * $cs}]
-                lassign [gate $sim $libv [cibra::spec::get tol_rel] 0] verdict err limit
-                lappend rows [Row $cell $pin ${edge}_capacitance $err $limit 1 $verdict]
+    set groups [cibra::liberty::children $cellg leakage_power]
+    set power cell
+    if {[llength $groups]} {
+        set power [cibra::liberty::attr [lindex $groups 0] related_pg_pin cell]
+        set worst {}
+        foreach g $groups {
+            set when [cibra::liberty::attr $g when]
+            set libv [expr {[cibra::liberty::attr $g value] * $ps}]
+            set match {}
+            for {set k 0} {$k < $nk} {incr k} {
+                set levels {}
+                set i 0
+                foreach p $inputs { dict set levels $p [expr {($k >> $i) & 1}]; incr i }
+                if {$when eq "" || [evalfunction $when $levels]} { lappend match [lindex $sims $k] }
             }
+            if {![llength $match]} {
+                cibra::report::error BADLIB "cell $cell: leakage_power when \"$when\" holds in no input state"
+            }
+            set g [gate [expr {[tcl::mathop::+ {*}$match] / [llength $match]}] $libv [cibra::spec::get tol_rel] 0]
+            if {$worst eq "" || [lindex $g 1] / [lindex $g 2] > [lindex $worst 1] / [lindex $worst 2]} { set worst $g }
         }
-        if {$la eq "pin"} continue
+        lassign $worst verdict err limit
+        lappend rows [Row $cell $power leakage_power $err $limit [llength $groups] $verdict]
+    }
+    set cl [cibra::liberty::attr $cellg cell_leakage_power]
+    if {$cl ne ""} {
+        lassign [gate [expr {[tcl::mathop::+ {*}$sims] / $nk}] [expr {$cl * $ps}] [cibra::spec::get tol_rel] 0] verdict err limit
+        lappend rows [Row $cell $power cell_leakage_power $err $limit $nk $verdict]
+    }
+    # 3. Pin capacitance.
+    foreach c [dict get $plan caps] {
+        lassign $c pin pg
+        set names [list [cibra::measure::name qin_rise $pin c0] [cibra::measure::name qin_fall $pin c0]]
+        set v [cibra::measure::collect $dir $text $names]
+        foreach edge {rise fall} name $names {
+            set sim [expr {abs([dict get $v $name]) / $vdd}]
+            set libv [expr {[cibra::liberty::attr $pg ${edge}_capacitance [cibra::liberty::attr $pg capacitance]] * [dict get $units cap]}]
+            lassign [gate $sim $libv [cibra::spec::get tol_rel] 0] verdict err limit
+            lappend rows [Row $cell $pin ${edge}_capacitance $err $limit 1 $verdict]
+        }
+    }
+    # 4. Arcs: timing_sense and the four tables.
+    set ts [dict get $units time]
+    set cs [dict get $units cap]
+    foreach a [dict get $plan arcs] {
+        lassign $a la sa pts
         set where [dict get $sa from]_to_[dict get $sa to]
         set names {}
         for {set k 0} {$k < [llength $pts]} {incr k} {
@@ -242,9 +308,7 @@ proc cibra::verify::Cell {cellg cell netlist kit corner vdd header templates ts 
                 set worst [expr {max($worst, abs($got - $expect))}]
             }
         }
-        set limit [expr {[cibra::spec::get tol_rel] * $vdd}]
-        lappend rows [Row $cell $where timing_sense $worst $limit [expr {2 * [llength $pts]}] [expr {$worst <= $limit ? "PASS" : "FAIL"}]]
-        # Tables.
+        lappend rows [Row $cell $where timing_sense $worst $vlimit [expr {2 * [llength $pts]}] [expr {$worst <= $vlimit ? "PASS" : "FAIL"}]]
         foreach q {cell_rise cell_fall rise_transition fall_transition} {
             if {![dict exists $la tables $q]} {
                 lappend rows [Row $cell $where $q Inf 0 0 FAIL]

@@ -76,10 +76,34 @@ slew_min {value 0.01e-9 unit s
     reason "smallest input_net_transition: the kit header's driver waveform starts at 0.01 ns"}
 slew_max {value 0.5e-9 unit s
     reason "largest input_net_transition and max_transition. Measured: with the kit's 1.5 ns (and 0.18 pF), bilinear interpolation of our 7 x 7 cell_rise/cell_fall missed the 5% or 2 ps gate by up to 5.5% at mid-grid points; 0.5 ns and 0.05 pF keep every off-grid point within it"}
-load_min {value 0.0005e-12 unit F
-    reason "smallest total_output_net_capacitance, about one wire stub"}
-load_max {value 0.05e-12 unit F
-    reason "largest total_output_net_capacitance and max_capacitance: about 30 inputs of the inverter, where its output transition is near max_transition (0.5 ns)"}
+load_span {value 100 unit ratio
+    reason "issue 5: each cell's total_output_net_capacitance index spans this ratio, smallest to largest, 7 points geometric as the kit's (issue 2 used 0.0005 to 0.05 pF for the x1 inverter, the same span)"}
+load_rule {value {idrive x slew_max / VDD} unit F
+    reason "issue 5: a cell's largest total_output_net_capacitance (and max_capacitance) is the load its weakest drive current (measured in the DC session, |Vgs| = |Vds| = VDD, the weaker of pull-up and pull-down over all input states) swings through VDD in max_transition, rounded to two significant digits; the smallest is load_span times less. The x6 inverter so gets six times the load of the x1; measured on cibra_inv_1 (pull-up 156.6 uA at tt_025C_1v80) it gives 0.043 pF, beside the 0.05 pF issue 2 chose by hand, and its output transition reaches max_transition there"}
+settle_charge {value 5 unit count
+    reason "issue 5: after an input edge's ramp a timing tran waits 5 times C x VDD / idrive (the time the cell's weakest drive current takes to swing the load through VDD), then settle_fixed, before the next edge. Measured on cibra_inv_1: table values equal to the last digit with issue 2's longer wait (4 ramps + load x 2e5 + 2 ns)"}
+settle_fixed {value 0.5e-9 unit s
+    reason "issue 5: the fixed part of the settling time (settle_charge)"}
+sweep_tmax_ramp {value 0.005 unit ratio
+    reason "issue 5: the largest time step of a timing tran is (ramp + C x VDD / idrive) x 0.005 + sweep_tmax_floor: in proportion to the slower of the input's ramp and the output's swing. Measured against a fixed 0.25 ps step: cibra_inv_1's 196 table values within 0.3 % or 0.13 ps (ramp term alone; issue 2's fixed 1 ps step: 0.7 % or 0.04 ps), cibra_nand2_1's 392 within 0.22 % at half the analysis time of the ramp term alone; ramp/40 missed by 4.2 % and ramp/10 by 81 % (fall_transition at the slowest ramp and smallest load)"}
+sweep_tmax_floor {value 0.5e-12 unit s
+    reason "issue 5: the floor of the largest time step (sweep_tmax_ramp)"}
+leak_gmin {value 1e-18 unit S
+    reason "issue 5: gmin of every cell deck. ngspice's default 1e-12 S adds 1.8 pA per junction at 1.8 V: cibra_inv_1's output-high leakage read 1.84 pA with it, 43.8 fA with 1e-15 and 42.0 fA with 1e-18; delays do not move"}
+dc_open {value 1e18 unit ohm
+    reason "issue 5: RF_OUT in the cell deck when the output is free: 1.8e-18 A at most. Measured: at 1e15 ohm its 1.8 fA made the supply and ground leakage of cibra_inv_1's output-high state (42 fA) differ by 4.3 %"}
+dc_short {value 1e-3 unit ohm
+    reason "issue 5: RF_OUT when the forcing source holds the output at a rail to measure the drive current"}
+inv_nmos_w {value {0.42 0.84 2.52} unit um
+    reason "issue 5: the three inverters x1, x2, x6 (cibra_inv_1, _2, _6): the first document's NMOS 0.3, 0.6 and 1.8 um in the same ratios 1:2:6, from the kit's minimum 0.42 um; PMOS twice NMOS (pmos_ratio)"}
+inv_wide_factor {value 1.2 unit ratio
+    reason "issue 5: the unbalanced chain's inverter cibra_inv_1p2 has both transistors 1.2 times cibra_inv_1's: NMOS 0.504 um, PMOS 1.008 um (the statement's words; not a number the spec test checks, since 1.2 stands in the statement as prose: 'an inverter whose transistors are 1.2 times wider')"}
+nand2_nmos_w {value 0.68 unit um
+    reason "issue 5: the NAND2's two series NMOS, sized so the stack's current at |Vgs| = |Vds| = VDD matches cibra_inv_1's pull-down (185.4 uA at tt_025C_1v80) on a 0.01 um grid: 186.2 uA (+0.4 %). The textbook 2 x 0.42 = 0.84 um gives 239.4 uA (+29 %): velocity saturation makes a stack stronger than half. Its PMOS are 0.84 um each, cibra_inv_1's, since one alone is the worst-case pull-up"}
+nor2_pmos_w {value 1.83 unit um
+    reason "issue 5: the NOR2's two series PMOS, sized so the stack's current matches cibra_inv_1's pull-up (156.6 uA at tt_025C_1v80) on a 0.01 um grid: 156.9 uA (+0.2 %). The textbook 2 x 0.84 = 1.68 um gives 143.9 uA (-8 %): the upper device's body effect weakens the stack. Its NMOS are 0.42 um each, cibra_inv_1's, since one alone is the worst-case pull-down"}
+drive_match {value 0.02 unit ratio
+    reason "issue 5: the NAND2's and NOR2's worst-case pull-up and pull-down currents, measured in their DC sessions, match cibra_inv_1's within 2 % (the 0.01 um sizing grid moves the current by about 1 %)"}
 logic_margin {value 0.1 unit ratio
     reason "a DC output level is a logic 1 above 90% of the supply and a 0 below 10%; between, the truth table is an error, never a guess"}
 verify_points {value 3 unit count
@@ -116,3 +140,9 @@ k_grid {value {0.1 4.0 391} unit {lo hi count}
     reason "k is fitted by a grid of 391 values from 0.1 to 4.0 (step 0.01, k tp steps of about 0.2 ps), ties going to the value nearest k_start"}
 region2_first_stage {value 2 unit stages
     reason "the region-2 gate is reported as two figures, each gated at 5% or 2 ps: the stages from the second after the struck node on (chain.*.region2.*) and the two stages nearest the strike (chain.*.region2_near_strike.*). Measured on the Load1 chain of cibra_inv_1 (tt_025C_1v80, tb 360 ps): the struck node's trailing edge is the strike current's tau_beta tail, not a gate's edge, giving 8 to 58 ps of extra broadening on the next stage while |dtp| < 0.75 ps; the stage after it still carries that slow edge; from there on every region-2 error is under 2 ps. The near-strike figure is unmet and stands in UNMET.md"}
+
+# ---- benchmarks (scripts/bench_*.tcl) -----------------------------------------------
+bench_liberty_ratio {value 20 unit ratio
+    reason "issue 5: the goal for the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores (issue 2 measured 13x on the inverter)"}
+bench_equal {value 1e-6 unit ratio
+    reason "issue 5: a benchmark's peer run must give the same values as ours: the same control text for one point, so only the printed digits may differ"}

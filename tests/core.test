@@ -2,9 +2,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 test report-1 {an error carries its ID and exit kind} -body {
-    catch {cibra::report::error NOKIT "nokit: foo"} msg opts
+    catch {cibra::report::error NOKIT "nokit: nokit"} msg opts
     list $msg [dict get $opts -errorcode]
-} -result {{NOKIT: nokit: foo} {CIBRA NOKIT 2}}
+} -result {{NOKIT: nokit: nokit} {CIBRA NOKIT 2}}
 
 test report-2 {an unknown ID is itself an error} -body {
     catch {cibra::report::error NOSUCH "x"} msg
@@ -50,10 +50,67 @@ test corner-4 {an unknown process} -body {
     lindex [cibra_error {cibra::kit::corner xx_025C_1v80}] 0
 } -result BADCORNER
 
+test corner-5 {the supply the kit's devices are rated for: just inside and just past each end} -body {
+    lmap c {tt_025C_1v95 tt_025C_1v96 tt_025C_0v30 tt_025C_0v29} {lindex [cibra_error {cibra::kit::corner $c sky130A}] 0}
+} -result {OK BADCORNER OK BADCORNER}
+
+test corner-6 {a 9.99 V corner of 1.8 V devices is bad input, exit 2, before any simulation} -body {
+    cibra_cli liberty $::cases/cibra_inv_1.sp -cell cibra_inv_1 -corner tt_025C_9v99 -o [file join [temporaryDirectory] never.lib]
+} -result {2 {BADCORNER: corner "tt_025C_9v99": supply 9.99 V lies outside the 0.3 to 1.95 V the devices of kit sky130A are rated for}}
+
 test kit-1 {an unknown kit is nokit, exit 2} -body {
-    cibra_cli liberty $::cases/cibra_inv_1.sp -cell cibra_inv_1 -kit ihp-sg13g2 -o /dev/null
-} -result {2 {nokit: ihp-sg13g2
-NOKIT: nokit: ihp-sg13g2}}
+    cibra_cli liberty $::cases/cibra_inv_1.sp -cell cibra_inv_1 -kit nokit -o /dev/null
+} -result {2 {nokit: nokit
+NOKIT: nokit: nokit}}
+
+test kit-1b {the kits are the kit files; the default kit and corner are the kit file's} -body {
+    list [cibra::kit::known] [cibra::kit::default] [cibra::kit::defaultcorner [cibra::kit::default]] \
+        [cibra::kit::modellines sky130A tt]
+} -result [list sky130A sky130A tt_025C_1v80 ".lib [file join [cibra::kit::pdkroot] sky130A libs.tech combined sky130.lib.spice] tt"]
+
+test kit-1c {the engine under lib/ names no kit, device or pin of a kit} -body {
+    set bad {}
+    foreach f [lsort [glob [file join $::cibra::root lib *.tcl]]] {
+        set fh [open $f]; set n 0
+        foreach line [split [read $fh] \n] {
+            incr n
+            if {[regexp {sky130|VPWR|VGND|VPB|VNB|nfet_01v8|pfet_01v8|tt_025C_1v80} $line]} { lappend bad [file tail $f]:$n }
+        }
+        close $fh
+    }
+    set bad
+} -result {}
+
+test kit-1d {a kit file lacking a fact, or naming another kit, is refused} -body {
+    set full [cibra::spec::readdict [file join $::cibra::root kits sky130A.tcl]]
+    set f1 [makeFile [dict remove $full devices] nodevices.tcl]
+    set f2 [makeFile [dict set full name other] other.tcl]
+    list [cibra_error {cibra::kit::readfile $f1 sky130A}] [cibra_error {cibra::kit::readfile $f2 sky130A}]
+} -result [list [list BADSPEC "BADSPEC: kit file [file join [temporaryDirectory] nodevices.tcl] has no \"devices\""] \
+    [list BADSPEC "BADSPEC: kit file [file join [temporaryDirectory] other.tcl] names kit \"other\", not sky130A"]]
+
+test kit-device-1 {a device below the kit's minimum W is refused before any simulation, naming it and its W} -setup {
+    set ::env(CIBRA_RUNS) [makeDirectory runs-devmin]
+} -body {
+    set f [makeFile ".subckt narrow A VGND VNB VPB VPWR Y\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.41 l=0.15\nXMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends\n" narrow.sp]
+    list [cibra_cli liberty $f -cell narrow -o [file join [temporaryDirectory] narrow.lib]] \
+        [glob -nocomplain -directory $::env(CIBRA_RUNS) *]
+} -cleanup {
+    unset ::env(CIBRA_RUNS)
+} -result [list [list 2 "BADNETLIST: narrow in [file join [temporaryDirectory] narrow.sp]: device XMN (sky130_fd_pr__nfet_01v8) has W = 0.41 um, below the kit's minimum 0.42 um"] {}]
+
+test kit-device-2 {the minimum itself passes; L below the minimum fails; another kind of card is not checked} -body {
+    set ok [makeFile ".subckt edge A VGND VNB VPB VPWR Y\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXR Y A sub4\n.ends\n" edge.sp]
+    set short [makeFile ".subckt short A VGND VNB VPB VPWR Y\nXMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.14\n.ends\n" short.sp]
+    list [dict get [cibra::deck::cell sky130A $ok edge] name] \
+        [cibra_error {cibra::deck::cell sky130A $short short}]
+} -result [list edge [list BADNETLIST "BADNETLIST: short in [file join [temporaryDirectory] short.sp]: device XMP (sky130_fd_pr__pfet_01v8_hvt) has L = 0.14 um, below the kit's minimum 0.15 um"]]
+
+test kit-device-3 {the kit's own netlist (650000u, 1e+06u) reads in um} -body {
+    lmap d [cibra::deck::devices [cibra::deck::subckt [cibra::kit::cellnetlist sky130A] sky130_fd_sc_hd__nand2_1]] {
+        list [dict get $d model] [dict get $d w] [dict get $d l]
+    }
+} -result {{sky130_fd_pr__pfet_01v8_hvt 1.0 0.15} {sky130_fd_pr__pfet_01v8_hvt 1.0 0.15} {sky130_fd_pr__nfet_01v8 0.65 0.15} {sky130_fd_pr__nfet_01v8 0.65 0.15}}
 
 test kit-2 {the header is the kit's: units and thresholds} -body {
     set h [cibra::kit::header sky130A]

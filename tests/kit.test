@@ -11,11 +11,11 @@ set ::kt_corner tt_025C_1v80
 # ---- pure Tcl: numbers, area, the gate -------------------------------------------
 
 test kit-number-1 {SPICE numbers with suffixes, as the kit and Magic write them} -body {
-    lmap t {650000u 1e+06u 0.65 0.01774f 2.52 1meg 3p} {cibra::layout::number $t}
+    lmap t {650000u 1e+06u 0.65 0.01774f 2.52 1meg 3p} {cibra::deck::number $t}
 } -match tolerance -result {{0.65 1.0 0.65 1.774e-17 2.52 1e6 3e-12} 1e-12}
 
 test kit-number-2 {a word that is no number} -body {
-    cibra_error {cibra::layout::number w=1}
+    cibra_error {cibra::deck::number w=1}
 } -result {BADNETLIST {BADNETLIST: "w=1" is not a SPICE number}}
 
 test kit-area-1 {area from FIXED_BBOX: 276 x 544 half-lambda units of 0.005 um} -body {
@@ -113,10 +113,11 @@ test kit-gate-verdicts {verdicts beside the medians} -body {
     cibra::kitcompare::verdicts {cell_rise 0.1 cell_fall 0.100001} 0.1
 } -result {cell_rise pass cell_fall fail}
 
-test kit-figures {figure rows of a result: gated medians, reported pin errors} -body {
-    cibra::kitcompare::figures {medians {cell_rise 0.2 cell_fall 0.05} limit 0.25
+test kit-figures {figure rows of a result: gated medians, reported signed medians and pin errors, named by the kit cell} -body {
+    cibra::kitcompare::figures {cell k_inv medians {cell_rise 0.2 cell_fall 0.05} limit 0.25
+        tables {cell_rise {signed -0.2} cell_fall {signed 0.05}}
         pins {A {rise_capacitance {ours 2.1 kit 2.0 error 0.05}}}} plain
-} -result {{kit_median.plain.cell_rise 0.2 ratio 0.25 max} {kit_median.plain.cell_fall 0.05 ratio 0.25 max} {kit_pin_error.plain.a.rise_capacitance 0.05 ratio - report}}
+} -result {{kit_median.plain.k_inv.cell_rise 0.2 ratio 0.25 max} {kit_median.plain.k_inv.cell_fall 0.05 ratio 0.25 max} {kit_signed.plain.k_inv.cell_rise -0.2 ratio - report} {kit_signed.plain.k_inv.cell_fall 0.05 ratio - report} {kit_pin_error.plain.k_inv.a.rise_capacitance 0.05 ratio - report}}
 
 test kit-gate-nan {a median that is no number is no pass} -body {
     cibra_error {cibra::kitcompare::gate {cell_rise nan} 0.1}
@@ -125,16 +126,16 @@ test kit-gate-nan {a median that is no number is no pass} -body {
 # ---- unknown kit --------------------------------------------------------------
 
 test kit-nokit-1 {extraction from an unknown kit} -body {
-    cibra_error {cibra::layout::extract nosuchkit $::kt_cell}
-} -result {NOKIT {NOKIT: nokit: nosuchkit}}
+    cibra_error {cibra::layout::extract nokit $::kt_cell}
+} -result {NOKIT {NOKIT: nokit: nokit}}
 
 test kit-nokit-2 {comparison against an unknown kit} -body {
-    cibra_error {cibra::kitcompare::compare x.lib $::kt_cell nosuchkit $::kt_corner}
-} -result {NOKIT {NOKIT: nokit: nosuchkit}}
+    cibra_error {cibra::kitcompare::compare x.lib $::kt_cell nokit $::kt_corner}
+} -result {NOKIT {NOKIT: nokit: nokit}}
 
 test kit-nokit-3 {the cross-check of an unknown kit} -body {
-    cibra_error {cibra::kitcompare::crosscheck nosuchkit $::kt_cell $::kt_corner}
-} -result {NOKIT {NOKIT: nokit: nosuchkit}}
+    cibra_error {cibra::kitcompare::crosscheck nokit [list $::kt_cell] $::kt_corner}
+} -result {NOKIT {NOKIT: nokit: nokit}}
 
 test kit-nocell {a cell the kit has no layout of} -body {
     lindex [cibra_error {cibra::layout::extract $::kt_kit sky130_fd_sc_hd__nosuch_1}] 0
@@ -212,58 +213,67 @@ test kit-defect-4 {planted defect: the PMOS gate on the output} -body {
 } -result BADNETLIST
 
 # ---- the cross-check, for real ------------------------------------------------
-# Both characterisations (plain netlist, extracted netlist) through
-# cibra::char::characterise and cibra::liberty::write, then compared.
+# The kit's cross-check cells (kits/sky130A.tcl) characterised from the
+# plain netlist and from the extracted one through cibra::char::cellset and
+# cibra::liberty::write, then compared cell by cell.
+
+set ::kt_cells [cibra::kit::get $::kt_kit stdcells crosscheck]
 
 # The cross-check runs once; every kit-cross test asks for it (nothing is
 # skipped: a failed cross-check fails each of them).
 proc ::kt_cross {} {
     if {![info exists ::kt_cross]} {
-        set ::kt_cross [cibra::kitcompare::crosscheck $::kt_kit $::kt_cell $::kt_corner]
+        set ::kt_cross [cibra::kitcompare::crosscheck $::kt_kit $::kt_cells $::kt_corner]
     }
     return $::kt_cross
 }
 
-test kit-cross-1 {the cross-check runs both sources} -body {
-    kt_cross
+test kit-cross-1 {the cross-check runs both sources on the kit's inv_1, nand2_1 and nor2_1} -body {
     foreach s {plain extracted} {
-        set d [dict get [kt_cross] $s]
-        puts [format "kit cross-check %-9s medians: %s  pin A rise/fall cap error: %+.3f %+.3f" $s \
-            [join [lmap {q m} [dict get $d medians] {format "%s %.4f" $q $m}] ", "] \
-            [dict get $d pins A rise_capacitance error] [dict get $d pins A fall_capacitance error]]
+        dict for {cell d} [dict get [kt_cross] $s] {
+            puts [format "kit cross-check %-9s %-24s medians: %s" $s $cell \
+                [join [lmap {q m} [dict get $d medians] {format "%s %.4f" $q $m}] ", "]]
+        }
     }
-    lsort [dict keys [kt_cross]]
-} -result {extracted plain}
+    list [lsort [dict keys [kt_cross]]] [dict keys [dict get [kt_cross] plain]] [dict keys [dict get [kt_cross] extracted]]
+} -result {{extracted plain} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}}
 
 test kit-cross-2 {each Liberty is ours: area from the layout, function and sense from simulation} -body {
     lmap s {plain extracted} {
-        set lib [cibra::liberty::read [dict get [kt_cross] $s lib]]
-        set cell [lindex [cibra::liberty::children $lib cell] 0]
-        set y [lindex [cibra::liberty::children $cell pin] end]
-        list [cibra::liberty::attr $cell area] [cibra::liberty::attr $y function] \
-            [cibra::liberty::attr [lindex [cibra::liberty::children $y timing] 0] timing_sense]
+        set lib [cibra::liberty::read [dict get [kt_cross] $s sky130_fd_sc_hd__inv_1 lib]]
+        lmap cell [cibra::liberty::children $lib cell] {
+            set y [lindex [cibra::liberty::children $cell pin] end]
+            list [lindex [dict get $cell args] 0] [cibra::liberty::attr $cell area] [cibra::liberty::attr $y function] \
+                [lsort -unique [lmap t [cibra::liberty::children $y timing] {cibra::liberty::attr $t timing_sense}]]
+        }
     }
-} -result {{3.7536000 (!A) negative_unate} {3.7536000 (!A) negative_unate}}
+} -result [lrepeat 2 {{sky130_fd_sc_hd__inv_1 3.7536000 (!A) negative_unate} {sky130_fd_sc_hd__nand2_1 3.7536000 {(!A) | (!B)} negative_unate} {sky130_fd_sc_hd__nor2_1 3.7536000 (!A&!B) negative_unate}}]
 
-test kit-cross-3 {every table type scored at all 49 of our points} -body {
+test kit-cross-3 {every table type scored at all of our points: 49 per arc} -body {
     lmap s {plain extracted} {
-        lmap {q t} [dict get [kt_cross] $s tables] {dict get $t n}
+        lmap cell $::kt_cells {
+            lmap {q t} [dict get [kt_cross] $s $cell tables] {dict get $t n}
+        }
     }
-} -result {{49 49 49 49} {49 49 49 49}}
+} -result [lrepeat 2 {{49 49 49 49} {98 98 98 98} {98 98 98 98}}]
 
-test kit-cross-plain {plain netlist: median error per table type at most kit_median_plain (25%)} -body {
-    cibra::kitcompare::gate [dict get [kt_cross] plain medians] [cibra::spec::get kit_median_plain]
-} -result ok
+test kit-cross-plain {plain netlist: median error per cell and table type at most kit_median_plain (25%)} -body {
+    lmap cell $::kt_cells {
+        cibra::kitcompare::gate [dict get [kt_cross] plain $cell medians] [cibra::spec::get kit_median_plain]
+    }
+} -result {ok ok ok}
 
 test kit-cross-extracted {extracted netlist: each median at most kit_median_extracted (10%), or its figure stands in the unmet list} -body {
     # A miss is never passed: it stands in UNMET.md by figure name, and a
     # listed figure that now passes must leave the list.
     set over {}
-    dict for {q m} [dict get [kt_cross] extracted medians] {
-        if {$m > [cibra::spec::get kit_median_extracted]} { lappend over kit_median.extracted.$q }
+    foreach cell $::kt_cells {
+        dict for {q m} [dict get [kt_cross] extracted $cell medians] {
+            if {$m > [cibra::spec::get kit_median_extracted]} { lappend over kit_median.extracted.$cell.$q }
+        }
     }
     set listed [lsearch -all -inline [cibra::study::unmet] kit_median.extracted.*]
-    list [lsort $over] [expr {[lsort $over] eq [lsort $listed]}]
-} -result {{kit_median.extracted.cell_rise kit_median.extracted.rise_transition} 1}
+    list [llength $over] [expr {[lsort $over] eq [lsort $listed]}]
+} -result {6 1}
 
 cleanupTests

@@ -5,26 +5,51 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::sample [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]
 set ::inv $::cases/cibra_inv_1.sp
+set ::setcells [cibra::study::cells]
 
-# Verify rows as "entry verdict", sorted, from the CLI's output.
+# Verify rows as "cell arc entry verdict", sorted, from the CLI's output.
 proc ::verdicts {out} {
     set rows {}
     foreach line [split $out \n] {
         if {[llength $line] == 7 && [lindex $line 6] in {PASS FAIL}} {
-            lappend rows "[lindex $line 1] [lindex $line 2] [lindex $line 6]"
+            lappend rows "[lindex $line 0] [lindex $line 1] [lindex $line 2] [lindex $line 6]"
         }
     }
     return [lsort $rows]
 }
 
-# A copy of the sample with a string replaced.
-proc ::planted {name map} {
+# The sample's text cut to the header and one cell, with strings of that
+# cell's group replaced (a planted fault); written to NAME.lib.  A fault
+# planted in one cell is verified on that cell alone.
+proc ::planted {name cell map} {
     set fh [open $::sample]; set text [read $fh]; close $fh
-    set new [string map $map $text]
-    if {$new eq $text} { error "planted fault $name changed nothing" }
+    set start [string first "    cell (\"" $text]
+    set head [string range $text 0 [expr {$start - 1}]]
+    set from [string first "    cell (\"$cell\")" $text]
+    if {$from < 0} { error "no cell $cell in the sample" }
+    set to [string first "\n    cell (\"" $text [expr {$from + 1}]]
+    if {$to < 0} { set to [string last "\n\}" $text] }
+    set body [string range $text $from $to]
+    set new [string map $map $body]
+    if {$map ne "" && $new eq $body} { error "planted fault $name changed nothing" }
     set f [makeFile {} $name.lib]
-    set fh [open $f w]; puts -nonewline $fh $new; close $fh
+    set fh [open $f w]; puts -nonewline $fh "$head$new\}\n"; close $fh
     return $f
+}
+
+# A folder of the set's netlists with one cell's text changed by regsub.
+proc ::netdir {name cell re sub} {
+    set dir [makeDirectory $name]
+    foreach c $::setcells {
+        set fh [open [dict get $c netlist]]; set text [read $fh]; close $fh
+        if {[dict get $c cell] eq $cell} {
+            set new [regsub $re $text $sub]
+            if {$new eq $text} { error "netlist fault $name changed nothing" }
+            set text $new
+        }
+        set fh [open [file join $dir [dict get $c cell].sp] w]; puts -nonewline $fh $text; close $fh
+    }
+    return $dir
 }
 
 test gate-1 {relative limb: just inside and just past, above and below} -body {
@@ -41,15 +66,24 @@ test interp-1 {bilinear interpolation at and between index values} -body {
 } -result {1.0 4.0 2.5 1.5 5.0}
 
 test points-1 {verify points lie strictly between index values} -body {
-    lassign [cibra::char::grid] i1 i2
+    lassign [cibra::char::grid 156e-6 1.8] i1 i2
     set pts [cibra::verify::points $i1 $i2]
     set bad 0
     foreach p $pts {
         lassign $p s l
         if {$s in $i1 || $l in $i2} { incr bad }
     }
-    list [expr {[llength $pts] >= 3}] $bad
+    list [expr {[llength $pts] >= [cibra::spec::get verify_points]}] $bad
 } -result {1 0}
+
+test grid-1 {each cell's load index follows its drive: idrive x max_transition / VDD, two digits; span load_span} -body {
+    set out {}
+    foreach {i vdd} {156.634e-6 1.8 958.6e-6 1.8 156.634e-6 0.9} {
+        set l [cibra::char::loads $i $vdd]
+        lappend out [lindex $l end] [expr {[lindex $l end] / [lindex $l 0]}] [llength $l]
+    }
+    set out
+} -match tolerance -result {{4.4e-14 100 7 2.7e-13 100 7 8.7e-14 100 7} 1e-9}
 
 test function-1 {Liberty functions evaluate as the cell does} -body {
     list [cibra::verify::evalfunction {(!A)} {A 1}] \
@@ -58,69 +92,193 @@ test function-1 {Liberty functions evaluate as the cell does} -body {
         [cibra::verify::evalfunction {(A1&!A)} {A 0 A1 1}]
 } -result {0 0 1 1}
 
-test reader-1 {the sample reads back: one cell, one arc, four 7 x 7 tables} -body {
+test reader-1 {the sample holds the six drawn cells, each arc with its four 7 x 7 tables} -body {
     set lib [cibra::liberty::read $::sample]
-    set cell [lindex [cibra::liberty::children $lib cell] 0]
-    set arc [lindex [cibra::liberty::arcs $cell [cibra::liberty::templates $lib]] 0]
-    list [lindex [dict get $cell args] 0] [dict get $arc from] [dict get $arc to] [dict get $arc sense] \
-        [lsort [dict keys [dict get $arc tables]]] \
-        [llength [dict get $arc tables cell_rise values]] [llength [lindex [dict get $arc tables cell_rise values] 0]]
-} -result {cibra_inv_1 A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}
+    set templates [cibra::liberty::templates $lib]
+    set out {}
+    foreach cell [cibra::liberty::children $lib cell] {
+        set arcs {}
+        foreach arc [cibra::liberty::arcs $cell $templates] {
+            lappend arcs [list [dict get $arc from] [dict get $arc to] [dict get $arc sense] \
+                [lsort [dict keys [dict get $arc tables]]] \
+                [llength [dict get $arc tables cell_rise values]] [llength [lindex [dict get $arc tables cell_rise values] 0]]]
+        }
+        lappend out [lindex [dict get $cell args] 0] $arcs
+    }
+    set out
+} -result {cibra_inv_1 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}} cibra_inv_1p2 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}} cibra_inv_2 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}} cibra_inv_6 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}} cibra_nand2_1 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7} {B Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}} cibra_nor2_1 {{A Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7} {B Y negative_unate {cell_fall cell_rise fall_transition rise_transition} 7 7}}}
 
-test fresh-1 {the committed sample is what a fresh characterisation writes} -body {
+test reader-2 {functions, leakage per input state with its when, and the load index six times larger for the x6 inverter} -body {
+    set lib [cibra::liberty::read $::sample]
+    set templates [cibra::liberty::templates $lib]
+    set out {}
+    foreach cell [cibra::liberty::children $lib cell] {
+        set name [lindex [dict get $cell args] 0]
+        set y [lindex [lmap p [cibra::liberty::children $cell pin] {expr {[cibra::liberty::attr $p direction] eq "output" ? $p : [continue]}}] 0]
+        set whens [lsort [lmap g [cibra::liberty::children $cell leakage_power] {cibra::liberty::attr $g when}]]
+        set tbl [dict get [lindex [cibra::liberty::arcs $cell $templates] 0] tables cell_rise]
+        dict set cmax $name [lindex [dict get $tbl index_2] end]
+        lappend out $name [cibra::liberty::attr $y function] $whens
+    }
+    lappend out [expr {round([dict get $cmax cibra_inv_6] / [dict get $cmax cibra_inv_1])}]
+} -result {cibra_inv_1 (!A) {!A A} cibra_inv_1p2 (!A) {!A A} cibra_inv_2 (!A) {!A A} cibra_inv_6 (!A) {!A A} cibra_nand2_1 {(!A) | (!B)} {!A&!B !A&B A&!B A&B} cibra_nor2_1 (!A&!B) {!A&!B !A&B A&!B A&B} 6}
+
+test cells-1 {the drawn cells: one file each, the subcircuit named as the Liberty cell, the widths of spec/spec.tcl} -body {
+    set out {}
+    foreach c $::setcells {
+        set sub [cibra::deck::cell sky130A [dict get $c netlist] [dict get $c cell]]
+        lappend out [dict get $sub name] [lsort -real [lmap d [cibra::deck::devices $sub] {dict get $d w}]]
+    }
+    set out
+} -result [list cibra_inv_1 {0.42 0.84} cibra_inv_2 {0.84 1.68} cibra_inv_6 {2.52 5.04} cibra_inv_1p2 {0.504 1.008} \
+    cibra_nand2_1 {0.68 0.68 0.84 0.84} cibra_nor2_1 {0.42 0.42 1.83 1.83}]
+
+test cells-2 {the netlists' widths are the spec's: three NMOS widths, PMOS twice, the 1.2x inverter, the NAND2 and NOR2 stacks} -body {
+    set r [cibra::spec::get pmos_ratio]
+    lassign [cibra::spec::get inv_nmos_w] w1 w2 w6
+    set f [cibra::spec::get inv_wide_factor]
+    set want [dict create cibra_inv_1 [list $w1 [expr {$w1 * $r}]] cibra_inv_2 [list $w2 [expr {$w2 * $r}]] \
+        cibra_inv_6 [list $w6 [expr {$w6 * $r}]] cibra_inv_1p2 [list [expr {$w1 * $f}] [expr {$w1 * $r * $f}]] \
+        cibra_nand2_1 [list [cibra::spec::get nand2_nmos_w] [cibra::spec::get nand2_nmos_w] [expr {$w1 * $r}] [expr {$w1 * $r}]] \
+        cibra_nor2_1 [list $w1 $w1 [cibra::spec::get nor2_pmos_w] [cibra::spec::get nor2_pmos_w]]]
+    set bad {}
+    foreach c $::setcells {
+        set sub [cibra::deck::cell sky130A [dict get $c netlist] [dict get $c cell]]
+        set got [lsort -real [lmap d [cibra::deck::devices $sub] {dict get $d w}]]
+        if {![::tolerance_match [list [lsort -real [dict get $want [dict get $c cell]]] 1e-9] $got]} {
+            lappend bad [dict get $c cell] $got
+        }
+    }
+    set bad
+} -result {}
+
+test session-1 {the NAND2's whole characterisation is two ngspice sessions: the DC points and one sweep of every arc, edge, grid point and pin} -setup {
+    set ::env(CIBRA_RUNS) [makeDirectory runs-session]
+} -body {
+    set before [cibra::runner::stats]
+    set c [cibra::char::characterise $::cases/cibra_nand2_1.sp cibra_nand2_1 sky130A tt_025C_1v80]
+    set after [cibra::runner::stats]
+    set dirs [lsort [glob -tails -directory $::env(CIBRA_RUNS) *]]
+    set control [cibra::deck::slurp [file join $::env(CIBRA_RUNS) [lindex $dirs 1] control.sp]]
+    list [expr {[dict get $after runs] + [dict get $after cached] - [dict get $before runs] - [dict get $before cached]}] \
+        [lmap d $dirs {regsub {\-[0-9a-f]+$} $d {}}] \
+        [regexp -all -line {^\s*tran } $control] [regexp -all {meas tran cell_rise__A_to_Y} $control] \
+        [regexp -all {meas tran cell_rise__B_to_Y} $control] [regexp -all {meas tran qin_rise__[AB]__} $control] \
+        [llength [dict get $c arcs]] [lsort [dict keys [dict get $c pins]]]
+} -cleanup {
+    unset ::env(CIBRA_RUNS)
+} -result {2 {dc_cibra_nand2_1 sweep_cibra_nand2_1} 4 1 1 2 2 {A B}}
+
+test fresh-1 {the committed sample is what a fresh characterisation of the set writes} -body {
     set f [makeFile {} fresh.lib]
     cibra::liberty::write $f cibra_tt_025C_1v80 sky130A tt_025C_1v80 \
-        [list [cibra::char::characterise $::inv cibra_inv_1 sky130A tt_025C_1v80]]
+        [cibra::char::cellset [lmap c $::setcells {list [dict get $c netlist] [dict get $c cell]}] sky130A tt_025C_1v80]
     set fh [open $f]; set a [read $fh]; close $fh
     set fh [open $::sample]; set b [read $fh]; close $fh
     string equal $a $b
 } -result 1
 
-test verify-1 {the sample agrees with transistor runs on every entry} -body {
+test verify-1 {the sample agrees with transistor runs on every entry of every cell} -body {
     lassign [cibra_cli verify $::sample -netlist $::cases] code out
-    list $code [verdicts $out]
-} -result {0 {{A fall_capacitance PASS} {A rise_capacitance PASS} {A_to_Y cell_fall PASS} {A_to_Y cell_rise PASS} {A_to_Y fall_transition PASS} {A_to_Y rise_transition PASS} {A_to_Y timing_sense PASS} {Y function PASS}}}
-
-test fault-1 {rise and fall swapped on the arc: caught on cell_rise and cell_fall} -body {
-    # The planted swap is a real fault only where rise and fall differ by
-    # more than the tolerance: check that first, at the verify points.
-    set lib [cibra::liberty::read $::sample]
-    set arc [lindex [cibra::liberty::arcs [lindex [cibra::liberty::children $lib cell] 0] {}] 0]
-    set differ 0
-    lassign [cibra::char::grid] i1 i2
-    foreach p [cibra::verify::points $i1 $i2] {
-        lassign $p s l
-        set r [expr {[cibra::liberty::interp [dict get $arc tables cell_rise] [expr {$s * 1e9}] [expr {$l * 1e12}]] * 1e-9}]
-        set f [expr {[cibra::liberty::interp [dict get $arc tables cell_fall] [expr {$s * 1e9}] [expr {$l * 1e12}]] * 1e-9}]
-        if {[lindex [cibra::verify::gate $r $f] 0] eq "FAIL"} { incr differ }
+    set rows [verdicts $out]
+    set expect {}
+    foreach c $::setcells {
+        set cell [dict get $c cell]
+        set pins [expr {[string match *2_1 $cell] ? {A B} : {A}}]
+        lappend expect "$cell VPWR cell_leakage_power PASS" "$cell VPWR leakage_power PASS" "$cell Y function PASS"
+        foreach p $pins {
+            lappend expect "$cell $p fall_capacitance PASS" "$cell $p rise_capacitance PASS"
+            foreach q {cell_fall cell_rise fall_transition rise_transition timing_sense} { lappend expect "$cell ${p}_to_Y $q PASS" }
+        }
     }
-    set bad [planted swapped {cell_rise ( cell_fall ( cell_fall ( cell_rise (}]
-    lassign [cibra_cli verify $bad -netlist $::cases] code out
-    list [expr {$differ > 0}] $code [lsearch -all -inline [verdicts $out] *FAIL]
-} -result {1 1 {{A_to_Y cell_fall FAIL} {A_to_Y cell_rise FAIL}}}
+    list $code [expr {$rows eq [lsort $expect] ? "all entries PASS" : $rows}]
+} -result {0 {all entries PASS}}
 
-test fault-2 {the inverter arc written positive_unate: caught on timing_sense} -body {
-    set bad [planted sense {negative_unate positive_unate}]
-    lassign [cibra_cli verify $bad -netlist $::cases] code out
-    list $code [lsearch -all -inline [verdicts $out] *FAIL]
-} -result {1 {{A_to_Y timing_sense FAIL}}}
+# ---- the four planted faults, on the inverter and on the NAND2 -----------------
 
-test fault-3 {NMOS length doubled: caught on the arc's cell_fall} -body {
-    set fh [open $::inv]; set text [read $fh]; close $fh
-    set dir [makeDirectory longn]
-    set fh [open $dir/cibra_inv_1.sp w]
-    puts $fh [regsub {(XMN [^\n]*) l=0.15} $text {\1 l=0.30}]
-    close $fh
-    lassign [cibra_cli verify $::sample -netlist $dir] code out
-    list $code [expr {"A_to_Y cell_fall FAIL" in [verdicts $out]}] [regexp {MEASFAIL|RUNFAIL} $out]
+# Does a table pair differ by more than the tolerance at the verify points?
+proc ::differ {cell from qa qb} {
+    set lib [cibra::liberty::read $::sample]
+    foreach c [cibra::liberty::children $lib cell] {
+        if {[lindex [dict get $c args] 0] ne $cell} continue
+        foreach arc [cibra::liberty::arcs $c [cibra::liberty::templates $lib]] {
+            if {[dict get $arc from] ne $from} continue
+            set ta [dict get $arc tables $qa]; set tb [dict get $arc tables $qb]
+            set n 0
+            foreach p [cibra::verify::points [dict get $ta index_1] [dict get $ta index_2]] {
+                set a [expr {[cibra::liberty::interp $ta {*}$p] * 1e-9}]
+                set b [expr {[cibra::liberty::interp $tb {*}$p] * 1e-9}]
+                if {[lindex [cibra::verify::gate $a $b] 0] eq "FAIL"} { incr n }
+            }
+            return $n
+        }
+    }
+    error "no arc $from of $cell"
+}
+
+foreach {cell arc} {cibra_inv_1 A cibra_nand2_1 A} {
+    test fault-1-$cell "rise and fall swapped on $cell, where they differ: caught on ${arc}_to_Y cell_rise and cell_fall, nothing else" -body {
+        set bad [planted swap_$cell $cell {cell_rise ( cell_fall ( cell_fall ( cell_rise (}]
+        lassign [cibra_cli verify $bad -netlist $::cases] code out
+        set fails [lsearch -all -inline [verdicts $out] *FAIL]
+        list [expr {[differ $cell $arc cell_rise cell_fall] > 0}] $code \
+            [expr {"$cell ${arc}_to_Y cell_fall FAIL" in $fails && "$cell ${arc}_to_Y cell_rise FAIL" in $fails}] \
+            [lsearch -all -inline -not -regexp $fails { cell_(rise|fall) FAIL$}]
+    } -result {1 1 1 {}}
+
+    test fault-2-$cell "the $cell arc written positive_unate: caught on timing_sense" -body {
+        set bad [planted sense_$cell $cell {negative_unate positive_unate}]
+        lassign [cibra_cli verify $bad -netlist $::cases] code out
+        list $code [lsearch -all -inline [verdicts $out] "$cell A_to_Y *FAIL"]
+    } -result [list 1 [list "$cell A_to_Y timing_sense FAIL"]]
+
+    test fault-4-$cell "a rise_capacitance of $cell off by 1000 (pf read as ff) is caught" -body {
+        set lib [cibra::liberty::read $::sample]
+        foreach c [cibra::liberty::children $lib cell] {
+            if {[lindex [dict get $c args] 0] eq $cell} { set pin [lindex [cibra::liberty::children $c pin] 0] }
+        }
+        set v [cibra::liberty::attr $pin rise_capacitance]
+        set bad [planted unit_$cell $cell [list "rise_capacitance : $v;" "rise_capacitance : [format %.7f [expr {$v * 1000}]];"]]
+        lassign [cibra_cli verify $bad -netlist $::cases] code out
+        list $code [lsearch -all -inline [verdicts $out] *FAIL]
+    } -result [list 1 [list "$cell A rise_capacitance FAIL"]]
+}
+
+test fault-3-cibra_inv_1 {NMOS length doubled in the inverter: caught on the arc's cell_fall, not by a simulator error} -body {
+    set dir [netdir longn_inv cibra_inv_1 {(XMN [^\n]*) l=0.15} {\1 l=0.30}]
+    lassign [cibra_cli verify [planted inv_alone cibra_inv_1 {}] -netlist $dir] code out
+    list $code [expr {"cibra_inv_1 A_to_Y cell_fall FAIL" in [verdicts $out]}] [regexp {MEASFAIL|RUNFAIL} $out]
 } -result {1 1 0}
 
-test fault-4 {a rise/fall capacitance off by 1000 (pf read as ff) is caught} -body {
-    set fh [open $::sample]; set text [read $fh]; close $fh
-    regexp {rise_capacitance : ([0-9.]+);} $text -> c
-    set bad [planted unit [list "rise_capacitance : $c;" "rise_capacitance : [format %.7f [expr {$c * 1000}]];"]]
-    lassign [cibra_cli verify $bad -netlist $::cases] code out
-    list $code [lsearch -all -inline [verdicts $out] *FAIL]
-} -result {1 {{A rise_capacitance FAIL}}}
+test fault-3-cibra_nand2_1 {one NAND2 transistor's length doubled (A's NMOS): caught on that arc's cell_fall, not by a simulator error} -body {
+    set dir [netdir longn_nand cibra_nand2_1 {(XMNA [^\n]*) l=0.15} {\1 l=0.30}]
+    lassign [cibra_cli verify [planted nand_alone cibra_nand2_1 {}] -netlist $dir] code out
+    list $code [expr {"cibra_nand2_1 A_to_Y cell_fall FAIL" in [verdicts $out]}] [regexp {MEASFAIL|RUNFAIL} $out]
+} -result {1 1 0}
+
+test fault-5 {leakage twice too large (a state's, the cell's), and two states' leakage swapped: each caught on its entry} -body {
+    set lib [cibra::liberty::read $::sample]
+    foreach c [cibra::liberty::children $lib cell] {
+        if {[lindex [dict get $c args] 0] eq "cibra_nand2_1"} {
+            set g [lmap x [cibra::liberty::children $c leakage_power] {list [cibra::liberty::attr $x when] [cibra::liberty::attr $x value]}]
+            set cl [cibra::liberty::attr $c cell_leakage_power]
+        }
+    }
+    lassign [lindex $g 0] w0 v0
+    lassign [lindex $g end] w1 v1
+    set twice [planted leak2 cibra_nand2_1 [list "when : \"$w1\"; value : $v1;" "when : \"$w1\"; value : [expr {2 * $v1}];"]]
+    set swap [planted leaksw cibra_nand2_1 [list "when : \"$w0\"; value : $v0;" "when : \"$w0\"; value : $v1;" \
+        "when : \"$w1\"; value : $v1;" "when : \"$w1\"; value : $v0;"]]
+    set mean [planted leakcell cibra_nand2_1 [list "cell_leakage_power : $cl;" "cell_leakage_power : [expr {2 * $cl}];"]]
+    lmap f [list $twice $swap $mean] {
+        lassign [cibra_cli verify $f -netlist $::cases] code out
+        list $code [lsearch -all -inline [verdicts $out] *FAIL]
+    }
+} -result {{1 {{cibra_nand2_1 VPWR leakage_power FAIL}}} {1 {{cibra_nand2_1 VPWR leakage_power FAIL}}} {1 {{cibra_nand2_1 VPWR cell_leakage_power FAIL}}}}
+
+test verify-bad-1 {a Liberty with no cell is bad input} -body {
+    set f [makeFile "library (\"empty\") \{\n    time_unit : \"1ns\";\n\}\n" empty.lib]
+    lrange [cibra_cli verify $f -netlist $::cases] 0 1
+} -result [list 2 "BADLIB: [file join [temporaryDirectory] empty.lib] holds no cell: nothing to verify"]
 
 cleanupTests

@@ -70,14 +70,14 @@ test set-seegengate-3 {seegen gate: 5% on a 400 ps width and on the voltage swin
 } -result {OK OK TOLERANCE TOLERANCE OK OK TOLERANCE TOLERANCE}
 
 test set-nokit-1 {qcrit on an unknown kit is nokit, exit 2} -body {
-    cibra_cli qcrit $::inv -cell cibra_inv_1 -kit ihp-sg13g2
-} -result {2 {nokit: ihp-sg13g2
-NOKIT: nokit: ihp-sg13g2}}
+    cibra_cli qcrit $::inv -cell cibra_inv_1 -kit nokit
+} -result {2 {nokit: nokit
+NOKIT: nokit: nokit}}
 
 test set-nokit-2 {chain on an unknown kit is nokit, exit 2} -body {
-    cibra_cli chain $::inv -cell cibra_inv_1 -kit ihp-sg13g2
-} -result {2 {nokit: ihp-sg13g2
-NOKIT: nokit: ihp-sg13g2}}
+    cibra_cli chain $::inv -cell cibra_inv_1 -kit nokit
+} -result {2 {nokit: nokit
+NOKIT: nokit: nokit}}
 
 test set-badnode-1 {the struck node must lie on the chain} -body {
     cibra_error {cibra::set::qcrit $::inv cibra_inv_1 -length 4 -node N5}

@@ -133,17 +133,19 @@ test signoff-yosys-1 {Liberty functions read as truth vectors} -body {
 
 test signoff-yosys-2 {mapping plan: an inverter-only library is mapped by techmap onto its inverter} -body {
     dict remove [cibra::sta::plan [cibra::sta::libcells $lib]] sequential
-} -result {classes 1 flow techmap inverter cibra_inv_1 in A out Y}
+} -result {classes 1 buffer 0 flow techmap inverter cibra_inv_1 in A out Y}
 
-test signoff-yosys-3 {mapping plan: three cell classes go through abc -liberty; two inverters are one class} -body {
+test signoff-yosys-3 {mapping plan: three cell classes go through abc -liberty; two inverters are one class; without a buffer ABC's classic mapper} -body {
     set c {name x area 1 sequential 0}
     set cells [list [dict merge $c {name i1 inputs A outputs Y functions {Y (!A)}}] \
                     [dict merge $c {name i2 inputs A outputs Y functions {Y !A}}] \
                     [dict merge $c {name n2 inputs {A B} outputs Y functions {Y {!(A&B)}}}] \
                     [dict merge $c {name o2 inputs {A B} outputs Y functions {Y {!(A|B)}}}]]
+    set withbuf [concat $cells [list [dict merge $c {name b1 inputs A outputs X functions {X A}}]]]
     list [dict get [cibra::sta::plan $cells] flow] [dict get [cibra::sta::plan $cells] classes] \
-        [dict get [cibra::sta::plan [lrange $cells 0 2]] flow]
-} -result {abc 3 techmap}
+        [dict get [cibra::sta::plan [lrange $cells 0 2]] flow] \
+        [dict get [cibra::sta::plan $cells] script] [dict get [cibra::sta::plan $withbuf] script]
+} -result {abc 3 techmap {+strash;ifraig;scorr;dc2;dretime;strash;map;topo} {}}
 
 test signoff-yosys-4 {mapping plan: fewer than 3 classes and no inverter is NOCELL} -body {
     ::cibra_error {cibra::sta::plan [list {name n2 area 1 sequential 0 inputs {A B} outputs Y functions {Y {!(A&B)}}}]}
@@ -166,6 +168,72 @@ test signoff-yosys-6 {OpenSTA times the mapped netlist: an inverting path, rise 
 test signoff-yosys-7 {a design needing a cell the library lacks (y = a & b) fails, naming the cell} -body {
     ::cibra_error {cibra::sta::yosysmap $lib [file join $::cases and2.v] and2}
 } -result {UNMAPPED {UNMAPPED: yosys left cells the library cibra_inv_1.lib lacks in and2 (and2.v): $_AND_ x1}}
+
+# The committed sample of the cell set (INV, NAND2, NOR2): Yosys maps the
+# 3-bit ripple adder RTL onto its cells only, the mapped netlist adds (every
+# one of the 128 input vectors, evaluated through the library's own
+# functions), and OpenSTA times it with no warning.
+set setlib [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]
+
+proc ::eval_mapped {lib mapped top} {
+    set funcs [dict create]
+    foreach c [cibra::sta::libcells $lib] {
+        set out [lindex [dict get $c outputs] 0]
+        dict set funcs [dict get $c name] [list [dict get $c inputs] $out \
+            [cibra::sta::truth [dict get $c functions $out] [dict get $c inputs]]]
+    }
+    set v [cibra::sta::verilog $mapped $top]
+    set bad 0
+    for {set k 0} {$k < 128} {incr k} {
+        set val [dict create]
+        foreach i {0 1 2} { dict set val a\[$i\] [expr {($k >> $i) & 1}]; dict set val b\[$i\] [expr {($k >> ($i + 3)) & 1}] }
+        dict set val cin [expr {($k >> 6) & 1}]
+        set todo [dict get $v instances]
+        while {[llength $todo]} {
+            set left {}
+            foreach inst $todo {
+                lassign $inst name cell pins
+                lassign [dict get $funcs $cell] ins out vector
+                set ready 1; set row 0; set j 0
+                foreach p $ins {
+                    if {![dict exists $val [dict get $pins $p]]} { set ready 0; break }
+                    set row [expr {$row | ([dict get $val [dict get $pins $p]] << $j)}]
+                    incr j
+                }
+                if {$ready} { dict set val [dict get $pins $out] [string index $vector $row] } else { lappend left $inst }
+            }
+            if {[llength $left] == [llength $todo]} { error "mapped netlist has a loop or an undriven net" }
+            set todo $left
+        }
+        set sum [expr {($k & 7) + (($k >> 3) & 7) + (($k >> 6) & 1)}]
+        set got [expr {[dict get $val s\[0\]] | ([dict get $val s\[1\]] << 1) | ([dict get $val s\[2\]] << 2) | ([dict get $val cout] << 3)}]
+        if {$got != $sum} { incr bad }
+    }
+    return $bad
+}
+
+test signoff-adder-1 {Yosys maps the adder RTL onto the set with abc -liberty: only INV, NAND2, NOR2 of ours, and it adds} -body {
+    set mapped [cibra::sta::yosysmap $setlib [file join $::cases adder3.v] adder3]
+    set v [cibra::sta::verilog $mapped adder3]
+    set kinds [lsort -unique [lmap i [dict get $v instances] {regsub {_[0-9p]+$} [lindex $i 1] {}}]]
+    list [dict get [cibra::sta::plan [cibra::sta::libcells $setlib]] flow] $kinds \
+        [expr {[llength [dict get $v instances]] > 10}] [eval_mapped $setlib $mapped adder3]
+} -result {abc {cibra_inv cibra_nand2 cibra_nor2} 1 0}
+
+test signoff-adder-2 {OpenSTA times the mapped adder with no warning: both output edges, through several stages} -body {
+    set mapped [cibra::sta::yosysmap $setlib [file join $::cases adder3.v] adder3]
+    set t [cibra::sta::pathdelay $setlib $mapped adder3 [cibra::sta::sdcdict]]
+    list [expr {[dict get $t rise] > 200e-12 && [dict get $t rise] < 2e-9}] \
+        [expr {[dict get $t fall] > 200e-12 && [dict get $t fall] < 2e-9}] \
+        [expr {[regexp -all {\(cibra_} [dict get $t report]] >= 4}]
+} -result {1 1 1}
+
+test signoff-adder-3 {a mapped netlist with a gate's function planted wrong is caught by the adder check} -body {
+    set mapped [cibra::sta::yosysmap $setlib [file join $::cases adder3.v] adder3]
+    set text [cibra::deck::slurp $mapped]
+    set f [makeFile [regsub {cibra_nor2_1} $text cibra_nand2_1] wrong_adder.v]
+    expr {[eval_mapped $setlib $f adder3] > 0}
+} -result 1
 
 # ---- 3. SDC, timed paths, report_dcalc ---------------------------------------------
 

@@ -79,21 +79,43 @@ test spec-5 {no number of the statement is typed in lib/ outside the spec} -body
     lsort -unique $bad
 } -result {}
 
-test limits-1 {the Liberty's limits are the spec's: max_transition, max_capacitance} -body {
+test limits-1 {the Liberty's limits: max_transition is the spec's slew_max; each cell's max_capacitance is its largest load index, the spec's load_rule on its drive} -body {
     set lib [cibra::liberty::read [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
-    set got [list [cibra::liberty::attr $lib default_max_transition]]
+    set templates [cibra::liberty::templates $lib]
+    set vdd [cibra::liberty::attr $lib nom_voltage]
+    set tmax [format %.7f [expr {[cibra::spec::get slew_max] / 1e-9}]]
+    set bad {}
+    if {[cibra::liberty::attr $lib default_max_transition] ne $tmax} { lappend bad default_max_transition }
     foreach cell [cibra::liberty::children $lib cell] {
+        set name [lindex [dict get $cell args] 0]
+        set arc [lindex [cibra::liberty::arcs $cell $templates] 0]
+        set last [lindex [dict get $arc tables cell_rise index_2] end]
+        set first [lindex [dict get $arc tables cell_rise index_2] 0]
+        if {abs($last / $first - [cibra::spec::get load_span]) > 1e-6} { lappend bad "$name span" }
         foreach pin [cibra::liberty::children $cell pin] {
-            foreach a {max_transition max_capacitance} {
-                set v [cibra::liberty::attr $pin $a]
-                if {$v ne ""} { lappend got "$a=$v" }
-            }
+            if {[cibra::liberty::attr $pin max_transition] ne $tmax} { lappend bad "$name max_transition" }
+            set mc [cibra::liberty::attr $pin max_capacitance]
+            if {$mc ne "" && abs($mc - $last) > 1e-9} { lappend bad "$name max_capacitance" }
         }
     }
-    lsort -unique $got
-} -result [lsort -unique [list [format %.7f [expr {[cibra::spec::get slew_max] / 1e-9}]] \
-    max_transition=[format %.7f [expr {[cibra::spec::get slew_max] / 1e-9}]] \
-    max_capacitance=[format %.7f [expr {[cibra::spec::get load_max] / 1e-12}]]]]
+    set bad
+} -result {}
+
+test limits-2 {the load rule on the measured drive gives each cell's largest load index} -body {
+    set lib [cibra::liberty::read [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
+    set templates [cibra::liberty::templates $lib]
+    set out {}
+    foreach c [cibra::study::cells] {
+        set t [cibra::char::truth [dict get $c netlist] [dict get $c cell] sky130A tt_025C_1v80]
+        set want [lindex [cibra::char::loads [dict get $t idrive] [dict get $t vdd]] end]
+        foreach cell [cibra::liberty::children $lib cell] {
+            if {[lindex [dict get $cell args] 0] ne [dict get $c cell]} continue
+            set got [lindex [dict get [lindex [cibra::liberty::arcs $cell $templates] 0] tables cell_rise index_2] end]
+            lappend out [expr {abs($got * 1e-12 - $want) < 1e-18}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
 
 test sdc-1 {the SDC of the timed path holds the spec's values and no derate} -body {
     set sdc [cibra::sta::sdc [cibra::sta::sdcdict]]

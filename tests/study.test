@@ -22,7 +22,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result {liberty/cibra_tt_025C_1v80.lib reports/figures.tsv reports/kit.md reports/liberty.md reports/run.md reports/set.md}
+} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md}
 
 test study-3 {the committed Liberty sample is the study's, byte for byte} -body {
     study_run
@@ -42,7 +42,10 @@ test study-4 {failed figures are exactly the ones the unmet list names} -body {
 test study-5 {the committed figures have the study's names, units, limits and verdicts} -body {
     study_run
     set fresh [cibra::figures::read $::study_out/reports/figures.tsv]
-    set committed [cibra::figures::read [file join $::cibra::root reports figures.tsv]]
+    # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not the study.
+    set committed [lmap r [cibra::figures::read [file join $::cibra::root reports figures.tsv]] {
+        expr {[string match bench.* [lindex $r 0]] ? [continue] : $r}
+    }]
     set key {r {list [lindex $r 0] [lindex $r 2] [lindex $r 3] [lindex $r 4]}}
     expr {[lmap r $fresh {apply $key $r}] eq [lmap r $committed {apply $key $r}]}
 } -result 1
@@ -67,9 +70,9 @@ test study-7 {rows are sorted by figure name} -body {
 } -result 1
 
 test study-8 {an unknown kit is nokit, exit 2} -body {
-    cibra_cli study -kit ihp-sg13g2 -out [makeDirectory study-nokit]
-} -result {2 {nokit: ihp-sg13g2
-NOKIT: nokit: ihp-sg13g2}}
+    cibra_cli study -kit nokit -out [makeDirectory study-nokit]
+} -result {2 {nokit: nokit
+NOKIT: nokit: nokit}}
 
 test figures-1 {a figure just past its limit fails, just inside passes, each kind} -setup {
     cibra::figures::reset
@@ -92,8 +95,34 @@ test figures-2 {a figure reported twice is an error} -setup {
 } -result {BADVALUE {BADVALUE: figure b.x reported twice}}
 
 test unmet-1 {the unmet list names its figures; a FAIL outside it fails the study} -body {
-    set f [makeFile "| 1 | x: `kit_median.extracted.cell_rise` | s | t |\n| 2 | feature | s | t |\n" unmet.md]
+    set f [makeFile "| 1 | x: `kit_median.extracted.sky130_fd_sc_hd__inv_1.cell_rise` | s | t |\n| 2 | feature | s | t |\n" unmet.md]
     cibra::study::unmet $f
-} -result kit_median.extracted.cell_rise
+} -result kit_median.extracted.sky130_fd_sc_hd__inv_1.cell_rise
+
+test cells-list-1 {the drawn cell list: every cell with its netlist; a match names its reference} -body {
+    lmap c [cibra::study::cells] {list [dict get $c cell] [file tail [dict get $c netlist]] [dict get $c matches]}
+} -result {{cibra_inv_1 cibra_inv_1.sp {}} {cibra_inv_2 cibra_inv_2.sp {}} {cibra_inv_6 cibra_inv_6.sp {}} {cibra_inv_1p2 cibra_inv_1p2.sp {}} {cibra_nand2_1 cibra_nand2_1.sp cibra_inv_1} {cibra_nor2_1 cibra_nor2_1.sp cibra_inv_1}}
+
+test cells-list-2 {a bad line, a match to a cell not listed, an empty list: bad input} -body {
+    list [cibra_error {cibra::study::cells [makeFile "a b\n" l1.txt]}] \
+        [cibra_error {cibra::study::cells [makeFile "a matches z\n" l2.txt]}] \
+        [cibra_error {cibra::study::cells [makeFile "# none\n" l3.txt]}]
+} -result [list [list BADVALUE "BADVALUE: [file join [temporaryDirectory] l1.txt] line 1: \"a b\" is neither CELL nor CELL matches CELL2"] \
+    [list BADVALUE "BADVALUE: [file join [temporaryDirectory] l2.txt]: a matches z, which the list lacks"] \
+    [list BADVALUE "BADVALUE: [file join [temporaryDirectory] l3.txt] lists no cell"]]
+
+test figures-3 {figures speak the field's units: SI in, ps fF fC uA nW out, the verdict taken in SI} -setup {
+    cibra::figures::reset
+} -body {
+    cibra::figures::add u.t 1.5e-12 s 2e-12 max
+    cibra::figures::add u.c 2e-15 F - report
+    cibra::figures::add u.q 5.3e-14 C - report
+    cibra::figures::add u.i 1.566e-4 A - report
+    cibra::figures::add u.p 3.8e-10 W - report
+    cibra::figures::add u.r 0.5 ratio 1 max
+    lmap r [cibra::figures::rows] {lrange $r 1 4}
+} -cleanup {
+    cibra::figures::reset
+} -result {{2 fF - REPORTED} {156.6 uA - REPORTED} {0.38 nW - REPORTED} {53 fC - REPORTED} {0.5 ratio 1 PASS} {1.5 ps 2 PASS}}
 
 cleanupTests

@@ -1,0 +1,83 @@
+# kits/sky130A.tcl -- the facts of the SkyWater sky130A kit that Cibra uses,
+# as data.  The engine under lib/ names no kit, device or pin: it reads them
+# here (cibra::kit::get sky130A KEY ...).  Paths are relative to
+# $PDK_ROOT/sky130A.  A second kit (ihp-sg13g2, next release) is a second
+# file of the same keys.  Read by cibra::spec::readdict: comment lines are
+# dropped, the rest is one Tcl dict.
+
+name sky130A
+
+# The kit a command uses when none is named.
+default 1
+
+# The model library every deck loads (the client's choice: "sky130_fd_pr 1.8 V
+# devices through combined/sky130.lib.spice"), the library section of each
+# process letter of a corner name, and files ngspice must read first (none
+# here; sg13g2 needs its .spiceinit for the OSDI models).
+models {
+    library libs.tech/combined/sky130.lib.spice
+    sections {tt tt ss ss ff ff sf sf fs fs}
+    spiceinit {}
+}
+
+# Instance w/l of a netlist are in um: the library sets .option scale=1.0u
+# (continuous/models_global.spice).
+length_unit 1e-6
+
+# Pin names and their roles.  Supplies: the primary power and ground pins and
+# the wells' bias pins (tied to power and ground in every deck).  Outputs: the
+# pin names the kit gives outputs; every other pin is an input.
+pins {
+    power VPWR
+    ground VGND
+    nwell VPB
+    pwell VNB
+    outputs {Y X Q Q_N}
+}
+
+# Corner names as the kit's Liberty files name them: PROCESS_TEMPC_SUPPLY,
+# e.g. tt_025C_1v80, ss_n40C_1v44.  fields names the pattern's groups in
+# order.  Bounds: temperature -40 to 125 C (the statement's "Temperature
+# stays within -40 to 125 C"; spec temp_min/temp_max hold it too), supply
+# 0.3 to 1.95 V: 1.95 V is the highest supply of the kit's own 1.8 V corners
+# (ff_*_1v95), the rated maximum of the 1.8 V devices; below 0.3 V no corner
+# is accepted (issue 10 measures where the cells stop working).
+corners {
+    pattern {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$}
+    fields {process neg temp vint vfrac}
+    describe "PROCESS_TEMPC_SUPPLY with process tt, ss, ff, sf or fs (e.g. tt_025C_1v80, ss_n40C_1v44)"
+    default tt_025C_1v80
+    temp {-40 125}
+    vdd {0.3 1.95}
+}
+
+# The shipped standard-cell Liberty of a corner: read for its header (units,
+# thresholds, slew derate) and to compare with, never copied from.  A corner
+# the kit ships no Liberty for takes the header of header_corner.
+liberty {
+    shipped libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__@CORNER@.lib
+    header_corner tt_025C_1v80
+}
+
+# The kit's standard cells: their SPICE netlist, their layouts, and the cells
+# the study characterises from both to cross-check against the shipped tables.
+stdcells {
+    netlist libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    layout libs.ref/sky130_fd_sc_hd/mag/@CELL@.mag
+    crosscheck {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+}
+
+# Magic: the kit's startup file and technology (for the layout's lambda).
+magic {
+    rc libs.tech/magic/sky130A.magicrc
+    tech libs.tech/magic/sky130A.tech
+}
+
+# Device minima in um (the model bins of combined/continuous/models_fet.spice
+# start at wmin = 4.2E-7 and lmin = 1.5E-7 m for these three).  A netlist
+# with a device below them is refused before any simulation.
+devices {
+    sky130_fd_pr__nfet_01v8 {wmin 0.42 lmin 0.15}
+    sky130_fd_pr__pfet_01v8 {wmin 0.42 lmin 0.15}
+    sky130_fd_pr__pfet_01v8_hvt {wmin 0.42 lmin 0.15}
+}

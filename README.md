@@ -12,11 +12,15 @@ thresholds, slew derate) and to compare with.
 ./cibra study
 ```
 
-On the default cell (`tests/cases/cibra_inv_1.sp`) and kit (sky130A, corner `tt_025C_1v80`) it
-writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`, `reports/figures.tsv` (every
-reported figure: figure, value, unit, limit, verdict) and the short reports `reports/*.md` made
-from it, printing progress lines (`progress study N/M`) while it works. It exits 1 if a gated
-figure is out of tolerance.
+On the default cells (the drawn set listed in `tests/cases/cells.txt`: inverters x1, x2, x6,
+the 1.2x inverter, NAND2, NOR2) and the default kit (sky130A, corner `tt_025C_1v80`, both from
+`kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`,
+`reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
+field's units: ps, fF, fC, uA, nW) and the short reports `reports/*.md` made from it,
+printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
+tracked files in place (`--out DIR` writes them under DIR instead). It exits 0 when the only
+failing figures are the ones `UNMET.md` lists, and 1 when any other gated figure is out of
+tolerance.
 
 ## Run the tests
 
@@ -32,15 +36,25 @@ of figures and features of the statement of work not yet met.
 
 | command | does |
 |---|---|
-| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib` | characterise one cell: DC truth table (function, timing_sense), input pin capacitance, a 7 x 7 sweep of input_net_transition x total_output_net_capacitance, both edges, in one ngspice session per arc |
-| `cibra verify FILE.lib -netlist DIR\|FILE` | re-simulate every Liberty entry type (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition) at points between the index values; exit 1 outside 5 % or 2 ps |
+| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) and every input pin's capacitance |
+| `cibra verify FILE.lib -netlist DIR\|FILE` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (capacitance and leakage 5 %) |
 | `cibra qcrit NETLIST -cell NAME ...` | critical charge of the struck node and at the chain output, by bisection on I0 in one session, checked by fresh single-point decks at Q x 1.02 and Q x 0.98 |
 | `cibra chain NETLIST -cell NAME ...` | pulse width above VDD/2 at each node, tpLH/tpHL, the four-region model and the bare rule, k fitted and scored on disjoint strikes |
 | `cibra study` | the main job above |
+| `tclsh scripts/bench_liberty.tcl` | benchmark: the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores; writes the `bench.liberty.*` rows of `reports/figures.tsv` and `reports/bench.md` |
 
 Exit codes: 0 ok, 1 a figure out of tolerance, 2 bad input (an unknown kit prints `nokit: NAME`),
 3 a run or tool that failed. Errors carry stable IDs (`NOKIT:`, `TOLERANCE:`, `RUNFAIL:` ...).
 Both `-flag` and `--flag` are accepted.
+
+## Kits
+
+A kit is a data file, `kits/NAME.tcl`: its model library and sections, supply and bias pin
+names and roles, output pin names, corner grammar and bounds (temperature -40 to 125 C, supply
+0.3 to 1.95 V for sky130A's 1.8 V devices), the shipped Liberty read for the header and the
+cross-check, the standard-cell netlist and layouts, and the device minima (a netlist with an
+nfet/pfet_01v8 narrower than 0.42 um is refused before any simulation). The engine under
+`lib/` names no kit. A kit without a file is unknown: `nokit: NAME`, exit 2.
 
 ## Strike and its sign convention
 
@@ -60,15 +74,23 @@ hand-made source.
 
 ## Deviations from the documents
 
-- NMOS W = 0.42 µm, the kit's minimum for `sky130_fd_pr__nfet_01v8`; the first document's
-  0.3 µm does not exist in sky130_fd_pr. PMOS W = 2 × NMOS, L = 0.15 µm (the document: 0.25 µm
-  bulk at 1.8 V). The 1.8 V devices are used at the kit's 1.8 V.
-- The grid of the Liberty tables is 7 x 7 like the kit's, but spans input_net_transition 0.01 to
-  0.5 ns and total_output_net_capacitance 0.0005 to 0.05 pF, sized to a minimum inverter: with
-  the kit's 1.5 ns and 0.18 pF, bilinear interpolation of our cell_rise/cell_fall missed the
-  5 % or 2 ps gate by up to 5.5 % between index values (measured; see `spec/spec.tcl`).
+- NMOS W = 0.42, 0.84 and 2.52 um for the x1, x2 and x6 inverters: the first document's 0.3,
+  0.6 and 1.8 um in the same ratios, from the kit's minimum for `sky130_fd_pr__nfet_01v8`
+  (0.3 um does not exist in sky130_fd_pr). PMOS W = 2 x NMOS, L = 0.15 um (the document:
+  0.25 um bulk at 1.8 V). The 1.8 V devices are used at the kit's 1.8 V.
+- The NAND2 and NOR2 are sized by measured drive, not by the textbook 2x stack: their series
+  stacks (NAND2 NMOS 0.68 um, NOR2 PMOS 1.83 um) carry the x1 inverter's current within 0.5 %
+  (`spec/spec.tcl`, `reports/cells.md`).
+- The grid of the Liberty tables is 7 x 7 like the kit's, input_net_transition 0.01 to 0.5 ns;
+  each cell's total_output_net_capacitance spans a factor 100 up to the load its own weakest
+  drive current swings through VDD in 0.5 ns (0.044 pF for the x1 inverter, 0.27 pF for the
+  x6). With the kit's 1.5 ns and 0.18 pF, bilinear interpolation of the x1 inverter's
+  cell_rise/cell_fall missed the 5 % or 2 ps gate by up to 5.5 % between index values
+  (measured; see `spec/spec.tcl`).
 - Temperatures are the kit's corner names' (`tt_025C_1v80`: 25 °C); ngspice's default 27 °C is
   never used.
+- Yosys's ABC maps with its classic mapper (`map`) where the library has no buffer: its default
+  `&nf` crashes on such a library (Yosys 0.69, "ABC failed with status B").
 - All packages named by the statement are served here: Tcl 8.6 and tcllib from Debian,
   ngspice 45, OpenSTA, Yosys and Magic from the machine image.
 
@@ -77,11 +99,11 @@ hand-made source.
 - `cibra` the command; `lib/` one namespace per concern (reporter, flags, spec, kit, deck
   templates, control-script generator, runner, measurement parser, Liberty writer and reader,
   characterisation, verify, SET, model, OpenSTA/Yosys, layout, figures, study).
+- `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
+  code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
-  scripts.
-- `spec/spec.tcl` every number of the statement the code uses, with the client's sentence, and
-  every fixed choice with its reason.
-- `tests/` tcltest files; `tests/cases/` inputs the project writes itself; `tests/fixtures/`
-  files taken from elsewhere.
+  scripts, and the benchmarks.
+- `tests/` tcltest files; `tests/cases/` inputs the project writes itself (the drawn cells and
+  their list `cells.txt`, small Verilog designs).
 - `liberty/` small Liberty samples; `reports/` `figures.tsv` and the reports made from it;
   `UNMET.md` the unmet list. Run folders go under `runs/` (or `$CIBRA_RUNS`), never committed.
