@@ -18,6 +18,7 @@ proc cibra::figures::reset {} {
 # ps, capacitance in fF, charge in fC, current in uA, power in nW (the
 # Liberty's leakage unit).  Other units are kept.
 proc cibra::figures::fieldunit {unit} {
+    # A wall-clock time is given as "sec" and kept in seconds.
     set map {s {ps 1e12} F {fF 1e15} C {fC 1e15} A {uA 1e6} W {nW 1e9}}
     if {[dict exists $map $unit]} { return [dict get $map $unit] }
     return [list $unit 1]
@@ -99,14 +100,14 @@ proc cibra::figures::read {file} {
 }
 
 # Markdown report of the rows whose figure starts with one of the prefixes.
-proc cibra::figures::markdown {file title intro prefixes tsvrows} {
+proc cibra::figures::markdown {file title intro prefixes tsvrows {by {`./cibra study`}}} {
     set L [list "# $title" "" $intro "" "| figure | value | unit | limit | verdict |" "|---|---|---|---|---|"]
     foreach r $tsvrows {
         set take 0
         foreach p $prefixes { if {[string match $p* [lindex $r 0]]} { set take 1 } }
         if {$take} { lappend L "| [join $r { | }] |" }
     }
-    lappend L "" "Made from reports/figures.tsv by \`./cibra study\`."
+    lappend L "" "Made from reports/figures.tsv by $by."
     set fh [open $file w]
     puts $fh [join $L \n]
     close $fh

@@ -139,8 +139,8 @@ proc cibra::study::run {kit corner out} {
 
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set analysis [expr {[dict get [cibra::runner::stats] analysis] - $a0}]
-    cibra::figures::add study.wall_time $wall s - report
-    cibra::figures::add study.ngspice_analysis_time $analysis s - report
+    cibra::figures::add study.wall_time $wall sec - report
+    cibra::figures::add study.ngspice_analysis_time $analysis sec - report
     cibra::figures::add study.overhead_ratio [expr {$analysis > 0 ? $wall / $analysis : 0}] ratio - report
     cibra::figures::add study.ngspice_runs [dict get [cibra::runner::stats] runs] count - report
     cibra::figures::add study.ngspice_runs_cached [dict get [cibra::runner::stats] cached] count - report

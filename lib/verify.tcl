@@ -114,12 +114,20 @@ proc cibra::verify::verify {libfile netlists kit corner} {
         capacitive_load_unit [cibra::liberty::attr $lib capacitive_load_unit] \
         leakage_power_unit [cibra::liberty::attr $lib leakage_power_unit [dict get $header leakage_power_unit]]]]
     set templates [cibra::liberty::templates $lib]
-    # Plan every cell's session, run them side by side, then judge.
+    # The cells' DC sessions of characterisation (cached where they ran),
+    # side by side; then every cell's verify session planned, run side by
+    # side, and judged.
+    set dcplans [lmap cellg $cells {
+        set cell [lindex [dict get $cellg args] 0]
+        cibra::char::TruthJob [netlistfor $netlists $cell] $cell $kit $corner
+    }]
+    set truths [lmap p $dcplans r [cibra::runner::batch [lmap p $dcplans {dict get $p job}]] {
+        cibra::char::TruthCollect $p {*}$r
+    }]
     set plans {}
     set jobs {}
-    foreach cellg $cells {
-        set cell [lindex [dict get $cellg args] 0]
-        set plan [Plan $cellg $cell [netlistfor $netlists $cell] $kit $corner $vdd $header $templates $units]
+    foreach cellg $cells truth $truths {
+        set plan [Plan $cellg [lindex [dict get $cellg args] 0] $truth $kit $corner $vdd $header $templates $units]
         lappend plans $plan
         lappend jobs [dict get $plan job]
     }
@@ -152,11 +160,11 @@ proc cibra::verify::Pin {cellg name} {
 # supply and ground currents, no drive), then every Liberty arc at points
 # between the index values (sense: the settled output after each edge),
 # then every input pin's capacitance at a slew and load no table used.
-# The cell's DC session of characterisation (cached) gives the arcs as the
+# The cell's DC session of characterisation (truth) gives the arcs as the
 # netlist has them and the settling time.
-proc cibra::verify::Plan {cellg cell netlist kit corner vdd header templates units} {
-    set truth [cibra::char::truth $netlist $cell $kit $corner]
+proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units} {
     set sub [dict get $truth sub]
+    set netlist [dict get $sub file]
     set inputs [dict get $truth inputs]
     set outputs [dict get $truth outputs]
     set idrive [dict get $truth idrive]

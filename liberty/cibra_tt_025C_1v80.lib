@@ -68,9 +68,9 @@ library ("cibra_tt_025C_1v80") {
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0016083;
+            capacitance : 0.0016082;
             rise_capacitance : 0.0016083;
-            fall_capacitance : 0.0016083;
+            fall_capacitance : 0.0016080;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -90,22 +90,22 @@ library ("cibra_tt_025C_1v80") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
                     values ("0.0126054, 0.0163146, 0.0239088, 0.0395300, 0.0724469, 0.1428616, 0.2942673", \
-                            "0.0162723, 0.0197697, 0.0272283, 0.0428890, 0.0759214, 0.1464366, 0.2979254", \
+                            "0.0162722, 0.0197697, 0.0272283, 0.0428890, 0.0759214, 0.1464366, 0.2979254", \
                             "0.0208997, 0.0260532, 0.0341247, 0.0496289, 0.0826973, 0.1533172, 0.3049013", \
                             "0.0265596, 0.0339324, 0.0455908, 0.0631358, 0.0960036, 0.1666327, 0.3182989", \
                             "0.0332218, 0.0435556, 0.0602065, 0.0853141, 0.1222027, 0.1925313, 0.3441409", \
-                            "0.0414698, 0.0552101, 0.0781897, 0.1139163, 0.1663360, 0.2430778, 0.3941773", \
+                            "0.0414703, 0.0552101, 0.0781897, 0.1139163, 0.1663352, 0.2430778, 0.3941773", \
                             "0.0522599, 0.0699894, 0.1002929, 0.1493562, 0.2238871, 0.3315456, 0.4913977");
                 }
                 rise_transition ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
                     values ("0.0083130, 0.0132003, 0.0236974, 0.0462999, 0.0949701, 0.1998145, 0.4256910", \
-                            "0.0097434, 0.0136667, 0.0236987, 0.0462990, 0.0949698, 0.1998134, 0.4256920", \
+                            "0.0097475, 0.0136667, 0.0236987, 0.0462990, 0.0949698, 0.1998134, 0.4256920", \
                             "0.0146657, 0.0177849, 0.0256394, 0.0463275, 0.0949678, 0.1998139, 0.4256911", \
                             "0.0207756, 0.0259489, 0.0340213, 0.0506714, 0.0951700, 0.1998178, 0.4256932", \
                             "0.0301999, 0.0375923, 0.0491179, 0.0666026, 0.1031236, 0.2000360, 0.4256955", \
-                            "0.0441369, 0.0545300, 0.0712451, 0.0959910, 0.1324983, 0.2135063, 0.4257429", \
+                            "0.0441420, 0.0545300, 0.0712451, 0.0959910, 0.1325033, 0.2135063, 0.4257429", \
                             "0.0666554, 0.0800411, 0.1031737, 0.1391735, 0.1906782, 0.2669518, 0.4470122");
                 }
                 cell_fall ("cibra_7x7_544896") {
@@ -143,9 +143,9 @@ library ("cibra_tt_025C_1v80") {
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019309;
+            capacitance : 0.0019310;
             rise_capacitance : 0.0019308;
-            fall_capacitance : 0.0019310;
+            fall_capacitance : 0.0019311;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -164,24 +164,24 @@ library ("cibra_tt_025C_1v80") {
                 cell_rise ("cibra_7x7_42a56b") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0005100, 0.0010988, 0.0023672, 0.0051000, 0.0109876, 0.0236721, 0.0510000");
-                    values ("0.0126073, 0.0162722, 0.0237729, 0.0391822, 0.0716189, 0.1409825, 0.2901101", \
+                    values ("0.0126073, 0.0162722, 0.0237729, 0.0391822, 0.0716189, 0.1409826, 0.2901101", \
                             "0.0162506, 0.0196955, 0.0270506, 0.0424936, 0.0750461, 0.1445116, 0.2937244", \
-                            "0.0207881, 0.0258890, 0.0338877, 0.0491560, 0.0817405, 0.1513075, 0.3006167", \
-                            "0.0263113, 0.0335876, 0.0451417, 0.0625580, 0.0949099, 0.1644741, 0.3138608", \
+                            "0.0207881, 0.0258890, 0.0338877, 0.0491561, 0.0817405, 0.1513075, 0.3006167", \
+                            "0.0263113, 0.0335874, 0.0451417, 0.0625580, 0.0949099, 0.1644741, 0.3138608", \
                             "0.0328005, 0.0429515, 0.0593944, 0.0842988, 0.1209036, 0.1901177, 0.3394261", \
                             "0.0408954, 0.0543154, 0.0768802, 0.1121754, 0.1642076, 0.2402677, 0.3889743", \
-                            "0.0515604, 0.0688123, 0.0984241, 0.1466221, 0.2203123, 0.3272300, 0.4854092");
+                            "0.0515624, 0.0688123, 0.0984241, 0.1466221, 0.2203123, 0.3272300, 0.4854092");
                 }
                 rise_transition ("cibra_7x7_42a56b") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0005100, 0.0010988, 0.0023672, 0.0051000, 0.0109876, 0.0236721, 0.0510000");
                     values ("0.0082156, 0.0130086, 0.0232957, 0.0454381, 0.0931226, 0.1958428, 0.4171461", \
                             "0.0096752, 0.0134967, 0.0232956, 0.0454357, 0.0931217, 0.1958442, 0.4171463", \
-                            "0.0146420, 0.0177038, 0.0253147, 0.0454936, 0.0931220, 0.1958450, 0.4171478", \
-                            "0.0208275, 0.0259214, 0.0339080, 0.0500275, 0.0933834, 0.1958468, 0.4171452", \
+                            "0.0146420, 0.0177038, 0.0253147, 0.0454944, 0.0931220, 0.1958450, 0.4171478", \
+                            "0.0208275, 0.0259227, 0.0339080, 0.0500275, 0.0933834, 0.1958468, 0.4171452", \
                             "0.0303586, 0.0376510, 0.0490400, 0.0663274, 0.1017115, 0.1961588, 0.4171431", \
                             "0.0445983, 0.0547678, 0.0712943, 0.0958020, 0.1318280, 0.2103595, 0.4172680", \
-                            "0.0678548, 0.0808133, 0.1035100, 0.1391437, 0.1902405, 0.2651748, 0.4399570");
+                            "0.0678563, 0.0808133, 0.1035100, 0.1391437, 0.1902405, 0.2651748, 0.4399570");
                 }
                 cell_fall ("cibra_7x7_42a56b") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -218,7 +218,7 @@ library ("cibra_tt_025C_1v80") {
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0031868;
+            capacitance : 0.0031869;
             rise_capacitance : 0.0031871;
             fall_capacitance : 0.0031866;
             max_transition : 0.5000000;
@@ -240,12 +240,12 @@ library ("cibra_tt_025C_1v80") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0008600, 0.0018528, 0.0039918, 0.0086000, 0.0185281, 0.0399177, 0.0860000");
                     values ("0.0125083, 0.0161598, 0.0236574, 0.0390963, 0.0716017, 0.1411012, 0.2905078", \
-                            "0.0161994, 0.0196287, 0.0269716, 0.0424317, 0.0750507, 0.1446551, 0.2941503", \
+                            "0.0161994, 0.0196287, 0.0269716, 0.0424317, 0.0750507, 0.1446550, 0.2941503", \
                             "0.0208478, 0.0259289, 0.0338937, 0.0491609, 0.0817977, 0.1515022, 0.3010972", \
-                            "0.0266438, 0.0338915, 0.0453874, 0.0627183, 0.0950924, 0.1647799, 0.3144489", \
+                            "0.0266438, 0.0338901, 0.0453874, 0.0627183, 0.0950924, 0.1647799, 0.3144489", \
                             "0.0337103, 0.0438197, 0.0601751, 0.0849390, 0.1213712, 0.1906622, 0.3402348", \
-                            "0.0428935, 0.0562916, 0.0787679, 0.1138624, 0.1655797, 0.2413318, 0.3902389", \
-                            "0.0556332, 0.0728752, 0.1024456, 0.1504514, 0.2236850, 0.3299554, 0.4876532");
+                            "0.0428935, 0.0562916, 0.0787679, 0.1138624, 0.1655806, 0.2413318, 0.3902389", \
+                            "0.0556334, 0.0728752, 0.1024456, 0.1504514, 0.2236850, 0.3299528, 0.4876532");
                 }
                 rise_transition ("cibra_7x7_0317fa") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -253,10 +253,10 @@ library ("cibra_tt_025C_1v80") {
                     values ("0.0080629, 0.0128267, 0.0230844, 0.0451611, 0.0927027, 0.1951204, 0.4157612", \
                             "0.0095363, 0.0133421, 0.0230869, 0.0451633, 0.0927043, 0.1951208, 0.4157611", \
                             "0.0144448, 0.0175225, 0.0251099, 0.0452156, 0.0927055, 0.1951217, 0.4157608", \
-                            "0.0206795, 0.0257137, 0.0336213, 0.0496904, 0.0929538, 0.1951214, 0.4157619", \
+                            "0.0206795, 0.0257142, 0.0336213, 0.0496904, 0.0929538, 0.1951214, 0.4157619", \
                             "0.0302882, 0.0374811, 0.0487524, 0.0658253, 0.1011252, 0.1954014, 0.4157647", \
-                            "0.0445712, 0.0546712, 0.0710748, 0.0952855, 0.1309107, 0.2092742, 0.4158457", \
-                            "0.0678453, 0.0808235, 0.1034675, 0.1387704, 0.1892369, 0.2633985, 0.4379009");
+                            "0.0445712, 0.0546712, 0.0710748, 0.0952855, 0.1309068, 0.2092742, 0.4158457", \
+                            "0.0678455, 0.0808235, 0.1034675, 0.1387704, 0.1892369, 0.2634403, 0.4379009");
                 }
                 cell_fall ("cibra_7x7_0317fa") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -293,9 +293,9 @@ library ("cibra_tt_025C_1v80") {
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0094938;
+            capacitance : 0.0094929;
             rise_capacitance : 0.0094936;
-            fall_capacitance : 0.0094941;
+            fall_capacitance : 0.0094921;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -315,12 +315,12 @@ library ("cibra_tt_025C_1v80") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0027000, 0.0058170, 0.0125323, 0.0270000, 0.0581697, 0.1253229, 0.2700000");
                     values ("0.0124629, 0.0161480, 0.0237322, 0.0393845, 0.0723645, 0.1428845, 0.2944874", \
-                            "0.0162688, 0.0197372, 0.0271708, 0.0428420, 0.0759359, 0.1465642, 0.2982591", \
-                            "0.0213383, 0.0263910, 0.0343266, 0.0498109, 0.0829192, 0.1536520, 0.3054501", \
+                            "0.0162688, 0.0197372, 0.0271708, 0.0428420, 0.0759359, 0.1465641, 0.2982591", \
+                            "0.0213383, 0.0263910, 0.0343266, 0.0498109, 0.0829192, 0.1536521, 0.3054501", \
                             "0.0279641, 0.0351785, 0.0465870, 0.0638080, 0.0966689, 0.1673875, 0.3192681", \
                             "0.0366684, 0.0467640, 0.0630134, 0.0875460, 0.1237974, 0.1941416, 0.3459394", \
-                            "0.0489744, 0.0624077, 0.0848305, 0.1196497, 0.1708399, 0.2464448, 0.3976229", \
-                            "0.0677252, 0.0850278, 0.1146145, 0.1624682, 0.2350682, 0.3401971, 0.4981778");
+                            "0.0489722, 0.0624077, 0.0848305, 0.1196497, 0.1708399, 0.2464448, 0.3976229", \
+                            "0.0677252, 0.0850278, 0.1146145, 0.1624686, 0.2350681, 0.3402013, 0.4981778");
                 }
                 rise_transition ("cibra_7x7_fca88f") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -330,8 +330,8 @@ library ("cibra_tt_025C_1v80") {
                             "0.0139637, 0.0170709, 0.0248341, 0.0452778, 0.0931814, 0.1963949, 0.4187562", \
                             "0.0200772, 0.0250386, 0.0328259, 0.0493128, 0.0933175, 0.1963937, 0.4187518", \
                             "0.0294358, 0.0365758, 0.0476608, 0.0644620, 0.1006135, 0.1965085, 0.4187513", \
-                            "0.0431868, 0.0533016, 0.0695020, 0.0933227, 0.1285653, 0.2087215, 0.4187631", \
-                            "0.0652170, 0.0784080, 0.1010198, 0.1359333, 0.1855398, 0.2593570, 0.4376712");
+                            "0.0431751, 0.0533016, 0.0695020, 0.0933227, 0.1285653, 0.2087215, 0.4187631", \
+                            "0.0652170, 0.0784080, 0.1010198, 0.1359195, 0.1855442, 0.2593554, 0.4376712");
                 }
                 cell_fall ("cibra_7x7_fca88f") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -370,18 +370,18 @@ library ("cibra_tt_025C_1v80") {
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; related_bias_pin : "VPB"; }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020012;
+            capacitance : 0.0020010;
             rise_capacitance : 0.0020011;
-            fall_capacitance : 0.0020012;
+            fall_capacitance : 0.0020009;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0019563;
+            capacitance : 0.0019543;
             rise_capacitance : 0.0019737;
-            fall_capacitance : 0.0019389;
+            fall_capacitance : 0.0019350;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -405,18 +405,18 @@ library ("cibra_tt_025C_1v80") {
                             "0.0248952, 0.0294103, 0.0370077, 0.0528933, 0.0864365, 0.1574534, 0.3092863", \
                             "0.0321864, 0.0385347, 0.0492036, 0.0660937, 0.0993768, 0.1704807, 0.3225150", \
                             "0.0413375, 0.0502333, 0.0653332, 0.0891264, 0.1252951, 0.1960372, 0.3480954", \
-                            "0.0534442, 0.0653053, 0.0860622, 0.1196282, 0.1703846, 0.2463798, 0.3978574", \
+                            "0.0534434, 0.0653053, 0.0860622, 0.1196282, 0.1703822, 0.2463798, 0.3978574", \
                             "0.0707882, 0.0861027, 0.1133414, 0.1590231, 0.2305073, 0.3359857, 0.4950377");
                 }
                 rise_transition ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
                     values ("0.0111230, 0.0159969, 0.0264913, 0.0490863, 0.0977577, 0.2026024, 0.4284777", \
-                            "0.0115947, 0.0160054, 0.0264926, 0.0490889, 0.0977555, 0.2026023, 0.4284785", \
+                            "0.0115935, 0.0160054, 0.0264926, 0.0490889, 0.0977555, 0.2026023, 0.4284785", \
                             "0.0159934, 0.0191569, 0.0276372, 0.0490888, 0.0977553, 0.2025999, 0.4284792", \
                             "0.0232446, 0.0278120, 0.0350968, 0.0525299, 0.0977806, 0.2026017, 0.4284762", \
                             "0.0334844, 0.0399259, 0.0506317, 0.0674733, 0.1049119, 0.2026876, 0.4284793", \
-                            "0.0484034, 0.0574587, 0.0728879, 0.0968211, 0.1331485, 0.2152702, 0.4284871", \
+                            "0.0483946, 0.0574587, 0.0728879, 0.0968211, 0.1331420, 0.2152702, 0.4284871", \
                             "0.0718718, 0.0835424, 0.1046935, 0.1391644, 0.1903058, 0.2671512, 0.4487587");
                 }
                 cell_fall ("cibra_7x7_544896") {
@@ -454,7 +454,7 @@ library ("cibra_tt_025C_1v80") {
                             "0.0333611, 0.0369107, 0.0443869, 0.0600984, 0.0932919, 0.1640098, 0.3156724", \
                             "0.0448242, 0.0494319, 0.0579150, 0.0734872, 0.1065727, 0.1773184, 0.3290613", \
                             "0.0597871, 0.0662576, 0.0781872, 0.0986539, 0.1327591, 0.2032406, 0.3549223", \
-                            "0.0790952, 0.0880327, 0.1047487, 0.1336709, 0.1802053, 0.2539059, 0.4050494", \
+                            "0.0790981, 0.0880327, 0.1047487, 0.1336709, 0.1802035, 0.2539059, 0.4050494", \
                             "0.1051611, 0.1169576, 0.1394333, 0.1793787, 0.2450331, 0.3457338, 0.5026030");
                 }
                 rise_transition ("cibra_7x7_544896") {
@@ -465,7 +465,7 @@ library ("cibra_tt_025C_1v80") {
                             "0.0190355, 0.0233111, 0.0330414, 0.0554576, 0.1042249, 0.2091976, 0.4352161", \
                             "0.0264739, 0.0302926, 0.0382216, 0.0575384, 0.1042298, 0.2092005, 0.4352219", \
                             "0.0378555, 0.0434535, 0.0533884, 0.0701935, 0.1098961, 0.2092114, 0.4352202", \
-                            "0.0545297, 0.0626227, 0.0767489, 0.0995564, 0.1359170, 0.2204690, 0.4352223", \
+                            "0.0545300, 0.0626227, 0.0767489, 0.0995564, 0.1359113, 0.2204690, 0.4352223", \
                             "0.0779617, 0.0894991, 0.1098439, 0.1429857, 0.1929613, 0.2701883, 0.4542878");
                 }
                 cell_fall ("cibra_7x7_544896") {
@@ -507,16 +507,16 @@ library ("cibra_tt_025C_1v80") {
             direction : "input";
             capacitance : 0.0027204;
             rise_capacitance : 0.0027203;
-            fall_capacitance : 0.0027205;
+            fall_capacitance : 0.0027204;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0026740;
-            rise_capacitance : 0.0026738;
-            fall_capacitance : 0.0026743;
+            capacitance : 0.0026680;
+            rise_capacitance : 0.0026680;
+            fall_capacitance : 0.0026680;
             max_transition : 0.5000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -535,13 +535,13 @@ library ("cibra_tt_025C_1v80") {
                 cell_rise ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
-                    values ("0.0156846, 0.0193614, 0.0268305, 0.0420439, 0.0738622, 0.1417258, 0.2875195", \
+                    values ("0.0156846, 0.0193614, 0.0268305, 0.0420439, 0.0738622, 0.1417258, 0.2875191", \
                             "0.0185238, 0.0219532, 0.0292948, 0.0445832, 0.0765581, 0.1445494, 0.2904362", \
                             "0.0232086, 0.0275880, 0.0349888, 0.0500660, 0.0820995, 0.1502240, 0.2962268", \
-                            "0.0282787, 0.0343236, 0.0447536, 0.0616495, 0.0933455, 0.1614562, 0.3075457", \
+                            "0.0282787, 0.0343236, 0.0447536, 0.0616495, 0.0933455, 0.1614563, 0.3075458", \
                             "0.0337319, 0.0419593, 0.0563360, 0.0797353, 0.1161109, 0.1836654, 0.3295943", \
                             "0.0395343, 0.0502509, 0.0694200, 0.1014305, 0.1516000, 0.2278084, 0.3727281", \
-                            "0.0453739, 0.0590693, 0.0838023, 0.1260975, 0.1945203, 0.2993333, 0.4577443");
+                            "0.0453739, 0.0590684, 0.0838023, 0.1260975, 0.1945203, 0.2993333, 0.4577443");
                 }
                 rise_transition ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -552,7 +552,7 @@ library ("cibra_tt_025C_1v80") {
                             "0.0254851, 0.0312337, 0.0393098, 0.0549887, 0.0956402, 0.1915208, 0.3986032", \
                             "0.0341308, 0.0405137, 0.0520330, 0.0714152, 0.1047316, 0.1921891, 0.3986059", \
                             "0.0491612, 0.0573332, 0.0719043, 0.0962690, 0.1356536, 0.2086323, 0.3993026", \
-                            "0.0741192, 0.0842511, 0.1031353, 0.1353742, 0.1863989, 0.2659581, 0.4271571");
+                            "0.0741192, 0.0843160, 0.1031353, 0.1353742, 0.1863989, 0.2659581, 0.4271571");
                 }
                 cell_fall ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
@@ -584,24 +584,24 @@ library ("cibra_tt_025C_1v80") {
                 cell_rise ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
-                    values ("0.0244507, 0.0279438, 0.0351096, 0.0500424, 0.0817239, 0.1495763, 0.2954504", \
-                            "0.0280620, 0.0315426, 0.0387170, 0.0537048, 0.0854602, 0.1533721, 0.2992945", \
-                            "0.0341740, 0.0378165, 0.0450318, 0.0600231, 0.0918324, 0.1598256, 0.3058244", \
-                            "0.0415536, 0.0463146, 0.0552035, 0.0712242, 0.1030661, 0.1711309, 0.3172023", \
-                            "0.0503606, 0.0569773, 0.0686249, 0.0887164, 0.1238850, 0.1921120, 0.3383226", \
-                            "0.0585919, 0.0682537, 0.0850947, 0.1125409, 0.1567841, 0.2318053, 0.3784086", \
-                            "0.0660940, 0.0793636, 0.1029545, 0.1418374, 0.2022737, 0.2965406, 0.4546924");
+                    values ("0.0240664, 0.0275909, 0.0348140, 0.0498269, 0.0815915, 0.1495058, 0.2954142", \
+                            "0.0277152, 0.0312224, 0.0384459, 0.0535004, 0.0853290, 0.1533015, 0.2992606", \
+                            "0.0338239, 0.0375190, 0.0447849, 0.0598299, 0.0917042, 0.1597531, 0.3057888", \
+                            "0.0411878, 0.0459987, 0.0549586, 0.0710606, 0.1029525, 0.1710632, 0.3171695", \
+                            "0.0500273, 0.0566992, 0.0684115, 0.0885689, 0.1237957, 0.1920558, 0.3382923", \
+                            "0.0583850, 0.0680615, 0.0849402, 0.1124291, 0.1567120, 0.2317638, 0.3783841", \
+                            "0.0660309, 0.0793248, 0.1028907, 0.1417792, 0.2022285, 0.2965108, 0.4546752");
                 }
                 rise_transition ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
                     index_2 ("0.0004400, 0.0009480, 0.0020423, 0.0044000, 0.0094795, 0.0204230, 0.0440000");
-                    values ("0.0158961, 0.0203001, 0.0298896, 0.0506438, 0.0953435, 0.1915175, 0.3985995", \
-                            "0.0159920, 0.0203601, 0.0299149, 0.0506503, 0.0953437, 0.1915186, 0.3986010", \
-                            "0.0174955, 0.0213868, 0.0303071, 0.0507186, 0.0953464, 0.1915199, 0.3986033", \
-                            "0.0233673, 0.0268396, 0.0344116, 0.0528513, 0.0955121, 0.1915179, 0.3986015", \
-                            "0.0333557, 0.0370059, 0.0451138, 0.0620974, 0.1005346, 0.1919891, 0.3986068", \
-                            "0.0520001, 0.0558660, 0.0644582, 0.0824047, 0.1192496, 0.2014191, 0.3992191", \
-                            "0.0824362, 0.0868169, 0.0968737, 0.1176837, 0.1578807, 0.2368005, 0.4155332");
+                    values ("0.0159104, 0.0203062, 0.0298935, 0.0506435, 0.0953429, 0.1915177, 0.3985993", \
+                            "0.0160181, 0.0203758, 0.0299212, 0.0506505, 0.0953441, 0.1915189, 0.3986011", \
+                            "0.0176337, 0.0214899, 0.0303465, 0.0507210, 0.0953456, 0.1915199, 0.3986032", \
+                            "0.0235729, 0.0270262, 0.0345179, 0.0528991, 0.0955179, 0.1915184, 0.3986016", \
+                            "0.0336254, 0.0372217, 0.0452582, 0.0621886, 0.1005636, 0.1919928, 0.3986068", \
+                            "0.0522118, 0.0560490, 0.0645969, 0.0825005, 0.1192955, 0.2014323, 0.3992203", \
+                            "0.0825171, 0.0868818, 0.0969461, 0.1177403, 0.1579206, 0.2368206, 0.4155383");
                 }
                 cell_fall ("cibra_7x7_544896") {
                     index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");

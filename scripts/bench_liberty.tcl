@@ -11,7 +11,7 @@
 #          a fixed sample of the points (every STRIDE-th, by count).
 #
 # Rates are table points per second of wall time, both with the same number
-# of workers (CIBRA_JOBS, default nproc).  Every sampled point's four values
+# of workers: all the machine's (CIBRA_JOBS, default nproc), then 2.  Every sampled point's four values
 # (cell_rise, cell_fall, rise_transition, fall_transition) are checked equal
 # to ours: a peer run is the sweep's own control text with one slew and one
 # load, so the two do the same arithmetic.  Run folders are fresh (no cache).
@@ -27,8 +27,52 @@ proc Main {argv} {
     set out [expr {[dict get $o out] eq "" ? $::cibra::root : [dict get $o out]}]
     set kit [cibra::kit::resolve [dict get $o kit]]
     set corner [cibra::kit::defaultcorner $kit [dict get $o corner]]
-    set ::env(CIBRA_RUNS) [file join [file normalize [cibra::runner::root]] bench-[clock seconds]-[pid]]
-    set jobs [cibra::runner::jobs]
+    set base [file join [file normalize [cibra::runner::root]] bench-[clock seconds]-[pid]]
+    set nproc [cibra::runner::jobs]
+    cibra::figures::reset
+    # The machine's workers, then 2 (the smallest machine of the project and
+    # CI's): each a fresh set of run folders.
+    foreach jobs [lsort -unique -integer -decreasing [list $nproc 2]] {
+        set ::env(CIBRA_JOBS) $jobs
+        set ::env(CIBRA_RUNS) [file join $base w$jobs]
+        set m [Measure $kit $corner $stride]
+        set pre [expr {$jobs == $nproc ? "bench.liberty" : "bench.liberty.workers_$jobs"}]
+        cibra::figures::add $pre.jobs $jobs count - report
+        cibra::figures::add $pre.points [dict get $m points] count - report
+        cibra::figures::add $pre.ours_wall_time [dict get $m tours] sec - report
+        cibra::figures::add $pre.peers_sample_points [dict get $m sample] count - report
+        cibra::figures::add $pre.peers_wall_time [dict get $m tpeers] sec - report
+        cibra::figures::add $pre.points_per_s_ours [dict get $m rate_ours] points/sec - report
+        cibra::figures::add $pre.points_per_s_peers [dict get $m rate_peers] points/sec - report
+        if {$jobs == $nproc} {
+            cibra::figures::add $pre.points_per_s_ratio [dict get $m ratio] ratio [cibra::spec::get bench_liberty_ratio] min
+        } else {
+            cibra::figures::add $pre.points_per_s_ratio [dict get $m ratio] ratio - report
+        }
+        cibra::figures::add $pre.values_max_rel_diff [dict get $m worst] ratio [cibra::spec::get bench_equal] max
+        puts [format "%d workers: ours %d points in %.1f s (%.2f/s); peers %d points in %.1f s (%.3f/s); ratio %.1f; values differ by %.2g at most" \
+            $jobs [dict get $m points] [dict get $m tours] [dict get $m rate_ours] [dict get $m sample] \
+            [dict get $m tpeers] [dict get $m rate_peers] [dict get $m ratio] [dict get $m worst]]
+    }
+    file delete -force $base
+    set tsv [file join $out reports figures.tsv]
+    # Keep every row but this benchmark's.
+    set keep {}
+    if {[file exists $tsv]} {
+        set keep [lsort -unique [lmap r [cibra::figures::read $tsv] {
+            expr {[string match bench.liberty.* [lindex $r 0]] ? [continue] : [lindex $r 0]}
+        }]]
+    }
+    cibra::figures::write $tsv $keep
+    cibra::figures::markdown [file join $out reports bench.md] "Benchmarks" \
+        "bench.liberty: the drawn cell set's table points per second of wall time, ours (per cell one DC and one sweep session, models loaded once per session, the cells side by side) against the peers' way (one fresh ngspice process per point, a fixed sample of every ${stride}th point, side by side), both ways on the same number of workers in one run on the same cores, fresh run folders: first all $nproc of the machine's (the gated figure), then 2 (bench.liberty.workers_2). Our parallelism is one session per cell, six here, so beyond six workers ours gains nothing while the peers' gains. The sampled values equal ours (values_max_rel_diff)." \
+        {bench.} [cibra::figures::read $tsv] {`tclsh scripts/bench_liberty.tcl`}
+    return [expr {[cibra::figures::failed] eq "" ? 0 : 1}]
+}
+
+# One measurement at the current CIBRA_JOBS in fresh run folders: a dict
+# points tours sample tpeers rate_ours rate_peers ratio worst.
+proc Measure {kit corner stride} {
     set cells [cibra::study::cells]
     set list [lmap c $cells {list [dict get $c netlist] [dict get $c cell]}]
 
@@ -36,7 +80,6 @@ proc Main {argv} {
     set t0 [clock milliseconds]
     set chars [cibra::char::cellset $list $kit $corner]
     set tours [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set ours [dict create]
     set points {}
     foreach c $chars {
         set ns [llength [dict get $c index_1]]
@@ -89,34 +132,8 @@ proc Main {argv} {
     }
     set rate_ours [expr {[llength $points] / $tours}]
     set rate_peers [expr {[llength $sample] / $tpeers}]
-    set ratio [expr {$rate_ours / $rate_peers}]
-
-    cibra::figures::reset
-    cibra::figures::add bench.liberty.jobs $jobs count - report
-    cibra::figures::add bench.liberty.points [llength $points] count - report
-    cibra::figures::add bench.liberty.ours_wall_time $tours s - report
-    cibra::figures::add bench.liberty.peers_sample_points [llength $sample] count - report
-    cibra::figures::add bench.liberty.peers_wall_time $tpeers s - report
-    cibra::figures::add bench.liberty.points_per_s_ours $rate_ours ratio - report
-    cibra::figures::add bench.liberty.points_per_s_peers $rate_peers ratio - report
-    cibra::figures::add bench.liberty.points_per_s_ratio $ratio ratio [cibra::spec::get bench_liberty_ratio] min
-    cibra::figures::add bench.liberty.values_max_rel_diff $worst ratio [cibra::spec::get bench_equal] max
-    set tsv [file join $out reports figures.tsv]
-    # Keep every row but this benchmark's.
-    set keep {}
-    if {[file exists $tsv]} {
-        set keep [lsort -unique [lmap r [cibra::figures::read $tsv] {
-            expr {[string match bench.liberty.* [lindex $r 0]] ? [continue] : [lindex $r 0]}
-        }]]
-    }
-    cibra::figures::write $tsv $keep
-    cibra::figures::markdown [file join $out reports bench.md] "Benchmarks" \
-        "bench.liberty: the drawn cell set's table points per second of wall time, ours (per cell one DC and one sweep session, models loaded once per session) against the peers' way (one fresh ngspice process per point, a fixed sample of every ${stride}th point), both on $jobs workers in one run on the same cores, fresh run folders; the sampled values equal ours (values_max_rel_diff). Made by \`tclsh scripts/bench_liberty.tcl\`." \
-        {bench.} [cibra::figures::read $tsv]
-    file delete -force $::env(CIBRA_RUNS)
-    puts [format "ours %d points in %.1f s (%.2f/s); peers %d points in %.1f s (%.3f/s); ratio %.1f; values differ by %.2g at most" \
-        [llength $points] $tours $rate_ours [llength $sample] $tpeers $rate_peers $ratio $worst]
-    return [expr {[cibra::figures::failed] eq "" ? 0 : 1}]
+    return [dict create points [llength $points] tours $tours sample [llength $sample] tpeers $tpeers \
+        rate_ours $rate_ours rate_peers $rate_peers ratio [expr {$rate_ours / $rate_peers}] worst $worst]
 }
 
 if {[catch {Main $argv} rc opts]} {

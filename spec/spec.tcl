@@ -79,11 +79,11 @@ slew_max {value 0.5e-9 unit s
 load_span {value 100 unit ratio
     reason "issue 5: each cell's total_output_net_capacitance index spans this ratio, smallest to largest, 7 points geometric as the kit's (issue 2 used 0.0005 to 0.05 pF for the x1 inverter, the same span)"}
 load_rule {value {idrive x slew_max / VDD} unit F
-    reason "issue 5: a cell's largest total_output_net_capacitance (and max_capacitance) is the load its weakest drive current (measured in the DC session, |Vgs| = |Vds| = VDD, the weaker of pull-up and pull-down over all input states) swings through VDD in max_transition, rounded to two significant digits; the smallest is load_span times less. The x6 inverter so gets six times the load of the x1; measured on cibra_inv_1 (pull-up 156.6 uA at tt_025C_1v80) it gives 0.043 pF, beside the 0.05 pF issue 2 chose by hand, and its output transition reaches max_transition there"}
+    reason "issue 5: a cell's largest total_output_net_capacitance (and max_capacitance) is the load its weakest drive current (measured in the DC session, |Vgs| = |Vds| = VDD, the weaker of pull-up and pull-down over all input states) swings through VDD in max_transition, rounded to two significant digits; the smallest is load_span times less. The x6 inverter so gets six times the load of the x1; measured on cibra_inv_1 (pull-up 156.6 uA at tt_025C_1v80) it gives 0.044 pF, beside the 0.05 pF issue 2 chose by hand, and its output transition reaches max_transition there"}
 settle_charge {value 5 unit count
     reason "issue 5: after an input edge's ramp a timing tran waits 5 times C x VDD / idrive (the time the cell's weakest drive current takes to swing the load through VDD), then settle_fixed, before the next edge. Measured on cibra_inv_1: table values equal to the last digit with issue 2's longer wait (4 ramps + load x 2e5 + 2 ns)"}
-settle_fixed {value 0.5e-9 unit s
-    reason "issue 5: the fixed part of the settling time (settle_charge)"}
+settle_fixed {value 0.1e-9 unit s
+    reason "issue 5: the fixed part of the settling time (settle_charge). Measured on cibra_nand2_1's 392 table values: 0.1 ns against 0.5 ns moves none by more than 0.02 % (the time steps fall elsewhere) and cuts the sweep's analysis time by 30 %"}
 sweep_tmax_ramp {value 0.005 unit ratio
     reason "issue 5: the largest time step of a timing tran is (ramp + C x VDD / idrive) x 0.005 + sweep_tmax_floor: in proportion to the slower of the input's ramp and the output's swing. Measured against a fixed 0.25 ps step: cibra_inv_1's 196 table values within 0.3 % or 0.13 ps (ramp term alone; issue 2's fixed 1 ps step: 0.7 % or 0.04 ps), cibra_nand2_1's 392 within 0.22 % at half the analysis time of the ramp term alone; ramp/40 missed by 4.2 % and ramp/10 by 81 % (fall_transition at the slowest ramp and smallest load)"}
 sweep_tmax_floor {value 0.5e-12 unit s

@@ -169,6 +169,30 @@ test session-1 {the NAND2's whole characterisation is two ngspice sessions: the 
     unset ::env(CIBRA_RUNS)
 } -result {2 {dc_cibra_nand2_1 sweep_cibra_nand2_1} 4 1 1 2 2 {A B}}
 
+test drive-1 {each cell's drive (DC session) equals a standalone deck's: the transistors alone, no cell deck, a fresh run} -body {
+    # Gate at VDD (|Vgs| = VDD), drain forced to the far rail (|Vds| = VDD).
+    set deck [join [list "* standalone drive of the cells' conducting networks" \
+        [cibra::kit::modellines sky130A tt] ".temp 25" "VDD vdd 0 1.8" \
+        "XN1 dn1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" "VN1 vdd dn1 0" \
+        "XP1 dp1 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15" "VP1 dp1 0 0" \
+        "XN2a dn2 vdd m2 0 sky130_fd_pr__nfet_01v8 w=0.68 l=0.15" "XN2b m2 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.68 l=0.15" "VN2 vdd dn2 0" \
+        "XP2a dp2 0 m3 vdd sky130_fd_pr__pfet_01v8 w=1.83 l=0.15" "XP2b m3 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.83 l=0.15" "VP2 dp2 0 0" \
+        ".end"] \n]\n
+    set names {drive__N1__c0 drive__P1__c0 drive__N2__c0 drive__P2__c0}
+    set control [cibra::control::script [join [list op \
+        "let drive__N1__c0 = abs(i(vn1))" "print drive__N1__c0" "let drive__P1__c0 = abs(i(vp1))" "print drive__P1__c0" \
+        "let drive__N2__c0 = abs(i(vn2))" "print drive__N2__c0" "let drive__P2__c0 = abs(i(vp2))" "print drive__P2__c0"] \n]]
+    lassign [cibra::runner::run drive_standalone $deck $control {purpose drive-check}] dir text
+    set ref [cibra::measure::collect $dir $text $names]
+    set inv [dict get [cibra::char::truth $::cases/cibra_inv_1.sp cibra_inv_1 sky130A tt_025C_1v80] drive Y]
+    set nand [dict get [cibra::char::truth $::cases/cibra_nand2_1.sp cibra_nand2_1 sky130A tt_025C_1v80] drive Y]
+    set nor [dict get [cibra::char::truth $::cases/cibra_nor2_1.sp cibra_nor2_1 sky130A tt_025C_1v80] drive Y]
+    set r {apply {{a b} {expr {$a / $b}}}}
+    list [{*}$r [dict get $inv pull_down] [dict get $ref drive__N1__c0]] [{*}$r [dict get $inv pull_up] [dict get $ref drive__P1__c0]] \
+        [{*}$r [dict get $nand pull_down] [dict get $ref drive__N2__c0]] [{*}$r [dict get $nor pull_up] [dict get $ref drive__P2__c0]] \
+        [{*}$r [dict get $nand pull_up] [dict get $ref drive__P1__c0]] [{*}$r [dict get $nor pull_down] [dict get $ref drive__N1__c0]]
+} -match tolerance -result {{1 1 1 1 1 1} 0.001}
+
 test fresh-1 {the committed sample is what a fresh characterisation of the set writes} -body {
     set f [makeFile {} fresh.lib]
     cibra::liberty::write $f cibra_tt_025C_1v80 sky130A tt_025C_1v80 \
