@@ -222,13 +222,15 @@ proc cibra::kitcompare::crosscheck {kit cells corner {outdir {}} {sources {plain
             lappend list [list $netlist $cell]
         }
         set chars [cibra::char::cellset $list $kit $corner]
-        set chars [lmap c $chars {dict set c area [cibra::layout::area $kit [dict get $c name]]}]
+        set areas [dict create]
+        foreach cell $cells { dict set areas $cell [cibra::layout::area $kit $cell] }
+        set chars [lmap c $chars {dict set c area [dict get $areas [dict get $c name]]}]
         set lib [file join $outdir cibra_${source}_$corner.lib]
         cibra::liberty::write $lib cibra_${source}_$corner $kit $corner $chars
         foreach cell $cells {
             set r [compare $lib $cell $kit $corner [cibra::spec::get kit_median_$source]]
             dict set r netlist [file normalize [dict get $netlists $cell]]
-            dict set r area [cibra::layout::area $kit $cell]
+            dict set r area [dict get $areas $cell]
             dict set out $source $cell $r
         }
     }
