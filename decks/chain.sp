@@ -1,14 +1,15 @@
-* Cibra Load1 chain: @LENGTH@ stages of @CELL@ at @CORNER@ (@PURPOSE@)
-* Nodes: N0 is the chain input; Nk is the output of stage k (k = 1..@LENGTH@);
-* NL is the output of one more stage that loads the last node, so every node
-* N1..N@LENGTH@ has fanout 1.  The models are the kit's model lines for the
-* corner (kits/KIT.tcl); instance w/l are in the kit's length unit.
+* Cibra chain @LABEL@: stages 1..@STAGES@ at @CORNER@ (@PURPOSE@)
+* Nodes (lib/chain.tcl): INV000 is the chain input, INVk the output of stage
+* k, INVk_Fj the outputs of node k's extra loads, LOAD the output of the
+* stage that loads the last node.  VDRV drives INV000: held at the chain's
+* input level, a ramp for tpLH/tpHL, or a window's recorded waveform; the
+* control script sets its points (alter @vdrv[pwl]).  Instance w/l are in
+* the kit's length unit.
 @MODELS@
 .temp @TEMP@
-.include @NETLIST@
+@INCLUDES@
 VDD vdd 0 @VDD@
-* Chain input: held at a level, or a ramp for tpLH/tpHL.
-@INPUT@
-@STAGES@
-@STRIKE@
+VDRV INV000 0 pwl(0 @VIN@ 1 @VIN@)
+@INSTANCES@
+@STRIKES@
 .end

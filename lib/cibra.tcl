@@ -4,7 +4,10 @@
 #   deck    deck templates and netlists              control  control-script generator
 #   runner  ngspice run folders, cache, sentinel     measure  output parser
 #   liberty Liberty writer and reader                char     cell characterisation
-#   model   four-region model and k fitter           set      strikes, qcrit, chains
+#   model   four-region model and k fitter           chain    chains as stage lists
+#   window  long chains in windows                   set      strikes, qcrit, chain studies
+#   chainfit the models on a chain's widths          seegen   XSPICE check of the strike
+#   chainreport chain figures, text and tables
 #   sta     OpenSTA and Yosys scripts                verify   Liberty vs transistor runs
 #   figures reports/figures.tsv and reports          study    the main job
 package require Tcl 8.6
@@ -14,7 +17,7 @@ namespace eval cibra {
     variable version 0.1.0
 }
 
-foreach part {report flags spec kit deck control runner measure liberty char model set sta verify figures layout kitcompare study} {
+foreach part {report flags spec kit deck control runner measure liberty char model chain window set chainfit seegen chainreport sta verify figures layout kitcompare study} {
     set f [file join $::cibra::root lib $part.tcl]
     if {[file exists $f]} { source $f }
 }

@@ -89,6 +89,18 @@ proc cibra::figures::write {file {keep {}}} {
     return $file
 }
 
+# Write this run's figures (a benchmark's, all starting with prefix) into
+# FILE, keeping every other row of it as it is.
+proc cibra::figures::writeover {file prefix} {
+    set keep {}
+    if {[file exists $file]} {
+        set keep [lsort -unique [lmap r [read $file] {
+            expr {[string match $prefix* [lindex $r 0]] ? [continue] : [lindex $r 0]}
+        }]]
+    }
+    return [write $file $keep]
+}
+
 proc cibra::figures::read {file} {
     set fh [open $file]
     set lines [split [string trim [::read $fh]] \n]

@@ -82,6 +82,7 @@ proc cibra::measure::collect {dir text names} {
 proc cibra::measure::echoes {text key} {
     set out {}
     foreach line [::split $text \n] {
+        if {![string match "CIBRA $key *" $line] && $line ne "CIBRA $key"} continue
         if {[lindex $line 0] eq "CIBRA" && [lindex $line 1] eq $key} {
             lappend out [lrange $line 2 end]
         }

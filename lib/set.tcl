@@ -1,6 +1,6 @@
-# set.tcl -- single-event transients (SET): the strike, the Load1 chain,
-# critical charge by bisection, pulse widths, tpLH/tpHL, the model study and
-# the seegen cross-check.
+# set.tcl -- single-event transients (SET) on chains: the strike, critical
+# charge by bisection, pulse widths along a chain in windows, tpLH/tpHL,
+# the chain study, and the seegen cross-check.
 #
 # SIGN CONVENTION.  The strike is
 #     I(t) = I0 (e^-(t-td)/tb - e^-(t-td)/ta)   for t >= td, 0 before,
@@ -22,8 +22,18 @@
 # reported figure read back through [i0 read], so a unit read wrong there
 # (mA for uA: Q off by 1000) fails on a value.
 #
-# Nodes of the Load1 chain: N0 (input, held at 0 or 1) ... Nn, NL the extra
-# stage that loads Nn.  Node Nk rests at input XOR (k odd).
+# A chain study (lib/chain.tcl builds the chain) runs in four rounds of
+# ngspice sessions, each round's sessions side by side (and, in the study,
+# every chain's at once):
+#   1 one session: tpLH/tpHL of every stage from a ramp, and the critical
+#     charges of three struck nodes (INV001, an odd and an even node further
+#     down) by geometric bisection;
+#   2 one session: the widths at every node for each strike (factors on
+#     INV001's critical I0), in windows (lib/window.tcl); and the fresh
+#     single-point decks of the three critical charges;
+#   3 one session: the propagated critical charge (the pulse still crosses
+#     VDD/2 at the chain's last node), bisection bracketed by round 2;
+#   4 its fresh single-point decks.
 
 namespace eval cibra::set {
     # The user's unit of I0: name and amperes per unit.
@@ -45,60 +55,8 @@ proc cibra::set::i0 {direction value} {
     cibra::report::error BADVALUE "i0 direction must be read or show, got \"$direction\""
 }
 
-# ---- the chain ------------------------------------------------------------------
-
-# Options shared by the SET procs, with their defaults.
-proc cibra::set::Defaults {} {
-    return [dict create -kit {} -corner {} \
-        -length [cibra::spec::get chain_length_ci] -input 0 -node N1 \
-        -tb [cibra::spec::get tau_beta_1]]
-}
-
-# Check the options and build the chain description:
-# dict netlist cell kit corner vdd length input node tb ta td tstop thresh
-#      sub inpin outpin
-proc cibra::set::Setup {netlist cell o} {
-    set kit [cibra::kit::resolve [dict get $o kit]]
-    set c [cibra::kit::corner [cibra::kit::defaultcorner $kit [dict get $o corner]] $kit]
-    set length [cibra::flags::number -length [dict get $o length] int 2 1000]
-    set input [dict get $o input]
-    if {$input ni {0 1}} {
-        cibra::report::error BADVALUE "-input must be 0 or 1, got \"$input\""
-    }
-    set node [string toupper [dict get $o node]]
-    if {![regexp {^N([0-9]+)$} $node -> k] || [scan $k %d] < 1 || [scan $k %d] > $length} {
-        cibra::report::error BADVALUE "-node must be one of N1..N$length, got \"[dict get $o node]\""
-    }
-    set node N[scan $k %d]
-    set tb [cibra::flags::number -tb [dict get $o tb] double 1e-12 1e-6]
-    set ta [cibra::spec::get tau_alpha]
-    if {$tb <= $ta} {
-        cibra::report::error BADVALUE "-tb ($tb s) must exceed tau_alpha ($ta s)"
-    }
-    set sub [cibra::deck::cell $kit $netlist $cell]
-    set roles [dict get $sub roles]
-    if {[llength [dict get $roles inputs]] != 1 || [llength [dict get $roles outputs]] != 1} {
-        cibra::report::error BADNETLIST "a chain stage needs one input and one output; $cell has inputs \"[dict get $roles inputs]\" and outputs \"[dict get $roles outputs]\""
-    }
-    set vdd [dict get $c vdd]
-    set td [cibra::spec::get strike_delay]
-    set tstop [expr {$td + [cibra::spec::get strike_tstop_tb] * $tb + $length * [cibra::spec::get strike_tstop_stage]}]
-    return [dict create netlist [file normalize $netlist] cell [dict get $sub name] kit $kit \
-        corner [dict get $c name] vdd $vdd length $length input $input node $node \
-        tb $tb ta $ta td $td tstop $tstop \
-        thresh [expr {$vdd * [cibra::spec::get upset_fraction]}] \
-        sub $sub inpin [lindex [dict get $roles inputs] 0] outpin [lindex [dict get $roles outputs] 0]]
-}
-
-# Rest level (0 or 1) of node Nk of a chain whose input is held at input.
-proc cibra::set::rest {input node} {
-    if {$node eq "NL"} {
-        cibra::report::error BADVALUE "rest level of NL needs the chain length"
-    }
-    if {![regexp {^N([0-9]+)$} $node -> k]} {
-        cibra::report::error BADVALUE "node \"$node\" is not Nk"
-    }
-    return [expr {($input + [scan $k %d]) % 2}]
+proc cibra::set::num {x} {
+    return [format %.10g $x]
 }
 
 # Pulse at a node from its rest level: 101 (rests high) or 010 (rests low).
@@ -107,12 +65,10 @@ proc cibra::set::pulse {restlevel} {
     return 010
 }
 
-# How an upset at a node shows: {extreme-function comparison first-edge second-edge}.
-proc cibra::set::Sense {restlevel} {
-    if {$restlevel} {
-        return {vecmin le fall rise}
-    }
-    return {vecmax ge rise fall}
+# How an upset at a node shows: {extreme-function comparison}.
+proc cibra::set::sense {restlevel} {
+    if {$restlevel} { return {vecmin le} }
+    return {vecmax ge}
 }
 
 # Does an extreme voltage mean an upset (a change of VDD/2 or more)?
@@ -123,135 +79,238 @@ proc cibra::set::upset {restlevel vext thresh} {
     return [expr {$vext >= $thresh}]
 }
 
-proc cibra::set::Num {x} {
-    return [format %.10g $x]
-}
-
 # The strike text (decks/strike.sp, or decks/strike_seegen.sp for kind
 # seegen) at node with rest level restlevel, I0 in amperes.
-proc cibra::set::strike {setup node restlevel i0 {kind bsource}} {
+proc cibra::set::strike {s node restlevel i0 {kind bsource}} {
     if {$restlevel} {
         set from $node; set to 0
     } else {
         set from 0; set to $node
     }
     set map [dict create NODE $node REST [expr {$restlevel ? "high" : "low"}] FROM $from TO $to \
-        I0 [Num $i0] TD [Num [dict get $setup td]] TA [Num [dict get $setup ta]] \
-        TB [Num [dict get $setup tb]]]
+        I0 [num $i0] TD [num [dict get $s td]] TA [num [dict get $s ta]] TB [num [dict get $s tb]]]
     switch -- $kind {
         bsource { return [cibra::deck::fill strike $map] }
         seegen {
             # tperiod > (tstop - tdelay)/0.9 so the one pulse is not cut.
-            set tperiod [expr {max([cibra::spec::get seegen_tperiod], 2 * [dict get $setup tstop])}]
-            dict set map TPERIOD [Num $tperiod]
+            dict set map TPERIOD [num [cibra::spec::get seegen_tperiod]]
             return [cibra::deck::fill strike_seegen $map]
         }
     }
     cibra::report::error BADVALUE "strike kind must be bsource or seegen, got \"$kind\""
 }
 
-# The chain deck.  input: hold (N0 at the chain's input level) or ramp (a
-# pulse 0 -> VDD -> 0 for tpLH/tpHL); strike: text (may be empty).
-proc cibra::set::deck {setup purpose input strike} {
-    set m [cibra::deck::corner_map [dict get $setup kit] [dict get $setup corner]]
-    set vdd [dict get $setup vdd]
-    set length [dict get $setup length]
-    dict set m LENGTH $length
-    dict set m CELL [dict get $setup cell]
-    dict set m CORNER [dict get $setup corner]
-    dict set m PURPOSE $purpose
-    dict set m NETLIST [dict get $setup netlist]
-    switch -- $input {
-        hold {
-            dict set m INPUT "VIN N0 0 DC [Num [expr {[dict get $setup input] ? $vdd : 0}]]"
-        }
-        ramp {
-            lassign [Ramp $setup] t0 ramp width
-            dict set m INPUT "VIN N0 0 pulse(0 [Num $vdd] [Num $t0] [Num $ramp] [Num $ramp] [Num $width] 1)"
-        }
-        default { cibra::report::error BADVALUE "chain input must be hold or ramp, got \"$input\"" }
+# ---- the setup of a chain study ---------------------------------------------------
+
+# Options of a chain, with defaults.
+proc cibra::set::defaults {} {
+    return [dict create -kit {} -corner {} -kind load1 -odd-cell {} \
+        -length [cibra::spec::get chain_length] -input 0 -tb [cibra::spec::get tau_beta_1]]
+}
+
+# Check the options and build the study's setup: dict chain geometry kit
+# corner vdd th td ta tb tmax q (the odd node further down, INVq; INVq+1
+# the even one) p (where INVq sits in its window) label.
+proc cibra::set::setup {netlist cell o} {
+    set kit [cibra::kit::resolve [dict get $o kit]]
+    set c [cibra::kit::corner [cibra::kit::defaultcorner $kit [dict get $o corner]] $kit]
+    set length [cibra::flags::number -length [dict get $o length] int 8 999]
+    set tb [cibra::flags::number -tb [dict get $o tb] double 1e-12 1e-6]
+    set ta [cibra::spec::get tau_alpha]
+    if {$tb <= $ta} {
+        cibra::report::error BADVALUE "-tb ($tb s) must exceed tau_alpha ($ta s)"
     }
-    set sub [dict get $setup sub]
+    set corner [dict get $c name]
+    set spine [cibra::chain::stagecell $kit $netlist $cell $corner]
+    set odd {}
+    if {[dict get $o odd-cell] ne ""} {
+        set odd [cibra::chain::stagecell $kit $netlist [dict get $o odd-cell] $corner]
+    }
+    set chain [cibra::chain::make [dict get $o kind] $spine $odd $length [dict get $o input]]
+    return [setupchain $chain $kit $corner $tb]
+}
+
+proc cibra::set::setupchain {chain kit corner tb} {
+    set c [cibra::kit::corner $corner $kit]
+    set vdd [dict get $c vdd]
+    set g [cibra::window::geometry $chain]
+    set length [dict get $chain length]
+    # The odd node further down: the document's INV067 where the chain is
+    # long enough, else the odd node nearest its middle.
+    set q [expr {min(67, 2 * (($length / 2 - 1) / 2) + 1)}]
+    set probe [cibra::spec::get chain_probe_stage]
+    set p [expr {[dict get $g m] < $length ? $probe : $q}]
+    if {[dict get $g m] < $length && $q - $p + [dict get $g m] > $length} {
+        cibra::report::error INTERNAL "the window of INV$q does not fit the chain"
+    }
+    return [dict create chain $chain geometry $g kit $kit corner $corner vdd $vdd \
+        th [expr {$vdd * [cibra::spec::get upset_fraction]}] td [cibra::spec::get strike_delay] \
+        ta [cibra::spec::get tau_alpha] tb $tb tmax [cibra::spec::get set_tmax] q $q p $p \
+        label [cibra::chain::label $chain]]
+}
+
+# The struck nodes of a study: name -> local node in its window deck.
+proc cibra::set::Struck {s} {
+    set q [dict get $s q]
+    set p [dict get $s p]
+    return [dict create INV001 INV001 [cibra::chain::node $q] [cibra::chain::node $p] \
+        [cibra::chain::node [expr {$q + 1}]] [cibra::chain::node [expr {$p + 1}]]]
+}
+
+# The window deck of a study: the chain's first m stages, a strike source
+# (I0 = 0 unless given in i0s, a dict local-node -> A) at each struck node.
+proc cibra::set::Deck {s purpose {i0s {}}} {
+    set chain [dict get $s chain]
+    set strikes [dict create]
+    foreach local [lsort -unique [dict values [Struck $s]]] {
+        set i [expr {[dict exists $i0s $local] ? [dict get $i0s $local] : 0}]
+        dict set strikes $local [strike $s $local [cibra::chain::rest $chain $local] $i]
+    }
+    return [cibra::chain::deck [dict get $s kit] [dict get $s corner] $chain \
+        [dict get $s geometry m] $purpose $strikes]
+}
+
+proc cibra::set::conditions {s purpose args} {
+    set chain [dict get $s chain]
+    return [dict merge [dict create purpose $purpose kit [dict get $s kit] corner [dict get $s corner] \
+        kind [dict get $chain kind] length [dict get $chain length] input [dict get $chain input] \
+        tb [dict get $s tb] label [dict get $s label]] [dict create {*}$args]]
+}
+
+proc cibra::set::tag {s purpose} {
+    return ${purpose}_[dict get $s label]_tb[format %.0f [expr {[dict get $s tb] * 1e12}]]
+}
+
+# ---- round 1: tpLH/tpHL and the struck nodes' critical charges ---------------------
+
+# The tp ramp at INV000: 0 -> VDD at t0, back to 0 after width.
+proc cibra::set::Ramp {s} {
+    set m [dict get $s geometry m]
+    set allow [cibra::spec::get window_stage_allow]
+    set t0 100e-12
+    set ramp [cibra::spec::get tp_ramp]
+    set width [expr {200e-12 + $m * $allow}]
+    return [list $t0 $ramp $width [expr {$t0 + 2 * ($ramp + $width)}]]
+}
+
+# Lines of the ramp run: tplh__INVk__eE / tphl__INVk__eE of every stage k of
+# the window deck for input edge E (0 rise, 1 fall), VDD/2 to VDD/2.
+proc cibra::set::Tplines {s} {
+    lassign [Ramp $s] t0 ramp width tstop
+    set vdd [dict get $s vdd]
+    set th [num [dict get $s th]]
+    set lines [list "alter @vdrv\[pwl\] = \[ 0 0 [num $t0] 0 [num [expr {$t0 + $ramp}]] [num $vdd] [num [expr {$t0 + $ramp + $width}]] [num $vdd] [num [expr {$t0 + 2 * $ramp + $width}]] 0 \]" \
+        "tran 1p [num $tstop] 0 [num [dict get $s tmax]]"]
+    set names {}
+    for {set k 1} {$k <= [dict get $s geometry m]} {incr k} {
+        foreach e {0 1} {
+            set inrise [expr {(($k - 1) % 2 == 0) == ($e == 0)}]
+            set q [expr {$inrise ? "tphl" : "tplh"}]
+            set name [cibra::measure::name $q [cibra::chain::node $k] e$e]
+            lappend names $name
+            lappend lines "meas tran $name trig v([string tolower [cibra::chain::node [expr {$k - 1}]]]) val=$th [expr {$inrise ? "rise" : "fall"}]=1 targ v([string tolower [cibra::chain::node $k]]) val=$th [expr {$inrise ? "fall" : "rise"}]=1"
+        }
+    }
+    set vin [num [expr {[dict get $s chain input] ? $vdd : 0}]]
+    lappend lines "destroy all" "alter @vdrv\[pwl\] = \[ 0 $vin 1 $vin \]"
+    return [list $lines $names]
+}
+
+# Iterations of a geometric bisection from [lo, hi] to a bracket narrower
+# than spec bisect_bound: a count, never a time.
+proc cibra::set::iterations {lo hi} {
+    set b [cibra::spec::get bisect_bound]
+    return [expr {int(ceil(log(log($hi / $lo) / -log(1 - $b)) / log(2))) + 1}]
+}
+
+# Lines of the in-session bisections on the struck nodes: per node the two
+# ends checked (k0 must not upset, k1 must), then a fixed count of
+# geometric halvings.  The run lasts strike_delay + qcrit_tstop_tb tb.
+proc cibra::set::Bisectlines {s lo hi} {
+    set chain [dict get $s chain]
+    set th [num [dict get $s th]]
+    set tran "tran 1p [num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [num [dict get $s tmax]]"
+    set n [iterations $lo $hi]
     set lines {}
-    for {set k 1} {$k <= $length} {incr k} {
-        lappend lines [cibra::deck::instance [dict get $setup kit] s$k [dict get $sub name] [dict get $sub pins] \
-            [dict create [dict get $setup inpin] N[expr {$k - 1}] [dict get $setup outpin] N$k]]
-    }
-    lappend lines [cibra::deck::instance [dict get $setup kit] sL [dict get $sub name] [dict get $sub pins] \
-        [dict create [dict get $setup inpin] N$length [dict get $setup outpin] NL]]
-    dict set m STAGES [join $lines \n]
-    dict set m STRIKE $strike
-    return [cibra::deck::fill chain $m]
-}
-
-# The tp ramp: {t0 ramp width}, and the tran of the tp run.
-proc cibra::set::Ramp {setup} {
-    set n [dict get $setup length]
-    set stage [cibra::spec::get strike_tstop_stage]
-    return [list 100e-12 [cibra::spec::get tp_ramp] [expr {500e-12 + $n * $stage}]]
-}
-
-proc cibra::set::Tran {setup {tstop {}}} {
-    if {$tstop eq ""} { set tstop [dict get $setup tstop] }
-    return "tran 1p [Num $tstop] 0 [Num [cibra::spec::get set_tmax]]"
-}
-
-proc cibra::set::Conditions {setup purpose args} {
-    set c [dict create purpose $purpose]
-    foreach key {kit corner cell length input node tb} {
-        dict set c $key [dict get $setup $key]
-    }
-    return [dict merge $c [dict create {*}$args]]
-}
-
-proc cibra::set::Tag {setup purpose} {
-    return [format %s_%s_L%d_in%d_%s $purpose [dict get $setup cell] [dict get $setup length] \
-        [dict get $setup input] [dict get $setup node]]
-}
-
-# ---- critical charge -----------------------------------------------------------
-
-# Control body of the bisection session: the bracket (I0 = 0 and I0 = hi),
-# then per criterion (c0: the struck node, c1: the chain output) a while loop
-# of a fixed count on I0.  Vectors live in the const plot so they survive
-# each tran; "destroy all" after each tran bounds memory.
-proc cibra::set::BisectControl {setup iterations hi} {
-    set out N[dict get $setup length]
-    set input [dict get $setup input]
-    set th [Num [dict get $setup thresh]]
-    set crit [list c0 [dict get $setup node] c1 $out]
-    set lines [list "set numdgt=10" "setplot const"]
-    foreach {k value} [list k0 0 k1 [Num $hi]] {
-        lappend lines "alter vi0 dc = $value" [Tran $setup]
-        foreach {c node} $crit {
-            set f [lindex [Sense [rest $input $node]] 0]
-            set name [cibra::measure::name vext $node ${c}_$k]
-            lappend lines "let $name = ${f}(v([string tolower $node]))" "print $name"
+    set names {}
+    dict for {node local} [Struck $s] {
+        lassign [sense [cibra::chain::rest $chain $local]] f cmp
+        set v v([string tolower $local])
+        set vi0 [string tolower vi0_$local]
+        foreach {k value} [list k0 $lo k1 $hi] {
+            set name [cibra::measure::name vext $node $k]
+            lappend names $name
+            lappend lines "alter $vi0 dc = [num $value]" $tran "let $name = ${f}($v)" "print $name" "destroy all"
         }
-        lappend lines "destroy all"
-    }
-    foreach {c node} $crit {
-        lassign [Sense [rest $input $node]] f cmp
-        lappend lines "let lo = 0" "let hi = [Num $hi]" "let n = 0" \
-            "while n lt $iterations" \
-            "  let mid = (lo + hi) / 2" \
-            "  alter vi0 dc = mid" \
-            "  [Tran $setup]" \
-            "  let vx = ${f}(v([string tolower $node]))" \
-            "  if vx $cmp $th" \
-            "    let hi = mid" \
-            "  else" \
-            "    let lo = mid" \
-            "  end" \
-            "  destroy all" \
-            "  let n = n + 1" \
-            "end"
-        foreach v {lo hi} {
-            set name [cibra::measure::name bisect_$v $node $c]
-            lappend lines "let $name = $v" "print $name"
+        lappend lines "let b_lo = [num $lo]" "let b_hi = [num $hi]" "let b_n = 0" "while b_n lt $n" \
+            "  let b_mid = sqrt(b_lo * b_hi)" "  alter $vi0 dc = b_mid" "  $tran" \
+            "  let b_x = ${f}($v)" "  if b_x $cmp $th" "    let b_hi = b_mid" "  else" "    let b_lo = b_mid" "  end" \
+            "  destroy all" "  let b_n = b_n + 1" "end" "alter $vi0 dc = 0"
+        foreach e {lo hi} {
+            set name [cibra::measure::name bisect_$e $node s0]
+            lappend names $name
+            lappend lines "let $name = b_$e" "print $name"
         }
     }
-    return [join $lines \n]
+    return [list $lines $names]
+}
+
+proc cibra::set::Round1 {s} {
+    set lo [cibra::spec::get strike_i0_lo]
+    set hi [cibra::spec::get strike_i0_hi]
+    lassign [Tplines $s] tl tn
+    lassign [Bisectlines $s $lo $hi] bl bn
+    set control [cibra::control::script [join [concat [cibra::window::head [dict get $s geometry m]] $tl $bl] \n]]
+    return [dict create job [list [tag $s round1] [Deck $s "tpLH/tpHL and struck nodes"] $control \
+        [conditions $s round1 lo $lo hi $hi]] names [concat $tn $bn] lo $lo hi $hi]
+}
+
+# Per stage k: {tplh tphl}; per kind (odd, even: stages p and p+1 of the
+# ramp run, where each sees the chain's own edges) the same.
+proc cibra::set::Collect1 {s plan dir text} {
+    set v [cibra::measure::collect $dir $text [dict get $plan names]]
+    set chain [dict get $s chain]
+    lassign [Tpcollect $s $v] tps kinds
+    set qcrit [dict create]
+    dict for {node local} [Struck $s] {
+        set r [cibra::chain::rest $chain $local]
+        set th [dict get $s th]
+        set v0 [dict get $v [cibra::measure::name vext $node k0]]
+        set v1 [dict get $v [cibra::measure::name vext $node k1]]
+        if {[upset $r $v0 $th]} {
+            cibra::report::error BRACKET [format "I0 = %.6g uA already crosses VDD/2 at %s (rests %s): extreme %.4g V vs %.4g V; is the cell inverting?" \
+                [i0 show [dict get $plan lo]] $node [expr {$r ? "high" : "low"}] $v0 $th]
+        }
+        if {![upset $r $v1 $th]} {
+            cibra::report::error BRACKET [format "I0 = %.6g uA does not cross VDD/2 at %s: extreme %.4g V vs %.4g V; raise the upper end of the bracket" \
+                [i0 show [dict get $plan hi]] $node $v1 $th]
+        }
+        set lo [dict get $v [cibra::measure::name bisect_lo $node s0]]
+        set hi [dict get $v [cibra::measure::name bisect_hi $node s0]]
+        converged $lo $hi "$node (struck node)"
+        dict set qcrit $node [Qcrit $s $node $local $r $lo $hi struck]
+    }
+    return [dict create tps $tps kinds $kinds qcrit $qcrit dir1 $dir]
+}
+
+# From the ramp run's values: per stage k {tplh tphl}, and per kind (odd,
+# even: stages p and p+1, where each sees the chain's own edges).
+proc cibra::set::Tpcollect {s v} {
+    set tps [dict create]
+    for {set k 1} {$k <= [dict get $s geometry m]} {incr k} {
+        foreach q {tplh tphl} {
+            set e [expr {($q eq "tphl") == (($k - 1) % 2 == 0) ? 0 : 1}]
+            dict set tps $k $q [dict get $v [cibra::measure::name $q [cibra::chain::node $k] e$e]]
+        }
+    }
+    set probe [expr {min([cibra::spec::get chain_probe_stage], [dict get $s geometry m] - 1)}]
+    if {$probe % 2 == 0} { incr probe -1 }
+    return [list $tps [dict create odd [dict get $tps $probe] even [dict get $tps [expr {$probe + 1}]]]]
+}
+
+proc cibra::set::Qcrit {s node local r lo hi kind} {
+    return [dict create node $node local $local rest $r pulse [pulse $r] kind $kind \
+        lo $lo hi $hi i0 $hi i0_uA [i0 show $hi] q [expr {$hi * ([dict get $s tb] - [dict get $s ta])}] found 1]
 }
 
 # The convergence check of a bisection: the final bracket must be narrower
@@ -265,502 +324,319 @@ proc cibra::set::converged {lo hi what} {
     return 1
 }
 
-# Run the bisection session; returns dict {node {lo hi} out {lo hi}} in A.
-proc cibra::set::Bisect {setup iterations hi} {
-    set deck [deck $setup bisection hold [strike $setup [dict get $setup node] \
-        [rest [dict get $setup input] [dict get $setup node]] 0]]
-    set control [cibra::control::script [BisectControl $setup $iterations $hi]]
-    lassign [cibra::runner::run [Tag $setup qcrit] $deck $control \
-        [Conditions $setup qcrit iterations $iterations hi $hi]] dir text
-    set input [dict get $setup input]
-    set out N[dict get $setup length]
+# ---- round 2: widths in windows; fresh decks of the struck nodes --------------------
+
+# The strikes: factors on INV001's critical I0, sorted; even positions fit
+# k, odd ones are scored.
+proc cibra::set::Strikes {r1} {
+    set icrit [dict get $r1 qcrit INV001 hi]
+    return [lmap f [lsort -real [cibra::spec::get chain_strikes]] {expr {$f * $icrit}}]
+}
+
+proc cibra::set::Windowrun {s i0 point final} {
+    return [cibra::window::run [dict create chain [dict get $s chain] geometry [dict get $s geometry] \
+        vdd [dict get $s vdd] th [dict get $s th] td [dict get $s td] tb [dict get $s tb] \
+        tmax [dict get $s tmax] strike INV001 i0 $i0 point $point final $final]]
+}
+
+proc cibra::set::Widthjob {s i0s} {
+    set lines [cibra::window::head [dict get $s geometry m]]
     set names {}
-    foreach {c node} [list c0 [dict get $setup node] c1 $out] {
-        foreach k {k0 k1} { lappend names [cibra::measure::name vext $node ${c}_$k] }
-        foreach v {lo hi} { lappend names [cibra::measure::name bisect_$v $node $c] }
-    }
-    set v [cibra::measure::collect $dir $text $names]
-    set result [dict create]
-    foreach {c node key what} [list c0 [dict get $setup node] node "the struck node" c1 $out out "the chain output"] {
-        set r [rest $input $node]
-        set th [dict get $setup thresh]
-        set v0 [dict get $v [cibra::measure::name vext $node ${c}_k0]]
-        set v1 [dict get $v [cibra::measure::name vext $node ${c}_k1]]
-        if {[upset $r $v0 $th]} {
-            cibra::report::error BRACKET [format "I0 = 0 already crosses VDD/2 at %s (%s, should rest %s): extreme %.4g V vs %.4g V; is the cell inverting?" \
-                $node $what [expr {$r ? "high" : "low"}] $v0 $th]
+    set j 0
+    foreach i $i0s {
+        lappend lines {*}[Windowrun $s [num $i] i$j 0]
+        for {set k 1} {$k <= [dict get $s chain length]} {incr k} {
+            lappend names [cibra::measure::name width [cibra::chain::node $k] i$j]
         }
-        if {![upset $r $v1 $th]} {
-            cibra::report::error BRACKET [format "I0 = %.6g uA does not cross VDD/2 at %s (%s): extreme %.4g V vs %.4g V; raise the upper end of the bracket" \
-                [i0 show $hi] $node $what $v1 $th]
-        }
-        set lo [dict get $v [cibra::measure::name bisect_lo $node $c]]
-        set hi1 [dict get $v [cibra::measure::name bisect_hi $node $c]]
-        converged $lo $hi1 "$node ($what)"
-        dict set result $key [dict create node $node rest $r lo $lo hi $hi1 vext0 $v0 vext1 $v1 dir $dir]
+        incr j
     }
-    return $result
+    return [dict create job [list [tag $s widths] [Deck $s widths] [cibra::control::script [join $lines \n]] \
+        [conditions $s widths i0 $i0s]] names $names]
 }
 
-# Critical charges of a chain:
-#   cibra::set::qcrit NETLIST CELL ?-kit K? ?-corner C? ?-length N? ?-input 0|1?
-#       ?-node Nk? ?-tb S? ?-iterations N? ?-hi A? ?-gate 1|0?
-# Returns a dict: the chain, and for the struck node (i0, i0_uA, q) and the
-# chain output (i0_out, i0_out_uA, q_out), the bracket, and "agree", the
-# fresh batch-deck verdicts.  With -gate 1 (default) a failed agreement
-# raises TOLERANCE.
-proc cibra::set::qcrit {netlist cell args} {
-    set o [cibra::flags::parse $args [dict merge [Defaults] \
-        [dict create -iterations [cibra::spec::get bisect_iterations] -hi [cibra::spec::get strike_i0_hi] -gate 1]] {0 0}]
-    set setup [Setup $netlist $cell $o]
-    set iterations [cibra::flags::number -iterations [dict get $o iterations] int 1 200]
-    set hi [cibra::flags::number -hi [dict get $o hi] double 1e-9 1]
-    set b [Bisect $setup $iterations $hi]
-    set w [expr {[dict get $setup tb] - [dict get $setup ta]}]
-    set result [dict create netlist [dict get $setup netlist] cell [dict get $setup cell] \
-        kit [dict get $setup kit] corner [dict get $setup corner] length [dict get $setup length] \
-        input [dict get $setup input] node [dict get $setup node] tb [dict get $setup tb] \
-        ta [dict get $setup ta] iterations $iterations hi $hi]
-    foreach {key suffix} {node {} out _out} {
-        set r [dict get $b $key]
-        set i [dict get $r hi]
-        dict set result node$suffix [dict get $r node]
-        dict set result rest$suffix [dict get $r rest]
-        dict set result pulse$suffix [pulse [dict get $r rest]]
-        dict set result i0$suffix $i
-        dict set result i0${suffix}_uA [i0 show $i]
-        dict set result q$suffix [expr {$i * $w}]
-        dict set result bracket$suffix [list [dict get $r lo] [dict get $r hi]]
+# A fresh single-point deck: one strike at local node at I0 i, its own
+# ngspice process; the extreme at node (local name) or, windowed, at the
+# chain's last node.
+proc cibra::set::Agreejob {s node local i pt windowed} {
+    set chain [dict get $s chain]
+    set name [cibra::measure::name vext $node agree_$pt]
+    if {$windowed} {
+        set lines [concat [cibra::window::head [dict get $s geometry m]] [Windowrun $s [num $i] "" 1] \
+            [list "let $name = w_final" "print $name"]]
+        set deck [Deck $s "agreement $pt"]
+    } else {
+        lassign [sense [cibra::chain::rest $chain $local]] f
+        set lines [list "tran 1p [num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [num [dict get $s tmax]]" \
+            "let $name = ${f}(v([string tolower $local]))" "set numdgt=10" "print $name"]
+        set deck [Deck $s "agreement $pt" [dict create $local $i]]
     }
-    dict set result agree [agree $result]
-    if {[dict get $o gate] && [dict get $result agree verdict] ne "pass"} {
-        cibra::report::error TOLERANCE [dict get $result agree message]
-    }
-    return $result
+    return [dict create job [list [tag $s agree_${node}_$pt] $deck [cibra::control::script [join $lines \n]] \
+        [conditions $s agree node $node point $pt i0 $i]] name $name node $node pt $pt i0 $i]
 }
 
-# The 2% agreement: fresh single-point batch decks, each its own ngspice
-# process, at Q x (1 + qcrit_agree) must upset and at Q x (1 - qcrit_agree)
-# must not, for the struck node and for the chain output.  I0 is read back
-# from the reported figure (uA) through [i0 read].  criteria: node (the
-# struck node), out (the chain output) or both.  Returns a dict: per
-# criterion {up dn}, each {i0 vext upset dir}; verdict pass|fail; message.
-proc cibra::set::agree {result {criteria {node out}}} {
-    set o [dict create]
-    foreach key {kit corner length input node tb} {
-        dict set o $key [dict get $result $key]
-    }
-    set setup [Setup [dict get $result netlist] [dict get $result cell] $o]
+# The agreement plans of the critical charges in qcrit (a dict node ->
+# Qcrit dict).  I0 is read back from the reported figure (uA).
+proc cibra::set::agreeplans {s qcrit} {
     set a [cibra::spec::get qcrit_agree]
-    set jobs {}
-    set plan {}
-    foreach {key suffix} {node {} out _out} {
-        if {$key ni $criteria} continue
-        set i0 [i0 read [dict get $result i0${suffix}_uA]]
-        set node [dict get $result node$suffix]
-        set r [dict get $result rest$suffix]
+    set plans {}
+    dict for {node q} $qcrit {
+        if {![dict get $q found]} continue
+        set i0 [i0 read [dict get $q i0_uA]]
         foreach {pt factor} [list up [expr {1 + $a}] dn [expr {1 - $a}]] {
-            set i [expr {$i0 * $factor}]
-            set name [cibra::measure::name vext $node ${key}_${pt}0]
-            set f [lindex [Sense $r] 0]
-            set deck [deck $setup "agreement $pt" hold [strike $setup [dict get $setup node] \
-                [rest [dict get $setup input] [dict get $setup node]] $i]]
-            set control [cibra::control::script [join [list [Tran $setup] \
-                "let $name = ${f}(v([string tolower $node]))" "set numdgt=10" "print $name"] \n]]
-            lappend jobs [list [Tag $setup agree_${key}_$pt] $deck $control \
-                [Conditions $setup agree criterion $key point $pt i0 $i]]
-            lappend plan [list $key $pt $i $name $r]
+            lappend plans [Agreejob $s $node [dict get $q local] [expr {$i0 * $factor}] $pt \
+                [expr {[dict get $q kind] eq "propagated"}]]
         }
+    }
+    return $plans
+}
+
+# Judge the fresh decks: at Q x 1.02 an upset, at Q x 0.98 none.
+proc cibra::set::agreecollect {s qcrit plans runs} {
+    set a [cibra::spec::get qcrit_agree]
+    foreach p $plans run $runs {
+        lassign $run dir text
+        cibra::window::check $dir $text
+        set node [dict get $p node]
+        set vext [dict get [cibra::measure::collect $dir $text [list [dict get $p name]]] [dict get $p name]]
+        set q [dict get $qcrit $node]
+        set r [expr {[dict get $q kind] eq "propagated" ? [cibra::chain::rest [dict get $s chain] [dict get $s chain length]] : [dict get $q rest]}]
+        set up [upset $r $vext [dict get $s th]]
+        set pt [dict get $p pt]
+        dict set qcrit $node agree $pt [dict create i0 [dict get $p i0] vext $vext upset $up dir $dir]
+        if {$up != ($pt eq "up")} {
+            dict set qcrit $node agree verdict fail
+            dict lappend qcrit $node agree_bad [format "%s at Q x %.2f (I0 = %.6g uA): %s (extreme %.4g V vs VDD/2 = %.4g V)" \
+                $node [expr {$pt eq "up" ? 1 + $a : 1 - $a}] [i0 show [dict get $p i0]] \
+                [expr {$up ? "upsets, must not" : "does not upset, must"}] $vext [dict get $s th]]
+        } elseif {![dict exists $qcrit $node agree verdict]} {
+            dict set qcrit $node agree verdict pass
+        }
+    }
+    return $qcrit
+}
+
+# ---- round 3: the propagated critical charge -----------------------------------------
+
+# Bracket of the propagated critical I0 from the widths: below, the largest
+# strike whose pulse did not reach the last node (or INV001's own lower
+# end); above, the smallest that did.  No strike reached: candidates
+# doubling from the largest strike up to strike_i0_hi, tried in the session.
+proc cibra::set::Bracket3 {s r1 i0s widths} {
+    set last [cibra::chain::node [dict get $s chain length]]
+    set lo [dict get $r1 qcrit INV001 lo]
+    set hi {}
+    set j 0
+    foreach i $i0s {
+        if {[dict get $widths [cibra::measure::name width $last i$j]] > 0} {
+            if {$hi eq "" || $i < $hi} { set hi $i }
+        } elseif {$i > $lo} {
+            set lo $i
+        }
+        incr j
+    }
+    set candidates {}
+    if {$hi eq ""} {
+        set c [lindex $i0s end]
+        while {[set c [expr {2 * $c}]] < [cibra::spec::get strike_i0_hi]} { lappend candidates $c }
+        lappend candidates [cibra::spec::get strike_i0_hi]
+    }
+    return [list $lo $hi $candidates]
+}
+
+proc cibra::set::Round3 {s r1 i0s widths} {
+    lassign [Bracket3 $s $r1 $i0s $widths] lo hi candidates
+    set chain [dict get $s chain]
+    set last [cibra::chain::node [dict get $chain length]]
+    lassign [sense [cibra::chain::rest $chain [dict get $chain length]]] f cmp
+    set th [num [dict get $s th]]
+    set lines [cibra::window::head [dict get $s geometry m]]
+    lappend lines "let b_lo = [num $lo]"
+    if {$hi ne ""} {
+        lappend lines "let b_hi = [num $hi]" "let b_found = 1"
+        set n [iterations $lo $hi]
+    } else {
+        # Candidates in turn until one reaches the last node.
+        lappend lines "let b_hi = 0" "let b_found = 0"
+        set prev $lo
+        foreach c $candidates {
+            lappend lines "if b_found eq 0" {*}[lmap l [Windowrun $s [num $c] "" 1] {string cat "  " $l}] \
+                "  if w_final $cmp $th" "    let b_hi = [num $c]" "    let b_found = 1" "  else" "    let b_lo = [num $c]" "  end" "end"
+        }
+        set n [iterations 1 2]
+    }
+    lappend lines "if b_found eq 1" "  let b_n = 0" "  while b_n lt $n" "    let b_mid = sqrt(b_lo * b_hi)" \
+        {*}[lmap l [Windowrun $s b_mid "" 1] {string cat "    " $l}] \
+        "    if w_final $cmp $th" "      let b_hi = b_mid" "    else" "      let b_lo = b_mid" "    end" \
+        "    let b_n = b_n + 1" "  end" "end"
+    set names {}
+    foreach e {lo hi found} {
+        set name [cibra::measure::name bisect_$e $last p0]
+        lappend names $name
+        lappend lines "let $name = b_$e" "print $name"
+    }
+    return [dict create job [list [tag $s round3] [Deck $s "propagated critical charge"] \
+        [cibra::control::script [join $lines \n]] [conditions $s round3 lo $lo hi $hi candidates $candidates]] \
+        names $names lo $lo hi $hi candidates $candidates]
+}
+
+proc cibra::set::Collect3 {s plan dir text} {
+    cibra::window::check $dir $text
+    set last [cibra::chain::node [dict get $s chain length]]
+    set v [cibra::measure::collect $dir $text [dict get $plan names]]
+    set found [expr {[dict get $v [cibra::measure::name bisect_found $last p0]] > 0.5}]
+    set lo [dict get $v [cibra::measure::name bisect_lo $last p0]]
+    set hi [dict get $v [cibra::measure::name bisect_hi $last p0]]
+    if {!$found} {
+        return [dict create node $last local INV001 rest 1 kind propagated found 0 lo $lo hi {} \
+            i0 {} i0_uA {} q {} above [expr {$lo * ([dict get $s tb] - [dict get $s ta])}]]
+    }
+    converged $lo $hi "$last (propagated from INV001)"
+    set q [Qcrit $s $last INV001 [cibra::chain::rest [dict get $s chain] INV001] $lo $hi propagated]
+    return $q
+}
+
+# ---- the rounds, for many chains at once ----------------------------------------------
+
+# Run the chain studies of setups (a list of Setup dicts) round by round,
+# each round's sessions of every chain side by side.  Returns a list of
+# result dicts (Analyse), in the order of setups.
+proc cibra::set::studies {setups} {
+    # Round 1.
+    set plans [lmap s $setups {Round1 $s}]
+    set r1s [lmap s $setups p $plans run [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
+        Collect1 $s $p {*}$run
+    }]
+    # Round 2: widths, and the fresh decks of the struck nodes.
+    set jobs {}
+    set w2 {}
+    set a2 {}
+    foreach s $setups r1 $r1s {
+        set i0s [Strikes $r1]
+        set wp [Widthjob $s $i0s]
+        set ap [agreeplans $s [dict get $r1 qcrit]]
+        lappend w2 [list $i0s $wp]
+        lappend a2 $ap
+        lappend jobs [dict get $wp job] {*}[lmap p $ap {dict get $p job}]
     }
     set runs [cibra::runner::batch $jobs]
-    set out [dict create verdict pass message {}]
-    set bad {}
-    foreach p $plan run $runs {
-        lassign $p key pt i name r
-        lassign $run dir text
-        set vext [dict get [cibra::measure::collect $dir $text [list $name]] $name]
-        set up [upset $r $vext [dict get $setup thresh]]
-        dict set out $key $pt [dict create i0 $i vext $vext upset $up dir $dir]
-        set want [expr {$pt eq "up"}]
-        if {$up != $want} {
-            dict set out verdict fail
-            lappend bad [format "%s (%s) at Q x %.2f (I0 = %.6g uA): %s (extreme %.4g V vs VDD/2 = %.4g V)" \
-                [dict get $result node[expr {$key eq "out" ? "_out" : ""}]] \
-                [expr {$key eq "out" ? "chain output" : "struck node"}] \
-                [expr {$pt eq "up" ? 1 + $a : 1 - $a}] [i0 show $i] \
-                [expr {$up ? "upsets, must not" : "does not upset, must"}] $vext [dict get $setup thresh]]
-        }
+    set r2s {}
+    foreach s $setups r1 $r1s w $w2 ap $a2 {
+        lassign $w i0s wp
+        lassign [lindex $runs 0] dir text
+        cibra::window::check $dir $text
+        set widths [cibra::measure::collect $dir $text [dict get $wp names]]
+        set n [llength $ap]
+        set qcrit [agreecollect $s [dict get $r1 qcrit] $ap [lrange $runs 1 $n]]
+        set runs [lrange $runs [expr {$n + 1}] end]
+        lappend r2s [dict create i0s $i0s widths $widths qcrit $qcrit dir2 $dir]
     }
-    if {[llength $bad]} {
-        dict set out message "critical charge from the in-session bisection does not match fresh single-point batch decks within [format %g [expr {$a * 100}]]%: [join $bad {; }]"
-    }
-    return $out
-}
-
-# ---- pulse widths and delays -------------------------------------------------------
-
-# Lines measuring the width of the pulse at node (time its change exceeds
-# VDD/2) into name: a crossing measure when the node crosses VDD/2, else 0.
-# Both crossings are counted from the strike time.
-proc cibra::set::WidthLines {setup node restlevel name} {
-    lassign [Sense $restlevel] f cmp e1 e2
-    set th [Num [dict get $setup thresh]]
-    set td [Num [dict get $setup td]]
-    set v v([string tolower $node])
-    return [list "let vx = ${f}($v)" "if vx $cmp $th" \
-        "  meas tran $name trig $v val=$th $e1=1 td=$td targ $v val=$th $e2=1 td=$td" \
-        "else" "  let $name = 0" "  print $name" "end"]
-}
-
-# Nodes from the struck one to the chain output.
-proc cibra::set::Downstream {setup} {
-    set first [string range [dict get $setup node] 1 end]
-    set nodes {}
-    for {set k $first} {$k <= [dict get $setup length]} {incr k} {
-        lappend nodes N$k
-    }
-    return $nodes
-}
-
-# The strike session: for each I0 (amperes) the width at every node from the
-# struck one on, in one session (foreach + alter).  Measure width__Nk__iS for
-# strike S.  Returns the job {tag deck control conditions} and the names.
-proc cibra::set::WidthJob {setup i0s} {
-    set input [dict get $setup input]
-    set deck [deck $setup widths hold [strike $setup [dict get $setup node] \
-        [rest $input [dict get $setup node]] 0]]
-    set lines [list "set numdgt=10" "let i = 0" "foreach val [join [lmap i $i0s {Num $i}]]" \
-        "  alter vi0 dc = \$val" "  [Tran $setup]"]
-    foreach node [Downstream $setup] {
-        foreach l [WidthLines $setup $node [rest $input $node] "width__${node}__i{\$&i}"] {
-            lappend lines "  $l"
-        }
-    }
-    lappend lines "  destroy all" "  let i = i + 1" "end"
-    set names {}
-    for {set s 0} {$s < [llength $i0s]} {incr s} {
-        foreach node [Downstream $setup] {
-            lappend names [cibra::measure::name width $node i$s]
-        }
-    }
-    set control [cibra::control::script [join $lines \n]]
-    return [list [list [Tag $setup widths] $deck $control [Conditions $setup widths i0 $i0s]] $names]
-}
-
-# tpLH and tpHL of every stage, on the transistor netlist: the chain driven by
-# a ramp at N0 (rise, then fall), VDD/2 to VDD/2 from Nk-1 to Nk, per-stage
-# names tplh__Nk__eE / tphl__Nk__eE for input edge E (0 rise, 1 fall).
-proc cibra::set::TpJob {setup} {
-    set deck [deck $setup "tpLH and tpHL" ramp ""]
-    lassign [Ramp $setup] t0 ramp width
-    set th [Num [dict get $setup thresh]]
-    set length [dict get $setup length]
-    set tstop [expr {$t0 + 2 * ($ramp + $width) + $length * [cibra::spec::get strike_tstop_stage]}]
-    set lines [list [Tran $setup $tstop]]
-    set names {}
-    for {set k 1} {$k <= $length} {incr k} {
-        foreach e {0 1} {
-            # Edge of Nk-1 for input edge e: the input rises at e0; each stage inverts.
-            set inrise [expr {(($k - 1) % 2 == 0) == ($e == 0)}]
-            set inedge [expr {$inrise ? "rise" : "fall"}]
-            set outedge [expr {$inrise ? "fall" : "rise"}]
-            set q [expr {$inrise ? "tphl" : "tplh"}]
-            set name [cibra::measure::name $q N$k e$e]
-            lappend names $name
-            lappend lines "meas tran $name trig v(n[expr {$k - 1}]) val=$th $inedge=1 targ v(n$k) val=$th $outedge=1"
-        }
-    }
-    set control [cibra::control::script [join $lines \n]]
-    return [list [list tp_[dict get $setup cell]_L$length $deck $control [Conditions $setup tp]] $names]
-}
-
-# Per stage k (1..length): dict k -> {tplh T tphl T}.
-proc cibra::set::Tps {values length} {
-    set out [dict create]
-    dict for {name v} $values {
-        set d [cibra::measure::decode $name]
-        set k [string range [dict get $d where] 1 end]
-        dict set out $k [dict get $d quantity] $v
-    }
-    return $out
-}
-
-# ---- the chain study ---------------------------------------------------------------
-
-# SET widths along a chain and the models:
-#   cibra::set::chain NETLIST CELL ?-kit K? ?-corner C? ?-length N? ?-input 0|1?
-#       ?-node Nk? ?-tb S? ?-gate 1|0?
-# Strikes: spec chain_strikes, factors on the chain output's critical I0 (from
-# the bisection session), sorted and split alternately into a fitting set
-# (even) and a scored set (odd): k is fitted on the first, the models scored
-# on the second.  Returns a dict (see the keys set below).  With -gate 1 a
-# region-2 miss raises TOLERANCE.
-proc cibra::set::chain {netlist cell args} {
-    set o [cibra::flags::parse $args [dict merge [Defaults] [dict create -gate 1]] {0 0}]
-    set setup [Setup $netlist $cell $o]
-    set last [expr {[dict get $setup length] - 1 - [cibra::spec::get region2_first_stage]}]
-    if {[string range [dict get $setup node] 1 end] > $last} {
-        cibra::report::error BADVALUE "chain: the struck node must leave a gated stage; strike at N1..N$last for length [dict get $setup length]"
-    }
-    set b [Bisect $setup [cibra::spec::get bisect_iterations] [cibra::spec::get strike_i0_hi]]
-    set icrit [dict get $b out hi]
-    set i0s [lmap f [lsort -real [cibra::spec::get chain_strikes]] {expr {$f * $icrit}}]
-    lassign [WidthJob $setup $i0s] wjob wnames
-    lassign [TpJob $setup] tjob tnames
-    lassign [cibra::runner::batch [list $wjob $tjob]] wrun trun
-    set widths [cibra::measure::collect {*}$wrun $wnames]
-    set tps [Tps [cibra::measure::collect {*}$trun $tnames] [dict get $setup length]]
-    set input [dict get $setup input]
-    set struck [dict get $setup node]
-    set nodes [Downstream $setup]
-    # Stages n -> n+1 from the struck node to the output; the first
-    # region2_first_stage of them are the strike's own (reported, not gated).
-    set first [cibra::spec::get region2_first_stage]
-    set stages {}
-    foreach n [lrange $nodes 0 end-1] next [lrange $nodes 1 end] {
-        set k [string range $next 1 end]
-        set p [pulse [rest $input $n]]
-        set tplh [dict get $tps $k tplh]
-        set tphl [dict get $tps $k tphl]
-        lappend stages [dict create node $n next $next pulse $p tplh $tplh tphl $tphl \
-            tp [cibra::model::tp $p $tplh $tphl] dtp [cibra::model::dtp $p $tplh $tphl] \
-            kind [expr {[string range $n 1 end] - [string range $struck 1 end] < $first ? "strike" : "gate"}]]
-    }
-    # Points: one per strike and stage with a pulse at node n.
-    set fitpts {}; set scorepts {}; set strikepts {}
-    for {set s 0} {$s < [llength $i0s]} {incr s} {
-        set set [expr {$s % 2 ? "score" : "fit"}]
-        foreach st $stages {
-            set tau [dict get $widths [cibra::measure::name width [dict get $st node] i$s]]
-            if {$tau <= 0} continue
-            set p [dict create id i$s/[dict get $st node] strike i$s set $set node [dict get $st node] \
-                stage [dict get $st kind] tau $tau \
-                next [dict get $widths [cibra::measure::name width [dict get $st next] i$s]] \
-                tp [dict get $st tp] dtp [dict get $st dtp]]
-            if {[dict get $st kind] eq "strike"} {
-                lappend strikepts $p
-            } elseif {$set eq "fit"} {
-                lappend fitpts $p
-            } else {
-                lappend scorepts $p
-            }
-        }
-    }
-    set fit [cibra::model::fitk $fitpts]
-    set scored [cibra::model::score $scorepts $fit]
-    # The strike stages, reported only (spec region2_first_stage).
-    set strikescored [cibra::model::score [lmap p $strikepts {
-        if {[dict get $p set] ne "score"} continue
-        set p
-    }] $fit]
-    # Whole chain, propagated from the struck node's simulated width (from)
-    # and from the first gated node's (from_gate), for the scored strikes.
-    set chainerr {}
-    set gated [lsearch -all -inline -index end [lmap st $stages {list $st [dict get $st kind]}] gate]
-    set gated [lmap g $gated {lindex $g 0}]
-    set gatenode [expr {[llength $gated] ? [dict get [lindex $gated 0] node] : ""}]
-    for {set s 1} {$s < [llength $i0s]} {incr s 2} {
-        set simout [dict get $widths [cibra::measure::name width [lindex $nodes end] i$s]]
-        set c [dict create strike i$s i0 [lindex $i0s $s] sim $simout]
-        foreach {key from sts} [list from $struck $stages from_gate $gatenode $gated] {
-            if {![llength $sts]} continue
-            set tau1 [dict get $widths [cibra::measure::name width $from i$s]]
-            dict set c $key [dict create node $from tau $tau1 \
-                four [lindex [cibra::model::propagate $tau1 $sts four [dict get $fit k]] end] \
-                bare [lindex [cibra::model::propagate $tau1 $sts bare] end]]
-        }
-        lappend chainerr $c
-    }
-    set result [dict create setup [dict remove $setup sub] qcrit $b i0s $i0s widths $widths \
-        tps $tps stages $stages fit $fit scored $scored strikestage $strikescored chainerr $chainerr \
-        nfit [llength $fitpts] nscore [llength $scorepts] \
-        summary [cibra::model::summary $scored] strikesummary [cibra::model::summary $strikescored]]
-    if {[catch {cibra::model::gate $scored} n opts]} {
-        if {[lindex [dict get $opts -errorcode] 1] ne "TOLERANCE"} {
-            return -options $opts $n
-        }
-        dict set result verdict fail
-        dict set result message [regsub {^TOLERANCE: } $n {}]
-        dict set result region2 -1
-        if {[dict get $o gate]} {
-            return -options $opts $n
-        }
-    } else {
-        dict set result verdict pass
-        dict set result message {}
-        dict set result region2 $n
-    }
-    return $result
-}
-
-# ---- seegen cross-check ----------------------------------------------------------
-
-# The hand-made strike against XSPICE seegen at the same I0, ta, tb, td, on
-# the same chain: extreme voltage and width at the struck node, each from its
-# own deck (an A device lowers trtol for the whole circuit).
-#   cibra::set::seegen NETLIST CELL ?-i0 UA? ?chain options?
-# Returns {i0 A bsource {vext V width S} seegen {vext V width S} swing_rel R
-#          width_diff S}.
-proc cibra::set::seegen {netlist cell args} {
-    set o [cibra::flags::parse $args [dict merge [Defaults] \
-        [dict create -i0 [i0 show [cibra::spec::get seegen_i0]]]] {0 0}]
-    set setup [Setup $netlist $cell $o]
-    set i [i0 read [dict get $o i0]]
-    set node [dict get $setup node]
-    set r [rest [dict get $setup input] $node]
+    # Round 3: the propagated critical charge.
+    set plans [lmap s $setups r1 $r1s r2 $r2s {Round3 $s $r1 [dict get $r2 i0s] [dict get $r2 widths]}]
+    set r3s [lmap s $setups p $plans run [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
+        Collect3 $s $p {*}$run
+    }]
+    # Round 4: its fresh decks.
     set jobs {}
-    set names {}
-    foreach kind {bsource seegen} {
-        set vname [cibra::measure::name vext $node ${kind}0]
-        set wname [cibra::measure::name width $node ${kind}0]
-        set lines [list "set numdgt=10" [Tran $setup] {*}[WidthLines $setup $node $r $wname] \
-            "let $vname = [lindex [Sense $r] 0](v([string tolower $node]))" "print $vname"]
-        lappend jobs [list [Tag $setup $kind] [deck $setup "$kind strike" hold [strike $setup $node $r $i $kind]] \
-            [cibra::control::script [join $lines \n]] [Conditions $setup $kind i0 $i]]
-        lappend names [list $vname $wname]
+    set a4 {}
+    foreach s $setups q $r3s {
+        set last [dict get $q node]
+        set ap [agreeplans $s [dict create $last $q]]
+        lappend a4 $ap
+        lappend jobs {*}[lmap p $ap {dict get $p job}]
     }
-    set out [dict create i0 $i node $node rest $r]
-    foreach kind {bsource seegen} run [cibra::runner::batch $jobs] n $names {
-        set v [cibra::measure::collect {*}$run $n]
-        dict set out $kind [dict create vext [dict get $v [lindex $n 0]] width [dict get $v [lindex $n 1]]]
+    set runs [cibra::runner::batch $jobs]
+    set out {}
+    foreach s $setups r1 $r1s r2 $r2s q $r3s ap $a4 {
+        set n [llength $ap]
+        set qcrit [dict get $r2 qcrit]
+        dict set qcrit [dict get $q node] $q
+        if {$n} {
+            set qcrit [agreecollect $s $qcrit $ap [lrange $runs 0 [expr {$n - 1}]]]
+            set runs [lrange $runs $n end]
+        }
+        lappend out [cibra::chainfit::analyse $s $r1 [dict replace $r2 qcrit $qcrit]]
     }
-    set restv [expr {$r ? [dict get $setup vdd] : 0.0}]
-    set sb [expr {abs($restv - [dict get $out bsource vext])}]
-    set ss [expr {abs($restv - [dict get $out seegen vext])}]
-    dict set out swing_rel [expr {($ss - $sb) / $sb}]
-    dict set out width_diff [expr {[dict get $out seegen width] - [dict get $out bsource width]}]
     return $out
 }
 
-# Gate the seegen check: the voltage swing within spec tol_rel, the width
-# within tol_rel or tol_abs, whichever is larger.  Raises TOLERANCE.
-proc cibra::set::seegen_gate {check} {
-    set rel [cibra::spec::get tol_rel]
-    set abs [cibra::spec::get tol_abs]
-    set wb [dict get $check bsource width]
-    set wlim [expr {max($rel * $wb, $abs)}]
-    set bad {}
-    if {abs([dict get $check swing_rel]) > $rel} {
-        lappend bad [format "voltage swing differs by %.3g%% (limit %.3g%%)" [expr {100 * [dict get $check swing_rel]}] [expr {100 * $rel}]]
+# One chain study: the rounds, for one chain.
+proc cibra::set::chain {netlist cell args} {
+    set o [cibra::flags::parse $args [defaults] {0 0}]
+    return [lindex [studies [list [setup $netlist $cell $o]]] 0]
+}
+
+# ---- one strike -------------------------------------------------------------------------
+
+# One strike at INV001 (I0 in A): widths at every node (in windows) and the
+# tpLH/tpHL of every stage of the window deck, in one session.
+proc cibra::set::one {s i0} {
+    lassign [Tplines $s] tl tn
+    set lines [concat [cibra::window::head [dict get $s geometry m]] $tl [Windowrun $s [num $i0] i0 0]]
+    set names $tn
+    for {set k 1} {$k <= [dict get $s chain length]} {incr k} {
+        lappend names [cibra::measure::name width [cibra::chain::node $k] i0]
     }
-    if {abs([dict get $check width_diff]) > $wlim} {
-        lappend bad [format "width differs by %.3f ps (limit %.3f ps)" [expr {[dict get $check width_diff] * 1e12}] [expr {$wlim * 1e12}]]
-    }
-    if {[llength $bad]} {
-        cibra::report::error TOLERANCE "seegen and the hand-made strike disagree at [dict get $check node]: [join $bad {; }]"
-    }
-    return 1
+    lassign [cibra::runner::run [tag $s one_[format %.6g [i0 show $i0]]uA] [Deck $s "one strike"] \
+        [cibra::control::script [join $lines \n]] [conditions $s one i0 $i0]] dir text
+    cibra::window::check $dir $text
+    set v [cibra::measure::collect $dir $text $names]
+    lassign [Tpcollect $s $v] tps kinds
+    return [dict create widths [dict filter $v key width__*] tps $tps kinds $kinds dir $dir]
 }
 
 # ---- command line ----------------------------------------------------------------
 
-proc cibra::set::Cliopts {argv extra} {
-    set o [cibra::flags::parse $argv [dict merge [dict create -cell required] [Defaults] $extra] {1 1}]
-    set netlist [lindex [dict get $o args] 0]
-    set opts {}
-    dict for {k v} $o {
-        if {$k in {args cell}} continue
-        lappend opts -$k $v
-    }
-    return [list $netlist [dict get $o cell] $opts]
+# The chain flags (their usage is printed from this spec).
+proc cibra::set::Flagspec {} {
+    return [dict merge [dict create -cell required] [defaults] [dict create -i0 {}]]
 }
 
-# cibra qcrit NETLIST -cell NAME [-length N] [-input 0|1] [-node Nk] [-tb S]
-#   [-kit K] [-corner C] [-iterations N] [-hi UA]
-proc cibra::set::qcrit_cmd {argv} {
-    lassign [Cliopts $argv [dict create -iterations [cibra::spec::get bisect_iterations] \
-        -hi [i0 show [cibra::spec::get strike_i0_hi]]]] netlist cell opts
-    dict set opts -hi [i0 read [dict get $opts -hi]]
-    dict set opts -gate 0
-    set r [qcrit $netlist $cell {*}$opts]
-    puts [format "chain %s x %d, input %d, struck node %s (rests %s, %s pulse), output %s (rests %s), tb %.4g s, VDD/2 crossing is the upset" \
-        [dict get $r cell] [dict get $r length] [dict get $r input] [dict get $r node] \
-        [expr {[dict get $r rest] ? "high" : "low"}] [dict get $r pulse] [dict get $r node_out] \
-        [expr {[dict get $r rest_out] ? "high" : "low"}] [dict get $r tb]]
-    foreach {key suffix what} {node {} "struck node" out _out "chain output (propagated)"} {
-        puts [format "critical %-26s I0 %.6f uA  Q %.6g C (%.4f fC)  bracket %.10g..%.10g A" $what \
-            [dict get $r i0${suffix}_uA] [dict get $r q$suffix] [expr {[dict get $r q$suffix] * 1e15}] \
-            {*}[dict get $r bracket$suffix]]
-        foreach pt {up dn} {
-            set a [dict get $r agree $key $pt]
-            puts [format "  batch deck %s I0 %.6f uA: extreme %.4f V, %s" [expr {$pt eq "up" ? "Q x 1.02" : "Q x 0.98"}] \
-                [i0 show [dict get $a i0]] [dict get $a vext] [expr {[dict get $a upset] ? "upset" : "no upset"}]]
-        }
-    }
-    puts "2% agreement: [dict get $r agree verdict]"
-    if {[dict get $r agree verdict] ne "pass"} {
-        cibra::report::error TOLERANCE [dict get $r agree message]
-    }
-    return 0
+proc cibra::set::Cli {argv} {
+    set o [cibra::flags::parse $argv [Flagspec] {1 1}]
+    return [list [setup [lindex [dict get $o args] 0] [dict get $o cell] $o] $o]
 }
 
-# cibra chain NETLIST -cell NAME [-length N] [-input 0|1] [-node Nk] [-tb S] [-kit K] [-corner C]
+# cibra chain NETLIST --cell C --kind load1|load3|unbalanced [--odd-cell C2]
+#   --length N --input 0|1 --tb S [--i0 UA]
+# With --i0: that one strike at INV001; one line per node "INVnnn WIDTH_PS"
+# (0 where no pulse), then the tpLH/tpHL of every stage.  Without: the
+# whole study of that chain.
 proc cibra::set::chain_cmd {argv} {
-    lassign [Cliopts $argv {}] netlist cell opts
-    dict set opts -gate 0
-    set r [chain $netlist $cell {*}$opts]
-    puts [report $r]
+    lassign [Cli $argv] s o
+    if {[dict get $o i0] ne ""} {
+        set r [one $s [i0 read [dict get $o i0]]]
+        for {set k 1} {$k <= [dict get $s chain length]} {incr k} {
+            set n [cibra::chain::node $k]
+            puts [format "%s %.3f" $n [expr {[dict get $r widths [cibra::measure::name width $n i0]] * 1e12}]]
+        }
+        puts "stage tpLH(ps) tpHL(ps)"
+        dict for {k t} [dict get $r tps] {
+            puts [format "%s %.3f %.3f" [cibra::chain::node $k] [expr {[dict get $t tplh] * 1e12}] [expr {[dict get $t tphl] * 1e12}]]
+        }
+        return 0
+    }
+    set r [lindex [studies [list $s]] 0]
+    puts [cibra::chainreport::text $r]
     if {[dict get $r verdict] ne "pass"} {
         cibra::report::error TOLERANCE [dict get $r message]
     }
     return 0
 }
 
-# Text report of a chain result.
-proc cibra::set::report {r} {
-    set s [dict get $r setup]
-    set nodes [Downstream $s]
-    set out {}
-    lappend out [format "Load1 chain of %s x %d, input %d, strike at %s, tb %.4g s, output critical I0 %.6f uA" \
-        [dict get $s cell] [dict get $s length] [dict get $s input] [dict get $s node] [dict get $s tb] \
-        [i0 show [dict get $r qcrit out hi]]]
-    lappend out "stage  tpLH(ps)  tpHL(ps)  pulse  tp(ps)  dtp(ps)"
-    foreach st [dict get $r stages] {
-        lappend out [format "%-3s->%-3s %8.3f %8.3f  %s %8.3f %8.3f%s" [dict get $st node] [dict get $st next] \
-            [expr {[dict get $st tplh] * 1e12}] [expr {[dict get $st tphl] * 1e12}] [dict get $st pulse] \
-            [expr {[dict get $st tp] * 1e12}] [expr {[dict get $st dtp] * 1e12}] \
-            [expr {[dict get $st kind] eq "strike" ? "  (strike stage: reported, not gated)" : ""}]]
+# cibra qcrit: the critical charges of a chain study (struck nodes, and the
+# last node's propagated one), each with its fresh-deck verdict.
+proc cibra::set::qcrit_cmd {argv} {
+    lassign [Cli $argv] s o
+    set r [lindex [studies [list $s]] 0]
+    set bad {}
+    dict for {node q} [dict get $r qcrit] {
+        set v [expr {[dict exists $q agree verdict] ? [dict get $q agree verdict] : "-"}]
+        puts [format "%-7s %-10s Q %s fC  I0 %s uA  fresh decks %s" $node [dict get $q kind] \
+            [cibra::chainreport::Fc $q] [expr {[dict get $q found] ? [format %.4f [dict get $q i0_uA]] : "-"}] $v]
+        if {$v eq "fail"} { lappend bad {*}[dict get $q agree_bad] }
     }
-    lappend out "width (ps) per strike: set I0(uA) [join $nodes { }]"
-    set s0 0
-    foreach i [dict get $r i0s] {
-        set row [format "i%-2d %-5s %9.4f" $s0 [expr {$s0 % 2 ? "score" : "fit"}] [i0 show $i]]
-        foreach n $nodes {
-            append row [format " %8.2f" [expr {[dict get $r widths [cibra::measure::name width $n i$s0]] * 1e12}]]
-        }
-        lappend out $row
-        incr s0
+    if {[llength $bad]} {
+        cibra::report::error TOLERANCE "critical charge from the in-session bisection does not match fresh single-point batch decks within [format %g [expr {[cibra::spec::get qcrit_agree] * 100}]]%: [join $bad {; }]"
     }
-    set f [dict get $r fit]
-    lappend out [format "k fitted %.4f on %d points (start %.2f; SSE %.4g s^2 at the start, %.4g at the fit); scored on %d points" \
-        [dict get $f k] [dict get $r nfit] [dict get $f start] [dict get $f sse_start] [dict get $f sse] [dict get $r nscore]]
-    lappend out "scored point   region  tau(ps)  sim(ps)  four(ps)  err    bare(ps)  err    limit(ps)"
-    foreach p [concat [dict get $r strikestage] [dict get $r scored]] {
-        lappend out [format "%-12s %-6s %d %8.2f %8.2f %8.2f %+7.2f %8.2f %+7.2f %7.2f%s" [dict get $p id] \
-            [dict get $p stage] [dict get $p region] \
-            {*}[lmap k {tau next four err_four bare err_bare limit} {expr {[dict get $p $k] * 1e12}}] \
-            [expr {[dict get $p region] == 2 && [dict get $p stage] eq "gate" ? ([dict get $p ok_four] && [dict get $p ok_bare] ? "  ok" : "  MISS") : ""}]]
-    }
-    foreach key {from from_gate} what {"the struck node" "the first gated node"} {
-        lappend out "whole chain, propagated from $what: strike  node  tau(ps)  sim out(ps)  four(ps)  bare(ps)"
-        foreach c [dict get $r chainerr] {
-            if {![dict exists $c $key]} continue
-            set f [dict get $c $key]
-            lappend out [format "  %-4s %-4s %8.2f %8.2f %8.2f %8.2f" [dict get $c strike] [dict get $f node] \
-                [expr {[dict get $f tau] * 1e12}] [expr {[dict get $c sim] * 1e12}] \
-                [expr {[dict get $f four] * 1e12}] [expr {[dict get $f bare] * 1e12}]]
-        }
-    }
-    lappend out "errors by region (scored strikes): region model n max|err|(ps) mean|err|(ps) worst(err/limit)"
-    foreach {label key} {"" summary "strike stages (not gated): " strikesummary} {
-        dict for {reg models} [dict get $r $key] {
-            dict for {m v} $models {
-                if {![dict get $v n]} continue
-                lappend out [format "  %s%d %-4s %3d %8.2f %8.2f %6.2f" $label $reg $m [dict get $v n] \
-                    [expr {[dict get $v maxabs] * 1e12}] [expr {[dict get $v meanabs] * 1e12}] [dict get $v worst]]
-            }
-        }
-    }
-    lappend out "region-2 gate (5% or 2 ps, both models): [dict get $r verdict] [dict get $r message]"
-    return [join $out \n]
+    return 0
 }

@@ -4,8 +4,8 @@
 # characterise every cell, write the set's Liberty sample, verify it against
 # transistor runs, sign it off in OpenSTA and Yosys (a 3-bit adder mapped
 # onto it and timed), cross-check the kit's own cells from their netlist and
-# their layout against the shipped tables, run the SET study on a Load1
-# chain of the list's first cell, and write reports/figures.tsv with the
+# their layout against the shipped tables, run the SET study on the chains
+# of tests/cases/chains.txt, and write reports/figures.tsv with the
 # reports made from it.  Progress lines go to stderr; exit 1 if any gated
 # figure failed that UNMET.md does not list.
 
@@ -13,7 +13,50 @@ namespace eval cibra::study {
     # The drawn cell set: one cell a line, "CELL" or "CELL matches CELL2"
     # (sized so its worst-case drive matches CELL2's); netlist CELL.sp beside.
     variable cellsfile [file join $::cibra::root tests cases cells.txt]
+    # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
+    variable chainsfile [file join $::cibra::root tests cases chains.txt]
     variable steps 7
+    # The chain tables of reports/set.md, made by the SET step.
+    variable chaintext {}
+}
+
+# The lines of a list file that are neither blank nor comments (#): a flat
+# list of line number, line, words.
+proc cibra::study::Lines {file} {
+    set out {}
+    set lineno 0
+    foreach line [split [cibra::deck::slurp $file] \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend out $lineno $line [regexp -all -inline {\S+} $line]
+    }
+    return $out
+}
+
+# The study's chains: a list of dicts {kind size cell odd tb netlist}; a
+# line "KIND SIZE CELL ODDCELL TAU_BETA", ODDCELL - for none, TAU_BETA the
+# spec entry of the strike's tau_beta (tau_beta_1 ...).  Cells are
+# tests/cases/CELL.sp beside the file.
+proc cibra::study::chains {{file {}}} {
+    variable chainsfile
+    if {$file eq ""} { set file $chainsfile }
+    set out {}
+    foreach {lineno line words} [Lines $file] {
+        if {[llength $words] != 5} {
+            cibra::report::error BADVALUE "$file line $lineno: \"$line\" is not KIND SIZE CELL ODDCELL TAU_BETA"
+        }
+        lassign $words kind size cell odd tbname
+        if {$kind ni $cibra::chain::kinds} {
+            cibra::report::error BADVALUE "$file line $lineno: chain kind \"$kind\" is not one of [join $cibra::chain::kinds {, }]"
+        }
+        lappend out [dict create kind $kind size $size cell $cell odd [expr {$odd eq "-" ? "" : $odd}] \
+            tb [cibra::spec::get $tbname] netlist [file dirname [file normalize $file]]]
+    }
+    if {![llength $out]} {
+        cibra::report::error BADVALUE "$file lists no chain"
+    }
+    return $out
 }
 
 # The drawn cells: a list of dicts {cell netlist matches}.
@@ -21,12 +64,7 @@ proc cibra::study::cells {{file {}}} {
     variable cellsfile
     if {$file eq ""} { set file $cellsfile }
     set out {}
-    set lineno 0
-    foreach line [split [cibra::deck::slurp $file] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set words [regexp -all -inline {\S+} $line]
+    foreach {lineno line words} [Lines $file] {
         if {!([llength $words] == 1 || ([llength $words] == 3 && [lindex $words 1] eq "matches"))} {
             cibra::report::error BADVALUE "$file line $lineno: \"$line\" is neither CELL nor CELL matches CELL2"
         }
@@ -85,7 +123,9 @@ proc cibra::study::Step {what} {
 }
 
 proc cibra::study::cmd {argv} {
-    set o [cibra::flags::parse $argv {-kit {} -corner {} -out {}} {0 0}]
+    set o [cibra::flags::parse $argv {-kit {} -corner {} -out {} -chains {}} {0 0}]
+    variable chainsfile
+    if {[dict get $o chains] ne ""} { set chainsfile [file normalize [dict get $o chains]] }
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     set kit [cibra::kit::resolve [dict get $o kit]]
@@ -135,7 +175,7 @@ proc cibra::study::run {kit corner out} {
 
     Signoff $lib [lindex $cells 0] $kit $corner $out files
     Kit $kit $corner $out files
-    Set [dict get [lindex $cells 0] netlist] [dict get [lindex $cells 0] cell] $kit $corner
+    Set [chains] [dict get [lindex $cells 0] netlist] [dict get [lindex $cells 0] cell] $kit $corner
 
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set analysis [expr {[dict get [cibra::runner::stats] analysis] - $a0}]
@@ -269,59 +309,30 @@ proc cibra::study::unmet {{file {}}} {
     }
     return [lsort -unique $out]
 }
-# The SET study on a Load1 chain of the cell, input at 0 and at 1: critical
-# charges (struck node and chain output) with the fresh batch-deck check,
-# the pulse widths against the four-region model and the bare rule, and
-# the seegen cross-check of the strike.
-proc cibra::study::Set {netlist cell kit corner} {
-    set common [list -kit $kit -corner $corner]
-    foreach input {0 1} {
-        Step "SET on the Load1 chain of $cell, input $input: critical charge, widths, models"
-        set q [cibra::set::qcrit $netlist $cell {*}$common -input $input -gate 0]
-        set pre qcrit.in$input
-        foreach {key suffix} {node {} out _out} {
-            set n [dict get $q node$suffix]
-            cibra::figures::add $pre.$key.[string tolower $n].q [dict get $q q$suffix] C - report
-            cibra::figures::add $pre.$key.[string tolower $n].i0 [dict get $q i0$suffix] A - report
-            lassign [dict get $q bracket$suffix] lo hi
-            cibra::figures::add $pre.$key.bracket_width [expr {($hi - $lo) / $hi}] ratio [cibra::spec::get bisect_bound] max
-            # The 2% agreement: upsets at Q x 1.02 (1 of 1), none at Q x 0.98.
-            cibra::figures::add $pre.$key.batch_upsets_at_q_x1.02 [dict get $q agree $key up upset] count 1 eq
-            cibra::figures::add $pre.$key.batch_upsets_at_q_x0.98 [dict get $q agree $key dn upset] count 0 eq
-        }
-        set c [cibra::set::chain $netlist $cell {*}$common -input $input -gate 0]
-        set pre chain.in$input
-        cibra::figures::add $pre.k [dict get $c fit k] ratio - report
-        cibra::figures::add $pre.points_fit [dict get $c nfit] count - report
-        cibra::figures::add $pre.points_scored [dict get $c nscore] count - report
-        foreach {sumkey part} {summary region2 strikesummary region2_near_strike} {
-            foreach m {four bare} {
-                set r2 [dict get $c $sumkey 2 $m]
-                # Worst error as a fraction of its limit (5 % or 2 ps): at most 1.
-                cibra::figures::add $pre.$part.$m.worst_of_limit [dict get $r2 worst] ratio 1 max
-                cibra::figures::add $pre.$part.$m.points [dict get $r2 n] count - report
-            }
-        }
-        foreach r {3 4} {
-            foreach m {four bare} {
-                cibra::figures::add $pre.region$r.$m.max_err [dict get $c summary $r $m maxabs] s - report
-                cibra::figures::add $pre.region$r.$m.points [dict get $c summary $r $m n] count - report
-            }
-        }
-        # Whole chain from the struck node, worst over the scored strikes.
-        foreach m {four bare} {
-            set worst 0.0
-            foreach e [dict get $c chainerr] {
-                if {![dict exists $e from]} continue
-                set sim [dict get $e sim]
-                set mod [dict get $e from $m]
-                if {$sim > 0} { set worst [expr {max($worst, abs($mod - $sim) / $sim)}] }
-            }
-            cibra::figures::add $pre.whole_chain.$m.worst_rel_err $worst ratio - report
+# The SET study on the chains, each with the input at 0 and at 1, all
+# chains' sessions side by side round by round (lib/set.tcl): widths,
+# tpLH/tpHL, the models, critical charges; then the seegen cross-check of
+# the strike on a Load1 chain of the first cell.
+proc cibra::study::Set {chains netlist cell kit corner} {
+    variable chaintext
+    Step "SET on [llength $chains] chains x 2 inputs: widths in windows, tpLH/tpHL, models, critical charges"
+    set setups {}
+    set sizes {}
+    foreach c $chains {
+        foreach input {0 1} {
+            lappend setups [cibra::set::setup [dict get $c netlist] [dict get $c cell] [dict create kit $kit corner $corner \
+                kind [dict get $c kind] odd-cell [dict get $c odd] length [cibra::spec::get chain_length] \
+                input $input tb [dict get $c tb]]]
+            lappend sizes [dict get $c size]
         }
     }
+    set results [lmap r [cibra::set::studies $setups] size $sizes {dict set r size $size}]
+    foreach r $results {
+        cibra::chainreport::figures $r
+    }
+    set chaintext [cibra::chainreport::markdown $results]
     Step "seegen cross-check of the strike"
-    set g [cibra::set::seegen $netlist $cell {*}$common]
+    set g [cibra::seegen::check $netlist $cell -kit $kit -corner $corner]
     cibra::figures::add seegen.swing_rel_err [expr {abs([dict get $g swing_rel])}] ratio [cibra::spec::get tol_rel] max
     set wb [dict get $g bsource width]
     cibra::figures::add seegen.width_err [expr {abs([dict get $g width_diff])}] s \
@@ -340,9 +351,14 @@ proc cibra::study::Reports {tsv dir} {
     lappend files [cibra::figures::markdown [file join $dir kit.md] "Kit cross-check" \
         "The kit's cells characterised by Cibra from the kit's plain netlist and from Magic's extraction of their layout, against the kit's shipped tables of the same corner at our index points: median of |relative error| per cell and table type (gates 25 % plain, 10 % extracted), the signed median (+ ours slower or larger), and the pin capacitance error." \
         {kit_} $rows]
-    lappend files [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
-        "Critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths along a Load1 chain against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported)." \
-        {set. qcrit. chain. model. seegen.} $rows]
+    variable chaintext
+    set setmd [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
+        "Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them." \
+        {seegen.} $rows]
+    set fh [open $setmd a]
+    puts -nonewline $fh \n$chaintext
+    close $fh
+    lappend files $setmd
     lappend files [cibra::figures::markdown [file join $dir run.md] "The study's run" \
         "Wall time of the study and the ngspice analysis time inside it; their ratio is the overhead (model loading, process start, Tcl)." \
         {study.} $rows]

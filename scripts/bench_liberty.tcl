@@ -56,14 +56,7 @@ proc Main {argv} {
     }
     file delete -force $base
     set tsv [file join $out reports figures.tsv]
-    # Keep every row but this benchmark's.
-    set keep {}
-    if {[file exists $tsv]} {
-        set keep [lsort -unique [lmap r [cibra::figures::read $tsv] {
-            expr {[string match bench.liberty.* [lindex $r 0]] ? [continue] : [lindex $r 0]}
-        }]]
-    }
-    cibra::figures::write $tsv $keep
+    cibra::figures::writeover $tsv bench.liberty.
     cibra::figures::markdown [file join $out reports bench.md] "Benchmarks" \
         "bench.liberty: the drawn cell set's table points per second of wall time, ours (per cell one DC and one sweep session, models loaded once per session, the cells side by side) against the peers' way (one fresh ngspice process per point, a fixed sample of every ${stride}th point, side by side), both ways on the same number of workers in one run on the same cores, fresh run folders: first all $nproc of the machine's (the gated figure), then 2 (bench.liberty.workers_2). Our parallelism is one session per cell, six here, so beyond six workers ours gains nothing while the peers' gains. The sampled values equal ours (values_max_rel_diff)." \
         {bench.} [cibra::figures::read $tsv] {`tclsh scripts/bench_liberty.tcl`}

@@ -118,24 +118,53 @@ sdc_derate {value none unit -
     reason "no set_timing_derate: the statement of work names no derate, so none is applied and none is written"}
 corner_rc {value {tt_025C_1v80 none tt_025C_1v80@layout extracted} unit -
     reason "corner-RC pairs: the project's drawn cells have no layout, so no RC; the kit cell taken from its layout uses Magic's extracted RC"}
-chain_length_ci {value 8 unit count
-    reason "Load1 chain length in CI: long enough to leave the struck node's neighbours and reach steady stages, short enough for 2 cores"}
-
+chain_length {value 250 unit count says "250"
+    sentence "The document's own model is 13% low at Inv250 of Chain1-L3."}
 # ---- SET study: project choices (lib/set.tcl, lib/model.tcl) ------------------------
 strike_tstop_tb {value 8 unit count
-    reason "a strike run lasts strike_delay + 8 tau_beta + strike_tstop_stage per stage: the strike current is below 0.04% of I0 by then and every pulse has ended"}
-strike_tstop_stage {value 100e-12 unit s
-    reason "time allowed per chain stage for a pulse to travel (measured tp of the spine inverter is about 23 ps)"}
-set_tmax {value 2e-12 unit s
-    reason "largest time step of every SET tran; widths come from interpolated VDD/2 crossings. Measured: widths of 63, 190 and 212 ps move by at most 0.01 ps when the step is cut to 0.5 ps"}
+    reason "the seegen cross-check runs strike_delay + 8 tau_beta: the strike current is below 0.04% of I0 by then and the struck node's pulse has ended"}
+qcrit_tstop_tb {value 2 unit count
+    reason "a run that decides whether a struck node is upset lasts strike_delay + 2 tau_beta: the node's extreme comes while the strike current is near its peak (about 50 ps after the strike), long before"}
+set_tmax {value 1e-12 unit s
+    reason "largest time step of every SET tran; widths come from interpolated VDD/2 crossings. Issue 6 measured on a 64-stage Load3 chain of cibra_inv_1: widths move by at most 0.08 ps from a 2 ps to a 1 ps step and 0.055 ps from 1 ps to 0.5 ps, and windows match the full chain within 0.042 ps at 1 ps against 0.097 ps at 2 ps"}
+window_stages {value 24 unit stages
+    reason "a window advances by 24 stages: its cost is (24 + lookahead) stages x (pulse + 24 stage delays); from 16 to 40 the total changes little, fewer windows mean fewer boundaries"}
+window_lookahead {value 6 unit stages
+    reason "stages after a window's last measured node, so that node and the recorded waveform see the chain's load: with 4 the 64-stage Load3 chain missed the full run by 0.12 ps, with 6 by 0.04 ps (1 ps step)"}
+window_eps {value 0.5e-3 unit V
+    reason "the recorded waveform's PWL points lie within 0.5 mV of it (0.1 mV changed no width by more than the step's own noise); each PWL corner is a breakpoint that cuts the time step"}
+window_pwl_max {value 990 unit count
+    reason "ngspice 45 refuses a command of more than about 1000 words ('too many args'): 998 numbers passed, 1998 did not; a window whose waveform needs more raises RUNFAIL"}
+window_start_dev {value 1e-3 unit V
+    reason "a window starts where its input first leaves rest by 1 mV (less window_margin): before that the chain downstream is at rest"}
+window_margin {value 50e-12 unit s
+    reason "time of rest kept before the pulse at a window's input"}
+window_rest_tol {value 2e-3 unit V
+    reason "a window ends only when its last measured node is back within 2 mV of rest; the next window's input holds the last recorded value"}
+window_dead {value 0.2 unit ratio
+    reason "a pulse whose swing stays under 0.2 VDD at a window's last measured node is gone: an inverter at a rail has gain far below 1 there; the later nodes get width 0"}
+window_retries {value 4 unit count
+    reason "a window's time is doubled at most 4 times (16x) before the run fails"}
+window_first_tb {value 2 unit count
+    reason "the first window lasts strike_delay + 2 tau_beta + 24 stage allowances before any doubling"}
+window_stage_allow {value 45e-12 unit s
+    reason "time allowed per stage for a pulse to cross a window: the slowest stage measured (Load3 odd stage of cibra_inv_1) takes 37 ps"}
+chain_probe_stage {value 5 unit stage
+    reason "tpLH/tpHL of the odd and even stage kinds are measured at stages 5 and 6 of the ramp run, where each stage sees the chain's own edges; the inner strikes (an odd and an even node down the chain) sit at the same place in their window"}
+chain_doc_nodes {value {INV001 INV002 INV003 INV004 INV067 INV068 INV128 INV129 INV249 INV250} unit nodes
+    reason "the first document's nodes of Tables 3 to 6; the table of widths reports these, the scores use every node"}
+chain_table_strike {value 3 unit factor
+    reason "the strike of the width table, Table 6 of our own and the direction ratio: the largest scored strike, whose pulse travels farthest"}
+strike_i0_lo {value 1e-6 unit A
+    reason "lower end of the I0 bracket of a struck node: 1 uA upsets no node of these cells (checked in the session); the bisection is geometric between the ends"}
 tp_ramp {value 30e-12 unit s
     reason "0-100% ramp at the chain input for tpLH/tpHL; stages past the first see the chain's own edges"}
 seegen_i0 {value 190e-6 unit A
     reason "I0 of the seegen cross-check: the first document's Table 2 value for Chain1 (tb 360 ps), above this inverter's critical I0 so the pulse has a width"}
 seegen_tperiod {value 10e-9 unit s
     reason "seegen fires one pulse per tperiod; it must exceed (tstop - tdelay)/0.9 or the pulse is cut (tperiod 0 fired none)"}
-chain_strikes {value {0.95 0.98 0.99 0.995 0.998 0.999 0.9995 1.0005 1.001 1.002 1.005 1.01 1.02 1.03 1.05 1.07 1.1 1.2 1.3 1.6 2 3 4 6} unit factor
-    reason "strikes of the chain study, factors on the chain output's critical I0: near 1 the pulses fade through regions 4 and 3 and are filtered inside the chain; up to 6 they stay in region 2"}
+chain_strikes {value {1.02 1.05 1.1 1.2 1.4 1.7 2 3} unit factor
+    reason "strikes of a chain study, factors on the struck node's critical I0, split alternately into the fitting set (1.02 1.1 1.4 2) and the scored set (1.05 1.2 1.7 3): near 1 the pulses fade through regions 4 and 3, at 2 and 3 they stay in region 2"}
 k_grid {value {0.1 4.0 391} unit {lo hi count}
     reason "k is fitted by a grid of 391 values from 0.1 to 4.0 (step 0.01, k tp steps of about 0.2 ps), ties going to the value nearest k_start"}
 region2_first_stage {value 2 unit stages
@@ -144,5 +173,9 @@ region2_first_stage {value 2 unit stages
 # ---- benchmarks (scripts/bench_*.tcl) -----------------------------------------------
 bench_liberty_ratio {value 20 unit ratio
     reason "issue 5: the goal for the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores (issue 2 measured 13x on the inverter)"}
+bench_chain_exponent {value 1.2 unit ratio
+    reason "issue 6: a chain study's cost must grow no faster than about L^1.2 from 32 to 250 stages (it grew as L^1.8 before windows)"}
+bench_chain_transients {value 20 unit ratio
+    reason "issue 6: a 250-stage chain study must cost at most 20 full 250-stage transients (about 75 before windows)"}
 bench_equal {value 1e-6 unit ratio
     reason "issue 5: a benchmark's peer run must give the same values as ours: the same control text for one point, so only the printed digits may differ"}

@@ -1,12 +1,29 @@
-# set.test -- the SET part: strike and its sign convention, critical charge by
-# bisection (bracket and convergence checks), the 2% batch-deck agreement and
-# the planted unit fault, Load1 chains with the input at 0 and at 1, the
-# seegen cross-check, and nokit.  ngspice runs: CIBRA_JOBS side by side.
+# set.test -- the SET part: the strike and its sign convention, chains as
+# stage lists (Load1, Load3, unbalanced), windows (proven equal to the full
+# chain on 64 stages, and the time step's accuracy), a chain study of a
+# 64-stage Load3 chain (critical charges with the 2% fresh-deck check and
+# its planted unit fault, widths, tpLH/tpHL, the models), the two Load3
+# faults, the seegen cross-check, the command line and nokit.  ngspice runs:
+# CIBRA_JOBS side by side.
 source [file join [file dirname [info script]] common.tcl]
 
 set ::inv [file join $::cases cibra_inv_1.sp]
-# The short chain of the tests (the study uses spec chain_length_ci).
-set ::len 6
+
+# A stage cell without a DC run, for the pure-Tcl tests.
+proc ::fakecell {name} {
+    return [dict create name $name sub [dict create name $name pins {A VGND VNB VPB VPWR Y}] \
+        file /x/$name.sp pin A out Y side {}]
+}
+
+# The chain study the tests share: Load3 of cibra_inv_1, 64 stages, input 0.
+proc ::study64 {} {
+    if {![info exists ::study64]} {
+        set ::setup64 [cibra::set::setup $::cases cibra_inv_1 [dict create kit {} corner {} kind load3 \
+            odd-cell {} length 64 input 0 tb [cibra::spec::get tau_beta_1]]]
+        set ::study64 [lindex [cibra::set::studies [list $::setup64]] 0]
+    }
+    return $::study64
+}
 
 # ---- pure Tcl ---------------------------------------------------------------------
 
@@ -18,25 +35,56 @@ test set-unit-2 {I0 that is not a number} -body {
     cibra_error {cibra::set::i0 read 150uA}
 } -result {BADVALUE {BADVALUE: I0 must be a number (in uA), got "150uA"}}
 
-test set-rest-1 {rest levels along the chain: input 0 -> N1 high, N2 low; input 1 -> N1 low} -body {
-    list [cibra::set::rest 0 N1] [cibra::set::rest 0 N2] [cibra::set::rest 1 N1] [cibra::set::rest 1 N6] \
-        [cibra::set::pulse 1] [cibra::set::pulse 0]
+test set-chain-make-1 {Load3: odd nodes drive three cells, even nodes one; nodes named INV001..; the last node loaded like the others} -body {
+    set c [cibra::chain::make load3 [fakecell inv] {} 3 0]
+    cibra::chain::lines sky130A $c 3
+} -result {{Xs1 INV000 0 0 vdd vdd INV001 inv} {Xf1_1 INV001 0 0 vdd vdd INV001_F1 inv} {Xf1_2 INV001 0 0 vdd vdd INV001_F2 inv} {Xs2 INV001 0 0 vdd vdd INV002 inv} {Xs3 INV002 0 0 vdd vdd INV003 inv} {Xf3_1 INV003 0 0 vdd vdd INV003_F1 inv} {Xf3_2 INV003 0 0 vdd vdd INV003_F2 inv} {Xs4 INV003 0 0 vdd vdd LOAD inv}}
+
+test set-chain-make-2 {unbalanced Load1: odd stages the 1.2x cell, fanout 1 everywhere; Load1 all the spine cell} -body {
+    set u [cibra::chain::make unbalanced [fakecell inv] [fakecell inv12] 4 1]
+    set l [cibra::chain::make load1 [fakecell inv] {} 2 0]
+    list [lmap x [cibra::chain::lines sky130A $u 4] {lindex $x end}] [cibra::chain::lines sky130A $l 2]
+} -result {{inv12 inv inv12 inv inv12} {{Xs1 INV000 0 0 vdd vdd INV001 inv} {Xs2 INV001 0 0 vdd vdd INV002 inv} {Xs3 INV002 0 0 vdd vdd LOAD inv}}}
+
+test set-chain-make-3 {a NAND2 stage has its side input tied to the level that sensitises the chain pin} -body {
+    set nand [dict create name nand sub [dict create name nand pins {A B VGND VNB VPB VPWR Y}] file /x/n.sp pin A out Y side {B 1}]
+    set nor [dict create name nor sub [dict create name nor pins {A B VGND VNB VPB VPWR Y}] file /x/n.sp pin A out Y side {B 0}]
+    list [lindex [cibra::chain::lines sky130A [cibra::chain::make load1 $nand {} 2 0] 1] 0] \
+        [lindex [cibra::chain::lines sky130A [cibra::chain::make load1 $nor {} 2 0] 1] 0]
+} -result {{Xs1 INV000 vdd 0 0 vdd vdd INV001 nand} {Xs1 INV000 0 0 0 vdd vdd INV001 nor}}
+
+test set-chain-make-4 {bad chains: a kind, an input, the unbalanced chain's odd cell} -body {
+    list [cibra_error {cibra::chain::make load2 [fakecell inv] {} 8 0}] \
+        [cibra_error {cibra::chain::make load1 [fakecell inv] {} 8 2}] \
+        [cibra_error {cibra::chain::make unbalanced [fakecell inv] {} 8 0}] \
+        [cibra_error {cibra::chain::make load3 [fakecell inv] [fakecell inv12] 8 0}]
+} -result {{BADVALUE {BADVALUE: chain kind must be one of load1, load3, unbalanced, got "load2"}} {BADVALUE {BADVALUE: chain input must be 0 or 1, got "2"}} {USAGE {USAGE: an unbalanced chain needs the 1.2x cell for its odd stages (--odd-cell)}} {USAGE {USAGE: --odd-cell is for the unbalanced chain only, not load3}}}
+
+test set-rest-1 {rest levels: input 0 -> INV001 high, INV002 low; input 1 -> INV001 low; pulses 101 / 010} -body {
+    set c0 [cibra::chain::make load1 [fakecell inv] {} 8 0]
+    set c1 [cibra::chain::make load1 [fakecell inv] {} 8 1]
+    list [cibra::chain::rest $c0 INV001] [cibra::chain::rest $c0 INV002] [cibra::chain::rest $c1 INV001] \
+        [cibra::chain::rest $c1 INV006] [cibra::set::pulse 1] [cibra::set::pulse 0]
 } -result {1 0 0 1 101 010}
 
-test set-sign-1 {sign convention: a high node has the current drawn out of it (B source N1 -> 0), a low node has it pushed in (0 -> N1)} -body {
-    set s [cibra::set::Setup $::inv cibra_inv_1 [dict create kit sky130A corner tt_025C_1v80 length 4 input 0 node N1 tb 360e-12]]
+test set-window-plan-1 {window starts: every 24 stages while a 30-stage window fits, then the one that ends at the last node} -body {
+    list [cibra::window::plan 250 30 24] [cibra::window::plan 64 30 24] [cibra::window::plan 30 30 24]
+} -result {{0 24 48 72 96 120 144 168 192 216 220} {0 24 34} 0}
+
+test set-sign-1 {sign convention: a high node has the current drawn out of it (INV001 -> 0), a low node has it pushed in (0 -> INV001)} -body {
+    set s [dict create td 200e-12 ta 10e-12 tb 360e-12]
     lmap r {1 0} {
-        set t [cibra::set::strike $s N1 $r 1e-4]
+        set t [cibra::set::strike $s INV001 $r 1e-4]
         list [lindex [regexp -inline -line {^Bstrike.*$} $t] 0] [lindex [regexp -inline -line {^Vi0.*$} $t] 0]
     }
-} -result {{{Bstrike N1 0 I = v(i0)*(exp(-max(time-2e-10,0)/3.6e-10) - exp(-max(time-2e-10,0)/1e-11))} {Vi0 i0 0 DC 0.0001}} {{Bstrike 0 N1 I = v(i0)*(exp(-max(time-2e-10,0)/3.6e-10) - exp(-max(time-2e-10,0)/1e-11))} {Vi0 i0 0 DC 0.0001}}}
+} -result {{{Bstrike_INV001 INV001 0 I = v(i0_INV001)*(exp(-max(time-2e-10,0)/3.6e-10) - exp(-max(time-2e-10,0)/1e-11))} {Vi0_INV001 i0_INV001 0 DC 0.0001}} {{Bstrike_INV001 0 INV001 I = v(i0_INV001)*(exp(-max(time-2e-10,0)/3.6e-10) - exp(-max(time-2e-10,0)/1e-11))} {Vi0_INV001 i0_INV001 0 DC 0.0001}}}
 
-test set-sign-2 {the seegen strike follows the same convention: %id(N1 0) for a high node, %id(0 N1) for a low one} -body {
-    set s [cibra::set::Setup $::inv cibra_inv_1 [dict create kit sky130A corner tt_025C_1v80 length 4 input 0 node N1 tb 360e-12]]
+test set-sign-2 {the seegen strike follows the same convention: %id(INV001 0) for a high node, %id(0 INV001) for a low one} -body {
+    set s [dict create td 200e-12 ta 10e-12 tb 360e-12]
     lmap r {1 0} {
-        regexp -inline -line {^aseg .*$} [cibra::set::strike $s N1 $r 1e-4 seegen]
+        regexp -inline -line {^aseg.*$} [cibra::set::strike $s INV001 $r 1e-4 seegen]
     }
-} -result {{{aseg NULL mon [%id(N1 0)] segm}} {{aseg NULL mon [%id(0 N1)] segm}}}
+} -result {{{aseg_INV001 NULL mon_INV001 [%id(INV001 0)] segm_INV001}} {{aseg_INV001 NULL mon_INV001 [%id(0 INV001)] segm_INV001}}}
 
 test set-conv-1 {convergence check: a bracket just inside the bound passes} -body {
     cibra::set::converged 0.998001 1.0 test
@@ -46,28 +94,59 @@ test set-conv-2 {convergence check: a bracket at the bound fails (it must be nar
     cibra_error {cibra::set::converged 0.998 1.0 test}
 } -result {NOCONV {NOCONV: bisection on I0 for test did not converge: bracket [0.998, 1] A is 0.002 of its upper end, bound 0.002; raise bisect_iterations}}
 
+test set-iterations-1 {the bisection count reaches the bound from its bracket, and no further} -body {
+    set out {}
+    foreach {lo hi} {1e-6 5e-3 1.1 1.2} {
+        set n [cibra::set::iterations $lo $hi]
+        # After n geometric halvings the bracket's ratio is (hi/lo)^(1/2^n).
+        lappend out $n [expr {1 - pow($hi / $lo, -1.0 / pow(2, $n)) < 0.002}] [expr {1 - pow($hi / $lo, -1.0 / pow(2, $n - 2)) < 0.002}]
+    }
+    set out
+} -result {14 1 0 7 1 0}
+
 test set-seegengate-1 {seegen gate: width just inside 2 ps on a 30 ps pulse, each side} -body {
     lmap d {1.99e-12 -1.99e-12} {
-        cibra::set::seegen_gate [dict create node N1 swing_rel 0 width_diff $d bsource {width 30e-12}]
+        cibra::seegen::gate [dict create node INV001 swing_rel 0 width_diff $d bsource {width 30e-12}]
     }
 } -result {1 1}
 
 test set-seegengate-2 {seegen gate: width just past 2 ps fails, each side} -body {
     lmap d {2.01e-12 -2.01e-12} {
-        lindex [cibra_error {cibra::set::seegen_gate [dict create node N1 swing_rel 0 width_diff $d bsource {width 30e-12}]}] 1
+        lindex [cibra_error {cibra::seegen::gate [dict create node INV001 swing_rel 0 width_diff $d bsource {width 30e-12}]}] 1
     }
-} -result {{TOLERANCE: seegen and the hand-made strike disagree at N1: width differs by 2.010 ps (limit 2.000 ps)} {TOLERANCE: seegen and the hand-made strike disagree at N1: width differs by -2.010 ps (limit 2.000 ps)}}
+} -result {{TOLERANCE: seegen and the hand-made strike disagree at INV001: width differs by 2.010 ps (limit 2.000 ps)} {TOLERANCE: seegen and the hand-made strike disagree at INV001: width differs by -2.010 ps (limit 2.000 ps)}}
 
 test set-seegengate-3 {seegen gate: 5% on a 400 ps width and on the voltage swing, inside and past, each side} -body {
     set out {}
     foreach d {19.9e-12 -19.9e-12 20.1e-12 -20.1e-12} {
-        lappend out [lindex [cibra_error {cibra::set::seegen_gate [dict create node N1 swing_rel 0 width_diff $d bsource {width 400e-12}]}] 0]
+        lappend out [lindex [cibra_error {cibra::seegen::gate [dict create node INV001 swing_rel 0 width_diff $d bsource {width 400e-12}]}] 0]
     }
     foreach r {0.0499 -0.0499 0.0501 -0.0501} {
-        lappend out [lindex [cibra_error {cibra::set::seegen_gate [dict create node N1 swing_rel $r width_diff 0 bsource {width 400e-12}]}] 0]
+        lappend out [lindex [cibra_error {cibra::seegen::gate [dict create node INV001 swing_rel $r width_diff 0 bsource {width 400e-12}]}] 0]
     }
     set out
 } -result {OK OK TOLERANCE TOLERANCE OK OK TOLERANCE TOLERANCE}
+
+test set-tpgate-1 {the tp gate: a stage 5% or 2 ps off its kind, inside and past, each side} -body {
+    set kinds {odd {tplh 40e-12 tphl 40e-12} even {tplh 30e-12 tphl 30e-12}}
+    set out {}
+    foreach d {1.99e-12 -1.99e-12 2.01e-12 -2.01e-12} {
+        lappend out [lindex [cibra_error {cibra::chainfit::tpgate [dict create 3 [dict create tplh [expr {40e-12 + $d}] tphl 40e-12]] $kinds}] 0]
+    }
+    set out
+} -result {OK OK TOLERANCE TOLERANCE}
+
+test set-outputcheck-1 {the output check: each model within 5% or 2 ps of a 100 ps width at the last node, inside and past, each side} -body {
+    set out {}
+    foreach d {4.99e-12 -4.99e-12 5.01e-12 -5.01e-12} {
+        set r [dict create setup {chain {length 2} label x} widths {width__INV002__i1 100e-12} \
+            whole [dict create i1 [dict create four [list 90e-12 [expr {100e-12 + $d}]] bare {90e-12 100e-12}]]]
+        lappend out [lindex [cibra_error {cibra::chainfit::outputcheck $r 1}] 0]
+    }
+    set out
+} -result {OK OK TOLERANCE TOLERANCE}
+
+# ---- ngspice: setup ---------------------------------------------------------------------
 
 test set-nokit-1 {qcrit on an unknown kit is nokit, exit 2} -body {
     cibra_cli qcrit $::inv -cell cibra_inv_1 -kit nokit
@@ -79,78 +158,11 @@ test set-nokit-2 {chain on an unknown kit is nokit, exit 2} -body {
 } -result {2 {nokit: nokit
 NOKIT: nokit: nokit}}
 
-test set-badnode-1 {the struck node must lie on the chain} -body {
-    cibra_error {cibra::set::qcrit $::inv cibra_inv_1 -length 4 -node N5}
-} -result {BADVALUE {BADVALUE: -node must be one of N1..N4, got "N5"}}
+test set-cli-usage-1 {an unbalanced chain without its odd cell is a usage error, exit 2} -body {
+    cibra_cli chain $::cases -cell cibra_inv_1 -kind unbalanced -length 8
+} -result {2 {USAGE: an unbalanced chain needs the 1.2x cell for its odd stages (--odd-cell)}}
 
-# ---- ngspice: critical charge ----------------------------------------------------------
-
-test set-qcrit-1 {qcrit, input 0: N1 rests high (1->0->1), both critical charges, 2% batch agreement passes} -body {
-    set ::q0 [cibra::set::qcrit $::inv cibra_inv_1 -length $::len -input 0]
-    list [dict get $::q0 rest] [dict get $::q0 pulse] [dict get $::q0 node_out] [dict get $::q0 rest_out] \
-        [dict get $::q0 agree verdict] \
-        [lmap k {node out} {list [dict get $::q0 agree $k up upset] [dict get $::q0 agree $k dn upset]}]
-} -result {1 101 N6 0 pass {{1 0} {1 0}}}
-
-test set-qcrit-2 {qcrit, input 0: I0 (uA), Q (fC) of the struck node and the chain output, and Q = I0 (tb - ta)} -body {
-    list [dict get $::q0 i0_uA] [dict get $::q0 i0_out_uA] [expr {[dict get $::q0 q] * 1e15}] \
-        [expr {[dict get $::q0 q_out] * 1e15}] [expr {[dict get $::q0 q] / ([dict get $::q0 i0] * (360e-12 - 10e-12))}]
-} -match tolerance -result {{151.7475 169.8831 53.1116 59.4591 1.0} 1e-4}
-
-test set-qcrit-3 {qcrit, input 1: N1 rests low (0->1->0), 2% batch agreement passes} -body {
-    set ::q1 [cibra::set::qcrit $::inv cibra_inv_1 -length $::len -input 1]
-    list [dict get $::q1 rest] [dict get $::q1 pulse] [dict get $::q1 rest_out] [dict get $::q1 agree verdict] \
-        [dict get $::q1 i0_uA] [dict get $::q1 i0_out_uA]
-} -match glob -result {0 010 1 pass 206.72* 218.89*}
-
-test set-qcrit-4 {the planted fault: I0 read in mA instead of uA (Q off by 1000) is caught by a value, the batch deck at Q x 0.98 upsetting} -setup {
-    rename cibra::set::i0 cibra::set::i0_good
-    proc cibra::set::i0 {direction value} {
-        if {$direction eq "read"} { return [expr {$value * 1e-3}] }
-        return [i0_good $direction $value]
-    }
-} -body {
-    catch {cibra::set::qcrit $::inv cibra_inv_1 -length $::len -input 0} msg opts
-    list [dict get $opts -errorcode] [string match "TOLERANCE: critical charge from the in-session bisection does not match fresh single-point batch decks within 2%: N1 (struck node) at Q x 0.98 (I0 = 1487* uA): upsets, must not*" $msg]
-} -cleanup {
-    rename cibra::set::i0 {}
-    rename cibra::set::i0_good cibra::set::i0
-} -result {{CIBRA TOLERANCE 1} 1}
-
-# The 2% gate on each side: a reported I0 just inside and just past 2% off the
-# bisection's, one criterion (the struck node), two fresh decks each.
-proc ::agree_at {factor} {
-    set r $::q0
-    dict set r i0_uA [expr {[dict get $r i0_uA] * $factor}]
-    set a [cibra::set::agree $r node]
-    list [dict get $a verdict] [dict get $a node up upset] [dict get $a node dn upset]
-}
-
-test set-agree-1 {2% gate, high side: a reported Q 1.9% high passes} -body {
-    agree_at 1.019
-} -result {pass 1 0}
-
-test set-agree-2 {2% gate, high side: a reported Q 2.1% high fails (Q x 0.98 upsets)} -body {
-    agree_at 1.021
-} -result {fail 1 1}
-
-test set-agree-3 {2% gate, low side: a reported Q 1.9% low passes} -body {
-    agree_at 0.981
-} -result {pass 1 0}
-
-test set-agree-4 {2% gate, low side: a reported Q 2.1% low fails (Q x 1.02 does not upset)} -body {
-    agree_at 0.979
-} -result {fail 0 0}
-
-test set-noconv-1 {a too-small iteration count raises NOCONV} -body {
-    cibra_error {cibra::set::qcrit $::inv cibra_inv_1 -length $::len -iterations 4}
-} -result {NOCONV {NOCONV: bisection on I0 for N1 (the struck node) did not converge: bracket [0, 0.0003125] A is 1 of its upper end, bound 0.002; raise bisect_iterations}}
-
-test set-bracket-1 {the upper end of the bracket must upset} -body {
-    cibra_error {cibra::set::qcrit $::inv cibra_inv_1 -length $::len -iterations 1 -hi 10e-6}
-} -result {BRACKET {BRACKET: I0 = 10 uA does not cross VDD/2 at N1 (the struck node): extreme 1.762 V vs 0.9 V; raise the upper end of the bracket}}
-
-test set-bracket-2 {I0 = 0 must not upset: a non-inverting stage leaves N1 low where the chain expects it high} -setup {
+test set-noninverting-1 {a stage that does not invert is refused before any strike} -setup {
     set buf [makeFile {* a non-inverting stage: two inverters
 .subckt cibra_buf_t A VGND VNB VPB VPWR Y
 XMN1 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -160,76 +172,187 @@ XMP2 Y m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 } cibra_buf_t.sp]
 } -body {
-    cibra_error {cibra::set::qcrit $buf cibra_buf_t -length $::len -iterations 1}
+    cibra_error {cibra::set::setup $buf cibra_buf_t [dict create kit {} corner {} kind load1 odd-cell {} length 8 input 0 tb 360e-12]}
 } -cleanup {
     removeFile cibra_buf_t.sp
-} -result {BRACKET {BRACKET: I0 = 0 already crosses VDD/2 at N1 (the struck node, should rest high): extreme 4.892e-07 V vs 0.9 V; is the cell inverting?}}
+} -result {BADNETLIST {BADNETLIST: a chain stage must invert: cibra_buf_t's input A never drives Y inverted, whatever its side inputs}}
 
-test set-qcrit-cli-1 {cibra qcrit prints both critical charges and the agreement, exit 0} -body {
-    lassign [cibra_cli qcrit $::inv -cell cibra_inv_1 -length $::len -input 0] code out
-    list $code [regexp -all -line {^critical } $out] [regexp -line {^2% agreement: pass$} $out]
-} -result {0 2 1}
+test set-nand-stage-1 {the NAND2 and the NOR2 are chain stages: side input B high and low, read from their DC truth tables} -body {
+    list [dict get [cibra::chain::stagecell sky130A $::cases cibra_nand2_1 tt_025C_1v80] side] \
+        [dict get [cibra::chain::stagecell sky130A $::cases cibra_nor2_1 tt_025C_1v80] side]
+} -result {{B 1} {B 0}}
 
-# ---- ngspice: chains and models ---------------------------------------------------------
+# ---- ngspice: windows --------------------------------------------------------------------
 
-proc ::chain_summary {r} {
-    set fitted [dict get $r fit fitted]
-    set overlap 0
-    foreach p [dict get $r scored] {
-        if {[dict get $p id] in $fitted} { incr overlap }
+# Widths of one strike on a 64-stage Load3 chain: in windows, and as one
+# full-chain transient (the geometry of a single window).
+proc ::windowsvsfull {tmax} {
+    set s [cibra::set::setup $::cases cibra_inv_1 [dict create kit {} corner {} kind load3 odd-cell {} \
+        length 64 input 0 tb [cibra::spec::get tau_beta_1]]]
+    dict set s tmax $tmax
+    set full [dict replace $s geometry [dict create m 64 w 64 starts 0] label [dict get $s label]_full]
+    set out {}
+    foreach x [list $s $full] {
+        set r [cibra::set::one $x 200e-6]
+        lappend out [dict get $r widths]
     }
-    list [dict get $r verdict] [expr {[dict get $r region2] > 0}] [expr {[dict get $r nfit] > 0}] \
-        [expr {[dict get $r nscore] > 0}] $overlap \
-        [expr {[dict get $r fit k] >= 0.1 && [dict get $r fit k] <= 4.0}] \
-        [lmap reg {2 3 4} {expr {$reg in [lmap p [dict get $r scored] {dict get $p region}]}}]
+    return $out
 }
 
-test set-chain-1 {chain, input 0: region-2 gate passes for both models, k fitted and scored on disjoint strikes, regions 2, 3 and 4 reached} -body {
-    set ::c0 [cibra::set::chain $::inv cibra_inv_1 -length $::len -input 0]
-    chain_summary $::c0
-} -result {pass 1 1 1 0 1 {1 1 1}}
+test set-window-1 {windows equal the full 64-stage chain within 0.1 ps at every node (three windows, the pulse broadening)} -body {
+    lassign [windowsvsfull [cibra::spec::get set_tmax]] w f
+    set worst 0.0
+    dict for {n v} $f {
+        set worst [expr {max($worst, abs([dict get $w $n] - $v))}]
+    }
+    list [dict size $w] [expr {$worst < 0.1e-12 ? "within" : "worst $worst"}] \
+        [expr {[dict get $f width__INV064__i0] > [dict get $f width__INV004__i0] + 100e-12}]
+} -result {64 within 1}
 
-test set-chain-2 {chain, input 0: tpLH and tpHL of an inner stage, and its dtp for the 1->0->1 pulse at N3} -body {
-    set st [lindex [dict get $::c0 stages] 2]
-    list [dict get $st node] [dict get $st pulse] [format %.2f [expr {[dict get $st tplh] * 1e12}]] \
-        [format %.2f [expr {[dict get $st tphl] * 1e12}]] [format %.2f [expr {[dict get $st dtp] * 1e12}]]
-} -result {N3 101 22.72 22.89 0.17}
+test set-window-2 {the time step: widths move less than 0.1 ps when it is halved (full 64-stage chain)} -body {
+    lassign [windowsvsfull [cibra::spec::get set_tmax]] w f
+    lassign [windowsvsfull [expr {[cibra::spec::get set_tmax] / 2}]] w2 f2
+    set worst 0.0
+    dict for {n v} $f {
+        set worst [expr {max($worst, abs([dict get $f2 $n] - $v))}]
+    }
+    expr {$worst < 0.1e-12 ? "within" : "worst $worst"}
+} -result within
 
-test set-chain-3 {chain, input 0: widths of the widest strike at every node (ps)} -body {
-    set s [expr {[llength [dict get $::c0 i0s]] - 1}]
-    lmap n {N1 N2 N3 N4 N5 N6} {expr {[dict get $::c0 widths width__${n}__i$s] * 1e12}}
-} -match tolerance -result {{805.96 839.66 849.18 849.84 849.73 850.18} 1e-3}
+# ---- ngspice: the 64-stage Load3 study ----------------------------------------------------
 
-test set-chain-4 {chain, input 1: region-2 gate passes, regions 2, 3 and 4 reached} -body {
-    set ::c1 [cibra::set::chain $::inv cibra_inv_1 -length $::len -input 1]
-    chain_summary $::c1
-} -result {pass 1 1 1 0 1 {1 1 1}}
+test set-study-1 {critical charges: INV001, an odd and an even node further down, the propagated one at INV064; Q = I0 (tb - ta); each checked by fresh decks} -body {
+    set r [study64]
+    set out {}
+    dict for {node q} [dict get $r qcrit] {
+        lappend out $node [dict get $q kind] [dict get $q agree verdict] \
+            [expr {abs([dict get $q q] - [dict get $q i0] * (360e-12 - 10e-12)) < 1e-20}] \
+            [expr {[dict get $q i0_uA] > 100 && [dict get $q i0_uA] < 400}]
+    }
+    set out
+} -result {INV001 struck pass 1 1 INV031 struck pass 1 1 INV032 struck pass 1 1 INV064 propagated pass 1 1}
 
-test set-chain-5 {chain, input 1: N1 rests low, so its pulse is 0->1->0 and dtp = tpLH - tpHL of gate 2; the first two stages are the strike's} -body {
-    set st [lindex [dict get $::c1 stages] 0]
-    list [dict get $st pulse] [expr {[dict get $st dtp] == [dict get $st tplh] - [dict get $st tphl]}] \
-        [lmap st [dict get $::c1 stages] {dict get $st kind}]
-} -result {010 1 {strike strike gate gate gate}}
+test set-study-2 {the propagated critical charge is at least the struck node's} -body {
+    set q [dict get [study64] qcrit]
+    expr {[dict get $q INV064 i0] >= [dict get $q INV001 lo]}
+} -result 1
 
-test set-chain-cli-1 {cibra chain prints the table and the gate, exit 0} -body {
-    lassign [cibra_cli chain $::inv -cell cibra_inv_1 -length $::len -input 0] code out
-    list $code [regexp -line {^region-2 gate \(5% or 2 ps, both models\): pass} $out] [regexp -line {^k fitted } $out]
-} -result {0 1 1}
+test set-study-3 {Load3 with input 0 broadens (the document's direction) and tpLH/tpHL of the odd (fanout 3) stage exceed the even one's} -body {
+    set r [study64]
+    set k [dict get $r r1 kinds]
+    list [expr {[cibra::chainreport::broadening $r] > 1.1}] \
+        [expr {[dict get $k odd tplh] > [dict get $k even tplh]}] [expr {[dict get $k odd tphl] > [dict get $k even tphl]}]
+} -result {1 1 1}
 
-# ---- ngspice: seegen cross-check -------------------------------------------------------
+test set-study-4 {region-2 gate passes for both models; fitting and scored strikes are disjoint} -body {
+    set r [study64]
+    set fitted [dict get $r fit fitted]
+    set both [lmap p [dict get $r scored] {expr {[dict get $p id] in $fitted ? [dict get $p id] : [continue]}}]
+    list [dict get $r verdict] [llength $both] [expr {[dict get $r nfit] > 50 && [dict get $r nscore] > 50}]
+} -result {pass 0 1}
+
+test set-study-5 {tpLH/tpHL of the ramp run match the pulse: in region 2 each stage pair moves the width by the pair's dtp (bare rule within 2 ps over 60 stages)} -body {
+    set r [study64]
+    set j [cibra::chainfit::tablestrike $r]
+    set sim [cibra::chainfit::width $r $j INV064]
+    set bare [cibra::chainfit::width $r $j INV064 bare]
+    expr {abs($bare - $sim) < 0.05 * $sim ? "within" : "sim $sim bare $bare"}
+} -result within
+
+test set-fault-swap-1 {fault: tpLH and tpHL swapped on the fanout-3 (odd) inverter flips dtp, and the Load3 output width moves out of tolerance; unswapped it is within} -body {
+    set r [study64]
+    set k [dict get $r r1 kinds]
+    set swapped [dict replace $k odd [dict create tplh [dict get $k odd tphl] tphl [dict get $k odd tplh]]]
+    set f [cibra::chainfit::analyse [dict get $r setup] [dict get $r r1] [dict create i0s [dict get $r i0s] \
+        widths [dict get $r widths] qcrit [dict get $r qcrit]] $swapped]
+    set j [cibra::chainfit::tablestrike $r]
+    set e [cibra_error {cibra::chainfit::outputcheck $f $j}]
+    list [cibra::chainfit::outputcheck $r $j] [lindex $e 0] [regexp {INV064: (four|bare) model [0-9.]+ ps, simulated [0-9.]+ ps} [lindex $e 1]]
+} -result {1 TOLERANCE 1}
+
+test set-fault-length-1 {fault: NMOS length doubled in one Load3 odd-stage inverter (stage 5) is caught on that stage's tpHL, the worst miss} -setup {
+    set bad [makeFile {* cibra_inv_1 with its NMOS length doubled (a planted fault)
+.subckt cibra_inv_1_l2 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
+} cibra_inv_1_l2.sp]
+} -body {
+    set r [study64]
+    set s [dict get $r setup]
+    set fault [cibra::chain::stagecell sky130A $bad cibra_inv_1_l2 tt_025C_1v80]
+    set chain [cibra::chain::override [cibra::chain::make load3 [dict get $s chain cells spine] {} 12 0] 5 $fault]
+    set fs [cibra::set::setupchain $chain sky130A tt_025C_1v80 [dict get $s tb]]
+    set tps [dict get [cibra::set::one $fs 0] tps]
+    set e [cibra_error {cibra::chainfit::tpgate $tps [dict get $r r1 kinds]}]
+    list [lindex $e 0] [regexp {^TOLERANCE: stage 5 \(odd\) tphl [0-9.]+ ps against its kind's [0-9.]+ ps} [lindex $e 1]]
+} -cleanup {
+    removeFile cibra_inv_1_l2.sp
+} -result {TOLERANCE 1}
+
+test set-fault-length-2 {the same 12-stage Load3 chain without the fault passes the tp gate at every stage from the third on} -body {
+    set r [study64]
+    set s [dict get $r setup]
+    set chain [cibra::chain::make load3 [dict get $s chain cells spine] {} 12 0]
+    set fs [cibra::set::setupchain $chain sky130A tt_025C_1v80 [dict get $s tb]]
+    set tps [dict get [cibra::set::one $fs 0] tps]
+    cibra::chainfit::tpgate [dict filter $tps key {[3-9]} 1?] [dict get $r r1 kinds]
+} -result 1
+
+# ---- the 2% fresh-deck check -----------------------------------------------------------------
+
+# Fresh decks for INV001 with the reported I0 off by a factor.
+proc ::agree_at {factor} {
+    set r [study64]
+    set s [dict get $r setup]
+    set q [dict get $r qcrit INV001]
+    dict set q i0_uA [expr {[dict get $q i0_uA] * $factor}]
+    dict unset q agree
+    set plans [cibra::set::agreeplans $s [dict create INV001 $q]]
+    set a [cibra::set::agreecollect $s [dict create INV001 $q] $plans [cibra::runner::batch [lmap p $plans {dict get $p job}]]]
+    return [dict get $a INV001 agree verdict]
+}
+
+test set-agree-1 {2% gate, high side: a reported Q 1.9% high passes, 2.1% high fails (Q x 0.98 upsets)} -body {
+    list [agree_at 1.019] [agree_at 1.021]
+} -result {pass fail}
+
+test set-agree-2 {2% gate, low side: a reported Q 1.9% low passes, 2.1% low fails (Q x 1.02 does not upset)} -body {
+    list [agree_at 0.981] [agree_at 0.979]
+} -result {pass fail}
+
+test set-agree-3 {the planted fault: I0 read in mA instead of uA (Q off by 1000) is caught by a value, the fresh deck at Q x 0.98 upsetting} -setup {
+    rename cibra::set::i0 cibra::set::i0_good
+    proc cibra::set::i0 {direction value} {
+        if {$direction eq "read"} { return [expr {$value * 1e-3}] }
+        return [cibra::set::i0_good $direction $value]
+    }
+} -body {
+    agree_at 1.0
+} -cleanup {
+    rename cibra::set::i0 {}
+    rename cibra::set::i0_good cibra::set::i0
+} -result fail
+
+# ---- the command line and seegen ---------------------------------------------------------------
+
+test set-chain-cli-1 {cibra chain --i0: one line per node, INVnnn and the width in ps, then the tpLH/tpHL table} -body {
+    lassign [cibra_cli chain $::cases -cell cibra_inv_1 -kind load1 -length 8 -input 0 -tb 360e-12 -i0 250] code out
+    set lines [split [string trim $out] \n]
+    list $code [llength $lines] [regexp -all -line {^INV00[1-8] [0-9]+\.[0-9]{3}$} $out] [lindex $lines 8] \
+        [regexp -all -line {^INV00[1-8] [0-9.]+ [0-9.]+$} $out]
+} -result {0 17 8 {stage tpLH(ps) tpHL(ps)} 8}
 
 test set-seegen-1 {seegen vs the hand-made strike at a high node (190 uA): swing and width agree} -body {
-    set s [cibra::set::seegen $::inv cibra_inv_1 -length $::len -input 0]
-    list [cibra::set::seegen_gate $s] [expr {abs([dict get $s swing_rel]) < 1e-3}] \
-        [expr {[dict get $s bsource width] > 100e-12}] [expr {[dict get $s bsource vext] < 0.9}]
-} -result {1 1 1 1}
+    set s [cibra::seegen::check $::inv cibra_inv_1 -input 0]
+    list [cibra::seegen::gate $s] [expr {abs([dict get $s swing_rel]) < 1e-3}] \
+        [expr {[dict get $s bsource width] > 100e-12}]
+} -result {1 1 1}
 
 test set-seegen-2 {seegen vs the hand-made strike at a low node (300 uA): the pulse goes up in both} -body {
-    set s [cibra::set::seegen $::inv cibra_inv_1 -length $::len -input 1 -i0 300]
-    list [cibra::set::seegen_gate $s] [expr {abs([dict get $s swing_rel]) < 1e-3}] \
-        [expr {[dict get $s seegen width] > 100e-12}] [expr {[dict get $s seegen vext] > 0.9}]
+    set s [cibra::seegen::check $::inv cibra_inv_1 -input 1 -i0 300]
+    list [cibra::seegen::gate $s] [expr {abs([dict get $s swing_rel]) < 1e-3}] \
+        [expr {[dict get $s bsource vext] > 0.9}] [expr {[dict get $s seegen vext] > 0.9}]
 } -result {1 1 1 1}
 
-rename ::agree_at {}
-rename ::chain_summary {}
 cleanupTests

@@ -1,13 +1,16 @@
-# study.test -- the main job on the default cell and kit, run afresh: it
-# writes the Liberty sample, reports/figures.tsv and the reports; its
-# failed figures are exactly those the unmet list names; the committed
-# sample and figures are what it writes.
+# study.test -- the main job on the default cell and kit, run afresh on the
+# CI sample of the chains (tests/cases/chains_ci.txt): it writes the
+# Liberty sample, reports/figures.tsv and the reports; its failed figures
+# are exactly those of the unmet list that it writes; the committed sample
+# is what it writes, and the committed figures (of the full study,
+# tests/cases/chains.txt) hold its rows with the same names, units, limits
+# and verdicts.
 source [file join [file dirname [info script]] common.tcl]
 
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt]]
     }
     return $::study_cli
 }
@@ -30,25 +33,51 @@ test study-3 {the committed Liberty sample is the study's, byte for byte} -body 
         [slurp [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
 } -result 1
 
-test study-4 {failed figures are exactly the ones the unmet list names} -body {
+# The chains of a list as figure prefixes: chain.KIND.SIZE.in
+proc ::chainprefixes {file} {
+    lmap c [cibra::study::chains $file] {
+        string cat chain. [cibra::chainreport::kindlabel [dict get $c kind]] . [dict get $c size] .in
+    }
+}
+
+test study-4 {failed figures are exactly the ones of the unmet list that the run writes; every listed figure is the full study's} -body {
     study_run
     set failed {}
+    set names {}
     foreach r [cibra::figures::read $::study_out/reports/figures.tsv] {
+        lappend names [lindex $r 0]
         if {[lindex $r 4] eq "FAIL"} { lappend failed [lindex $r 0] }
     }
-    expr {[lsort $failed] eq [cibra::study::unmet] ? "same" : "failed: $failed; listed: [cibra::study::unmet]"}
+    set listed [lmap f [cibra::study::unmet] {expr {$f in $names ? $f : [continue]}}]
+    set committed [lmap r [cibra::figures::read [file join $::cibra::root reports figures.tsv]] {lindex $r 0}]
+    set stray [lmap f [cibra::study::unmet] {expr {$f in $committed ? [continue] : $f}}]
+    expr {[lsort $failed] eq [lsort $listed] && ![llength $stray] ? "same" : "failed: $failed; listed: $listed; listed but not written: $stray"}
 } -result same
 
-test study-5 {the committed figures have the study's names, units, limits and verdicts} -body {
+test study-5 {the committed figures have the study's names, units, limits and verdicts; the rest are the full study's other chains} -body {
     study_run
     set fresh [cibra::figures::read $::study_out/reports/figures.tsv]
-    # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not the study.
+    set sample [chainprefixes [file join $::cases chains_ci.txt]]
+    set others [lmap p [chainprefixes [file join $::cases chains.txt]] {expr {$p in $sample ? [continue] : $p}}]
+    # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
+    # the study; the other chains' rows by the full study only.
     set committed [lmap r [cibra::figures::read [file join $::cibra::root reports figures.tsv]] {
-        expr {[string match bench.* [lindex $r 0]] ? [continue] : $r}
+        if {[string match bench.* [lindex $r 0]]} continue
+        set other 0
+        foreach p $others { if {[string match $p* [lindex $r 0]]} { set other 1 } }
+        if {$other} continue
+        set r
     }]
     set key {r {list [lindex $r 0] [lindex $r 2] [lindex $r 3] [lindex $r 4]}}
     expr {[lmap r $fresh {apply $key $r}] eq [lmap r $committed {apply $key $r}]}
 } -result 1
+
+test study-9 {the chain lists: the full study's 9 chains and the CI sample within them; a bad line is bad input} -body {
+    set full [chainprefixes [file join $::cases chains.txt]]
+    set ci [chainprefixes [file join $::cases chains_ci.txt]]
+    list [llength $full] [llength [lmap p $ci {expr {$p in $full ? $p : [continue]}}]] [llength $ci] \
+        [cibra_error {cibra::study::chains [makeFile "load2 x1 cibra_inv_1 - tau_beta_1\n" c1.txt]}]
+} -result [list 9 1 1 [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c1.txt] line 1: chain kind \"load2\" is not one of load1, load3, unbalanced"]]
 
 test study-6 {every gated figure is PASS or FAIL with a numeric limit; reported ones carry none} -body {
     study_run

@@ -2,7 +2,8 @@
 
 Cibra characterises small CMOS cells on sky130A with ngspice 45, driven from Tcl 8.6: how much
 struck charge upsets each node (critical charge), how a single-event transient (SET) grows or
-shrinks along a chain, and the Liberty timing of the cells. Every number comes from the
+shrinks along a chain (Load1, Load3 and unbalanced Load1, 250 stages), and the Liberty timing
+of the cells. Every number comes from the
 project's own ngspice runs; the kit's shipped Liberty is read only for its header (units,
 thresholds, slew derate) and to compare with.
 
@@ -16,7 +17,10 @@ On the default cells (the drawn set listed in `tests/cases/cells.txt`: inverters
 the 1.2x inverter, NAND2, NOR2) and the default kit (sky130A, corner `tt_025C_1v80`, both from
 `kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`,
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
-field's units: ps, fF, fC, uA, nW) and the short reports `reports/*.md` made from it,
+field's units: ps, fF, fC, uA, nW) and the short reports `reports/*.md` made from it (the SET
+study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
+unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; about 45 minutes
+on 8 cores),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
 tracked files in place (`--out DIR` writes them under DIR instead). It exits 0 when the only
 failing figures are the ones `UNMET.md` lists, and 1 when any other gated figure is out of
@@ -38,9 +42,10 @@ of figures and features of the statement of work not yet met.
 |---|---|
 | `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) and every input pin's capacitance |
 | `cibra verify FILE.lib -netlist DIR\|FILE` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (capacitance and leakage 5 %) |
-| `cibra qcrit NETLIST -cell NAME ...` | critical charge of the struck node and at the chain output, by bisection on I0 in one session, checked by fresh single-point decks at Q x 1.02 and Q x 0.98 |
-| `cibra chain NETLIST -cell NAME ...` | pulse width above VDD/2 at each node, tpLH/tpHL, the four-region model and the bare rule, k fitted and scored on disjoint strikes |
-| `cibra study` | the main job above |
+| `cibra chain NETLIST --cell C --kind load1\|load3\|unbalanced [--odd-cell C2] --length N --input 0\|1 --tb S [--i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with k fitted and scored on disjoint strikes; with `--i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL |
+| `cibra qcrit NETLIST --cell C [chain flags]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 |
+| `cibra study [--chains FILE] [--out DIR]` | the main job above (`--chains` another chain list; CI runs `tests/cases/chains_ci.txt`) |
+| `tclsh scripts/bench_chain.tcl` | benchmark: a chain study's cost at 32, 64 and 250 stages and one full 250-stage transient, on one core in one run; writes the `bench.chain.*` rows and `reports/bench_chain.md` |
 | `tclsh scripts/bench_liberty.tcl` | benchmark: the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores; writes the `bench.liberty.*` rows of `reports/figures.tsv` and `reports/bench.md` |
 
 Exit codes: 0 ok, 1 a figure out of tolerance, 2 bad input (an unknown kit prints `nokit: NAME`),
@@ -59,7 +64,8 @@ nfet/pfet_01v8 narrower than 0.42 um is refused before any simulation). The engi
 ## Strike and its sign convention
 
 The strike is the double exponential I(t) = I0 (e^-t/τβ − e^-t/τα) for t ≥ td, with τα = 10 ps
-and τβ = 360 ps (the pair of the smallest chain), so its charge is Q = I0 (τβ − τα). The
+and τβ = 360, 560 or 2000 ps (the document's pairs: the x1, x2 and x6 chains), so its charge is
+Q = I0 (τβ − τα). The
 statement writes I0(e^-t/τα − e^-t/τβ), which is negative for τα < τβ; Cibra keeps I0 positive
 and sets the direction from the struck node's rest level instead:
 
@@ -71,6 +77,19 @@ and sets the direction from the struck node's rest level instead:
 I0 is held in amperes inside Cibra and read from and written to the user in µA through one
 conversion. ngspice's XSPICE `seegen` source, driven with the same I0, τα, τβ, checks the
 hand-made source.
+
+## Chains
+
+A chain is a list of stages (`lib/chain.tcl`): per stage its cell, the node it drives (INV001
+is the output of the first stage ... INV250, named as the first document names them) and that
+node's extra loads; a NAND2 or NOR2 stage has its side input tied to the level that sensitises
+it (high, low). Load1: fanout 1 everywhere; Load3: odd nodes drive three cells (the two extra
+drive nothing); unbalanced Load1: odd stages the 1.2x inverter. The last node is loaded like
+every node. A 250-stage chain is simulated in windows of 24 stages (6 more after each, so its
+last node sees the chain's load) inside one ngspice session: each window is driven by the
+waveform recorded in the one before and runs only while the pulse crosses it, so a study's
+cost grows linearly with the length (`lib/window.tcl`, `reports/bench_chain.md`); a test proves
+the windows equal to the full-chain transient within 0.1 ps per node on 64 stages.
 
 ## Deviations from the documents
 
@@ -87,6 +106,11 @@ hand-made source.
   x6). With the kit's 1.5 ns and 0.18 pF, bilinear interpolation of the x1 inverter's
   cell_rise/cell_fall missed the 5 % or 2 ps gate by up to 5.5 % between index values
   (measured; see `spec/spec.tcl`).
+- Strikes of a chain study are factors (1.02 to 3) on each chain's own critical I0 at INV001,
+  not the document's 190, 380 and 890 uA: those are not near sky130's critical values.
+- The unbalanced chains of the x2 and x6 inverters use `cibra_inv_2p4` and `cibra_inv_7p2`,
+  1.2 times those inverters, as `cibra_inv_1p2` is to the x1 (chain cells only, not in the
+  Liberty set).
 - Temperatures are the kit's corner names' (`tt_025C_1v80`: 25 °C); ngspice's default 27 °C is
   never used.
 - Yosys's ABC maps with its classic mapper (`map`) where the library has no buffer: its default
@@ -98,12 +122,14 @@ hand-made source.
 
 - `cibra` the command; `lib/` one namespace per concern (reporter, flags, spec, kit, deck
   templates, control-script generator, runner, measurement parser, Liberty writer and reader,
-  characterisation, verify, SET, model, OpenSTA/Yosys, layout, figures, study).
+  characterisation, verify, chains, windows, SET, model and chain fit, seegen, OpenSTA/Yosys,
+  layout, figures, study).
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
   code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
   scripts, and the benchmarks.
 - `tests/` tcltest files; `tests/cases/` inputs the project writes itself (the drawn cells and
-  their list `cells.txt`, small Verilog designs).
+  their list `cells.txt`, the chain lists `chains.txt` and `chains_ci.txt`, small Verilog
+  designs).
 - `liberty/` small Liberty samples; `reports/` `figures.tsv` and the reports made from it;
   `UNMET.md` the unmet list. Run folders go under `runs/` (or `$CIBRA_RUNS`), never committed.

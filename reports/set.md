@@ -1,72 +1,114 @@
 # SET: critical charge and propagation
 
-Critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths along a Load1 chain against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported).
+Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them.
 
 | figure | value | unit | limit | verdict |
 |---|---|---|---|---|
-| chain.in0.k | 1.02 | ratio | - | REPORTED |
-| chain.in0.points_fit | 47 | count | - | REPORTED |
-| chain.in0.points_scored | 49 | count | - | REPORTED |
-| chain.in0.region2.bare.points | 30 | count | - | REPORTED |
-| chain.in0.region2.bare.worst_of_limit | 0.327629 | ratio | 1 | PASS |
-| chain.in0.region2.four.points | 30 | count | - | REPORTED |
-| chain.in0.region2.four.worst_of_limit | 0.327629 | ratio | 1 | PASS |
-| chain.in0.region2_near_strike.bare.points | 18 | count | - | REPORTED |
-| chain.in0.region2_near_strike.bare.worst_of_limit | 29.1726 | ratio | 1 | FAIL |
-| chain.in0.region2_near_strike.four.points | 18 | count | - | REPORTED |
-| chain.in0.region2_near_strike.four.worst_of_limit | 29.1726 | ratio | 1 | FAIL |
-| chain.in0.region3.bare.max_err | 46.11 | ps | - | REPORTED |
-| chain.in0.region3.bare.points | 15 | count | - | REPORTED |
-| chain.in0.region3.four.max_err | 34.877 | ps | - | REPORTED |
-| chain.in0.region3.four.points | 15 | count | - | REPORTED |
-| chain.in0.region4.bare.max_err | 26.9638 | ps | - | REPORTED |
-| chain.in0.region4.bare.points | 4 | count | - | REPORTED |
-| chain.in0.region4.four.max_err | 15.7144 | ps | - | REPORTED |
-| chain.in0.region4.four.points | 4 | count | - | REPORTED |
-| chain.in0.whole_chain.bare.worst_rel_err | 1.93565 | ratio | - | REPORTED |
-| chain.in0.whole_chain.four.worst_rel_err | 1.93565 | ratio | - | REPORTED |
-| chain.in1.k | 0.97 | ratio | - | REPORTED |
-| chain.in1.points_fit | 46 | count | - | REPORTED |
-| chain.in1.points_scored | 49 | count | - | REPORTED |
-| chain.in1.region2.bare.points | 30 | count | - | REPORTED |
-| chain.in1.region2.bare.worst_of_limit | 0.0811305 | ratio | 1 | PASS |
-| chain.in1.region2.four.points | 30 | count | - | REPORTED |
-| chain.in1.region2.four.worst_of_limit | 0.0811305 | ratio | 1 | PASS |
-| chain.in1.region2_near_strike.bare.points | 14 | count | - | REPORTED |
-| chain.in1.region2_near_strike.bare.worst_of_limit | 1.88326 | ratio | 1 | FAIL |
-| chain.in1.region2_near_strike.four.points | 14 | count | - | REPORTED |
-| chain.in1.region2_near_strike.four.worst_of_limit | 1.88326 | ratio | 1 | FAIL |
-| chain.in1.region3.bare.max_err | 12.4036 | ps | - | REPORTED |
-| chain.in1.region3.bare.points | 13 | count | - | REPORTED |
-| chain.in1.region3.four.max_err | 10.0096 | ps | - | REPORTED |
-| chain.in1.region3.four.points | 13 | count | - | REPORTED |
-| chain.in1.region4.bare.max_err | 27.8696 | ps | - | REPORTED |
-| chain.in1.region4.bare.points | 5 | count | - | REPORTED |
-| chain.in1.region4.four.max_err | 15.4432 | ps | - | REPORTED |
-| chain.in1.region4.four.points | 5 | count | - | REPORTED |
-| chain.in1.whole_chain.bare.worst_rel_err | 1.26094 | ratio | - | REPORTED |
-| chain.in1.whole_chain.four.worst_rel_err | 0.51544 | ratio | - | REPORTED |
-| qcrit.in0.node.batch_upsets_at_q_x0.98 | 0 | count | 0 | PASS |
-| qcrit.in0.node.batch_upsets_at_q_x1.02 | 1 | count | 1 | PASS |
-| qcrit.in0.node.bracket_width | 1.96392e-06 | ratio | 0.002 | PASS |
-| qcrit.in0.node.n1.i0 | 151.747 | uA | - | REPORTED |
-| qcrit.in0.node.n1.q | 53.1116 | fC | - | REPORTED |
-| qcrit.in0.out.batch_upsets_at_q_x0.98 | 0 | count | 0 | PASS |
-| qcrit.in0.out.batch_upsets_at_q_x1.02 | 1 | count | 1 | PASS |
-| qcrit.in0.out.bracket_width | 1.75303e-06 | ratio | 0.002 | PASS |
-| qcrit.in0.out.n8.i0 | 170.003 | uA | - | REPORTED |
-| qcrit.in0.out.n8.q | 59.5009 | fC | - | REPORTED |
-| qcrit.in1.node.batch_upsets_at_q_x0.98 | 0 | count | 0 | PASS |
-| qcrit.in1.node.batch_upsets_at_q_x1.02 | 1 | count | 1 | PASS |
-| qcrit.in1.node.bracket_width | 1.4416e-06 | ratio | 0.002 | PASS |
-| qcrit.in1.node.n1.i0 | 206.729 | uA | - | REPORTED |
-| qcrit.in1.node.n1.q | 72.355 | fC | - | REPORTED |
-| qcrit.in1.out.batch_upsets_at_q_x0.98 | 0 | count | 0 | PASS |
-| qcrit.in1.out.batch_upsets_at_q_x1.02 | 1 | count | 1 | PASS |
-| qcrit.in1.out.bracket_width | 1.36074e-06 | ratio | 0.002 | PASS |
-| qcrit.in1.out.n8.i0 | 219.021 | uA | - | REPORTED |
-| qcrit.in1.out.n8.q | 76.6573 | fC | - | REPORTED |
-| seegen.swing_rel_err | 0.000100177 | ratio | 0.05 | PASS |
-| seegen.width_err | 0.0063 | ps | 8.30462 | PASS |
+| seegen.swing_rel_err | 1.36485e-05 | ratio | 0.05 | PASS |
+| seegen.width_err | 0.0048 | ps | 8.30497 | PASS |
 
 Made from reports/figures.tsv by `./cibra study`.
+
+## Chains
+
+Each chain is 250 stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of 24 stages (lib/window.tcl). Strikes are factors on INV001's own critical I0; the tables show strike 3 x (a scored strike). Widths in ps, 0 where the pulse is gone.
+
+### Width at the document's nodes (ps)
+
+| node | load1 x1 in0 | load1 x1 in1 | load3 x1 in0 | load3 x1 in1 | unbal x1 in0 | unbal x1 in1 | load1 x2 in0 | load1 x2 in1 | load3 x2 in0 | load3 x2 in1 | unbal x2 in0 | unbal x2 in1 | load1 x6 in0 | load1 x6 in1 | load3 x6 in0 | load3 x6 in1 | unbal x6 in0 | unbal x6 in1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| INV001 | 510.0 | 532.9 | 628.3 | 640.7 | 500.7 | 520.6 | 741.9 | 767.8 | 879.9 | 895.7 | 729.3 | 755.1 | 2358.9 | 2397.0 | 2552.2 | 2605.8 | 2342.5 | 2376.7 |
+| INV002 | 540.3 | 562.7 | 657.2 | 675.0 | 534.8 | 553.8 | 774.2 | 804.2 | 909.7 | 936.4 | 766.3 | 794.5 | 2381.0 | 2474.0 | 2563.3 | 2687.0 | 2373.4 | 2461.1 |
+| INV003 | 550.1 | 569.2 | 671.3 | 678.6 | 544.5 | 560.8 | 788.0 | 811.2 | 928.9 | 939.7 | 780.0 | 801.7 | 2411.3 | 2485.4 | 2605.1 | 2697.3 | 2401.8 | 2471.9 |
+| INV004 | 550.8 | 569.5 | 672.9 | 677.5 | 544.9 | 561.8 | 788.2 | 812.4 | 929.8 | 939.4 | 780.0 | 803.8 | 2412.4 | 2490.0 | 2603.7 | 2701.0 | 2402.9 | 2477.7 |
+| INV067 | 550.6 | 569.7 | 879.4 | 471.1 | 519.3 | 587.6 | 788.8 | 811.9 | 1188.8 | 680.6 | 747.3 | 836.6 | 2414.5 | 2488.3 | 2850.2 | 2454.8 | 2364.4 | 2516.6 |
+| INV068 | 550.8 | 569.5 | 880.8 | 469.7 | 518.9 | 587.9 | 788.2 | 812.4 | 1189.5 | 679.8 | 746.0 | 837.9 | 2412.8 | 2490.0 | 2848.4 | 2456.6 | 2361.9 | 2519.1 |
+| INV128 | 550.9 | 569.5 | 1075.7 | 274.8 | 494.6 | 612.3 | 788.3 | 812.4 | 1433.0 | 436.4 | 714.1 | 869.8 | 2412.8 | 2490.0 | 3077.6 | 2227.4 | 2323.1 | 2557.9 |
+| INV129 | 550.6 | 569.7 | 1080.8 | 269.7 | 494.1 | 612.8 | 788.8 | 811.9 | 1440.3 | 429.0 | 714.3 | 869.6 | 2414.5 | 2488.3 | 3087.1 | 2217.9 | 2324.3 | 2556.7 |
+| INV249 | 550.7 | 569.7 | 1470.6 | 0.0 | 445.3 | 661.6 | 788.8 | 811.8 | 1927.1 | 0.0 | 650.5 | 933.5 | 2414.6 | 2488.2 | 3545.5 | 1759.5 | 2246.7 | 2634.3 |
+| INV250 | 551.2 | 569.3 | 1472.4 | 0.0 | 445.2 | 661.8 | 788.5 | 812.1 | 1928.4 | 0.0 | 649.4 | 934.5 | 2413.1 | 2489.7 | 3544.1 | 1760.9 | 2244.4 | 2636.6 |
+
+### Table 6 of our own: Load3, input 0, simulation against the four-region model (ps)
+
+| chain | INV002 sim | INV002 model | INV068 sim | INV068 model | INV128 sim | INV128 model | INV250 sim | INV250 model | INV250 model error |
+|---|---|---|---|---|---|---|---|---|---|
+| load3 x1 in0 | 657.2 | 629.7 | 880.8 | 844.2 | 1075.7 | 1039.1 | 1472.4 | 1435.5 | -2.5 % |
+| load3 x2 in0 | 909.7 | 880.7 | 1189.5 | 1148.4 | 1433.0 | 1391.8 | 1928.4 | 1886.6 | -2.2 % |
+| load3 x6 in0 | 2563.3 | 2550.4 | 2848.4 | 2802.5 | 3077.6 | 3031.7 | 3544.1 | 3497.7 | -1.3 % |
+
+The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250 2.74 ns simulated, 2.38 ns by its model: -13 % ("13% low"). Our x1 Load3 input-0 row above is the same chain on sky130.
+
+### Direction: width at INV250 over width at INV004
+
+| chain | INV004 (ps) | INV250 (ps) | ratio | ours | document | tpLH/tpHL odd (ps) | tpLH/tpHL even (ps) | dtp per stage pair (ps) |
+|---|---|---|---|---|---|---|---|---|
+| load1 x1 in0 | 550.8 | 551.2 | 1.001 | neither | neither | 22.7 / 22.9 | 22.7 / 22.9 | +0.00 |
+| load1 x1 in1 | 569.5 | 569.3 | 1.000 | neither | neither | 22.7 / 22.9 | 22.7 / 22.9 | -0.00 |
+| load3 x1 in0 | 672.9 | 1472.4 | 2.188 | broadens | broadens | 44.9 / 39.8 | 32.0 / 33.4 | +6.50 |
+| load3 x1 in1 | 677.5 | 0.0 | 0.000 | gone | attenuates | 44.9 / 39.8 | 32.0 / 33.4 | -6.50 |
+| unbal x1 in0 | 544.9 | 445.2 | 0.817 | attenuates | broadens (differs) | 21.9 / 22.4 | 24.2 / 23.9 | -0.81 |
+| unbal x1 in1 | 561.8 | 661.8 | 1.178 | broadens | attenuates (differs) | 21.9 / 22.4 | 24.2 / 23.9 | +0.81 |
+| load1 x2 in0 | 788.2 | 788.5 | 1.000 | neither | neither | 22.2 / 21.6 | 22.2 / 21.6 | +0.00 |
+| load1 x2 in1 | 812.4 | 812.1 | 1.000 | neither | neither | 22.2 / 21.6 | 22.2 / 21.6 | -0.00 |
+| load3 x2 in0 | 929.8 | 1928.4 | 2.074 | broadens | broadens | 44.6 / 37.2 | 31.0 / 31.7 | +8.11 |
+| load3 x2 in1 | 939.4 | 0.0 | 0.000 | gone | attenuates | 44.6 / 37.2 | 31.0 / 31.7 | -8.11 |
+| unbal x2 in0 | 780.0 | 649.4 | 0.833 | attenuates | broadens (differs) | 21.1 / 20.9 | 23.5 / 22.3 | -1.07 |
+| unbal x2 in1 | 803.8 | 934.5 | 1.163 | broadens | attenuates (differs) | 21.1 / 20.9 | 23.5 / 22.3 | +1.07 |
+| load1 x6 in0 | 2412.4 | 2413.1 | 1.000 | neither | neither | 21.5 / 19.8 | 21.5 / 19.8 | -0.00 |
+| load1 x6 in1 | 2490.0 | 2489.7 | 1.000 | neither | neither | 21.5 / 19.8 | 21.5 / 19.8 | +0.00 |
+| load3 x6 in0 | 2603.7 | 3544.1 | 1.361 | broadens | broadens | 43.6 / 34.1 | 30.2 / 28.4 | +7.64 |
+| load3 x6 in1 | 2701.0 | 1760.9 | 0.652 | attenuates | attenuates | 43.6 / 34.1 | 30.2 / 28.4 | -7.64 |
+| unbal x6 in0 | 2402.9 | 2244.4 | 0.934 | attenuates | broadens (differs) | 20.3 / 19.1 | 23.0 / 20.5 | -1.30 |
+| unbal x6 in1 | 2477.7 | 2636.6 | 1.064 | broadens | attenuates (differs) | 20.3 / 19.1 | 23.0 / 20.5 | +1.30 |
+
+Where sky130 agrees with the document: load1 x1 in0, load1 x1 in1, load3 x1 in0, load3 x1 in1, load1 x2 in0, load1 x2 in1, load3 x2 in0, load3 x2 in1, load1 x6 in0, load1 x6 in1, load3 x6 in0, load3 x6 in1. Where it does not: unbal x1 in0 (attenuates, pair dtp -0.81 ps), unbal x1 in1 (broadens, pair dtp +0.81 ps), unbal x2 in0 (attenuates, pair dtp -1.07 ps), unbal x2 in1 (broadens, pair dtp +1.07 ps), unbal x6 in0 (attenuates, pair dtp -1.30 ps), unbal x6 in1 (broadens, pair dtp +1.30 ps).
+
+Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on sky130 the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above.
+
+### Critical charges (fC)
+
+Q = I0 (tb - ta) at the smallest I0 that moves the node by VDD/2 (the last node: whose pulse, struck at INV001, still crosses VDD/2 there), by bisection on I0 in one session; each checked by fresh single-point decks at Q x 1.02 (must upset) and Q x 0.98 (must not).
+
+| chain | INV001 | INV067 | INV068 | INV250 (propagated) | fresh decks |
+|---|---|---|---|---|---|
+| load1 x1 in0 | 53.11 | 53.33 | 72.97 | 60.90 | pass |
+| load1 x1 in1 | 72.37 | 72.93 | 53.33 | 78.28 | pass |
+| load3 x1 in0 | 60.58 | 60.74 | 72.74 | 68.15 | pass |
+| load3 x1 in1 | 82.07 | 82.45 | 53.28 | 440.07 | pass |
+| unbal x1 in0 | 61.95 | 62.27 | 73.89 | 77.63 | pass |
+| unbal x1 in1 | 85.60 | 86.54 | 54.12 | 92.06 | pass |
+| load1 x2 in0 | 156.56 | 156.97 | 230.97 | 173.51 | pass |
+| load1 x2 in1 | 229.53 | 230.97 | 156.97 | 241.36 | pass |
+| load3 x2 in0 | 173.80 | 174.07 | 230.73 | 190.77 | pass |
+| load3 x2 in1 | 253.49 | 254.42 | 156.80 | 978.90 | pass |
+| unbal x2 in0 | 186.15 | 186.73 | 233.14 | 222.77 | pass |
+| unbal x2 in1 | 277.35 | 279.66 | 158.69 | 290.42 | pass |
+| load1 x6 in0 | 1595.50 | 1597.16 | 2399.52 | 1694.87 | pass |
+| load1 x6 in1 | 2392.05 | 2399.52 | 1597.16 | 2421.36 | pass |
+| load3 x6 in0 | 1673.66 | 1674.53 | 2397.02 | 1777.90 | pass |
+| load3 x6 in1 | 2522.31 | 2526.24 | 1596.33 | 3359.08 | pass |
+| unbal x6 in0 | 1920.86 | 1922.86 | 2412.02 | 2083.97 | pass |
+| unbal x6 in1 | 2866.40 | 2876.85 | 1606.32 | 2905.22 | pass |
+
+### Models (scored strikes; region 2 gated at 5 % or 2 ps from the third stage after the strike)
+
+| chain | k | fit / scored points | region 2 worst of limit (four, bare) | near strike (four, bare) | region 3 max error (ps) | region 4 max error (ps) |
+|---|---|---|---|---|---|---|
+| load1 x1 in0 | 1.10 | 494 / 741 | 0.07, 0.07 | 1.43, 1.43 | 0.0 | 0.0 |
+| load1 x1 in1 | 1.10 | 741 / 741 | 0.06, 0.06 | 1.74, 1.74 | 0.0 | 0.0 |
+| load3 x1 in0 | 1.10 | 494 / 741 | 0.10, 0.10 | 0.84, 0.84 | 0.0 | 0.0 |
+| load3 x1 in1 | 0.20 | 237 / 340 | 0.21, 0.21 | 4.06, 4.06 | 14.3 | 22.3 |
+| unbal x1 in0 | 1.10 | 494 / 663 | 0.06, 0.06 | 1.72, 1.72 | 9.5 | 17.0 |
+| unbal x1 in1 | 1.10 | 741 / 741 | 0.08, 0.08 | 2.03, 2.03 | 0.0 | 0.0 |
+| load1 x2 in0 | 0.11 | 545 / 741 | 0.03, 0.03 | 43.13, 43.13 | 0.0 | 0.0 |
+| load1 x2 in1 | 1.10 | 741 / 941 | 0.21, 0.21 | 1.77, 1.77 | 9.5 | 16.2 |
+| load3 x2 in0 | 0.21 | 741 / 741 | 0.07, 0.07 | 68.17, 68.17 | 0.0 | 0.0 |
+| load3 x2 in1 | 0.10 | 286 / 417 | 0.23, 0.23 | 1.78, 1.78 | 15.0 | 21.0 |
+| unbal x2 in0 | 2.23 | 495 / 741 | 0.04, 0.04 | 1.41, 1.41 | 6.8 | 42.8 |
+| unbal x2 in1 | 1.10 | 741 / 988 | 0.07, 0.07 | 2.25, 2.25 | 5.7 | 0.0 |
+| load1 x6 in0 | 1.10 | 741 / 741 | 0.07, 0.07 | 96.28, 96.28 | 0.0 | 0.0 |
+| load1 x6 in1 | 1.10 | 988 / 988 | 0.19, 0.19 | 3.68, 3.68 | 0.0 | 0.0 |
+| load3 x6 in0 | 1.10 | 741 / 741 | 0.03, 0.03 | 148.66, 148.66 | 0.0 | 0.0 |
+| load3 x6 in1 | 0.10 | 675 / 768 | 0.22, 0.22 | 3.12, 3.12 | 14.8 | 18.5 |
+| unbal x6 in0 | 1.10 | 741 / 741 | 0.10, 0.10 | 91.21, 91.21 | 0.0 | 0.0 |
+| unbal x6 in1 | 1.10 | 988 / 988 | 0.20, 0.20 | 3.99, 3.99 | 0.0 | 0.0 |
