@@ -123,6 +123,7 @@ proc cibra::chainreport::markdown {results} {
     set out {}
     if {![llength $results]} { return "" }
     set r0 [lindex $results 0]
+    set kit [dict get $r0 setup kit]
     set j [cibra::chainfit::tablestrike $r0]
     set f [lindex [lsort -real [cibra::spec::get chain_strikes]] $j]
     lappend out "## Chains" "" \
@@ -151,8 +152,8 @@ proc cibra::chainreport::markdown {results} {
         lappend out $row
     }
     lassign $docinv250 hs mo
-    lappend out "" [format "The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250 %.2f ns simulated, %.2f ns by its model: %+.0f %% (\"13%% low\"). Our x1 Load3 input-0 row above is the same chain on sky130." \
-        [expr {$hs * 1e9}] [expr {$mo * 1e9}] [expr {100 * ($mo - $hs) / $hs}]]
+    lappend out "" [format "The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250 %.2f ns simulated, %.2f ns by its model: %+.0f %% (\"13%% low\"). Our x1 Load3 input-0 row above is the same chain on %s." \
+        [expr {$hs * 1e9}] [expr {$mo * 1e9}] [expr {100 * ($mo - $hs) / $hs}] $kit]
     lappend out "" "### Direction: width at INV250 over width at INV004" "" \
         "| chain | INV004 (ps) | INV250 (ps) | ratio | ours | document | tpLH/tpHL odd (ps) | tpLH/tpHL even (ps) | dtp per stage pair (ps) |" \
         "|---|---|---|---|---|---|---|---|---|"
@@ -181,8 +182,8 @@ proc cibra::chainreport::markdown {results} {
             lappend differ [format "%s (%s, pair dtp %+.2f ps)" [Name $r] $ours [expr {[pairdtp $r] * 1e12}]]
         }
     }
-    lappend out "" "Where sky130 agrees with the document: [expr {[llength $agree] ? [join $agree {, }] : {nowhere}}]. Where it does not: [expr {[llength $differ] ? [join $differ {, }] : {nowhere}}]."
-    lappend out "" "Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on sky130 the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above."
+    lappend out "" "Where $kit agrees with the document: [expr {[llength $agree] ? [join $agree {, }] : {nowhere}}]. Where it does not: [expr {[llength $differ] ? [join $differ {, }] : {nowhere}}]."
+    lappend out "" "Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on $kit the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above."
     set names [dict keys [dict get $r0 qcrit]]
     lappend out "" "### Critical charges (fC)" "" \
         "Q = I0 (tb - ta) at the smallest I0 that moves the node by VDD/2 (the last node: whose pulse, struck at INV001, still crosses VDD/2 there), by bisection on I0 in one session; each checked by fresh single-point decks at Q x 1.02 (must upset) and Q x 0.98 (must not)." "" \

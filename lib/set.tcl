@@ -137,11 +137,15 @@ proc cibra::set::setupchain {chain kit corner tb} {
     set length [dict get $chain length]
     # The odd node further down: the document's INV067 where the chain is
     # long enough, else the odd node nearest its middle.
+    # In a windowed chain INVq sits at node p of a window that starts at
+    # INV(q-p) and must end inside the chain.
     set q [expr {min(67, 2 * (($length / 2 - 1) / 2) + 1)}]
     set probe [cibra::spec::get chain_probe_stage]
-    set p [expr {[dict get $g m] < $length ? $probe : $q}]
-    if {[dict get $g m] < $length && $q - $p + [dict get $g m] > $length} {
-        cibra::report::error INTERNAL "the window of INV$q does not fit the chain"
+    set m [dict get $g m]
+    set p [expr {$m < $length ? $probe : $q}]
+    if {$m < $length && $q - $p + $m > $length} {
+        set q [expr {$length - $m + $p}]
+        if {$q % 2 == 0} { incr q -1 }
     }
     return [dict create chain $chain geometry $g kit $kit corner $corner vdd $vdd \
         th [expr {$vdd * [cibra::spec::get upset_fraction]}] td [cibra::spec::get strike_delay] \

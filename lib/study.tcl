@@ -15,7 +15,7 @@ namespace eval cibra::study {
     variable cellsfile [file join $::cibra::root tests cases cells.txt]
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
-    variable steps 7
+    variable steps 6
     # The chain tables of reports/set.md, made by the SET step.
     variable chaintext {}
 }

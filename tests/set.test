@@ -177,6 +177,13 @@ XMP2 Y m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
     removeFile cibra_buf_t.sp
 } -result {BADNETLIST {BADNETLIST: a chain stage must invert: cibra_buf_t's input A never drives Y inverted, whatever its side inputs}}
 
+test set-setup-q-1 {the odd node further down: the document's INV067 on 250 stages; on shorter chains one whose window ends inside the chain} -body {
+    lmap L {250 64 32 8} {
+        set s [cibra::set::setup $::cases cibra_inv_1 [dict create kit {} corner {} kind load3 odd-cell {} length $L input 0 tb 360e-12]]
+        list [dict keys [cibra::set::Struck $s]] [expr {[dict get $s q] - [dict get $s p] + [dict get $s geometry m] <= $L}]
+    }
+} -result {{{INV001 INV067 INV068} 1} {{INV001 INV031 INV032} 1} {{INV001 INV007 INV008} 1} {{INV001 INV003 INV004} 1}}
+
 test set-nand-stage-1 {the NAND2 and the NOR2 are chain stages: side input B high and low, read from their DC truth tables} -body {
     list [dict get [cibra::chain::stagecell sky130A $::cases cibra_nand2_1 tt_025C_1v80] side] \
         [dict get [cibra::chain::stagecell sky130A $::cases cibra_nor2_1 tt_025C_1v80] side]
@@ -186,14 +193,14 @@ test set-nand-stage-1 {the NAND2 and the NOR2 are chain stages: side input B hig
 
 # Widths of one strike on a 64-stage Load3 chain: in windows, and as one
 # full-chain transient (the geometry of a single window).
-proc ::windowsvsfull {tmax} {
+proc ::windowsvsfull {tmax {input 0} {i0 200e-6}} {
     set s [cibra::set::setup $::cases cibra_inv_1 [dict create kit {} corner {} kind load3 odd-cell {} \
-        length 64 input 0 tb [cibra::spec::get tau_beta_1]]]
+        length 64 input $input tb [cibra::spec::get tau_beta_1]]]
     dict set s tmax $tmax
     set full [dict replace $s geometry [dict create m 64 w 64 starts 0] label [dict get $s label]_full]
     set out {}
     foreach x [list $s $full] {
-        set r [cibra::set::one $x 200e-6]
+        set r [cibra::set::one $x $i0]
         lappend out [dict get $r widths]
     }
     return $out
@@ -208,6 +215,23 @@ test set-window-1 {windows equal the full 64-stage chain within 0.1 ps at every 
     list [dict size $w] [expr {$worst < 0.1e-12 ? "within" : "worst $worst"}] \
         [expr {[dict get $f width__INV064__i0] > [dict get $f width__INV004__i0] + 100e-12}]
 } -result {64 within 1}
+
+# Near filtering a stage's gain is far above 1 (region 4: the next width
+# moves several times as much as this one), so a difference the windows
+# make at a boundary grows there: measured 0.17 ps on a 62 ps pulse two
+# stages before it dies.  Wider pulses keep the 0.1 ps; narrower ones are
+# held to 1 ps, half the region-2 gate's 2 ps.
+test set-window-3 {windows equal the full chain where the pulse attenuates and dies in the second window (input 1): within 0.1 ps while wider than 100 ps, 1 ps after} -body {
+    lassign [windowsvsfull [cibra::spec::get set_tmax] 1 270e-6] w f
+    set wide 0.0
+    set narrow 0.0
+    dict for {n v} $f {
+        set d [expr {abs([dict get $w $n] - $v)}]
+        if {$v >= 100e-12} { set wide [expr {max($wide, $d)}] } else { set narrow [expr {max($narrow, $d)}] }
+    }
+    list [expr {$wide < 0.1e-12 ? "within" : "wide $wide"}] [expr {$narrow < 1e-12 ? "within" : "narrow $narrow"}] \
+        [expr {[dict get $f width__INV024__i0] > 0}] [expr {[dict get $f width__INV048__i0] == 0 && [dict get $w width__INV064__i0] == 0}]
+} -result {within within 1 1}
 
 test set-window-2 {the time step: widths move less than 0.1 ps when it is halved (full 64-stage chain)} -body {
     lassign [windowsvsfull [cibra::spec::get set_tmax]] w f
@@ -342,6 +366,12 @@ test set-chain-cli-1 {cibra chain --i0: one line per node, INVnnn and the width 
     list $code [llength $lines] [regexp -all -line {^INV00[1-8] [0-9]+\.[0-9]{3}$} $out] [lindex $lines 8] \
         [regexp -all -line {^INV00[1-8] [0-9.]+ [0-9.]+$} $out]
 } -result {0 17 8 {stage tpLH(ps) tpHL(ps)} 8}
+
+test set-chain-text-1 {the chain study's text: stage kinds, the four critical charges with their fresh-deck verdicts, a width row per strike, the gate} -body {
+    set t [cibra::chainreport::text [study64]]
+    list [regexp -all -line {^(odd|even) +[0-9.]+ +[0-9.]+$} $t] [regexp -all -line {^  INV0[0-9]{2} +[0-9.]+ fC \(I0 [0-9.]+ uA\)  fresh decks: pass$} $t] \
+        [regexp -all -line {^i[0-7] +(fit|score) } $t] [regexp -line {^region-2 gate \(5% or 2 ps, both models\): pass} $t]
+} -result {2 4 8 1}
 
 test set-seegen-1 {seegen vs the hand-made strike at a high node (190 uA): swing and width agree} -body {
     set s [cibra::seegen::check $::inv cibra_inv_1 -input 0]

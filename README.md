@@ -19,7 +19,7 @@ the 1.2x inverter, NAND2, NOR2) and the default kit (sky130A, corner `tt_025C_1v
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
-unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; about 45 minutes
+unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; about 30 minutes
 on 8 cores),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
 tracked files in place (`--out DIR` writes them under DIR instead). It exits 0 when the only

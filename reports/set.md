@@ -36,7 +36,7 @@ Each chain is 250 stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x
 | load3 x2 in0 | 909.7 | 880.7 | 1189.5 | 1148.4 | 1433.0 | 1391.8 | 1928.4 | 1886.6 | -2.2 % |
 | load3 x6 in0 | 2563.3 | 2550.4 | 2848.4 | 2802.5 | 3077.6 | 3031.7 | 3544.1 | 3497.7 | -1.3 % |
 
-The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250 2.74 ns simulated, 2.38 ns by its model: -13 % ("13% low"). Our x1 Load3 input-0 row above is the same chain on sky130.
+The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250 2.74 ns simulated, 2.38 ns by its model: -13 % ("13% low"). Our x1 Load3 input-0 row above is the same chain on sky130A.
 
 ### Direction: width at INV250 over width at INV004
 
@@ -61,9 +61,9 @@ The first document's Chain1-L3 (its quarter-micron bulk process, Hspice): INV250
 | unbal x6 in0 | 2402.9 | 2244.4 | 0.934 | attenuates | broadens (differs) | 20.3 / 19.1 | 23.0 / 20.5 | -1.30 |
 | unbal x6 in1 | 2477.7 | 2636.6 | 1.064 | broadens | attenuates (differs) | 20.3 / 19.1 | 23.0 / 20.5 | +1.30 |
 
-Where sky130 agrees with the document: load1 x1 in0, load1 x1 in1, load3 x1 in0, load3 x1 in1, load1 x2 in0, load1 x2 in1, load3 x2 in0, load3 x2 in1, load1 x6 in0, load1 x6 in1, load3 x6 in0, load3 x6 in1. Where it does not: unbal x1 in0 (attenuates, pair dtp -0.81 ps), unbal x1 in1 (broadens, pair dtp +0.81 ps), unbal x2 in0 (attenuates, pair dtp -1.07 ps), unbal x2 in1 (broadens, pair dtp +1.07 ps), unbal x6 in0 (attenuates, pair dtp -1.30 ps), unbal x6 in1 (broadens, pair dtp +1.30 ps).
+Where sky130A agrees with the document: load1 x1 in0, load1 x1 in1, load3 x1 in0, load3 x1 in1, load1 x2 in0, load1 x2 in1, load3 x2 in0, load3 x2 in1, load1 x6 in0, load1 x6 in1, load3 x6 in0, load3 x6 in1. Where it does not: unbal x1 in0 (attenuates, pair dtp -0.81 ps), unbal x1 in1 (broadens, pair dtp +0.81 ps), unbal x2 in0 (attenuates, pair dtp -1.07 ps), unbal x2 in1 (broadens, pair dtp +1.07 ps), unbal x6 in0 (attenuates, pair dtp -1.30 ps), unbal x6 in1 (broadens, pair dtp +1.30 ps).
 
-Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on sky130 the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above.
+Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on sky130A the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above.
 
 ### Critical charges (fC)
 
