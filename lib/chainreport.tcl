@@ -45,6 +45,17 @@ proc cibra::chainreport::pairdtp {r} {
     return [expr {[dict get $r setup chain input] ? -$d : $d}]
 }
 
+# Direction at the table strike: {ours document agrees}; a pulse gone
+# before the last node agrees with an attenuation.
+proc cibra::chainreport::Direction {r} {
+    variable docdirection
+    set c [dict get $r setup chain]
+    set ratio [broadening $r]
+    set ours [expr {$ratio == 0 ? "gone" : ($ratio > 1.02 ? "broadens" : ($ratio < 0.98 ? "attenuates" : "neither"))}]
+    set doc [dict get $docdirection [dict get $c kind] [dict get $c input]]
+    return [list $ours $doc [expr {$ours eq $doc || ($ours eq "gone" && $doc eq "attenuates")}]]
+}
+
 # Every figure of a chain result.
 proc cibra::chainreport::figures {r} {
     set p [prefix $r]
@@ -117,7 +128,6 @@ proc cibra::chainreport::Name {r} {
 # The tables of reports/set.md: widths at the document's nodes, Table 6 of
 # our own, direction, critical charges, the models.
 proc cibra::chainreport::markdown {results} {
-    variable docdirection
     variable table6nodes
     variable docinv250
     set out {}
@@ -158,25 +168,19 @@ proc cibra::chainreport::markdown {results} {
         "| chain | INV004 (ps) | INV250 (ps) | ratio | ours | document | tpLH/tpHL odd (ps) | tpLH/tpHL even (ps) | dtp per stage pair (ps) |" \
         "|---|---|---|---|---|---|---|---|---|"
     foreach r $results {
-        set c [dict get $r setup chain]
-        set last [cibra::chain::node [dict get $c length]]
-        set ratio [broadening $r]
-        set ours [expr {$ratio == 0 ? "gone" : ($ratio > 1.02 ? "broadens" : ($ratio < 0.98 ? "attenuates" : "neither"))}]
-        set doc [dict get $docdirection [dict get $c kind] [dict get $c input]]
+        set last [cibra::chain::node [dict get $r setup chain length]]
+        lassign [Direction $r] ours doc agrees
         lappend out [format "| %s | %s | %s | %.3f | %s | %s%s | %s / %s | %s / %s | %+.2f |" [Name $r] \
-            [Ps [cibra::chainfit::width $r $j INV004]] [Ps [cibra::chainfit::width $r $j $last]] $ratio $ours $doc \
-            [expr {($ours eq $doc) || ($ours eq "gone" && $doc eq "attenuates") ? "" : " (differs)"}] \
+            [Ps [cibra::chainfit::width $r $j INV004]] [Ps [cibra::chainfit::width $r $j $last]] [broadening $r] $ours $doc \
+            [expr {$agrees ? "" : " (differs)"}] \
             [Ps [dict get $r r1 kinds odd tplh]] [Ps [dict get $r r1 kinds odd tphl]] \
             [Ps [dict get $r r1 kinds even tplh]] [Ps [dict get $r r1 kinds even tphl]] [expr {[pairdtp $r] * 1e12}]]
     }
     set agree {}
     set differ {}
     foreach r $results {
-        set c [dict get $r setup chain]
-        set ratio [broadening $r]
-        set ours [expr {$ratio == 0 ? "gone" : ($ratio > 1.02 ? "broadens" : ($ratio < 0.98 ? "attenuates" : "neither"))}]
-        set doc [dict get $docdirection [dict get $c kind] [dict get $c input]]
-        if {($ours eq $doc) || ($ours eq "gone" && $doc eq "attenuates")} {
+        lassign [Direction $r] ours doc agrees
+        if {$agrees} {
             lappend agree [Name $r]
         } else {
             lappend differ [format "%s (%s, pair dtp %+.2f ps)" [Name $r] $ours [expr {[pairdtp $r] * 1e12}]]

@@ -82,9 +82,10 @@ proc cibra::measure::collect {dir text names} {
 proc cibra::measure::echoes {text key} {
     set out {}
     foreach line [::split $text \n] {
-        if {![string match "CIBRA $key *" $line] && $line ne "CIBRA $key"} continue
-        if {[lindex $line 0] eq "CIBRA" && [lindex $line 1] eq $key} {
-            lappend out [lrange $line 2 end]
+        # Words, not a Tcl list: ngspice's lines may hold unbalanced quotes.
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "CIBRA" && [lindex $words 1] eq $key} {
+            lappend out [lrange $words 2 end]
         }
     }
     return $out

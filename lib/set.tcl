@@ -461,7 +461,6 @@ proc cibra::set::Round3 {s r1 i0s widths} {
     } else {
         # Candidates in turn until one reaches the last node.
         lappend lines "let b_hi = 0" "let b_found = 0"
-        set prev $lo
         foreach c $candidates {
             lappend lines "if b_found eq 0" {*}[lmap l [Windowrun $s [num $c] "" 1] {string cat "  " $l}] \
                 "  if w_final $cmp $th" "    let b_hi = [num $c]" "    let b_found = 1" "  else" "    let b_lo = [num $c]" "  end" "end"
@@ -561,12 +560,6 @@ proc cibra::set::studies {setups} {
         lappend out [cibra::chainfit::analyse $s $r1 [dict replace $r2 qcrit $qcrit]]
     }
     return $out
-}
-
-# One chain study: the rounds, for one chain.
-proc cibra::set::chain {netlist cell args} {
-    set o [cibra::flags::parse $args [defaults] {0 0}]
-    return [lindex [studies [list [setup $netlist $cell $o]]] 0]
 }
 
 # ---- one strike -------------------------------------------------------------------------

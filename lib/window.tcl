@@ -64,16 +64,11 @@ proc cibra::window::geometry {chain} {
 # that live across plots, and the nodes saved (a plot of every internal
 # node of the models slows each vector lookup of the control loops).
 proc cibra::window::head {m} {
-    set nodes [lmap k [lrange [Seq 0 $m] 0 end] {cibra::chain::node $k}]
+    set nodes {}
+    for {set k 0} {$k <= $m} {incr k} { lappend nodes [cibra::chain::node $k] }
     return [list "set numdgt=10" "save [join $nodes]" "setplot const" \
         "let w_pw = vector([cibra::spec::get window_pwl_max])" "let w_np = 0" "let w_tw = 0" \
         "let w_alive = 0" "let w_final = 0"]
-}
-
-proc cibra::window::Seq {a b} {
-    set out {}
-    for {set k $a} {$k <= $b} {incr k} { lappend out $k }
-    return $out
 }
 
 # The lines of one windowed strike run.  r is the run dict:
