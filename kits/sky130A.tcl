@@ -10,13 +10,21 @@ name sky130A
 # The kit a command uses when none is named.
 default 1
 
-# The model library every deck loads (the client's choice: "sky130_fd_pr 1.8 V
-# devices through combined/sky130.lib.spice"), the library section of each
-# process letter of a corner name, and files ngspice must read first (none
-# here; sg13g2 needs its .spiceinit for the OSDI models).
+# The model libraries a deck can load, the library section of each process
+# letter of a corner name, and files ngspice must read first (none here;
+# sg13g2 needs its .spiceinit for the OSDI models).  combined is the client's
+# choice ("sky130_fd_pr 1.8 V devices through combined/sky130.lib.spice") and
+# the default of every command; percorner is the kit's older per-corner
+# library (libs.tech/ngspice), used only beside it in the kit cross-check: in
+# the combined library the pfet_01v8_hvt corners move only its threshold (its
+# mulu0/mulvsat lines are commented out), in the per-corner one its mobility
+# and saturation velocity too (issue 7).
 models {
-    library libs.tech/combined/sky130.lib.spice
-    sections {tt tt ss ss ff ff sf sf fs fs}
+    default combined
+    libraries {
+        combined {library libs.tech/combined/sky130.lib.spice sections {tt tt ss ss ff ff sf sf fs fs}}
+        percorner {library libs.tech/ngspice/sky130.lib.spice sections {tt tt ss ss ff ff sf sf fs fs}}
+    }
     spiceinit {}
 }
 
@@ -59,25 +67,44 @@ liberty {
     header_corner tt_025C_1v80
 }
 
-# The kit's standard cells: their SPICE netlist, their layouts, and the cells
-# the study characterises from both to cross-check against the shipped tables.
+# The kit's standard cells: their SPICE netlist, their layouts, and the
+# cross-check: the cells the study characterises from both, at corners the
+# kit ships a Liberty for (typical, and the slow and fast ends of the 1.8 V
+# devices at -40 C), with each model library (issue 7).  inv_4's fingers
+# differ in their stress terms; nand2_1 and nor2_1 stack them.
 stdcells {
     netlist libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     layout libs.ref/sky130_fd_sc_hd/mag/@CELL@.mag
-    crosscheck {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+    crosscheck {
+        cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+        corners {tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95}
+        drive sky130_fd_sc_hd__inv_1
+    }
 }
 
 # Magic: the kit's startup file and technology (for the layout's lambda).
 magic {
     rc libs.tech/magic/sky130A.magicrc
     tech libs.tech/magic/sky130A.tech
+    # The layout stress terms (SA/SB, cibra::layout::stress): Magic layer
+    # names (the tech file's "types") of a transistor's diffusion (OD) by
+    # polarity.  gates are the transistor layers (poly over diffusion:
+    # scnmos, scpmoshvt in the standard cells), diffusion the source/drain
+    # diffusion and its contacts (ndiff ndiffc, pdiff pdiffc).  A device's OD
+    # is the union of its polarity's two lists; its gate is the gates tile
+    # under the point Magic's .ext gives.  1.8 V devices only.
+    od {
+        n {gates {nmos scnmos nmoslvt} diffusion {ndiff ndiffc}}
+        p {gates {pmos scpmos pmoshvt scpmoshvt pmoslvt} diffusion {pdiff pdiffc}}
+    }
 }
 
 # Device minima in um (the model bins of combined/continuous/models_fet.spice
-# start at wmin = 4.2E-7 and lmin = 1.5E-7 m for these three).  A netlist
-# with a device below them is refused before any simulation.
+# start at wmin = 4.2E-7 and lmin = 1.5E-7 m for these three), and each
+# device's type (n or p: how a drive deck biases it).  A netlist with a
+# device below the minima is refused before any simulation.
 devices {
-    sky130_fd_pr__nfet_01v8 {wmin 0.42 lmin 0.15}
-    sky130_fd_pr__pfet_01v8 {wmin 0.42 lmin 0.15}
-    sky130_fd_pr__pfet_01v8_hvt {wmin 0.42 lmin 0.15}
+    sky130_fd_pr__nfet_01v8 {wmin 0.42 lmin 0.15 type n}
+    sky130_fd_pr__pfet_01v8 {wmin 0.42 lmin 0.15 type p}
+    sky130_fd_pr__pfet_01v8_hvt {wmin 0.42 lmin 0.15 type p}
 }

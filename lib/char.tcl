@@ -89,7 +89,7 @@ proc cibra::char::TruthJob {netlist cellname kit corner} {
     set deck [cibra::deck::celldeck $kit $corner $sub dc]
     set control [cibra::control::script [cibra::control::dc $inputs $outputs $vdd]]
     return [dict create sub $sub vdd $vdd job [list dc_[dict get $sub name] $deck $control \
-        [dict create cell [dict get $sub name] corner $corner kit $kit purpose dc]]]
+        [dict create cell [dict get $sub name] corner $corner kit $kit models [cibra::kit::modelset $kit] purpose dc]]]
 }
 
 proc cibra::char::TruthCollect {plan dir text} {
@@ -247,14 +247,28 @@ proc cibra::char::characterise {netlist cellname kit corner} {
 # sessions of all side by side, then the sweep sessions of all side by
 # side.  Returns the cell dicts in the same order.
 proc cibra::char::cellset {cells kit corner} {
-    set header [cibra::kit::header $kit $corner]
-    set plans [lmap c $cells {TruthJob {*}$c $kit $corner}]
+    return [cellsets [lmap c $cells {list {*}$c $kit $corner {}}]]
+}
+
+# Characterise cells at their own corners and model libraries: a list of
+# {netlist cellname kit corner models} (models "" the kit's default), all
+# DC sessions side by side, then all sweep sessions.  Each deck is made with
+# its model library in use (cibra::kit::withmodels).
+proc cibra::char::cellsets {specs} {
+    set plans [lmap s $specs {
+        lassign $s netlist cellname kit corner models
+        cibra::kit::withmodels $kit $models {TruthJob $netlist $cellname $kit $corner}
+    }]
     set truths [lmap p $plans r [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
         TruthCollect $p {*}$r
     }]
-    set sweeps [lmap t $truths {SweepJob $t $kit $corner $header}]
-    return [lmap p $sweeps r [cibra::runner::batch [lmap p $sweeps {dict get $p job}]] {
-        SweepCollect $p {*}$r $header
+    set sweeps [lmap s $specs t $truths {
+        lassign $s netlist cellname kit corner models
+        cibra::kit::withmodels $kit $models {SweepJob $t $kit $corner [cibra::kit::header $kit $corner]}
+    }]
+    return [lmap s $specs p $sweeps r [cibra::runner::batch [lmap p $sweeps {dict get $p job}]] {
+        lassign $s netlist cellname kit corner
+        SweepCollect $p {*}$r [cibra::kit::header $kit $corner]
     }]
 }
 
@@ -293,7 +307,7 @@ proc cibra::char::SweepJob {truth kit corner header} {
     }
     set deck [cibra::deck::celldeck $kit $corner $sub sweep]
     set job [list sweep_$name $deck [cibra::control::script [join $body \n]] \
-        [dict create cell $name corner $corner kit $kit purpose sweep \
+        [dict create cell $name corner $corner kit $kit models [cibra::kit::modelset $kit] purpose sweep \
              arcs [lmap a $arcs {dict remove $a settings}] index_1 $slews index_2 $loads]]
     return [dict create truth $truth arcs $arcs slews $slews loads $loads job $job]
 }

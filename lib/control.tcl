@@ -282,3 +282,14 @@ proc cibra::control::Thresholds {header vdd} {
         lo_frac $f(slew_lower_threshold_pct_rise) hi_frac $f(slew_upper_threshold_pct_rise) \
         derate [dict get $header slew_derate_from_library]]
 }
+
+# One operating point printing the current through each 0 V source of
+# SOURCES (a dict source -> measure name), as a magnitude: the drive deck's
+# Idsat per device (decks/idsat.sp).
+proc cibra::control::currents {sources} {
+    set body [list op]
+    dict for {src name} $sources {
+        lappend body "let $name = abs(i($src))" "print $name"
+    }
+    return [join $body \n]
+}

@@ -249,7 +249,13 @@ proc cibra::deck::celldeck {kit corner sub purpose} {
     set sources {}
     foreach p [dict get $roles inputs] {
         dict set netmap $p [net in $p]
-        lappend sources "[string toupper [net src $p]] [net in $p] 0 dc 0 pulse(0 0 0 1e-12 1e-12 1 2)"
+        # A DC session's inputs are plain dc sources: where ngspice finds an
+        # operating point by a transient (its optran, after gmin and source
+        # stepping fail) a source takes its transient value, which for a
+        # pulse is not the dc value the session altered (measured: the
+        # extracted nor2_1 at ss_n40C_1v60 read its inputs low there).
+        set wave [expr {$purpose eq "dc" ? "" : " pulse(0 0 0 1e-12 1e-12 1 2)"}]
+        lappend sources "[string toupper [net src $p]] [net in $p] 0 dc 0$wave"
     }
     set outputs {}
     foreach p [dict get $roles outputs] {

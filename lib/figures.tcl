@@ -27,7 +27,8 @@ proc cibra::figures::fieldunit {unit} {
 # Add a figure, its value and limit given in SI (s, F, C, A, W) or as a
 # ratio, count, V: the row holds them in the field's units (fieldunit).
 # kind: max (value <= limit passes), min (value >= limit), eq (value ==
-# limit), or report (no gate).  The verdict is taken in SI.
+# limit), abs (|value| <= limit: a signed value bounded on either side), or
+# report (no gate).  The verdict is taken in SI.
 proc cibra::figures::add {figure value unit limit kind} {
     variable rows
     if {[dict exists $rows $figure]} {
@@ -40,8 +41,9 @@ proc cibra::figures::add {figure value unit limit kind} {
         max { set verdict [expr {$value <= $limit ? "PASS" : "FAIL"}] }
         min { set verdict [expr {$value >= $limit ? "PASS" : "FAIL"}] }
         eq  { set verdict [expr {$value == $limit ? "PASS" : "FAIL"}] }
+        abs { set verdict [expr {abs($value) <= $limit ? "PASS" : "FAIL"}] }
         report { set verdict REPORTED; set limit - }
-        default { cibra::report::error BADVALUE "figure kind \"$kind\" is not max, min, eq or report" }
+        default { cibra::report::error BADVALUE "figure kind \"$kind\" is not max, min, eq, abs or report" }
     }
     lassign [fieldunit $unit] fu f
     set shown [expr {[string is double -strict $value] ? $value * $f : $value}]

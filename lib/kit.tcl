@@ -9,6 +9,8 @@
 namespace eval cibra::kit {
     variable kits {}
     variable headerCache {}
+    # The model library decks load ("": the kit's default); see withmodels.
+    variable modelset {}
 }
 
 # The folder of the kit files.
@@ -106,9 +108,39 @@ proc cibra::kit::path {kit rel {map {}}} {
     return [file join [pdkroot] $kit [string map $m $rel]]
 }
 
-# The model library every deck loads.
+# The model libraries of a kit by name (kits/KIT.tcl models libraries),
+# sorted.
+proc cibra::kit::modelsets {kit} {
+    return [lsort [dict keys [get $kit models libraries]]]
+}
+
+# The name of the model library decks load now: the one withmodels set, or
+# the kit's default.
+proc cibra::kit::modelset {kit} {
+    variable modelset
+    if {$modelset ne ""} { return $modelset }
+    return [get $kit models default]
+}
+
+# Evaluate BODY in the caller with the kit's model library NAME loaded by
+# every deck made inside it ("" keeps the kit's default); the library in
+# use before is restored however BODY ends.  Decks carry their .lib line, so
+# a run's cache key tells the libraries apart.
+proc cibra::kit::withmodels {kit name body} {
+    variable modelset
+    if {$name ne "" && $name ni [modelsets $kit]} {
+        cibra::report::error BADVALUE "kit $kit has no model library \"$name\" (it has [join [modelsets $kit] {, }])"
+    }
+    set saved $modelset
+    set modelset $name
+    set code [catch {uplevel 1 $body} result opts]
+    set modelset $saved
+    return -options $opts $result
+}
+
+# The model library file decks load now (modelset).
 proc cibra::kit::models {kit} {
-    set file [path $kit [get $kit models library]]
+    set file [path $kit [get $kit models libraries [modelset $kit] library]]
     if {![file readable $file]} {
         cibra::report::error NOFILE "model library $file is not readable"
     }
@@ -117,7 +149,7 @@ proc cibra::kit::models {kit} {
 
 # The deck lines that load the models for a process: .lib FILE SECTION.
 proc cibra::kit::modellines {kit process} {
-    set sections [get $kit models sections]
+    set sections [get $kit models libraries [modelset $kit] sections]
     if {![dict exists $sections $process]} {
         cibra::report::error BADCORNER "kit $kit has no model section for process \"$process\""
     }

@@ -2,13 +2,20 @@
 # the kit's shipped Liberty of the same cell and corner.
 #
 # The shipped file is read only to compare (cibra::liberty::readcell), never
-# copied.  Errors are taken at OUR table points: the shipped table is
+# copied, and nothing is fitted to it.  Errors are taken at the shipped
+# table's own index points that lie inside our grid (points): our table is
 # interpolated there (cibra::liberty::interp, bilinear as OpenSTA) after
-# converting units.  Relative error = (ours - kit) / kit.  Per table type
-# (cell_rise cell_fall rise_transition fall_transition) the gated figure is
-# the median of |relative error| over all points of all arcs; the spec's
-# kit_median_plain / kit_median_extracted bound it.  Pin capacitance errors
-# are reported beside it, not gated.
+# converting units, the kit's value is the one it ships at that point.
+# Relative error = (ours - kit) / kit, + ours slower or larger.  Per table
+# type (cell_rise cell_fall rise_transition fall_transition), over all points
+# of all arcs: the signed median (the kit_median figure) and the median of
+# |relative error|; the spec's kit_median_plain / kit_median_extracted bound
+# both.  Pin capacitance errors are reported beside them, not gated.
+#
+# The cross-check runs kit cells at several corners, from the kit's plain
+# netlist and from the netlist extracted from their layout (with the
+# layout's stress terms, cibra::layout::extract), with each of the kit's
+# model libraries (cibra::kit::withmodels); `cibra kitcheck` runs one.
 
 namespace eval cibra::kitcompare {
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
@@ -25,26 +32,56 @@ proc cibra::kitcompare::median {values} {
     return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
 }
 
-# Signed relative errors of table OURS against table KIT at OURS's points.
-# Tables are dicts {index_1 index_2 values} (cibra::liberty::table).
-# xs, ys convert our index_1/index_2 to the kit's units; vs converts the
-# kit's values to ours.
-proc cibra::kitcompare::errors {ours kit {xs 1.0} {ys 1.0} {vs 1.0}} {
+# The comparison points of table KIT against table OURS: the positions of
+# the kit's own index_1 and index_2 values that lie inside our index range
+# (ours converted to the kit's units by xs, ys; ends included).  Returns
+# {positions_1 positions_2}.
+proc cibra::kitcompare::points {ours kit {xs 1.0} {ys 1.0}} {
     set out {}
-    set rows [dict get $ours values]
-    set i 0
-    foreach x [dict get $ours index_1] {
-        set j 0
-        foreach y [dict get $ours index_2] {
-            set ref [expr {[cibra::liberty::interp $kit [expr {$x * $xs}] [expr {$y * $ys}]] * $vs}]
-            set v [lindex $rows $i $j]
+    foreach axis {index_1 index_2} s [list $xs $ys] {
+        set lo [expr {[lindex [dict get $ours $axis] 0] * $s * (1 - 1e-9)}]
+        set hi [expr {[lindex [dict get $ours $axis] end] * $s * (1 + 1e-9)}]
+        set keep {}
+        set i 0
+        foreach v [dict get $kit $axis] {
+            if {$v >= $lo && $v <= $hi} { lappend keep $i }
+            incr i
+        }
+        lappend out $keep
+    }
+    return $out
+}
+
+# Signed relative errors of table OURS against table KIT at the kit's own
+# index points inside our grid (points), in the kit's row order.  Tables
+# are dicts {index_1 index_2 values} (cibra::liberty::table).  xs, ys convert
+# our index_1/index_2 to the kit's units; vs converts the kit's values to
+# ours.  A point where the kit's value is not positive (a delay that a slow
+# input edge and a light load make negative) has no relative error: with
+# DROPPEDVAR it is left out and appended there as {index_1 index_2 value}
+# in the kit's units, without it BADLIB.
+proc cibra::kitcompare::errors {ours kit {xs 1.0} {ys 1.0} {vs 1.0} {droppedVar {}}} {
+    if {$droppedVar ne ""} { upvar 1 $droppedVar dropped }
+    lassign [points $ours $kit $xs $ys] p1 p2
+    if {![llength $p1] || ![llength $p2]} {
+        cibra::report::error BADLIB "no index point of the kit's table lies inside our grid"
+    }
+    set out {}
+    foreach i $p1 {
+        set x [lindex [dict get $kit index_1] $i]
+        foreach j $p2 {
+            set y [lindex [dict get $kit index_2] $j]
+            set ref [expr {[lindex [dict get $kit values] $i $j] * $vs}]
             if {$ref <= 0} {
+                if {$droppedVar ne ""} {
+                    lappend dropped [list $x $y [lindex [dict get $kit values] $i $j]]
+                    continue
+                }
                 cibra::report::error BADLIB "kit table value $ref at ($x, $y) is not positive: no relative error"
             }
+            set v [cibra::liberty::interp $ours [expr {$x / $xs}] [expr {$y / $ys}]]
             lappend out [expr {($v - $ref) / $ref}]
-            incr j
         }
-        incr i
     }
     return $out
 }
@@ -57,29 +94,31 @@ proc cibra::kitcompare::summary {errs} {
         worst [tcl::mathfunc::max {*}$abs]]
 }
 
-# Verdict of each median against LIMIT: dict quantity -> pass|fail.
+# Verdict of each median (signed or not) against LIMIT on either side:
+# dict quantity -> pass|fail.
 proc cibra::kitcompare::verdicts {medians limit} {
     set out [dict create]
     dict for {q m} $medians {
-        dict set out $q [expr {$m <= $limit ? "pass" : "fail"}]
+        dict set out $q [expr {abs($m) <= $limit ? "pass" : "fail"}]
     }
     return $out
 }
 
-# The gate: MEDIANS (dict quantity -> median |relative error|) each at most
-# LIMIT, else TOLERANCE naming every table type over it.
-proc cibra::kitcompare::gate {medians limit} {
+# The gate: VALUES (dict quantity -> a median relative error, signed or
+# not) each within LIMIT on either side, else TOLERANCE naming every table
+# type past it.  WHAT names the kind of median in the message.
+proc cibra::kitcompare::gate {values limit {what "median relative error"}} {
     set over {}
-    dict for {q m} $medians {
+    dict for {q m} $values {
         if {![string is double -strict $m] || $m != $m} {
-            cibra::report::error BADVALUE "kit cross-check: median of $q is \"$m\", not a number"
+            cibra::report::error BADVALUE "kit cross-check: $what of $q is \"$m\", not a number"
         }
-        if {$m > $limit} {
+        if {abs($m) > $limit} {
             lappend over [format "%s %.8g" $q $m]
         }
     }
     if {[llength $over]} {
-        cibra::report::error TOLERANCE [format "kit cross-check: median relative error over %.8g: %s" $limit [join $over ", "]]
+        cibra::report::error TOLERANCE [format "kit cross-check: %s over %.8g: %s" $what $limit [join $over ", "]]
     }
     return ok
 }
@@ -109,8 +148,14 @@ proc cibra::kitcompare::Pin {cellg pin} {
 #   cell kit corner lib shipped
 #   tables   {quantity -> {n median signed worst}}
 #   medians  {quantity -> median |relative error|}
+#   signed   {quantity -> median relative error}
+#   points   {quantity -> {index_1 {...} index_2 {...}}}: the kit's index
+#            values (its units) the errors were taken at
+#   dropped  {quantity -> {{from index_1 index_2 value} ...}}: points of
+#            them where the kit's value is not positive (no relative error)
 #   pins     {pin -> {rise_capacitance {ours kit error} fall_capacitance {...}}}
-#   and, with LIMIT given: limit, verdicts {quantity -> pass|fail}
+#   and, with LIMIT given: limit, verdicts and signed_verdicts
+#   {quantity -> pass|fail}
 proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
     variable quantities
     cibra::kit::check $kit
@@ -120,13 +165,7 @@ proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
         cibra::report::error NOFILE "kit Liberty $shipped is not readable"
     }
     set libg [cibra::liberty::read $lib]
-    set ourcell {}
-    foreach c [cibra::liberty::children $libg cell] {
-        if {[lindex [dict get $c args] 0] eq $cell} { set ourcell $c }
-    }
-    if {$ourcell eq ""} {
-        cibra::report::error NOCELL "no cell $cell in $lib"
-    }
+    set ourcell [cibra::liberty::cellgroup $libg $cell $lib]
     set kitcell [cibra::liberty::readcell $shipped $cell]
     # Units: ours from our library group, the kit's from its header.
     set uo [Units $libg $lib]
@@ -142,7 +181,9 @@ proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
         cibra::report::error BADLIB "$lib: cell $cell has no timing arcs"
     }
     set errs [dict create]
-    foreach q $quantities { dict set errs $q {} }
+    set pts [dict create]
+    set dropped [dict create]
+    foreach q $quantities { dict set errs $q {}; dict set pts $q {index_1 {} index_2 {}}; dict set dropped $q {} }
     foreach a $ourarcs {
         set match {}
         foreach k $kitarcs {
@@ -161,15 +202,24 @@ proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
             if {![dict exists $match tables $q]} {
                 cibra::report::error BADLIB "kit cell $cell arc [dict get $a from] -> [dict get $a to] has no $q"
             }
-            dict lappend errs $q {*}[errors [dict get $a tables $q] [dict get $match tables $q] $xs $ys $vs]
+            set ktab [dict get $match tables $q]
+            set drop {}
+            dict lappend errs $q {*}[errors [dict get $a tables $q] $ktab $xs $ys $vs drop]
+            foreach d $drop { dict lappend dropped $q [list [dict get $a from] {*}$d] }
+            foreach axis {index_1 index_2} used [points [dict get $a tables $q] $ktab $xs $ys] {
+                set vals [concat [dict get $pts $q $axis] [lmap i $used {lindex [dict get $ktab $axis] $i}]]
+                dict set pts $q $axis [lsort -real -unique $vals]
+            }
         }
     }
     set tables [dict create]
     set medians [dict create]
+    set signed [dict create]
     foreach q $quantities {
         set s [summary [dict get $errs $q]]
         dict set tables $q $s
         dict set medians $q [dict get $s median]
+        dict set signed $q [dict get $s signed]
     }
     # Pin capacitance of every input pin.
     set pins [dict create]
@@ -191,73 +241,247 @@ proc cibra::kitcompare::compare {lib cell kit corner {limit {}}} {
         }
     }
     set result [dict create cell $cell kit $kit corner $corner lib [file normalize $lib] shipped $shipped \
-        tables $tables medians $medians pins $pins]
+        tables $tables medians $medians signed $signed points $pts dropped $dropped pins $pins]
     if {$limit ne ""} {
         dict set result limit $limit
         dict set result verdicts [verdicts $medians $limit]
+        dict set result signed_verdicts [verdicts $signed $limit]
     }
     return $result
 }
 
-# The cross-check: kit cells characterised from the kit's plain netlist and
-# from the netlist Magic extracts from their layout, each source's cells
-# written as one Liberty under OUTDIR (default: the run root's kitcheck
-# folder) and compared cell by cell.  Returns dict source -> cell -> compare
-# result (with lib, limit, verdicts) for sources plain and extracted.  Does
-# not gate: the caller gates each median with its limit.
-proc cibra::kitcompare::crosscheck {kit cells corner {outdir {}} {sources {plain extracted}}} {
+# The cross-check: kit CELLS at each of CORNERS, from each netlist source
+# (plain: the kit's SPICE netlist; extracted: Magic's extraction of the
+# layout with its stress terms) and with each of MODELSETS (the kit's model
+# libraries; none given: the one in use), all characterised side by side
+# (cibra::char::cellsets).  Each source, library and corner's cells are
+# written as one Liberty cibra_SOURCE_MODELS_CORNER.lib under OUTDIR
+# (default: the run root's kitcheck folder) and compared cell by cell with
+# that corner's shipped Liberty.  Returns dict source -> models -> corner ->
+# cell -> compare result (with limit, verdicts, signed_verdicts), each also
+# holding source, models, gated (1 for the kit's default library: the
+# client's models), netlist and area.  Does not gate.
+proc cibra::kitcompare::crosscheck {kit cells corners {outdir {}} {sources {plain extracted}} {modelsets {}}} {
     cibra::kit::check $kit
-    cibra::kit::corner $corner $kit
+    foreach corner $corners { cibra::kit::corner $corner $kit }
+    if {![llength $modelsets]} { set modelsets [list [cibra::kit::modelset $kit]] }
+    foreach models $modelsets {
+        cibra::kit::withmodels $kit $models {}
+    }
     if {$outdir eq ""} {
         set outdir [file join [cibra::runner::root] kitcheck]
     }
     file mkdir $outdir
+    set netlists [dict create]
+    set areas [dict create]
+    foreach cell $cells {
+        foreach source $sources {
+            dict set netlists $source $cell [cibra::layout::netlist $kit $cell $source]
+        }
+        dict set areas $cell [cibra::layout::area $kit $cell]
+    }
+    set specs {}
+    set keys {}
+    foreach source $sources {
+        foreach models $modelsets {
+            foreach corner $corners {
+                foreach cell $cells {
+                    lappend specs [list [dict get $netlists $source $cell] $cell $kit $corner $models]
+                    lappend keys [list $source $models $corner $cell]
+                }
+            }
+        }
+    }
+    set chars [dict create]
+    foreach key $keys c [cibra::char::cellsets $specs] {
+        dict set chars {*}$key [dict set c area [dict get $areas [lindex $key 3]]]
+    }
+    set default [cibra::kit::get $kit models default]
     set out [dict create]
     foreach source $sources {
-        set list {}
-        set netlists [dict create]
-        foreach cell $cells {
-            set netlist [cibra::layout::netlist $kit $cell $source]
-            dict set netlists $cell $netlist
-            lappend list [list $netlist $cell]
-        }
-        set chars [cibra::char::cellset $list $kit $corner]
-        set areas [dict create]
-        foreach cell $cells { dict set areas $cell [cibra::layout::area $kit $cell] }
-        set chars [lmap c $chars {dict set c area [dict get $areas [dict get $c name]]}]
-        set lib [file join $outdir cibra_${source}_$corner.lib]
-        cibra::liberty::write $lib cibra_${source}_$corner $kit $corner $chars
-        foreach cell $cells {
-            set r [compare $lib $cell $kit $corner [cibra::spec::get kit_median_$source]]
-            dict set r netlist [file normalize [dict get $netlists $cell]]
-            dict set r area [dict get $areas $cell]
-            dict set out $source $cell $r
+        foreach models $modelsets {
+            foreach corner $corners {
+                set name cibra_${source}_${models}_$corner
+                set lib [file join $outdir $name.lib]
+                cibra::liberty::write $lib $name $kit $corner [dict values [dict get $chars $source $models $corner]]
+                foreach cell $cells {
+                    set r [compare $lib $cell $kit $corner [cibra::spec::get kit_median_$source]]
+                    dict set r source $source
+                    dict set r models $models
+                    dict set r gated [expr {$models eq $default}]
+                    dict set r netlist [file normalize [dict get $netlists $source $cell]]
+                    dict set r area [dict get $areas $cell]
+                    dict set out $source $models $corner $cell $r
+                }
+            }
         }
     }
     return $out
 }
 
-# Rows for cibra::figures::add of one source's compare RESULT: each table
-# type's median of |relative error| (gated, kind max, against the result's
-# limit), its signed median (reported: + ours slower) and each input pin's
-# capacitance errors (reported).  Returns a list of
-# {figure value unit limit kind}; the caller adds them.
-proc cibra::kitcompare::figures {result source} {
-    if {![dict exists $result limit]} {
-        cibra::report::error BADVALUE "kit cross-check result of $source has no limit"
+# Rows for cibra::figures::add of one compare RESULT of crosscheck, named
+# SOURCE.MODELS.CELL.CORNER: each table type's signed median
+# (kit_median, gated on either side by the result's limit where the result
+# is gated) and median of |relative error| (kit_median_abs, gated the same
+# way), and each input pin's capacitance error (reported).  Results of a
+# library other than the client's are reported, not gated.  Returns a list
+# of {figure value unit limit kind}; the caller adds them.
+proc cibra::kitcompare::figures {result} {
+    foreach key {limit source models gated} {
+        if {![dict exists $result $key]} {
+            cibra::report::error BADVALUE "kit cross-check result has no $key"
+        }
     }
+    set gated [dict get $result gated]
+    set limit [expr {$gated ? [dict get $result limit] : "-"}]
+    set base [join [lmap k {source models cell corner} {dict get $result $k}] .]
     set rows {}
-    set cell [dict get $result cell]
-    dict for {q m} [dict get $result medians] {
-        lappend rows [list kit_median.$source.$cell.$q $m ratio [dict get $result limit] max]
+    foreach q [lsort [dict keys [dict get $result signed]]] {
+        lappend rows [list kit_median.$base.$q [dict get $result signed $q] ratio $limit [expr {$gated ? "abs" : "report"}]]
+        lappend rows [list kit_median_abs.$base.$q [dict get $result medians $q] ratio $limit [expr {$gated ? "max" : "report"}]]
     }
-    dict for {q t} [dict get $result tables] {
-        lappend rows [list kit_signed.$source.$cell.$q [dict get $t signed] ratio - report]
-    }
-    dict for {pin caps} [dict get $result pins] {
-        dict for {attr v} $caps {
-            lappend rows [list kit_pin_error.$source.$cell.[string tolower $pin].$attr [dict get $v error] ratio - report]
+    foreach pin [lsort [dict keys [dict get $result pins]]] {
+        foreach attr [lsort [dict keys [dict get $result pins $pin]]] {
+            lappend rows [list kit_pin_error.$base.[string tolower $pin].$attr [dict get $result pins $pin $attr error] ratio - report]
         }
     }
     return $rows
+}
+
+# The comparison of one compare RESULT as text, tables sorted: the
+# comparison points, then per table type the count of points, the signed
+# median, the median of |relative error|, the worst, the limit and the
+# verdict of both medians.
+proc cibra::kitcompare::text {result} {
+    set u [cibra::kit::header [dict get $result kit] [dict get $result corner]]
+    lassign [dict get $u capacitive_load_unit] cn cu
+    set what "[dict get $result source] netlist, [dict get $result models] models"
+    set L [list "kitcheck [dict get $result cell] at [dict get $result corner]: $what, against [file tail [dict get $result shipped]]" \
+        "points: the shipped table's own index points inside our grid ([dict get $u time_unit], [cibra::figures::Fmt $cn] $cu)"]
+    set qs [lsort [dict keys [dict get $result tables]]]
+    foreach q $qs {
+        lappend L [format "  %-16s input_net_transition {%s} x total_output_net_capacitance {%s}" $q \
+            [dict get $result points $q index_1] [dict get $result points $q index_2]]
+    }
+    foreach q $qs {
+        foreach d [dict get $result dropped $q] {
+            lassign $d from x y v
+            lappend L [format "  %-16s left out: %s at (%s, %s), the shipped value %s is not positive (no relative error)" $q $from $x $y $v]
+        }
+    }
+    lappend L [format "%-16s %6s %14s %11s %8s %6s %s" table points signed_median median_abs worst limit verdict]
+    foreach q $qs {
+        set t [dict get $result tables $q]
+        set ok [expr {[dict get $result verdicts $q] eq "pass" && [dict get $result signed_verdicts $q] eq "pass"}]
+        lappend L [format "%-16s %6d %+14.4f %11.4f %8.4f %6.2f %s" $q [dict get $t n] [dict get $t signed] \
+            [dict get $t median] [dict get $t worst] [dict get $result limit] [expr {$ok ? "pass" : "fail"}]]
+    }
+    return [join $L \n]
+}
+
+# The gate of one compare RESULT: both medians of every table type within
+# its limit on either side, else TOLERANCE.
+proc cibra::kitcompare::judge {result} {
+    gate [dict get $result signed] [dict get $result limit] "signed median relative error"
+    gate [dict get $result medians] [dict get $result limit]
+    return ok
+}
+
+# cibra kitcheck CELL [--corner C] [--netlist plain|extracted]
+# [--models NAME] [--kit K]: characterise one kit cell with the same code as
+# cibra liberty, print its comparison with the shipped Liberty of the
+# corner (text), exit 1 past the statement's bound (10 % extracted, 25 %
+# plain).
+proc cibra::kitcompare::cmd {argv} {
+    set o [cibra::flags::parse $argv {-corner {} -kit {} -netlist extracted -models {}} {1 1}]
+    set kit [cibra::kit::resolve [dict get $o kit]]
+    set corner [cibra::kit::defaultcorner $kit [dict get $o corner]]
+    cibra::kit::corner $corner $kit
+    set source [dict get $o netlist]
+    if {$source ni {plain extracted}} {
+        cibra::report::error BADVALUE "--netlist must be plain or extracted, got \"$source\""
+    }
+    set models [dict get $o models]
+    if {$models eq ""} { set models [cibra::kit::get $kit models default] }
+    cibra::kit::withmodels $kit $models {}
+    set cell [lindex [dict get $o args] 0]
+    set r [crosscheck $kit [list $cell] [list $corner] {} [list $source] [list $models]]
+    set result [dict get $r $source $models $corner $cell]
+    puts [text $result]
+    judge $result
+    return 0
+}
+
+# The Idsat of each transistor of a kit cell's extracted netlist, alone with
+# |Vgs| = |Vds| = VDD (decks/idsat.sp), with the stress terms its layout
+# gives (cibra::layout::stress) and without them, at each of CORNERS with
+# each of MODELSETS: one ngspice session per corner and library, side by
+# side.  Returns a list of dicts {models corner name model type stress idsat}
+# (type n or p from the kit's device facts, stress "stress" or "nostress",
+# idsat in A), sorted as planned: library, corner, device, stress.
+proc cibra::kitcompare::drive {kit cell corners modelsets} {
+    set devices [cibra::layout::stress $kit $cell]
+    set facts [cibra::kit::get $kit devices]
+    set lines {}
+    set sources [dict create]
+    set rows {}
+    foreach d $devices {
+        set model [dict get $d model]
+        if {![dict exists $facts $model type]} {
+            cibra::report::error BADSPEC "kit $kit gives no type (n or p) for device $model"
+        }
+        set type [dict get $facts $model type]
+        foreach stress {stress nostress} {
+            set inst [dict get $d name]_$stress
+            set geom "w=[dict get $d w] l=[dict get $d l]"
+            if {$stress eq "stress"} { append geom " sa=[dict get $d sa] sb=[dict get $d sb]" }
+            switch -- $type {
+                n { lappend lines "VM_$inst vdd d_$inst 0" "X$inst d_$inst vdd 0 0 $model $geom" }
+                p { lappend lines "VM_$inst d_$inst 0 0" "X$inst d_$inst 0 vdd vdd $model $geom" }
+                default { cibra::report::error BADSPEC "kit $kit: device $model has type \"$type\", not n or p" }
+            }
+            set name [cibra::measure::name idsat $inst c0]
+            dict set sources vm_$inst $name
+            lappend rows [dict create name [dict get $d name] model $model type $type stress $stress measure $name]
+        }
+    }
+    set jobs {}
+    set plan {}
+    foreach models $modelsets {
+        foreach corner $corners {
+            set deck [cibra::kit::withmodels $kit $models {
+                cibra::deck::fill idsat [dict merge [cibra::deck::corner_map $kit $corner] \
+                    [dict create CELL $cell DEVICES [join $lines \n]]]
+            }]
+            lappend jobs [list idsat_$cell $deck [cibra::control::script [cibra::control::currents $sources]] \
+                [dict create cell $cell corner $corner kit $kit models $models purpose idsat]]
+            lappend plan $models $corner
+        }
+    }
+    set out {}
+    foreach {models corner} $plan r [cibra::runner::batch $jobs] {
+        lassign $r dir text
+        set v [cibra::measure::collect $dir $text [dict values $sources]]
+        foreach row $rows {
+            lappend out [dict merge [dict remove $row measure] \
+                [dict create models $models corner $corner idsat [dict get $v [dict get $row measure]]]]
+        }
+    }
+    return $out
+}
+
+# Figure rows of drive's result for a cell with one device of each type:
+# kit_drive.MODELS.nfet|pfet.CORNER.stress|nostress.idsat (reported, A).
+proc cibra::kitcompare::drivefigures {rows} {
+    set out {}
+    set seen [dict create]
+    foreach r $rows {
+        set f kit_drive.[dict get $r models].[dict get $r type]fet.[dict get $r corner].[dict get $r stress].idsat
+        if {[dict exists $seen $f]} {
+            cibra::report::error BADVALUE "kit_drive: more than one [dict get $r type] device gives $f"
+        }
+        dict set seen $f 1
+        lappend out [list $f [dict get $r idsat] A - report]
+    }
+    return $out
 }

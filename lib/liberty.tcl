@@ -288,6 +288,15 @@ proc cibra::liberty::attr {g name {default {}}} {
     return $default
 }
 
+# The cell group NAME of a parsed library LIB (read from FILE, for the
+# message); NOCELL where it has none.
+proc cibra::liberty::cellgroup {lib name file} {
+    foreach c [children $lib cell] {
+        if {[lindex [dict get $c args] 0] eq $name} { return $c }
+    }
+    cibra::report::error NOCELL "no cell $name in $file"
+}
+
 proc cibra::liberty::children {g type} {
     set out {}
     foreach c [dict get $g groups] {

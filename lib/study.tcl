@@ -18,6 +18,8 @@ namespace eval cibra::study {
     variable steps 6
     # The chain tables of reports/set.md, made by the SET step.
     variable chaintext {}
+    # The parts of reports/kit.md that are not figures, made by the kit step.
+    variable kittext {}
 }
 
 # The lines of a list file that are neither blank nor comments (#): a flat
@@ -92,9 +94,12 @@ proc cibra::study::plan {kit corner} {
     foreach c [cells] {
         lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $corner rc none]
     }
-    foreach cell [cibra::kit::get $kit stdcells crosscheck] {
-        lappend out [dict create cell $cell netlist kit source plain corner $corner rc none compare only]
-        lappend out [dict create cell $cell netlist layout source extracted corner $corner rc extracted]
+    set x [cibra::kit::get $kit stdcells crosscheck]
+    foreach c [dict get $x corners] {
+        foreach cell [dict get $x cells] {
+            lappend out [dict create cell $cell netlist kit source plain corner $c rc none compare only]
+            lappend out [dict create cell $cell netlist layout source extracted corner $c rc extracted]
+        }
     }
     return $out
 }
@@ -174,7 +179,7 @@ proc cibra::study::run {kit corner out} {
     }
 
     Signoff $lib [lindex $cells 0] $kit $corner $out files
-    Kit $kit $corner $out files
+    Kit $kit $out files
     Set [chains] [dict get [lindex $cells 0] netlist] [dict get [lindex $cells 0] cell] $kit $corner
 
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -277,20 +282,41 @@ proc cibra::study::Readcheck {lib} {
 }
 
 # The kit's own cells (kits/KIT.tcl stdcells crosscheck) from their plain
-# netlist and from their layout, against the kit's shipped tables.
-proc cibra::study::Kit {kit corner out filesVar} {
+# netlist and from their layout, at the cross-check's corners, with each of
+# the kit's model libraries, against the kit's shipped tables; the drive of
+# the drive cell's transistors with and without their stress terms; the
+# plot of the worst table (reports/kit_worst.png) and the tables of
+# reports/kit.md that are not figures.
+proc cibra::study::Kit {kit out filesVar} {
     upvar 1 $filesVar files
-    set cells [cibra::kit::get $kit stdcells crosscheck]
-    Step "kit cross-check: [join $cells {, }] plain and extracted against the shipped $corner tables"
-    set r [cibra::kitcompare::crosscheck $kit $cells $corner]
-    dict for {source res} $r {
-        dict for {cell c} $res {
-            foreach row [cibra::kitcompare::figures $c $source] {
-                cibra::figures::add {*}$row
+    variable kittext
+    set x [cibra::kit::get $kit stdcells crosscheck]
+    set cells [dict get $x cells]
+    set corners [dict get $x corners]
+    set modelsets [cibra::kit::modelsets $kit]
+    Step "kit cross-check: [llength $cells] cells x [join $corners {, }] x plain, extracted x [join $modelsets {, }] models against the shipped tables"
+    set r [cibra::kitcompare::crosscheck $kit $cells $corners {} {plain extracted} $modelsets]
+    dict for {source bymodels} $r {
+        dict for {models bycorner} $bymodels {
+            dict for {corner bycell} $bycorner {
+                dict for {cell c} $bycell {
+                    foreach row [cibra::kitcompare::figures $c] {
+                        cibra::figures::add {*}$row
+                    }
+                }
+                Readcheck [dict get $c lib]
             }
         }
-        Readcheck [dict get $c lib]
     }
+    set drive [cibra::kitcompare::drive $kit [dict get $x drive] $corners $modelsets]
+    foreach row [cibra::kitcompare::drivefigures $drive] {
+        cibra::figures::add {*}$row
+    }
+    set png [file join $out reports kit_worst.png]
+    file mkdir [file dirname $png]
+    set worst [cibra::kitreport::plot $r $png]
+    lappend files $png
+    set kittext [cibra::kitreport::markdown $r $worst [file tail $png] [dict get $x drive]]
 }
 
 # Figures the unmet list names (`figure` in its figures column): a FAIL
@@ -348,9 +374,11 @@ proc cibra::study::Reports {tsv dir} {
     lappend files [cibra::figures::markdown [file join $dir cells.md] "The drawn cells: drive" \
         "Each drawn cell's weakest pull-up and pull-down current per output (|Vgs| = |Vds| = VDD, from its DC session); the NAND2 and NOR2 are sized to match the x1 inverter (gate: spec drive_match). The weakest sets the cell's load index (spec load_rule)." \
         {drive.} $rows]
-    lappend files [cibra::figures::markdown [file join $dir kit.md] "Kit cross-check" \
-        "The kit's cells characterised by Cibra from the kit's plain netlist and from Magic's extraction of their layout, against the kit's shipped tables of the same corner at our index points: median of |relative error| per cell and table type (gates 25 % plain, 10 % extracted), the signed median (+ ours slower or larger), and the pin capacitance error." \
-        {kit_} $rows]
+    variable kittext
+    set fh [open [file join $dir kit.md] w]
+    puts -nonewline $fh [cibra::kitreport::tables $rows]$kittext
+    close $fh
+    lappend files [file join $dir kit.md]
     variable chaintext
     set setmd [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
         "Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them." \

@@ -116,8 +116,8 @@ sdc_load {value 0.01e-12 unit F
     reason "set_load on the timed path's output: a mid-grid load, not an index value"}
 sdc_derate {value none unit -
     reason "no set_timing_derate: the statement of work names no derate, so none is applied and none is written"}
-corner_rc {value {tt_025C_1v80 none tt_025C_1v80@layout extracted} unit -
-    reason "corner-RC pairs: the project's drawn cells have no layout, so no RC; the kit cell taken from its layout uses Magic's extracted RC"}
+corner_rc {value {tt_025C_1v80 none tt_025C_1v80@layout extracted ss_n40C_1v60@layout extracted ff_n40C_1v95@layout extracted} unit -
+    reason "corner-RC pairs: the project's drawn cells have no layout, so no RC; the kit cells taken from their layout use Magic's extracted RC at each corner of the kit cross-check (kits/sky130A.tcl stdcells crosscheck: typical, and the 1.8 V devices' slow and fast ends at -40 C, issue 7)"}
 chain_length {value 250 unit count says "250"
     sentence "The document's own model is 13% low at Inv250 of Chain1-L3."}
 # ---- SET study: project choices (lib/set.tcl, lib/model.tcl) ------------------------

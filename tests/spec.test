@@ -138,6 +138,6 @@ test corners-2 {every corner of the study parses and keeps within -40 to 125 C} 
         set t [dict get [cibra::kit::corner [lindex [split $c @] 0]] temp]
         expr {$t >= [cibra::spec::get temp_min] && $t <= [cibra::spec::get temp_max]}
     }
-} -result {1 1}
+} -result {1 1 1 1}
 
 cleanupTests

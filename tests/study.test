@@ -25,7 +25,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md}
+} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md}
 
 test study-3 {the committed Liberty sample is the study's, byte for byte} -body {
     study_run
@@ -109,10 +109,12 @@ test figures-1 {a figure just past its limit fails, just inside passes, each kin
     list [cibra::figures::add a.max1 0.1 ratio 0.1 max] [cibra::figures::add a.max2 0.1000001 ratio 0.1 max] \
         [cibra::figures::add a.min1 0.98 ratio 0.98 min] [cibra::figures::add a.min2 0.9799999 ratio 0.98 min] \
         [cibra::figures::add a.eq1 0 count 0 eq] [cibra::figures::add a.eq2 1 count 0 eq] \
+        [cibra::figures::add a.abs1 -0.1 ratio 0.1 abs] [cibra::figures::add a.abs2 -0.1000001 ratio 0.1 abs] \
+        [cibra::figures::add a.abs3 0.1 ratio 0.1 abs] [cibra::figures::add a.abs4 0.1000001 ratio 0.1 abs] \
         [cibra::figures::add a.rep 5 s - report]
 } -cleanup {
     cibra::figures::reset
-} -result {PASS FAIL PASS FAIL PASS FAIL REPORTED}
+} -result {PASS FAIL PASS FAIL PASS FAIL PASS FAIL PASS FAIL REPORTED}
 
 test figures-2 {a figure reported twice is an error} -setup {
     cibra::figures::reset

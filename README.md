@@ -19,8 +19,9 @@ the 1.2x inverter, NAND2, NOR2) and the default kit (sky130A, corner `tt_025C_1v
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
-unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; about 30 minutes
-on 8 cores),
+unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; the kit
+cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; about 30 minutes on 8
+cores),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
 tracked files in place (`--out DIR` writes them under DIR instead). It exits 0 when the only
 failing figures are the ones `UNMET.md` lists, and 1 when any other gated figure is out of
@@ -44,6 +45,7 @@ of figures and features of the statement of work not yet met.
 | `cibra verify FILE.lib -netlist DIR\|FILE` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (capacitance and leakage 5 %) |
 | `cibra chain NETLIST --cell C --kind load1\|load3\|unbalanced [--odd-cell C2] --length N --input 0\|1 --tb S [--i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with k fitted and scored on disjoint strikes; with `--i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL |
 | `cibra qcrit NETLIST --cell C [chain flags]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 |
+| `cibra kitcheck CELL [--corner C] [--netlist plain\|extracted] [--models combined\|percorner] [--kit K]` | a kit cell (e.g. `sky130_fd_sc_hd__inv_1`) characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) |
 | `cibra study [--chains FILE] [--out DIR]` | the main job above (`--chains` another chain list; CI runs `tests/cases/chains_ci.txt`) |
 | `tclsh scripts/bench_chain.tcl` | benchmark: a chain study's cost at 32, 64 and 250 stages and one full 250-stage transient, on one core in one run; writes the `bench.chain.*` rows and `reports/bench_chain.md` |
 | `tclsh scripts/bench_liberty.tcl` | benchmark: the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores; writes the `bench.liberty.*` rows of `reports/figures.tsv` and `reports/bench.md` |
@@ -54,12 +56,46 @@ Both `-flag` and `--flag` are accepted.
 
 ## Kits
 
-A kit is a data file, `kits/NAME.tcl`: its model library and sections, supply and bias pin
+A kit is a data file, `kits/NAME.tcl`: its model libraries and their sections (`combined`, the
+client's and every command's default, and `percorner`, the kit's older per-corner library,
+used beside it in the kit cross-check), supply and bias pin
 names and roles, output pin names, corner grammar and bounds (temperature -40 to 125 C, supply
 0.3 to 1.95 V for sky130A's 1.8 V devices), the shipped Liberty read for the header and the
 cross-check, the standard-cell netlist and layouts, and the device minima (a netlist with an
 nfet/pfet_01v8 narrower than 0.42 um is refused before any simulation). The engine under
 `lib/` names no kit. A kit without a file is unknown: `nokit: NAME`, exit 2.
+
+## Kit cross-check
+
+The study characterises five of the kit's own cells (`sky130_fd_sc_hd__inv_1`, `inv_2`,
+`inv_4`, `nand2_1`, `nor2_1`) at `tt_025C_1v80`, `ss_n40C_1v60` and `ff_n40C_1v95` (supply,
+temperature and process from the corner's name; the Liberty header from that corner's own
+shipped file), from the kit's plain netlist and from Magic's extraction of their layout, with
+the client's model library (`combined`, gated) and the kit's per-corner one (`percorner`,
+reported beside it), and compares each with the kit's shipped Liberty of that corner
+(`reports/kit.md`; `cibra kitcheck` runs one). Figures:
+`kit_median.<plain|extracted>.<models>.<cell>.<corner>.<table>` (the signed median of the
+relative error, + ours slower), `kit_median_abs...` (the median of its magnitude; both are
+gated at 10 % extracted, 25 % plain), `kit_pin_error...`, and
+`kit_drive.<models>.<nfet|pfet>.<corner>.<stress|nostress>.idsat` (uA, |Vgs| = |Vds| = VDD)
+for the two transistors of the extracted inv_1.
+
+- **Extraction with stress.** The sky130 models apply their layout-stress (LOD) terms only
+  where a device card carries `sa` and `sb`; Magic writes neither. For every transistor finger
+  Cibra measures them from the `.mag` (`lib/layout.tcl`): the gate found at the point Magic's
+  `.ext` gives, the diffusion (the kit's diffusion, contact and gate layers, `kits/sky130A.tcl`
+  `magic od`) followed along the channel to its ends, across the other gates of a stack or a
+  multi-finger device, with BSIM4's rule for diffusion whose ends vary across the width. Cards
+  are matched to fingers by model, gate net, W, L and each source/drain net with its area and
+  perimeter (stacked NAND2/NOR2 devices so by position); cards alike in all of these are
+  interchangeable. `sa`/`sb` are written in um, as ngspice applies the library's
+  `.option scale` to them (measured: written in metres the inv_1 pfet gives 256 uA, in um
+  155 uA).
+- **Comparison points.** The shipped table's own index points that lie inside our grid (our
+  table interpolated there, bilinear as OpenSTA; `reports/kit.md` lists them per comparison).
+  A point where the shipped value is not positive (a delay that a slow input and a light load
+  make negative) has no relative error and is left out, listed in the report. Nothing is
+  fitted to the shipped tables.
 
 ## Strike and its sign convention
 
@@ -116,14 +152,15 @@ the windows equal to the full-chain transient within 0.1 ps per node on 64 stage
 - Yosys's ABC maps with its classic mapper (`map`) where the library has no buffer: its default
   `&nf` crashes on such a library (Yosys 0.69, "ABC failed with status B").
 - All packages named by the statement are served here: Tcl 8.6 and tcllib from Debian,
-  ngspice 45, OpenSTA, Yosys and Magic from the machine image.
+  ngspice 45, OpenSTA, Yosys and Magic from the machine image; gnuplot (Debian `gnuplot-nox`)
+  draws the kit report's plot.
 
 ## Layout of the tree
 
 - `cibra` the command; `lib/` one namespace per concern (reporter, flags, spec, kit, deck
   templates, control-script generator, runner, measurement parser, Liberty writer and reader,
   characterisation, verify, chains, windows, SET, model and chain fit, seegen, OpenSTA/Yosys,
-  layout, figures, study).
+  layout with its stress terms, kit cross-check and its report, figures, study).
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
   code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
