@@ -414,13 +414,13 @@ proc cibra::kitcompare::cmd {argv} {
 
 # The Idsat of each transistor of a kit cell's extracted netlist, alone with
 # |Vgs| = |Vds| = VDD (decks/idsat.sp), with the stress terms its layout
-# gives (cibra::layout::stress) and without them, at each of CORNERS with
+# gives (cibra::stress::cell) and without them, at each of CORNERS with
 # each of MODELSETS: one ngspice session per corner and library, side by
 # side.  Returns a list of dicts {models corner name model type stress idsat}
 # (type n or p from the kit's device facts, stress "stress" or "nostress",
 # idsat in A), sorted as planned: library, corner, device, stress.
 proc cibra::kitcompare::drive {kit cell corners modelsets} {
-    set devices [cibra::layout::stress $kit $cell]
+    set devices [cibra::stress::cell $kit $cell]
     set facts [cibra::kit::get $kit devices]
     set lines {}
     set sources [dict create]

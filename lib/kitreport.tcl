@@ -198,9 +198,11 @@ proc cibra::kitreport::plot {r png} {
 proc cibra::kitreport::markdown {r worst png drivecell} {
     lassign $worst source models corner cell table signed
     set h [cibra::kit::header [dict get $r $source $models $corner $cell kit] $corner]
-    set tu [dict get $h time_unit]
-    set cu [join [dict get $h capacitive_load_unit]]
-    set L [list "## The worst table" "" \
+    # Units as the field writes them: 1ns -> ns, (1, pf) -> pF.
+    set tu [regsub {^1\s*} [dict get $h time_unit] {}]
+    lassign [dict get $h capacitive_load_unit] cn cu
+    set cu [expr {$cn == 1 ? "" : "[cibra::figures::Fmt $cn] "}][string map {pf pF ff fF} [string tolower $cu]]
+    set L [list "" "## The worst table" "" \
         [format "Of the gated extracted comparisons, %s of %s at %s (%s models) has the largest signed median, %+.1f %%: ours against the shipped table along total_output_net_capacitance at one input_net_transition of the shipped index inside our grid (first arc)." \
             $table $cell $corner $models [expr {100 * $signed}]] \
         "" "!\[$cell $table at $corner\]($png)" "" \

@@ -311,18 +311,18 @@ proc ::kt_copy {file name map} {
 # The per-finger values of a cell, sorted by y then x, flat:
 # {y x sa sb ...} in um (x y: the gate's lower left corner).
 proc ::kt_fingers {cell} {
-    set rows [lmap d [cibra::layout::stress $::kt_kit $cell] {
+    set rows [lmap d [cibra::stress::cell $::kt_kit $cell] {
         list [dict get $d y] [dict get $d x] [dict get $d sa] [dict get $d sb]
     }]
     concat {*}[lsort -real -index 0 [lsort -real -index 1 $rows]]
 }
 
-# Measure on the files of CELL's extraction folder, or doctored copies.
+# measure on the files of CELL's extraction folder, or doctored copies.
 proc ::kt_measure {cell {netlist {}} {mag {}} {ext {}}} {
     foreach {v e} {netlist pex.spice mag mag ext ext} {
         if {[set $v] eq ""} { set $v [kt_in $cell $e] }
     }
-    cibra::layout::Measure $netlist $cell $mag $ext [cibra::layout::Lambda $::kt_kit] [cibra::kit::get $::kt_kit magic od]
+    cibra::stress::measure $netlist $cell $mag $ext [cibra::layout::lambda $::kt_kit] [cibra::kit::get $::kt_kit magic od]
 }
 
 test kit-extract-sa-1 {inv_1: each card carries sa=0.26 sb=0.26 (um)} -body {
@@ -378,7 +378,7 @@ test kit-extract-sa-6 {nand2_1: the stacked A and B fingers each get their own v
     # 0.26 um, SB = 249 - 113 = 136 = 0.68 um; A: SA = 167 - 31 = 136 =
     # 0.68 um, SB = 249 - 197 = 52 = 0.26 um.  Sorted by model, then gate:
     # nfet A, nfet B, pfet A, pfet B; {sa sb} each.
-    set rows [lmap d [cibra::layout::stress $::kt_kit sky130_fd_sc_hd__nand2_1] {
+    set rows [lmap d [cibra::stress::cell $::kt_kit sky130_fd_sc_hd__nand2_1] {
         list [dict get $d model] [dict get $d gate] [dict get $d sa] [dict get $d sb]
     }]
     concat {*}[lmap r [lsort -index 0 [lsort -index 1 $rows]] {lrange $r 2 3}]
@@ -398,7 +398,7 @@ test kit-extract-sa-8 {irregular OD: BSIM4's rule over slices of the width} -bod
     # 180: slices sa = 50 and 70, sb = 50.  1/(SA + 15) = 0.5/65 + 0.5/85:
     # SA = 2 * 65 * 85 / 150 - 15 = 58.6667 units; SB = 50.
     set rects [dict create g {{100 0 130 100}} d {{50 0 100 50} {30 50 100 100} {130 0 180 100}}]
-    set f [cibra::layout::Finger $rects {n {gates g diffusion d}} 100 0 30 test]
+    set f [cibra::stress::Finger $rects {n {gates g diffusion d}} 100 0 30 test]
     lmap k {sa sb x y} {dict get $f $k}
 } -match tolerance -result {{58.666666667 50 100 0} 1e-9}
 

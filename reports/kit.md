@@ -157,6 +157,7 @@ Idsat (|Vgs| = |Vds| = VDD) of the extracted cell's two transistors, each alone,
 | kit_drive.percorner.pfet.tt_025C_1v80.stress.idsat | 171.458 | uA |
 
 Pin capacitance errors are in reports/figures.tsv (kit_pin_error.*), reported.
+
 ## The worst table
 
 Of the gated extracted comparisons, rise_transition of sky130_fd_sc_hd__inv_1 at ff_n40C_1v95 (combined models) has the largest signed median, +35.7 %: ours against the shipped table along total_output_net_capacitance at one input_net_transition of the shipped index inside our grid (first arc).
@@ -165,9 +166,9 @@ Of the gated extracted comparisons, rise_transition of sky130_fd_sc_hd__inv_1 at
 
 ## Comparison points
 
-The shipped table's own index values inside our grid (ours spans input_net_transition 0.01 to 0.5 ns and a load range set by the cell's own drive), the same for the four table types; in the shipped Liberty's units (1ns, 1.0 pf).
+The shipped table's own index values inside our grid (ours spans input_net_transition 0.01 to 0.5 ns and a load range set by the cell's own drive), the same for the four table types; in the shipped Liberty's units (ns, pF).
 
-| cell | corner | netlist | models | input_net_transition (1ns) | total_output_net_capacitance (1.0 pf) | points per arc |
+| cell | corner | netlist | models | input_net_transition (ns) | total_output_net_capacitance (pF) | points per arc |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | ff_n40C_1v95 | extracted | combined | 0.01, 0.02305, 0.05313, 0.1225, 0.2823 | 0.0005, 0.001396, 0.003899, 0.01089, 0.03041 | 25 |
 | sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | extracted | combined | 0.01, 0.02305, 0.05313, 0.1225, 0.2823 | 0.001544, 0.004769, 0.01473, 0.04549 | 20 |
@@ -232,15 +233,15 @@ The shipped table's own index values inside our grid (ours spans input_net_trans
 
 Left out (the shipped value is not positive, so no relative error; in the shipped units):
 
-- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 extracted combined cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (1ns)
-- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 extracted combined cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (1ns)
-- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 extracted percorner cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (1ns)
-- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 extracted percorner cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (1ns)
-- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 plain combined cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (1ns)
-- sky130_fd_sc_hd__inv_4 ff_n40C_1v95 plain combined cell_fall, arc from A: (0.282311, 0.00168571) shipped -0.0118296 (1ns)
-- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 plain combined cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (1ns)
-- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 plain percorner cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (1ns)
-- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 plain percorner cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (1ns)
+- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 extracted combined cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (ns)
+- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 extracted combined cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (ns)
+- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 extracted percorner cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (ns)
+- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 extracted percorner cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (ns)
+- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 plain combined cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (ns)
+- sky130_fd_sc_hd__inv_4 ff_n40C_1v95 plain combined cell_fall, arc from A: (0.282311, 0.00168571) shipped -0.0118296 (ns)
+- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 plain combined cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (ns)
+- sky130_fd_sc_hd__inv_2 ff_n40C_1v95 plain percorner cell_fall, arc from A: (0.282311, 0.00154425) shipped -0.0056407 (ns)
+- sky130_fd_sc_hd__nor2_1 ff_n40C_1v95 plain percorner cell_fall, arc from B: (0.282311, 0.0005) shipped -0.0022016 (ns)
 
 The drive figures are of sky130_fd_sc_hd__inv_1's extracted netlist.
 
