@@ -308,8 +308,8 @@ proc cibra::study::Kit {kit out filesVar} {
             }
         }
     }
-    set drive [cibra::kitcompare::drive $kit [dict get $x drive] $corners $modelsets]
-    foreach row [cibra::kitcompare::drivefigures $drive] {
+    set drive [cibra::kitdrive::idsat $kit [dict get $x drive] $corners $modelsets]
+    foreach row [cibra::kitdrive::figures $drive] {
         cibra::figures::add {*}$row
     }
     set png [file join $out reports kit_worst.png]

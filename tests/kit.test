@@ -577,9 +577,9 @@ test kit-cross-verify-2 {independent simulation: the extracted Liberty at tt_025
 } -result {1 {}}
 
 test kit-drive-1 {Idsat of the extracted inv_1's transistors with and without their stress terms: the nfet weaker and the pfet stronger with them, by the issue's measured amounts (-6 %, +16 % at tt, combined)} -body {
-    set rows [cibra::kitcompare::drive $::kt_kit [dict get $::kt_x drive] $::kt_corners $::kt_models]
+    set rows [cibra::kitdrive::idsat $::kt_kit [dict get $::kt_x drive] $::kt_corners $::kt_models]
     set f [dict create]
-    foreach row [cibra::kitcompare::drivefigures $rows] { dict set f [lindex $row 0] [lindex $row 1] }
+    foreach row [cibra::kitdrive::figures $rows] { dict set f [lindex $row 0] [lindex $row 1] }
     set n [expr {[dict get $f kit_drive.combined.nfet.tt_025C_1v80.stress.idsat] / [dict get $f kit_drive.combined.nfet.tt_025C_1v80.nostress.idsat]}]
     set p [expr {[dict get $f kit_drive.combined.pfet.tt_025C_1v80.stress.idsat] / [dict get $f kit_drive.combined.pfet.tt_025C_1v80.nostress.idsat]}]
     list [dict size $f] [expr {abs($n - 278.5 / 296.2) < 0.01}] [expr {abs($p - 155.2 / 133.7) < 0.01}] \
