@@ -128,14 +128,21 @@ proc cibra::kit::modelset {kit} {
 # a run's cache key tells the libraries apart.
 proc cibra::kit::withmodels {kit name body} {
     variable modelset
-    if {$name ne "" && $name ni [modelsets $kit]} {
-        cibra::report::error BADVALUE "kit $kit has no model library \"$name\" (it has [join [modelsets $kit] {, }])"
-    }
+    if {$name ne ""} { modelcheck $kit $name }
     set saved $modelset
     set modelset $name
     set code [catch {uplevel 1 $body} result opts]
     set modelset $saved
     return -options $opts $result
+}
+
+# A model library name of the kit, checked: BADVALUE naming the kit's
+# libraries for any other.
+proc cibra::kit::modelcheck {kit name} {
+    if {$name ni [modelsets $kit]} {
+        cibra::report::error BADVALUE "kit $kit has no model library \"$name\" (it has [join [modelsets $kit] {, }])"
+    }
+    return $name
 }
 
 # The model library file decks load now (modelset).

@@ -265,9 +265,7 @@ proc cibra::kitcompare::crosscheck {kit cells corners {outdir {}} {sources {plai
     cibra::kit::check $kit
     foreach corner $corners { cibra::kit::corner $corner $kit }
     if {![llength $modelsets]} { set modelsets [list [cibra::kit::modelset $kit]] }
-    foreach models $modelsets {
-        cibra::kit::withmodels $kit $models {}
-    }
+    foreach models $modelsets { cibra::kit::modelcheck $kit $models }
     if {$outdir eq ""} {
         set outdir [file join [cibra::runner::root] kitcheck]
     }
@@ -403,7 +401,7 @@ proc cibra::kitcompare::cmd {argv} {
     }
     set models [dict get $o models]
     if {$models eq ""} { set models [cibra::kit::get $kit models default] }
-    cibra::kit::withmodels $kit $models {}
+    cibra::kit::modelcheck $kit $models
     set cell [lindex [dict get $o args] 0]
     set r [crosscheck $kit [list $cell] [list $corner] {} [list $source] [list $models]]
     set result [dict get $r $source $models $corner $cell]

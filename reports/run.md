@@ -8,6 +8,6 @@ Wall time of the study and the ngspice analysis time inside it; their ratio is t
 | study.ngspice_runs | 0 | count | - | REPORTED |
 | study.ngspice_runs_cached | 376 | count | - | REPORTED |
 | study.overhead_ratio | 0 | ratio | - | REPORTED |
-| study.wall_time | 38.026 | sec | - | REPORTED |
+| study.wall_time | 34.027 | sec | - | REPORTED |
 
 Made from reports/figures.tsv by `./cibra study`.
