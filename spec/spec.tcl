@@ -170,6 +170,18 @@ k_grid {value {0.1 4.0 391} unit {lo hi count}
 region2_first_stage {value 2 unit stages
     reason "the region-2 gate is reported as two figures, each gated at 5% or 2 ps: the stages from the second after the struck node on (chain.*.region2.*) and the two stages nearest the strike (chain.*.region2_near_strike.*). Measured on the Load1 chain of cibra_inv_1 (tt_025C_1v80, tb 360 ps): the struck node's trailing edge is the strike current's tau_beta tail, not a gate's edge, giving 8 to 58 ps of extra broadening on the next stage while |dtp| < 0.75 ps; the stage after it still carries that slow edge; from there on every region-2 error is under 2 ps. The near-strike figure is unmet and stands in UNMET.md"}
 
+# ---- the adder's SET study (lib/set/adderset.tcl) ---------------------------------
+adder_vector_flips {value 2 unit count
+    reason "besides the first document's inputs (010 100 1), the adder study strikes every vector within 2 input flips of them that sensitises Table 7's path: 4 of the 28, each changing one thing: inv1's rest level (010 000 1: a 0->1->0 SET), which bit-0 input carries the path (110 000 1), the bit-1 pair (000 110 1) and bit 2's generate (011 101 1: cout 1)"}
+adder_nodes_per_session {value 5 unit count
+    reason "the critical charges of the adder's nodes are found 5 nodes a session: 8 sessions side by side for its 40 nets, each loading the models once for about 80 bisection runs"}
+adder_run_tb {value 8 unit count
+    reason "a strike run of the adder that follows the pulse to the outputs lasts strike_delay + 8 tau_beta (3.08 ns at 360 ps): the strike current is below 0.04% of I0 by then, and Table 7's path delay is about 1.3 ns"}
+adder_tp_hold {value 3e-9 unit s
+    reason "the tp run of the adder holds its toggle input 3 ns at each level: Table 7's path delay is about 1.3 ns (the sum of its gates' tpLH and tpHL halves), so every node settles before the next edge"}
+adder_quiet_max {value 40 unit count
+    reason "the adder study's cost: at most its strikes plus 40 transients without a strike (its tp runs; nothing run twice)"}
+
 # ---- benchmarks (scripts/bench_*.tcl) -----------------------------------------------
 bench_liberty_ratio {value 20 unit ratio
     reason "the goal for the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores (13x measured on the inverter alone)"}

@@ -127,4 +127,104 @@ test adder-6 {a netlist lacking a port, or naming a cell its folder lacks, is re
     [list NOCELL "NOCELL: no netlist for cell nocell_1 in [file join [temporaryDirectory] adder-bad]"] \
     [list BADVALUE "BADVALUE: an adder vector gives every input 0 or 1: \"a0 0 a1 1 a2 0 b0 1 b1 0 b2 0\" lacks cin or holds another value"]]
 
+test adder-7 {Table 7's path found in the netlist: one cell a step, two for the sum's XOR, and the side inputs each gate holds} -body {
+    lmap st [cibra::adder::stages [::adder_net]] {
+        list [dict get $st from] [dict get $st to] [dict get $st cells] [dict get $st sides]
+    }
+} -result {{inv1 nand1 Xnand1 cin} {nand1 inv2 Xinv2 {}} {inv2 nor1 Xnor1 g0} {nor1 inv3 Xinv3 {}} {inv3 nand2 Xnand2 gn1} {nand2 nor2 Xnor2 tn1} {nor2 inv4 Xinv4 {}} {inv4 nand3 Xnand3 gn1} {nand3 s2 {Xsc2 Xs2} {sa2 sb2}}}
+
+test adder-8 {a path that no one or two cells make is refused, naming its step} -body {
+    cibra_error {cibra::adder::stages [::adder_net] {inv1 nand1 s2}}
+} -result {BADNETLIST {BADNETLIST: cibra_adder3: no one or two cells lead from nand1 to s2}}
+
+test adder-9 {the vectors within two input flips of the document's: 1 + 7 + 21, the document's first, labelled as the document writes them} -body {
+    set vs [cibra::adder::near $cibra::adder::struck 2]
+    list [llength $vs] [llength [lsort -unique $vs]] [lmap v [lrange $vs 0 2] {cibra::adder::label $v}] [cibra::adder::label [lindex $vs end]]
+} -result {29 29 {010_100_1 110_100_1 000_100_1} 010_101_0}
+
+test adder-10 {which vectors sensitise the path, from one DC session: the document's through b0, 010 000 1 through a0 (inv1 rests at 0), none with a1 flipped (gn1 and tn1 move)} -body {
+    set doc $cibra::adder::struck
+    set r [cibra::adder::sensitise $::adder_kit $::adder_corner [::adder_net] \
+        [list $doc [cibra::adder::flip $doc b0] [cibra::adder::flip $doc a1]]]
+    lmap x $r {list [cibra::adder::label [dict get $x vector]] [dict get $x toggle] [dict get $x rest inv1]}
+} -result {{010_100_1 b0 1} {010_000_1 a0 0} {000_100_1 {} 1}}
+
+# The adder study under the document's inputs (the scope CI runs in the
+# study too, on the same runs).
+proc ::adder_study {} {
+    if {![info exists ::adder_result]} {
+        set s [cibra::adderset::setup $::adder_kit $::adder_corner [::adder_net] [cibra::spec::get tau_beta_1] doc]
+        set ::adder_result [cibra::adderset::study $s]
+    }
+    return $::adder_result
+}
+
+test adder-11 {the study: every node of the path has a critical charge that fresh decks confirm at Q x 1.02 and deny at Q x 0.98; s0, s1, s2 have a propagated one, cout none (tn2 = 1 holds it)} -body {
+    set r [::adder_study]
+    set bad {}
+    foreach {d kind} [list [dict get $r qcrit] struck [dict get $r qout] propagated] {
+        dict for {n q} $d {
+            if {![dict get $q found]} continue
+            if {[dict get $q agree verdict] ne "PASS" || [dict get $q kind] ne $kind} { lappend bad $n }
+            if {([dict get $q hi] - [dict get $q lo]) / [dict get $q hi] >= [cibra::spec::get bisect_bound]} { lappend bad "$n bracket" }
+        }
+    }
+    list [dict keys [dict get $r qcrit]] [lmap o {s0 s1 s2 cout} {dict get $r qout $o found}] $bad
+} -result [list $cibra::adder::path {1 1 1 0} {}]
+
+test adder-12 {the study: our Table 7 has a tpLH and tpHL for every gate and a width at every node; one transient without a strike (the tp run), within the spec's count; the region-2 gate holds from nor1 on, the two gates nearest the strike miss it (UNMET row 0b)} -body {
+    set r [::adder_study]
+    set t [dict get [lindex [dict get $r vectors] 0] table]
+    set bad {}
+    foreach row [lrange $t 1 end] {
+        foreach q {tplh tphl} {
+            if {!([dict get $row $q] > 10e-12 && [dict get $row $q] < 200e-12)} { lappend bad "[dict get $row node] $q" }
+        }
+    }
+    foreach row $t { if {!([dict get $row sim] > 0)} { lappend bad "[dict get $row node] width" } }
+    list [lmap row $t {dict get $row node}] $bad [dict get $r cost quiet] \
+        [expr {[dict get $r cost quiet] <= [cibra::spec::get adder_quiet_max]}] [dict get $r verdict] \
+        [expr {[dict get $r strikesummary 2 four worst] > 1}]
+} -result [list $cibra::adder::path {} 1 1 PASS 1]
+
+# Result r with vector 0's Table 7 replaced by t.
+proc ::with_table {r t} {
+    set vs [dict get $r vectors]
+    lset vs 0 [dict replace [lindex $vs 0] table $t]
+    return [dict replace $r vectors $vs]
+}
+
+test adder-13 {our Table 7 against an independent fresh deck (crossings by time, edges by the node's own level): every tpLH, tpHL and width within 5 % or 2 ps; tpLH and tpHL swapped caught exactly where they differ past the limit, a width doubled caught at its node alone} -body {
+    set r [::adder_study]
+    set p [cibra::addercheck::plan $r]
+    set c [cibra::addercheck::collect $r $p {*}[cibra::runner::run {*}[dict get $p job]]]
+    set j [cibra::addercheck::judge $r $c]
+    set t [dict get [lindex [dict get $r vectors] 0] table]
+    set want {}
+    set swapped [lmap row $t {
+        if {[dict get $row tplh] eq ""} { set row } else {
+            if {[dict get [cibra::gate::within [dict get $row tplh] [dict get $row tphl] tol] verdict] ne "PASS"} {
+                lappend want "tplh [dict get $row node]" "tphl [dict get $row node]"
+            }
+            dict replace $row tplh [dict get $row tphl] tphl [dict get $row tplh]
+        }
+    }]
+    set js [cibra::addercheck::judge [::with_table $r $swapped] $c]
+    set doubled [lmap row $t {expr {[dict get $row node] eq "nor1" ? [dict replace $row sim [expr {2 * [dict get $row sim]}]] : $row}}]
+    set jd [cibra::addercheck::judge [::with_table $r $doubled] $c]
+    list [dict get $j verdict] [dict get $j checked] [dict get $js verdict] \
+        [expr {[lmap m [dict get $js misses] {string trimright [join [lrange $m 0 1]] :}] eq $want ? "as expected" : "[dict get $js misses] vs $want"}] \
+        [expr {[llength $want] > 0}] [dict get $jd verdict] [lmap m [dict get $jd misses] {string trimright [join [lrange $m 0 1]] :}]
+} -result {PASS 28 FAIL {as expected} 1 FAIL {{width nor1}}}
+
+test adder-14 {the cost's gate: the spec's count of transients without a strike passes, one more fails; a scope neither doc nor all is bad input} -setup {
+    cibra::figures::reset
+} -body {
+    set n [cibra::spec::get adder_quiet_max]
+    list [cibra::figures::add a.at $n count $n max] [cibra::figures::add a.past [expr {$n + 1}] count $n max] \
+        [cibra_error {cibra::adderset::setup $::adder_kit $::adder_corner [::adder_net] 360e-12 some}]
+} -cleanup {
+    cibra::figures::reset
+} -result {PASS FAIL {BADVALUE {BADVALUE: adder scope must be doc or all, got "some"}}}
+
 cleanupTests

@@ -33,11 +33,33 @@ test study-3 {the committed Liberty sample is the study's, byte for byte} -body 
         [slurp [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
 } -result 1
 
-# The chains of a list as figure prefixes: chain.KIND.SIZE.in
+# The chains of a list as figure prefixes: chain.KIND.SIZE.in (the adder's
+# line aside).
 proc ::chainprefixes {file} {
     lmap c [cibra::study::chains $file] {
+        if {[dict get $c kind] eq "adder"} continue
         string cat chain. [cibra::chainreport::kindlabel [dict get $c kind]] . [dict get $c size] .in
     }
+}
+
+# The adder's scope in a chain list.
+proc ::adderscope {file} {
+    foreach c [cibra::study::chains $file] {
+        if {[dict get $c kind] eq "adder"} { return [dict get $c scope] }
+    }
+    return {}
+}
+
+# The prefixes of the adder's figures that scope all writes and doc does
+# not: the other vectors' (adder.vLABEL.) and the critical charges of the
+# nets off Table 7's path.
+proc ::adderonly {} {
+    set net [cibra::adder::netlist [cibra::kit::default] [file join $::cases cibra_adder3.sp] cibra_adder3]
+    set out [list adder.v]
+    foreach n [cibra::adder::nets $net] {
+        if {$n ni $cibra::adder::path} { lappend out adder.qcrit.$n. }
+    }
+    return $out
 }
 
 test study-4 {failed figures are exactly the ones of the unmet list that the run writes; every listed figure is the full study's} -body {
@@ -59,6 +81,9 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     set fresh [cibra::figures::fromfile $::study_out/reports/figures.tsv]
     set sample [chainprefixes [file join $::cases chains_ci.txt]]
     set others [lmap p [chainprefixes [file join $::cases chains.txt]] {expr {$p in $sample ? [continue] : $p}}]
+    if {[adderscope [file join $::cases chains_ci.txt]] eq "doc" && [adderscope [file join $::cases chains.txt]] eq "all"} {
+        lappend others {*}[adderonly]
+    }
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
     # the study; the other chains' rows by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
@@ -72,12 +97,15 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     expr {[lmap r $fresh {apply $key $r}] eq [lmap r $committed {apply $key $r}]}
 } -result 1
 
-test study-9 {the chain lists: the full study's 9 chains and the CI sample within them; a bad line is bad input} -body {
+test study-9 {the chain lists: the full study's 9 chains and the adder's scope all, the CI sample within them and the adder's scope doc; a bad line is bad input} -body {
     set full [chainprefixes [file join $::cases chains.txt]]
     set ci [chainprefixes [file join $::cases chains_ci.txt]]
     list [llength $full] [llength [lmap p $ci {expr {$p in $full ? $p : [continue]}}]] [llength $ci] \
-        [cibra_error {cibra::study::chains [makeFile "load2 x1 cibra_inv_1 - tau_beta_1\n" c1.txt]}]
-} -result [list 9 1 1 [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c1.txt] line 1: chain kind \"load2\" is not one of load1, load3, unbalanced"]]
+        [adderscope [file join $::cases chains.txt]] [adderscope [file join $::cases chains_ci.txt]] \
+        [cibra_error {cibra::study::chains [makeFile "load2 x1 cibra_inv_1 - tau_beta_1\n" c1.txt]}] \
+        [cibra_error {cibra::study::chains [makeFile "adder x1 cibra_adder3 some tau_beta_1\n" c2.txt]}]
+} -result [list 9 1 1 all doc [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c1.txt] line 1: chain kind \"load2\" is not one of load1, load3, unbalanced, adder"] \
+    [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c2.txt] line 1: the adder's scope \"some\" is neither doc nor all"]]
 
 test study-6 {every gated figure is PASS or FAIL with a numeric limit; reported ones carry none} -body {
     study_run

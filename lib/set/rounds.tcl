@@ -146,29 +146,59 @@ proc cibra::rounds::iterations {lo hi} {
 # geometric halvings.  The run lasts strike_delay + qcrit_tstop_tb tb.
 proc cibra::rounds::Bisectlines {s lo hi} {
     set chain [dict get $s chain]
-    set th [cibra::strike::num [dict get $s th]]
-    set tran "tran 1p [cibra::strike::num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [cibra::strike::num [dict get $s tmax]]"
-    set n [iterations $lo $hi]
+    set tran [list "tran 1p [cibra::strike::num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [cibra::strike::num [dict get $s tmax]]"]
     set lines {}
     set names {}
     dict for {node local} [Struck $s] {
-        lassign [cibra::strike::sense [cibra::chain::rest $chain $local]] f cmp
-        set v v([string tolower $local])
-        set vi0 [string tolower vi0_$local]
-        foreach {k value} [list k0 $lo k1 $hi] {
-            set name [cibra::measure::name vext $node $k]
-            lappend names $name
-            lappend lines "alter $vi0 dc = [cibra::strike::num $value]" $tran "let $name = ${f}($v)" "print $name" "destroy all"
+        lassign [bisect $node s0 [string tolower vi0_$local] v([string tolower $local]) \
+            [cibra::chain::rest $chain $local] [dict get $s th] $lo $hi $tran] l n
+        lappend lines {*}$l
+        lappend names {*}$n
+    }
+    return [list $lines $names]
+}
+
+# Lines of one in-session bisection on I0 (the dc source vi0 of a strike)
+# judged by the extreme of probe (a vector expression, v(NODE)) against th,
+# the probe resting at level rest: the two ends run first (k0 must not
+# upset, k1 must; vext__NODE__k0, vext__NODE__k1), then a fixed count of
+# geometric halvings (iterations), which with guard 1 run only when k1
+# upsets.  tran: the lines of one run.  The bracket is left in
+# bisect_lo__NODE__PT and bisect_hi__NODE__PT.  Returns {lines names}.
+proc cibra::rounds::bisect {node pt vi0 probe rest th lo hi tran {guard 0}} {
+    lassign [cibra::strike::sense $rest] f cmp
+    set th [cibra::strike::num $th]
+    set n [iterations $lo $hi]
+    set lines {}
+    set names {}
+    if {$guard} {
+        # b_up, in the const plot, outlives the run that sets it.
+        lappend lines "setplot const" "let b_up = 0"
+    }
+    foreach {k value} [list k0 $lo k1 $hi] {
+        set name [cibra::measure::name vext $node $k]
+        lappend names $name
+        lappend lines "alter $vi0 dc = [cibra::strike::num $value]" {*}$tran "let $name = ${f}($probe)" "print $name"
+        if {$guard && $k eq "k1"} {
+            lappend lines "if $name $cmp $th" "  let b_up = 1" "end"
         }
-        lappend lines "let b_lo = [cibra::strike::num $lo]" "let b_hi = [cibra::strike::num $hi]" "let b_n = 0" "while b_n lt $n" \
-            "  let b_mid = sqrt(b_lo * b_hi)" "  alter $vi0 dc = b_mid" "  $tran" \
-            "  let b_x = ${f}($v)" "  if b_x $cmp $th" "    let b_hi = b_mid" "  else" "    let b_lo = b_mid" "  end" \
-            "  destroy all" "  let b_n = b_n + 1" "end" "alter $vi0 dc = 0"
-        foreach e {lo hi} {
-            set name [cibra::measure::name bisect_$e $node s0]
-            lappend names $name
-            lappend lines "let $name = b_$e" "print $name"
-        }
+        lappend lines "destroy all"
+    }
+    set loop [list "let b_n = 0" "while b_n lt $n" \
+        "  let b_mid = sqrt(b_lo * b_hi)" "  alter $vi0 dc = b_mid" {*}[lmap l $tran {string cat "  " $l}] \
+        "  let b_x = ${f}($probe)" "  if b_x $cmp $th" "    let b_hi = b_mid" "  else" "    let b_lo = b_mid" "  end" \
+        "  destroy all" "  let b_n = b_n + 1" "end"]
+    lappend lines "let b_lo = [cibra::strike::num $lo]" "let b_hi = [cibra::strike::num $hi]"
+    if {$guard} {
+        lappend lines "if b_up eq 1" {*}[lmap l $loop {string cat "  " $l}] "end"
+    } else {
+        lappend lines {*}$loop
+    }
+    lappend lines "alter $vi0 dc = 0"
+    foreach e {lo hi} {
+        set name [cibra::measure::name bisect_$e $node $pt]
+        lappend names $name
+        lappend lines "let $name = b_$e" "print $name"
     }
     return [list $lines $names]
 }
@@ -192,19 +222,7 @@ proc cibra::rounds::Collect1 {s plan dir text} {
     set qcrit [dict create]
     dict for {node local} [Struck $s] {
         set r [cibra::chain::rest $chain $local]
-        set th [dict get $s th]
-        set v0 [dict get $v [cibra::measure::name vext $node k0]]
-        set v1 [dict get $v [cibra::measure::name vext $node k1]]
-        if {[cibra::strike::upset $r $v0 $th]} {
-            cibra::report::raise BRACKET [format "I0 = %.6g uA already crosses VDD/2 at %s (rests %s): extreme %.4g V vs %.4g V; is the cell inverting?" \
-                [cibra::strike::i0 show [dict get $plan lo]] $node [expr {$r ? "high" : "low"}] $v0 $th]
-        }
-        if {![cibra::strike::upset $r $v1 $th]} {
-            cibra::report::raise BRACKET [format "I0 = %.6g uA does not cross VDD/2 at %s: extreme %.4g V vs %.4g V; raise the upper end of the bracket" \
-                [cibra::strike::i0 show [dict get $plan hi]] $node $v1 $th]
-        }
-        set lo [dict get $v [cibra::measure::name bisect_lo $node s0]]
-        set hi [dict get $v [cibra::measure::name bisect_hi $node s0]]
+        lassign [bracketed $v $node s0 $r [dict get $s th] [dict get $plan lo] [dict get $plan hi]] lo hi
         converged $lo $hi "$node (struck node)"
         dict set qcrit $node [Qcrit $s $node $local $r $lo $hi struck]
     }
@@ -229,6 +247,23 @@ proc cibra::rounds::Tpcollect {s v} {
 proc cibra::rounds::Qcrit {s node local r lo hi kind} {
     return [dict create node $node local $local rest $r pulse [cibra::strike::pulse $r] kind $kind \
         lo $lo hi $hi i0 $hi i0_uA [cibra::strike::i0 show $hi] q [expr {$hi * ([dict get $s tb] - [dict get $s ta])}] found 1]
+}
+
+# The ends of a bisection (bisect's values v): the lower end lo must not
+# upset the node (resting at r), the upper end hi must, else BRACKET.
+# Returns the final bracket {lo hi}.
+proc cibra::rounds::bracketed {v node pt r th lo hi} {
+    set v0 [dict get $v [cibra::measure::name vext $node k0]]
+    set v1 [dict get $v [cibra::measure::name vext $node k1]]
+    if {[cibra::strike::upset $r $v0 $th]} {
+        cibra::report::raise BRACKET [format "I0 = %.6g uA already crosses VDD/2 at %s (rests %s): extreme %.4g V vs %.4g V; is the cell inverting?" \
+            [cibra::strike::i0 show $lo] $node [expr {$r ? "high" : "low"}] $v0 $th]
+    }
+    if {![cibra::strike::upset $r $v1 $th]} {
+        cibra::report::raise BRACKET [format "I0 = %.6g uA does not cross VDD/2 at %s: extreme %.4g V vs %.4g V; raise the upper end of the bracket" \
+            [cibra::strike::i0 show $hi] $node $v1 $th]
+    }
+    return [list [dict get $v [cibra::measure::name bisect_lo $node $pt]] [dict get $v [cibra::measure::name bisect_hi $node $pt]]]
 }
 
 # The convergence check of a bisection: the final bracket must be narrower

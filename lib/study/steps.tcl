@@ -243,6 +243,8 @@ proc cibra::study::Kit {kit corner out} {
 # cross-check of the strike on a Load1 chain of the first cell.  Returns
 # the rows and the chain tables of set.md.
 proc cibra::study::Set {chains netlist cell kit corner} {
+    set adders [lmap c $chains {expr {[dict get $c kind] eq "adder" ? $c : [continue]}}]
+    set chains [lmap c $chains {expr {[dict get $c kind] eq "adder" ? [continue] : $c}}]
     Step "SET on [llength $chains] chains x 2 inputs: widths in windows, tpLH/tpHL, models, critical charges"
     set setups {}
     set sizes {}
@@ -266,6 +268,13 @@ proc cibra::study::Set {chains netlist cell kit corner} {
         }
     }
     set text [cibra::chainreport::markdown $results]
+    foreach a $adders {
+        Step "SET in the adder [dict get $a cell] (scope [dict get $a scope]): Table 7, critical charges of its nodes and outputs"
+        set net [cibra::adder::netlist $kit [file join [dict get $a netlist] [dict get $a cell].sp] [dict get $a cell]]
+        set r [cibra::adderset::study [cibra::adderset::setup $kit $corner $net [dict get $a tb] [dict get $a scope]] adder]
+        lappend rows {*}[cibra::adderreport::figures $r]
+        append text \n[cibra::adderreport::markdown $r]
+    }
     Step "seegen cross-check of the strike"
     set g [cibra::seegen::check $netlist $cell -kit $kit -corner $corner]
     lappend rows {*}[cibra::seegen::figures $g]

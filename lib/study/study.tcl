@@ -19,6 +19,7 @@ namespace eval cibra::study {
     variable cellsfile [file join $::cibra::root tests cases cells.txt]
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
+    # The count of steps, set by run.
     variable steps 6
 }
 
@@ -56,18 +57,26 @@ proc cibra::study::Records {file what counts usage} {
 # The study's chains: a list of dicts {kind size cell odd tb netlist}; a
 # line "KIND SIZE CELL ODDCELL TAU_BETA", ODDCELL - for none, TAU_BETA the
 # spec entry of the strike's tau_beta (tau_beta_1 ...).  Cells are
-# tests/cases/CELL.sp beside the file.
+# tests/cases/CELL.sp beside the file.  A line of kind adder names the
+# adder's netlist (CELL.sp) and in place of ODDCELL its scope (doc or
+# all, cibra::adderset::setup), in the dict's key scope.
 proc cibra::study::chains {{file {}}} {
     variable chainsfile
     if {$file eq ""} { set file $chainsfile }
     set out {}
+    set kinds [concat $cibra::chain::kinds adder]
     foreach {lineno line words} [Records $file chain {5} "is not KIND SIZE CELL ODDCELL TAU_BETA"] {
         lassign $words kind size cell odd tbname
-        if {$kind ni $cibra::chain::kinds} {
-            cibra::report::raise BADVALUE "$file line $lineno: chain kind \"$kind\" is not one of [join $cibra::chain::kinds {, }]"
+        if {$kind ni $kinds} {
+            cibra::report::raise BADVALUE "$file line $lineno: chain kind \"$kind\" is not one of [join $kinds {, }]"
         }
-        lappend out [dict create kind $kind size $size cell $cell odd [expr {$odd eq "-" ? "" : $odd}] \
+        if {$kind eq "adder" && $odd ni {doc all}} {
+            cibra::report::raise BADVALUE "$file line $lineno: the adder's scope \"$odd\" is neither doc nor all"
+        }
+        set c [dict create kind $kind size $size cell $cell odd [expr {$odd eq "-" || $kind eq "adder" ? "" : $odd}] \
             tb [cibra::spec::get $tbname] netlist [file dirname [file normalize $file]]]
+        if {$kind eq "adder"} { dict set c scope $odd }
+        lappend out $c
     }
     return $out
 }
@@ -167,6 +176,10 @@ proc cibra::study::cmd {o} {
 
 proc cibra::study::run {kit corner out} {
     variable done 0
+    variable steps
+    # Six steps, and one more for each adder of the chain list.
+    set chains [chains]
+    set steps [expr {6 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -180,7 +193,7 @@ proc cibra::study::run {kit corner out} {
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
     dict set results kit [Kit $kit $corner $out]
-    dict set results set [Set [chains] [dict get $first netlist] [dict get $first cell] $kit $corner]
+    dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results run [Runfigures $t0 $a0]
     set files {}
     dict for {step r} $results {

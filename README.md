@@ -19,7 +19,10 @@ the 1.2x inverter, NAND2, NOR2 and the two-stage buffer) and the default kit (sk
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW, fJ, um2) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
-unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; the kit
+unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; and the three-bit
+adder of the x1 cells (`tests/cases/cibra_adder3.sp`): the first document's Table 7 of our own
+under its inputs and four more vectors that sensitise the path, the critical charge of each of
+its 40 nets and the one propagated from inv1 to each output; the kit
 cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; about 30 minutes on 8
 cores),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
