@@ -23,8 +23,8 @@ unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; and 
 adder of the x1 cells (`tests/cases/cibra_adder3.sp`): the first document's Table 7 of our own
 under its inputs and four more vectors that sensitise the path, the critical charge of each of
 its 40 nets and the one propagated from inv1 to each output; the kit
-cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; about 30 minutes on 8
-cores),
+cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; 86 minutes measured from empty run folders with 4 jobs,
+`CIBRA_JOBS=4`, on a busy 8-core machine),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
 tracked files in place, `UNMET.md` among them, written from `unmet.tsv` (`--out DIR` writes
 them under DIR instead). It exits 0 when the only failing figures are the ones `unmet.tsv`

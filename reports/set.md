@@ -112,3 +112,87 @@ Q = I0 (tb - ta) at the smallest I0 that moves the node by VDD/2 (the last node:
 | load3 x6 in1 | 0.10 | 675 / 768 | 0.22, 0.22 | 3.12, 3.12 | 14.8 | 18.5 |
 | unbal x6 in0 | 1.10 | 741 / 741 | 0.10, 0.10 | 91.21, 91.21 | 0.0 | 0.0 |
 | unbal x6 in1 | 1.10 | 988 / 988 | 0.20, 0.20 | 3.99, 3.99 | 0.0 | 0.0 |
+
+## The three-bit adder
+
+The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv1 (tb 360.0 ps) under the first document's inputs (a0a1a2 b0b1b2 Cin) = (010 100 1) and 4 other vectors that sensitise the path of its Table 7 (spec adder_vector_flips). tpLH and tpHL are each gate's in place, its path input toggled; strikes are factors on inv1's own critical I0; the table shows strike 3 x (a scored strike). k (0.42) is fitted on the fitting strikes of every vector and the models scored on the others.
+
+### Table 7 of our own, and the document's (ps)
+
+| node | gate | tpLH | tpHL | width sim | four-region | bare rule | document: tpLH | tpHL | width (model) |
+|---|---|---|---|---|---|---|---|---|---|
+| inv1 | struck | - | - | 648.5 | 648.5 | 648.5 | - | - | 752.1 |
+| nand1 | Xnand1 | 36.0 | 34.2 | 671.8 | 646.7 | 646.7 | 157.2 | 178.3 | 773.2 |
+| inv2 | Xinv2 | 33.5 | 29.4 | 684.1 | 650.8 | 650.8 | 117.3 | 79.6 | 810.9 |
+| nor1 | Xnor1 | 27.1 | 33.2 | 690.3 | 656.9 | 656.9 | 151.3 | 86.1 | 745.7 |
+| inv3 | Xinv3 | 49.5 | 45.9 | 693.9 | 660.4 | 660.4 | 174.4 | 171.4 | 748.8 |
+| nand2 | Xnand2 | 44.6 | 41.0 | 690.2 | 656.8 | 656.8 | 112.7 | 170.2 | 806.4 |
+| nor2 | Xnor2 | 29.3 | 34.1 | 685.4 | 652.0 | 652.0 | 240.7 | 109.4 | 937.7 |
+| inv4 | Xinv4 | 26.3 | 27.8 | 686.9 | 653.5 | 653.5 | 93.5 | 93.5 | 937.7 |
+| nand3 | Xnand3 | 53.5 | 46.5 | 693.9 | 660.6 | 660.6 | 130.0 | 142.2 | 925.5 |
+| s2 | Xsc2+Xs2 | 64.3 | 61.4 | 696.8 | 657.6 | 657.6 | 154.5 | 152.3 | 927.6 |
+
+The document's column is its quarter-micron process; its widths are its model's. Ours: the gates from nor1 on are gated; nand1 and inv2, the first two after the strike, see the strike's own tau_beta tail and are scored apart, as on the chains.
+
+### Widths along the path for every vector (ps, strike 3 x)
+
+| inputs | toggle | inv1 rests | inv1 | nand1 | inv2 | nor1 | inv3 | nand2 | nor2 | inv4 | nand3 | s2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 010_100_1 | b0 | 1 | 648.5 | 671.8 | 684.1 | 690.3 | 693.9 | 690.2 | 685.4 | 686.9 | 693.9 | 696.8 |
+| 010_000_1 | a0 | 0 | 662.0 | 697.7 | 699.4 | 693.8 | 690.3 | 693.7 | 698.5 | 697.0 | 689.9 | 685.6 |
+| 110_000_1 | a0 | 1 | 648.5 | 671.8 | 684.1 | 690.3 | 693.9 | 690.2 | 685.4 | 686.9 | 693.9 | 696.8 |
+| 000_110_1 | b0 | 1 | 648.5 | 671.8 | 684.1 | 690.3 | 693.9 | 690.2 | 685.4 | 686.9 | 693.9 | 696.8 |
+| 011_101_1 | b0 | 1 | 648.5 | 671.8 | 684.1 | 690.3 | 693.9 | 690.2 | 685.4 | 686.9 | 696.2 | 698.2 |
+
+### Critical charges under (010 100 1) (fC)
+
+Each node struck at its own rest level; each output's charge is the propagated one of a strike at inv1 (its pulse still crosses VDD/2 there). Fresh single-point decks at Q x 1.02 (must upset) and Q x 0.98 (must not).
+
+| node | rests | Q | I0 (uA) | fresh decks |
+|---|---|---|---|---|
+| gn0 | 1 | 58.48 | 167.07 | PASS |
+| tn0 | 0 | 75.09 | 214.53 | PASS |
+| or0 | 1 | 54.26 | 155.02 | PASS |
+| xn0 | 0 | 75.95 | 217.00 | PASS |
+| inv1 | 1 | 61.66 | 176.17 | PASS |
+| sa0 | 0 | 81.98 | 234.24 | PASS |
+| sb0 | 1 | 56.53 | 161.52 | PASS |
+| sc0 | 1 | 56.33 | 160.93 | PASS |
+| s0 | 0 | 71.17 | 203.35 | PASS |
+| nand1 | 0 | 76.11 | 217.45 | PASS |
+| inv2 | 1 | 55.54 | 158.69 | PASS |
+| g0 | 0 | 76.15 | 217.57 | PASS |
+| nor1 | 0 | 73.85 | 211.00 | PASS |
+| inv3 | 1 | 61.44 | 175.53 | PASS |
+| gn1 | 1 | 64.04 | 182.98 | PASS |
+| tn1 | 0 | 81.09 | 231.69 | PASS |
+| or1 | 1 | 54.31 | 155.18 | PASS |
+| xn1 | 0 | 76.23 | 217.79 | PASS |
+| p1 | 1 | 57.48 | 164.23 | PASS |
+| sa1 | 0 | 81.73 | 233.51 | PASS |
+| sb1 | 1 | 56.53 | 161.52 | PASS |
+| sc1 | 1 | 56.15 | 160.43 | PASS |
+| s1 | 0 | 71.17 | 203.35 | PASS |
+| nand2 | 0 | 80.25 | 229.30 | PASS |
+| nor2 | 1 | 61.95 | 177.00 | PASS |
+| inv4 | 0 | 73.31 | 209.47 | PASS |
+| nand3 | 1 | 63.35 | 181.00 | PASS |
+| gn2 | 1 | 111.18 | 317.65 | PASS |
+| tn2 | 1 | 66.38 | 189.67 | PASS |
+| or2 | 0 | 74.27 | 212.21 | PASS |
+| xn2 | 1 | 55.14 | 157.54 | PASS |
+| p2 | 0 | 79.01 | 225.75 | PASS |
+| sa2 | 1 | 59.18 | 169.08 | PASS |
+| sb2 | 1 | 53.58 | 153.10 | PASS |
+| sc2 | 0 | 77.87 | 222.49 | PASS |
+| s2 | 1 | 51.40 | 146.86 | PASS |
+| cn2 | 0 | 75.44 | 215.54 | PASS |
+| cr2 | 0 | 75.44 | 215.54 | PASS |
+| ci2 | 1 | 54.71 | 156.32 | PASS |
+| cout | 0 | 71.02 | 202.93 | PASS |
+| s0 (from inv1) | 0 | 71.52 | 204.34 | PASS |
+| s1 (from inv1) | 0 | 69.22 | 197.78 | PASS |
+| s2 (from inv1) | 1 | 69.22 | 197.78 | PASS |
+| cout (from inv1) | 0 | > 1750.00 | - | - |
+
+Cost: 880 transients, 875 of them strikes (each bisection step, width run and fresh deck), 5 without a strike (limit 40: spec adder_quiet_max); counted from ngspice's output.
