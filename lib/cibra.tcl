@@ -19,12 +19,15 @@
 #             lists), adder (the three-bit adder of cells: netlist, deck,
 #             DC levels), window (long chains in windows), rounds (critical
 #             charge by bisection, widths, the rounds of a chain study), model
-#             (four-region model, k fitter), fit (the models on a chain),
+#             (four-region model, k of a corner from threshold points), kinject
+#             (those points: pulses injected at each stage kind, bisected
+#             on width), fit (the models on a chain),
 #             adderset (the adder's SET study in rounds of sessions),
 #             addermodel (the models on its path: Table 7), addercheck (its
 #             tp and widths against a fresh deck), seegen (XSPICE check of
 #             the strike), report (chain figures and tables), adderreport
-#             (the adder's figures and tables), commands (cibra chain,
+#             (the adder's figures and tables), kreport (k's figures and
+#             section), commands (cibra chain,
 #             cibra qcrit)
 #   signoff/  tools (tool runs and folders), sta (OpenSTA, SDC), yosys,
 #             verilog (structural netlists), path (a path and its power in
@@ -40,7 +43,7 @@ namespace eval cibra {
         core {report flags commands spec gate deck control runner measure figures unmet}
         kit {kit mag layout stress compare drive report}
         liberty {liberty area logic char verify}
-        set {strike chain adder window rounds model fit adderset addermodel addercheck seegen report adderreport commands}
+        set {strike chain adder window rounds model kinject fit adderset addermodel addercheck seegen report adderreport kreport commands}
         signoff {tools sta yosys verilog path}
         study {study steps reports}
     }

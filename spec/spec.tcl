@@ -154,7 +154,7 @@ chain_probe_stage {value 5 unit stage
 chain_doc_nodes {value {INV001 INV002 INV003 INV004 INV067 INV068 INV128 INV129 INV249 INV250} unit nodes
     reason "the first document's nodes of Tables 3 to 6; the table of widths reports these, the scores use every node"}
 chain_table_strike {value 3 unit factor
-    reason "the strike of the width table, Table 6 of our own and the direction ratio: the largest scored strike, whose pulse travels farthest"}
+    reason "the strike of the width table, Table 6 of our own and the direction ratio: the largest strike, whose pulse travels farthest"}
 strike_i0_lo {value 1e-6 unit A
     reason "lower end of the I0 bracket of a struck node: 1 uA upsets no node of these cells (checked in the session); the bisection is geometric between the ends"}
 tp_ramp {value 30e-12 unit s
@@ -164,9 +164,25 @@ seegen_i0 {value 190e-6 unit A
 seegen_tperiod {value 10e-9 unit s
     reason "seegen fires one pulse per tperiod; it must exceed (tstop - tdelay)/0.9 or the pulse is cut (tperiod 0 fired none)"}
 chain_strikes {value {1.02 1.05 1.1 1.2 1.4 1.7 2 3} unit factor
-    reason "strikes of a chain study, factors on the struck node's critical I0, split alternately into the fitting set (1.02 1.1 1.4 2) and the scored set (1.05 1.2 1.7 3): near 1 the pulses fade through regions 4 and 3, at 2 and 3 they stay in region 2"}
-k_grid {value {0.1 4.0 391} unit {lo hi count}
-    reason "k is fitted by a grid of 391 values from 0.1 to 4.0 (step 0.01, k tp steps of about 0.2 ps), ties going to the value nearest k_start"}
+    reason "strikes of a chain study, factors on the struck node's critical I0, every one scored (k is fitted on threshold points, lib/set/kinject.tcl, never on a strike): near 1 the pulses fade through regions 4 and 3, at 2 and 3 they stay in region 2"}
+k_band {value {0.5 3} unit {lo hi}
+    reason "the project's check of a corner's k (cibra::model::kband, KFIT outside): below 0.5 a pulse half a gate delay wide would still swing the next gate past VDD/2, which no gate does (its output must first leave its rail, a delay of about tp); above 3 the region-2 bound (k+3) tp would reach six gate delays, where every chain of the study carries its pulses unchanged. A k outside is an error of the fit, never a result"}
+k_fit {value median unit -
+    reason "the corner's k is the median of its threshold points' w_min / tp (cibra::model::kfit), one k for every stage kind and both polarities as the four-region model has one; the median, so that one stage kind far off moves it least; the spread (max - min) is reported beside it"}
+kinject_t0 {value 20e-12 unit s
+    reason "a threshold run's pulse leaves rest at 20 ps: the segment rests at its DC point before (the source holds its rest level from time 0)"}
+kinject_wide {value 300e-12 unit s
+    reason "the wide pulse of a threshold session's edge and tp runs: longer than the settling of two stages after its leading edge (the slowest stage kind, Load3's odd x1 stage, takes about 45 ps a stage), so its trailing edge meets nodes at rest"}
+kinject_settle {value 200e-12 unit s
+    reason "a threshold run lasts t0 + the widest pulse's ramps and width + 200 ps: the stage's output reaches its extreme within a gate delay of the pulse's trailing edge, and node k+1's trailing edge (the next ramp) within two"}
+kinject_passes {value 3 unit count
+    reason "the wide-pulse runs of a threshold session: the first with spec tp_ramp, each later one with the rise and fall times the one before measured at node k+1 (the input's parity); the last pass's tpLH/tpHL and ramps are the bisection's. The count is fixed: ramp_moved (the last pass's change of a ramp) is reported per point"}
+kinject_edge {value {0.1 0.9} unit ratio
+    reason "a threshold pulse's ramps are the chain's own edges at the stage's input: the 10 % to 90 % of VDD time of node k+1 (the input's parity, driven and loaded as in the chain) over 0.8, the 0 to 100 % time of a straight ramp through the edge's middle 80 %. Measured on cibra_inv_1 at tt_025C_1v80, tp of the injected stage against the chain's own (its ramp run, stages 5 and 6): Load1 -1.5 % (tpLH) and -2.1 % (tpHL), Load3 odd +1.6 % and -1.1 %, Load3 even +0.4 % and -6.0 %; with 20 % to 80 % over 0.6 they were -5.2 %, -5.9 %, -0.6 %, -3.4 %, -3.5 % and -7.7 %. A point's k moved by at most 0.03 between 10-90, 20-80, 30-70 and 40-60"}
+kinject_bracket {value {0.2 5} unit {lo hi}
+    reason "the bisection on w runs from 0.2 tp to 5 tp (checked in the session: at 0.2 tp the output must not cross VDD/2, at 5 tp it must): wider than spec k_band on both sides, so a k outside the band is found and refused, not cut by the bracket; geometric halvings to spec bisect_bound"}
+kinject_agree {value 0.02 unit ratio
+    reason "the fresh-deck check of each w_min, at w_min x 1.02 (the output must cross VDD/2) and w_min x 0.98 (it must not): the statement's 2 % of the critical charge's fresh decks, applied to the other bisection of the SET study"}
 region2_first_stage {value 2 unit stages
     reason "the region-2 gate is reported as two figures, each gated at 5% or 2 ps: the stages from the second after the struck node on (chain.*.region2.*) and the two stages nearest the strike (chain.*.region2_near_strike.*). Measured on the Load1 chain of cibra_inv_1 (tt_025C_1v80, tb 360 ps): the struck node's trailing edge is the strike current's tau_beta tail, not a gate's edge, giving 8 to 58 ps of extra broadening on the next stage while |dtp| < 0.75 ps; the stage after it still carries that slow edge; from there on every region-2 error is under 2 ps. The near-strike figure is unmet and stands in UNMET.md"}
 

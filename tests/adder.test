@@ -187,6 +187,16 @@ test adder-12 {the study: our Table 7 has a tpLH and tpHL for every gate and a w
         [expr {[dict get $r strikesummary 2 four worst] > 1}]
 } -result [list $cibra::adder::path {} 1 1 PASS 1]
 
+test adder-k-1 {the models take the corner's k from threshold points of the adder's own cells (cibra_inv_1, cibra_nand2_1, cibra_nor2_1 as Load1 stages, both polarities), never from a strike: every strike of every vector is scored, no threshold point among them} -body {
+    set r [::adder_study]
+    set fitted [dict get $r fit fitted]
+    set both [lmap p [concat [dict get $r scored] [dict get $r strikestage]] {
+        expr {[dict get $p id] in $fitted ? [dict get $p id] : [continue]}
+    }]
+    set strikes [lsort -unique [lmap p [concat [dict get $r scored] [dict get $r strikestage]] {dict get $p strike}]]
+    list [lsort $fitted] [llength $both] [llength $strikes] [expr {[dict get $r fit k] >= 0.5 && [dict get $r fit k] <= 3}]
+} -result {{load1.cibra_inv_1.p010 load1.cibra_inv_1.p101 load1.cibra_nand2_1.p010 load1.cibra_nand2_1.p101 load1.cibra_nor2_1.p010 load1.cibra_nor2_1.p101} 0 8 1}
+
 # Result r with vector 0's Table 7 replaced by t.
 proc ::with_table {r t} {
     set vs [dict get $r vectors]

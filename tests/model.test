@@ -1,8 +1,9 @@
-# model.test -- the four-region model, the bare rule, dtp and tp, the k fitter,
+# model.test -- the four-region model, the bare rule, dtp and tp, k of a corner
+# from threshold points and its band,
 # the scorer and the region-2 gate: pure Tcl on hand-computed values.
 source [file join [file dirname [info script]] common.tcl]
 
-# A point for score/fitk.
+# A point for score.
 proc ::pt {id tau next tp dtp} {
     return [dict create id $id strike s node N2 stage gate tau $tau next $next tp $tp dtp $dtp]
 }
@@ -111,27 +112,47 @@ proc ::synth {k ids} {
     }
     return $pts
 }
+# Threshold points (lib/set/kinject.tcl): id, w_min, tp.
+proc ::thr {args} {
+    return [lmap {id w tp} $args {dict create id $id w $w tp $tp stage threshold}]
+}
 
-test model-fit-1 {k is recovered from points the model made at k = 1.37} -body {
-    dict get [cibra::model::fitk [synth 1.37 {a b c d e f g h i j k}]] k
-} -match tolerance -result {1.37 1e-9}
+test model-fit-1 {k of a corner: the median of its threshold points' w_min / tp, the spread max - min} -body {
+    set f [cibra::model::kfit [thr a 24e-12 20e-12 b 30e-12 20e-12 c 25e-12 25e-12 d 44e-12 40e-12 e 56e-12 40e-12]]
+    list [dict get $f k] [dict get $f n] [dict get $f spread] [dict get $f min] [dict get $f max] [dict get $f start]
+} -match tolerance -result {{1.2 5 0.5 1.0 1.5 1.1} 1e-9}
 
-test model-fit-2 {points that do not depend on k leave it at the starting value (ties go to k_start)} -body {
-    set pts [list [pt a 300e-12 301e-12 20e-12 0.5e-12] [pt b 400e-12 399e-12 20e-12 0.5e-12]]
-    dict get [cibra::model::fitk $pts] k
-} -match tolerance -result {1.1 1e-9}
+test model-fit-2 {an even count takes the mean of the middle two; each point's k is kept by id} -body {
+    set f [cibra::model::kfit [thr a 22e-12 20e-12 b 26e-12 20e-12 c 30e-12 20e-12 d 20e-12 20e-12]]
+    concat [dict get $f k] [dict values [dict get $f ks]]
+} -match tolerance -result {{1.2 1.1 1.3 1.5 1.0} 1e-9}
 
-test model-fit-3 {the fit lists the points it saw} -body {
-    dict get [cibra::model::fitk [synth 1.2 {a b c d e f g h i j k}]] fitted
-} -result {a b c d e f g h i j k}
+test model-fit-3 {the fit lists the points it saw; none, or a tp that is not positive, is refused} -body {
+    list [dict get [cibra::model::kfit [thr a 24e-12 20e-12 b 30e-12 20e-12]] fitted] \
+        [cibra_error {cibra::model::kfit {}}] [cibra_error {cibra::model::kfit [thr a 24e-12 0]}]
+} -result {{a b} {BADVALUE {BADVALUE: no threshold points to fit k on}} {BADVALUE {BADVALUE: threshold point a: tp must be positive, got 0}}}
 
-test model-score-1 {a fitted point is never scored} -body {
-    set fit [cibra::model::fitk [synth 1.2 {a b c d e f g h i j k}]]
-    cibra_error {cibra::model::score [synth 1.2 {l m n o p q r s t u c}] $fit}
-} -result {FITSCORED {FITSCORED: point c was used to fit k; a fitted point is never scored}}
+test model-kband-1 {the project's band on k (spec k_band, 0.5 to 3): a k just outside either end is KFIT naming the fit, not a result; just inside passes} -body {
+    set out {}
+    foreach k {0.4995 0.5005 2.9995 3.0005} {
+        set f [cibra::model::kfit [thr a [expr {$k * 20e-12}] 20e-12]]
+        lappend out [cibra_error {cibra::model::kband $f "sky130A tt_025C_1v80"}]
+    }
+    set out
+} -result {{KFIT {KFIT: k of sky130A tt_025C_1v80 fitted on 1 threshold points is 0.4995 (median; spread 0.0000), outside the specification's 0.5 to 3 (spec k_band)}} {OK 1} {OK 1} {KFIT {KFIT: k of sky130A tt_025C_1v80 fitted on 1 threshold points is 3.0005 (median; spread 0.0000), outside the specification's 0.5 to 3 (spec k_band)}}}
 
-test model-score-2 {points the fit did not see are scored: the model's own points at its k have no error} -body {
-    set fit [cibra::model::fitk [synth 1.2 {a b c d e f g h i j k}]]
+test model-kband-2 {KFIT is a figure's failure (exit code 1), not a run's} -body {
+    catch {cibra::model::kband [cibra::model::kfit [thr a 5e-12 20e-12]] x} msg opts
+    cibra::report::exitcode [dict get $opts -errorcode]
+} -result 1
+
+test model-score-1 {a fitted point is never scored: a threshold point handed to the scorer is refused} -body {
+    set fit [cibra::model::kfit [thr t1 24e-12 20e-12 t2 26e-12 20e-12]]
+    cibra_error {cibra::model::score [concat [synth 1.2 {l m n}] [list [pt t2 26e-12 0 20e-12 0]]] $fit}
+} -result {FITSCORED {FITSCORED: point t2 was used to fit k; a fitted point is never scored}}
+
+test model-score-2 {every strike point is scored with the corner's k: the model's own points at its k have no error} -body {
+    set fit [cibra::model::kfit [thr t1 24e-12 20e-12]]
     set s [cibra::model::score [synth 1.2 {l m n o p q r s t u v}] $fit]
     list [lmap p $s {dict get $p region}] [expr {[tcl::mathfunc::max {*}[lmap p $s {expr {abs([dict get $p err_four])}}]] < 1e-15}]
 } -result {{1 1 4 4 4 4 4 4 3 3 2} 1}
@@ -145,4 +166,5 @@ test model-summary-1 {errors summarised by region and model} -body {
 rename ::pt {}
 rename ::gate2 {}
 rename ::synth {}
+rename ::thr {}
 cleanupTests

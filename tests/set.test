@@ -2,7 +2,7 @@
 # stage lists (Load1, Load3, unbalanced), windows (proven equal to the full
 # chain on 64 stages, and the time step's accuracy), a chain study of a
 # 64-stage Load3 chain (critical charges with the 2% fresh-deck check and
-# its planted unit fault, widths, tpLH/tpHL, the models), the two Load3
+# its planted unit fault, widths, tpLH/tpHL, the models with the corner's k), the two Load3
 # faults, the seegen cross-check, the command line and nokit.  ngspice runs:
 # CIBRA_JOBS side by side.
 source [file join [file dirname [info script]] common.tcl]
@@ -258,12 +258,27 @@ test set-study-3 {Load3 with input 0 broadens (the document's direction) and tpL
         [expr {[dict get $k odd tplh] > [dict get $k even tplh]}] [expr {[dict get $k odd tphl] > [dict get $k even tphl]}]
 } -result {1 1 1}
 
-test set-study-4 {region-2 gate passes for both models; fitting and scored strikes are disjoint} -body {
+test set-study-4 {region-2 gate passes for both models with the corner's k (the chain's own stage kinds' threshold points: Load3's odd and even stage, both polarities); every strike scored, no threshold point among the scored} -body {
     set r [study64]
     set fitted [dict get $r fit fitted]
-    set both [lmap p [dict get $r scored] {expr {[dict get $p id] in $fitted ? [dict get $p id] : [continue]}}]
-    list [dict get $r verdict] [llength $both] [expr {[dict get $r nfit] > 50 && [dict get $r nscore] > 50}]
-} -result {PASS 0 1}
+    set both [lmap p [concat [dict get $r scored] [dict get $r strikestage]] {
+        expr {[dict get $p id] in $fitted ? [dict get $p id] : [continue]}
+    }]
+    set strikes [lsort -unique [lmap p [concat [dict get $r scored] [dict get $r strikestage]] {dict get $p strike}]]
+    list [dict get $r verdict] [llength $both] [dict get $r nfit] [llength $strikes] \
+        [expr {[dict get $r nscore] > 100}] [expr {[dict get $r fit k] == [dict get $r setup kfit k]}]
+} -result {PASS 0 4 8 1 1}
+
+test set-study-k-1 {the models take the setup's k as given: the same widths scored at a planted k of 2.5 put fewer points in region 2 (from (k+3) tp) than at 1.1} -body {
+    set r [study64]
+    set n {}
+    foreach k {1.1 2.5} {
+        set s [dict replace [dict get $r setup] kfit [cibra::model::kfit [list [dict create id t w [expr {$k * 20e-12}] tp 20e-12]]]]
+        set f [cibra::chainfit::analyse $s [dict get $r r1] [dict create i0s [dict get $r i0s] widths [dict get $r widths] qcrit [dict get $r qcrit]]]
+        lappend n [dict get $f fit k] [dict get $f summary 2 four n]
+    }
+    list [lindex $n 0] [lindex $n 2] [expr {[lindex $n 3] < [lindex $n 1]}]
+} -result {1.1 2.5 1}
 
 test set-study-5 {tpLH/tpHL of the ramp run match the pulse: in region 2 each stage pair moves the width by the pair's dtp (bare rule within 2 ps over 60 stages)} -body {
     set r [study64]

@@ -337,8 +337,9 @@ cibra::commands::declare chain -proc cibra::setcmd::chain \
         a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind,
         critical charges (INV001, an odd and an even node further down, the one propagated to
         the last node), widths at every node for strikes that are factors on INV001's critical
-        I0, the four-region model and the bare rule with k fitted and scored on disjoint
-        strikes; with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's
+        I0, the four-region model and the bare rule with every strike scored, k the
+        corner's fitted on pulses injected at the chain's own stage kinds (never on a
+        strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's
         tpLH/tpHL
     }
 

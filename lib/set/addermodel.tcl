@@ -1,8 +1,9 @@
 # addermodel.tcl -- the models on the adder study's widths (the first
 # document's Table 7): per gate of the path its tpLH/tpHL in place and dtp
-# (eqs. 2, 3), points per strike and gate, k fitted on the fitting strikes
-# of every vector and both models scored on the others (lib/set/model.tcl),
-# the path propagated from inv1's simulated width, the region-2 verdicts.
+# (eqs. 2, 3), points per strike and gate, both models scored on every
+# strike with the corner's k (fitted on threshold points, never on
+# strikes: lib/set/kinject.tcl; lib/set/model.tcl), the path propagated
+# from inv1's simulated width, the region-2 verdicts.
 # As on the chains (lib/set/fit.tcl), the first region2_first_stage gates
 # after the struck node are the strike's own: scored apart.
 
@@ -28,36 +29,31 @@ proc cibra::addermodel::Gates {s v} {
 }
 
 # The points of a vector: per strike i and gate, tau at its input node and
-# next at its output (both simulated); strikes at even positions fit k,
-# at odd ones are scored.  Returns dict fit score strike (the strike
-# stages' points of the scored strikes).
+# next at its output (both simulated); every strike is scored (k is the
+# corner's, fitted on no strike).  Returns dict score strike (the strike
+# stages' points).
 proc cibra::addermodel::Points {v gates} {
-    set out [dict create fit {} score {} strike {}]
+    set out [dict create score {} strike {}]
     set label [dict get $v label]
     for {set i 0} {$i < [llength [dict get $v i0s]]} {incr i} {
-        set set [expr {$i % 2 ? "score" : "fit"}]
         foreach g $gates {
             set tau [lindex [dict get $v widths [dict get $g from]] $i]
             if {$tau <= 0} continue
-            set p [dict create id $label/i$i/[dict get $g to] strike i$i set $set node [dict get $g from] \
+            set p [dict create id $label/i$i/[dict get $g to] strike i$i node [dict get $g from] \
                 stage [dict get $g stage] tau $tau next [lindex [dict get $v widths [dict get $g to]] $i] \
                 tp [dict get $g tp] dtp [dict get $g dtp]]
-            if {[dict get $g stage] eq "strike"} {
-                if {$set eq "score"} { dict lappend out strike $p }
-            } else {
-                dict lappend out $set $p
-            }
+            dict lappend out [expr {[dict get $g stage] eq "strike" ? "strike" : "score"}] $p
         }
     }
     return $out
 }
 
-# The strike of our Table 7: spec chain_table_strike, a scored strike.
+# The strike of our Table 7: spec chain_table_strike.
 proc cibra::addermodel::tablestrike {} {
     set f [lsort -real [cibra::spec::get chain_strikes]]
     set i [lsearch -real $f [cibra::spec::get chain_table_strike]]
-    if {$i < 0 || $i % 2 == 0} {
-        cibra::report::raise INTERNAL "chain_table_strike must be a scored strike of chain_strikes"
+    if {$i < 0} {
+        cibra::report::raise INTERNAL "chain_table_strike must be one of chain_strikes"
     }
     return $i
 }
@@ -79,28 +75,31 @@ proc cibra::addermodel::Table {s v gates i k} {
     return $rows
 }
 
-# The study's result: per vector its gates, points and Table 7; k fitted
-# on every vector's fitting points, the scores, summaries and region-2
-# verdict (cibra::model::gate) of the gated and of the strike stages.
+# The study's result: per vector its gates, points and Table 7; the
+# corner's k (the setup's kfit, cibra::kinject::attach), the scores,
+# summaries and region-2 verdict (cibra::model::gate) of the gated and of
+# the strike stages.
 proc cibra::addermodel::analyse {s vectors qcrit qout cost} {
-    set fitpts {}; set scorepts {}; set strikepts {}
+    if {![dict exists $s kfit]} {
+        cibra::report::raise INTERNAL "adder [dict get $s net name]: no corner k to score the models with (cibra::kinject::attach)"
+    }
+    set fit [dict get $s kfit]
+    set scorepts {}; set strikepts {}
     set vs {}
     foreach v $vectors {
         set gates [Gates $s $v]
         set pts [Points $v $gates]
-        lappend fitpts {*}[dict get $pts fit]
         lappend scorepts {*}[dict get $pts score]
         lappend strikepts {*}[dict get $pts strike]
         lappend vs [dict replace $v gates $gates]
     }
-    set fit [cibra::model::fitk $fitpts]
     set scored [cibra::model::score $scorepts $fit]
     set strikescored [cibra::model::score $strikepts $fit]
     set i [tablestrike]
     set vs [lmap v $vs {dict replace $v table [Table $s $v [dict get $v gates] $i [dict get $fit k]]}]
     set g [cibra::model::gate $scored]
     return [dict create setup $s vectors $vs qcrit $qcrit qout $qout cost $cost fit $fit \
-        scored $scored strikestage $strikescored nfit [llength $fitpts] nscore [llength $scorepts] \
+        scored $scored strikestage $strikescored nfit [dict get $fit n] nscore [llength $scorepts] \
         summary [cibra::model::summary $scored] strikesummary [cibra::model::summary $strikescored] \
         verdict [dict get $g verdict] message [dict get $g message]]
 }

@@ -110,7 +110,7 @@ proc cibra::adderreport::markdown {r} {
     set i [cibra::addermodel::tablestrike]
     set f [lindex [lsort -real [cibra::spec::get chain_strikes]] $i]
     set out [list "## The three-bit adder" "" \
-        "The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv1 (tb [Ps [dict get $s tb]] ps) under the first document's inputs (a0a1a2 b0b1b2 Cin) = (010 100 1) and [expr {[llength [dict get $r vectors]] - 1}] other vectors that sensitise the path of its Table 7 (spec adder_vector_flips). tpLH and tpHL are each gate's in place, its path input toggled; strikes are factors on inv1's own critical I0; the table shows strike $f x (a scored strike). k ([format %.2f [dict get $r fit k]]) is fitted on the fitting strikes of every vector and the models scored on the others." "" \
+        "The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv1 (tb [Ps [dict get $s tb]] ps) under the first document's inputs (a0a1a2 b0b1b2 Cin) = (010 100 1) and [expr {[llength [dict get $r vectors]] - 1}] other vectors that sensitise the path of its Table 7 (spec adder_vector_flips). tpLH and tpHL are each gate's in place, its path input toggled; strikes are factors on inv1's own critical I0; the table shows strike $f x. k ([format %.2f [dict get $r fit k]]) is the corner's, fitted on [dict get $r nfit] threshold points (section k of this report), on no strike: every strike is scored." "" \
         "### Table 7 of our own, and the document's (ps)" "" \
         "| node | gate | tpLH | tpHL | width sim | four-region | bare rule | document: tpLH | tpHL | width (model) |" \
         "|---|---|---|---|---|---|---|---|---|---|"]

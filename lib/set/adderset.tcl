@@ -369,9 +369,11 @@ proc cibra::adderset::Count {runs} {
     return $c
 }
 
-# Run the adder study of setup s round by round; with a tag, a progress
-# line as each round starts.  Returns cibra::addermodel::analyse's result.
+# Run the adder study of setup s round by round, with the corner's k (the
+# setup's, else cibra::kinject::attach's); with a tag, a progress line as
+# each round starts.  Returns cibra::addermodel::analyse's result.
 proc cibra::adderset::study {s {tag {}}} {
+    set s [cibra::kinject::attach $s]
     Progress $tag 1 "tpLH/tpHL, inv1's critical I0 and the widths per vector; the nodes' critical charges"
     set vplans [lmap j [lsearch -all [dict get $s vectors] *] {Vectorjob $s $j}]
     set qplans [Qcritjobs $s]

@@ -1,8 +1,9 @@
 # fit.tcl -- the models on a chain study's widths: per stage the
-# kind's tpLH/tpHL and dtp (eqs. 2, 3), points per strike and stage, k
-# fitted on the fitting strikes and both models scored on the others
-# (lib/set/model.tcl), the whole chain propagated from INV001's simulated
-# width, the region-2 verdict; and the tp gate, every stage's tpLH/tpHL
+# kind's tpLH/tpHL and dtp (eqs. 2, 3), points per strike and stage, both
+# models scored on every strike with the corner's k (fitted on threshold
+# points, never on strikes: lib/set/kinject.tcl, lib/set/model.tcl), the
+# whole chain propagated from INV001's simulated width, the region-2
+# verdict; and the tp gate, every stage's tpLH/tpHL
 # against its kind's, which the study runs on its Load3 chains and on which
 # a Load3 stage with a doubled NMOS length is caught.
 
@@ -21,13 +22,20 @@ proc cibra::chainfit::Stagemodel {s r1 k} {
         tp [cibra::model::tp $p $tplh $tphl] dtp [cibra::model::dtp $p $tplh $tphl]]
 }
 
-# Points, fit, scores, whole-chain propagation and the region-2 verdict
+# Points, scores, whole-chain propagation and the region-2 verdict
 # (cibra::model::gate: FAIL past the gate, and FAIL where no scored point
-# lies in region 2).
+# lies in region 2).  The setup carries the corner's k (key kfit, a
+# cibra::model::kfit dict; cibra::kinject::attach): its points are the
+# threshold points, so no strike point is fitted and every strike is
+# scored (cibra::model::score still refuses a fitted point).
 # Stages from INV001 to the last node; the first region2_first_stage after
 # the struck node are the strike's own (reported, not gated).
 proc cibra::chainfit::analyse {s r1 r2 {kinds {}}} {
     if {$kinds ne ""} { dict set r1 kinds $kinds }
+    if {![dict exists $s kfit]} {
+        cibra::report::raise INTERNAL "chain [dict get $s label]: no corner k to score the models with (cibra::kinject::attach)"
+    }
+    set fit [dict get $s kfit]
     set chain [dict get $s chain]
     set length [dict get $chain length]
     set widths [dict get $r2 widths]
@@ -39,36 +47,29 @@ proc cibra::chainfit::analyse {s r1 r2 {kinds {}}} {
         dict set st stage [expr {$k - 1 <= $first ? "strike" : "gate"}]
         lappend stages $st
     }
-    set fitpts {}; set scorepts {}; set strikepts {}
+    set scorepts {}; set strikepts {}
     for {set j 0} {$j < [llength $i0s]} {incr j} {
-        set set [expr {$j % 2 ? "score" : "fit"}]
         foreach st $stages {
             set k [dict get $st k]
             set n [cibra::chain::node [expr {$k - 1}]]
             set tau [dict get $widths [cibra::measure::name width $n i$j]]
             if {$tau <= 0} continue
-            set p [dict create id i$j/$n strike i$j set $set node $n stage [dict get $st stage] tau $tau \
+            set p [dict create id i$j/$n strike i$j node $n stage [dict get $st stage] tau $tau \
                 next [dict get $widths [cibra::measure::name width [cibra::chain::node $k] i$j]] \
                 tp [dict get $st tp] dtp [dict get $st dtp]]
             if {[dict get $st stage] eq "strike"} {
                 lappend strikepts $p
-            } elseif {$set eq "fit"} {
-                lappend fitpts $p
             } else {
                 lappend scorepts $p
             }
         }
     }
-    set fit [cibra::model::fitk $fitpts]
     set scored [cibra::model::score $scorepts $fit]
-    set strikescored [cibra::model::score [lmap p $strikepts {
-        if {[dict get $p set] ne "score"} continue
-        set p
-    }] $fit]
-    # Whole chain, from INV001's simulated width, for every scored strike:
-    # the model's width at every node.
+    set strikescored [cibra::model::score $strikepts $fit]
+    # Whole chain, from INV001's simulated width, for every strike: the
+    # model's width at every node.
     set whole [dict create]
-    for {set j 1} {$j < [llength $i0s]} {incr j 2} {
+    for {set j 0} {$j < [llength $i0s]} {incr j} {
         set tau1 [dict get $widths [cibra::measure::name width INV001 i$j]]
         foreach m {four bare} {
             dict set whole i$j $m [concat [list $tau1] [cibra::model::propagate $tau1 $stages $m [dict get $fit k]]]
@@ -76,7 +77,7 @@ proc cibra::chainfit::analyse {s r1 r2 {kinds {}}} {
     }
     set result [dict create setup $s r1 $r1 i0s $i0s widths $widths qcrit [dict get $r2 qcrit] \
         stages $stages fit $fit scored $scored strikestage $strikescored whole $whole \
-        nfit [llength $fitpts] nscore [llength $scorepts] \
+        nfit [dict get $fit n] nscore [llength $scorepts] \
         summary [cibra::model::summary $scored] strikesummary [cibra::model::summary $strikescored]]
     set g [cibra::model::gate $scored]
     dict set result verdict [dict get $g verdict]
@@ -89,8 +90,7 @@ proc cibra::chainfit::analyse {s r1 r2 {kinds {}}} {
     return $result
 }
 
-# The width of strike j at a node (simulated) and, for a scored strike, the
-# models' width there.
+# The width of strike j at a node (simulated) and the models' width there.
 proc cibra::chainfit::width {result j node {model sim}} {
     if {$model eq "sim"} {
         return [dict get $result widths [cibra::measure::name width $node i$j]]
@@ -102,8 +102,8 @@ proc cibra::chainfit::width {result j node {model sim}} {
 proc cibra::chainfit::tablestrike {result} {
     set f [lsort -real [cibra::spec::get chain_strikes]]
     set j [lsearch -real $f [cibra::spec::get chain_table_strike]]
-    if {$j < 0 || $j % 2 == 0} {
-        cibra::report::raise INTERNAL "chain_table_strike must be a scored strike of chain_strikes"
+    if {$j < 0} {
+        cibra::report::raise INTERNAL "chain_table_strike must be one of chain_strikes"
     }
     return $j
 }

@@ -20,8 +20,12 @@
 #
 # Points: dicts {id ID strike S node N stage strike|gate tau T next T1 tp TP dtp D}
 # (tau of node n and next = tau of node n+1, both simulated).  k is fitted on
-# one set of points (fitk) and scored on another (score); score refuses a
-# point that the fit saw, so a fitted point is never scored.
+# threshold points (kfit: pulses injected at a stage's input at the width
+# where the next node just crosses VDD/2, lib/set/kinject.tcl) and the
+# strike points are scored (score); score refuses a point that the fit
+# saw, so a fitted point is never scored.
+
+package require math::statistics
 
 namespace eval cibra::model {}
 
@@ -69,42 +73,43 @@ proc cibra::model::bare {tau dtp} {
     return [expr {$tau + $dtp}]
 }
 
-# Sum of squared errors of the four-region model over points at one k.
-proc cibra::model::Sse {points k} {
-    set sse 0.0
-    foreach p $points {
-        set e [expr {[fourregion [dict get $p tau] [dict get $p tp] [dict get $p dtp] $k] - [dict get $p next]}]
-        set sse [expr {$sse + $e * $e}]
+# k of a corner from its threshold points (lib/set/kinject.tcl): each a
+# dict {id w tp ...}, w the narrowest pulse at a stage's input that still
+# makes its output cross VDD/2 (eq. 4's edge: tau = k tp), tp the stage's
+# (section IV).  Each point's k is w / tp; the corner's k their median
+# (spec k_fit), spread max - min.  Returns {k K n N spread S min MIN max
+# MAX start K0 fitted IDS ks {ID K ...}}: fitted, the ids of the points the
+# fit saw, which score refuses.  The document's 1.1 (spec k_start) is kept
+# beside it, a starting value only, never a default.
+proc cibra::model::kfit {points} {
+    if {![llength $points]} {
+        cibra::report::raise BADVALUE "no threshold points to fit k on"
     }
-    return $sse
+    set ks [dict create]
+    foreach p $points {
+        if {!([dict get $p tp] > 0)} {
+            cibra::report::raise BADVALUE "threshold point [dict get $p id]: tp must be positive, got [dict get $p tp]"
+        }
+        dict set ks [dict get $p id] [expr {[dict get $p w] / double([dict get $p tp])}]
+    }
+    set v [dict values $ks]
+    return [dict create k [::math::statistics::median $v] n [llength $v] \
+        spread [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}] \
+        min [tcl::mathfunc::min {*}$v] max [tcl::mathfunc::max {*}$v] \
+        start [cibra::spec::get k_start] fitted [dict keys $ks] ks $ks]
 }
 
-# Fit k on the fitting points: a grid by count around the starting value
-# (spec k_start, a starting value only; spec k_grid = {lo hi count}), the
-# least sum of squared errors of the four-region model; among equal sums,
-# the k nearest the starting value.  Returns {k K sse S start K0 fitted IDS}:
-# the ids of the points the fit saw, which score refuses.
-proc cibra::model::fitk {points} {
-    if {![llength $points]} {
-        cibra::report::raise BADVALUE "no points to fit k on"
+# The project's check of a fit (spec k_band, lo <= k <= hi): a k outside
+# is an error, never a result (KFIT, naming the fit: WHAT, e.g. the kit
+# and corner).
+proc cibra::model::kband {fit what} {
+    lassign [cibra::spec::get k_band] lo hi
+    set k [dict get $fit k]
+    if {!($k >= $lo && $k <= $hi)} {
+        cibra::report::raise KFIT [format "k of %s fitted on %d threshold points is %.4f (median; spread %.4f), outside the specification's %g to %g (spec k_band)" \
+            $what [dict get $fit n] $k [dict get $fit spread] $lo $hi]
     }
-    set ids {}
-    foreach p $points {
-        lappend ids [dict get $p id]
-    }
-    set k0 [cibra::spec::get k_start]
-    lassign [cibra::spec::get k_grid] lo hi n
-    set best {}
-    for {set j 0} {$j < $n} {incr j} {
-        set k [expr {$lo + ($hi - $lo) * $j / double($n - 1)}]
-        set sse [Sse $points $k]
-        if {$best eq "" || $sse < [lindex $best 1] * (1 - 1e-12)
-                || ($sse <= [lindex $best 1] * (1 + 1e-12) && abs($k - $k0) < abs([lindex $best 0] - $k0))} {
-            set best [list $k $sse]
-        }
-    }
-    return [dict create k [lindex $best 0] sse [lindex $best 1] start $k0 fitted $ids \
-        sse_start [Sse $points $k0]]
+    return 1
 }
 
 # Score points with a fit: per point the region (at the fitted k) and the

@@ -80,6 +80,8 @@ proc cibra::chainreport::figures {r} {
             lappend rows [list $p.$q.$kind [dict get $r r1 kinds $kind $q] s - report]
         }
     }
+    # k is the corner's; points_fit counts its threshold points (none of
+    # them a strike of this chain, every strike of which is scored).
     lappend rows [list $p.k [dict get $r fit k] ratio - report]
     lappend rows [list $p.points_fit [dict get $r nfit] count - report]
     lappend rows [list $p.points_scored [dict get $r nscore] count - report]
@@ -154,7 +156,7 @@ proc cibra::chainreport::markdown {results} {
     set j [cibra::chainfit::tablestrike $r0]
     set f [lindex [lsort -real [cibra::spec::get chain_strikes]] $j]
     lappend out "## Chains" "" \
-        "Each chain is [dict get $r0 setup chain length] stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of [cibra::spec::get window_stages] stages (lib/set/window.tcl). Strikes are factors on INV001's own critical I0; the tables show strike $f x (a scored strike). Widths in ps, 0 where the pulse is gone." ""
+        "Each chain is [dict get $r0 setup chain length] stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of [cibra::spec::get window_stages] stages (lib/set/window.tcl). Strikes are factors on INV001's own critical I0, every one scored (k is the corner's, fitted on threshold points: section k); the tables show strike $f x. Widths in ps, 0 where the pulse is gone." ""
     set nodes [lmap n [cibra::spec::get chain_doc_nodes] {
         expr {[cibra::chain::index $n] <= [dict get $r0 setup chain length] ? $n : [continue]}
     }]
@@ -233,8 +235,8 @@ proc cibra::chainreport::Charges {results} {
         }]]
         lappend out "| [Name $r] | [join [lmap k [dict keys $q] {fc [dict get $q $k]}] { | }] | [join $verdicts /] |"
     }
-    lappend out "" "### Models (scored strikes; region 2 gated at [cibra::gate::text region2] from the third stage after the strike)" "" \
-        "| chain | k | fit / scored points | region 2 worst of limit (four, bare) | near strike (four, bare) | region 3 max error (ps) | region 4 max error (ps) |" \
+    lappend out "" "### Models (every strike scored; region 2 gated at [cibra::gate::text region2] from the third stage after the strike)" "" \
+        "| chain | k (the corner's) | threshold points of k / scored points | region 2 worst of limit (four, bare) | near strike (four, bare) | region 3 max error (ps) | region 4 max error (ps) |" \
         "|---|---|---|---|---|---|---|"
     foreach r $results {
         lappend out [format "| %s | %.2f | %d / %d | %.2f, %.2f | %.2f, %.2f | %s | %s |" [Name $r] [dict get $r fit k] \
@@ -265,16 +267,16 @@ proc cibra::chainreport::text {r} {
     set nodes [lmap n [cibra::spec::get chain_doc_nodes] {
         expr {[cibra::chain::index $n] <= [dict get $chain length] ? $n : [continue]}
     }]
-    lappend out "width (ps) per strike: set I0(uA) [join $nodes { }]"
+    lappend out "width (ps) per strike (every one scored): I0(uA) [join $nodes { }]"
     set j 0
     foreach i [dict get $r i0s] {
-        lappend out [format "i%-2d %-5s %9.3f %s" $j [expr {$j % 2 ? "score" : "fit"}] [cibra::strike::i0 show $i] \
+        lappend out [format "i%-2d %9.3f %s" $j [cibra::strike::i0 show $i] \
             [join [lmap n $nodes {format %7.1f [expr {[cibra::chainfit::width $r $j $n] * 1e12}]}]]]
         incr j
     }
     set fit [dict get $r fit]
-    lappend out [format "k fitted %.3f on %d points (start %.2f), scored on %d points" [dict get $fit k] \
-        [dict get $r nfit] [dict get $fit start] [dict get $r nscore]]
+    lappend out [format "k %.3f, the corner's, fitted on %d threshold points (no strike; the document's %.2f a starting value only), scored on %d points" \
+        [dict get $fit k] [dict get $r nfit] [dict get $fit start] [dict get $r nscore]]
     lappend out "errors by region (scored strikes): region model n max|err|(ps) worst(err/limit)"
     foreach {label key} {"" summary "near strike (not gated): " strikesummary} {
         dict for {reg models} [dict get $r $key] {

@@ -277,8 +277,8 @@ proc cibra::rounds::converged {lo hi what} {
     return 1
 }
 
-# The strikes: factors on INV001's critical I0, sorted; even positions fit
-# k, odd ones are scored.
+# The strikes: factors on INV001's critical I0, sorted; every one is
+# scored (k is the corner's, lib/set/kinject.tcl).
 proc cibra::rounds::Strikes {r1} {
     set icrit [dict get $r1 qcrit INV001 hi]
     return [lmap f [lsort -real [cibra::spec::get chain_strikes]] {expr {$f * $icrit}}]
@@ -448,10 +448,12 @@ proc cibra::rounds::Collect3 {s plan dir text} {
 }
 
 # Run the chain studies of setups (a list of Setup dicts) round by round,
-# each round's sessions of every chain side by side.  Returns a list of
+# each round's sessions of every chain side by side; each with the corner's
+# k (its kfit, else cibra::kinject::attach's).  Returns a list of
 # result dicts (Analyse), in the order of setups.  With a tag, a progress
 # line on stderr as each of the four rounds starts.
 proc cibra::rounds::studies {setups {tag {}}} {
+    set setups [lmap s $setups {cibra::kinject::attach $s}]
     # Round 1.
     Progress $tag 1 "tpLH/tpHL and the struck nodes' critical charges"
     set plans [lmap s $setups {Round1 $s}]

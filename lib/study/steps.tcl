@@ -236,7 +236,8 @@ proc cibra::study::Kit {kit corner out} {
 }
 
 # The SET study on the chains, each with the input at 0 and at 1, all
-# chains' sessions side by side round by round (lib/set/rounds.tcl): widths,
+# chains' sessions side by side round by round (lib/set/rounds.tcl), the
+# models with the corner's k found first (lib/set/kinject.tcl): widths,
 # tpLH/tpHL, the models, critical charges; on the Load3 chains the tp gate
 # (every stage's tpLH and tpHL against its kind's, where a Load3 stage's
 # fault is caught), its worst per quantity a figure; then the seegen
@@ -244,20 +245,26 @@ proc cibra::study::Kit {kit corner out} {
 # the rows and the chain tables of set.md.
 proc cibra::study::Set {chains netlist cell kit corner} {
     set adders [lmap c $chains {expr {[dict get $c kind] eq "adder" ? $c : [continue]}}]
+    set all $chains
     set chains [lmap c $chains {expr {[dict get $c kind] eq "adder" ? [continue] : $c}}]
-    Step "SET on [llength $chains] chains x 2 inputs: widths in windows, tpLH/tpHL, models, critical charges"
+    Step "SET: k of $corner at every stage kind of the study; [llength $chains] chains x 2 inputs: widths in windows, tpLH/tpHL, models, critical charges"
+    # k of the corner, once, before any chain: every stage kind of the
+    # study's chain list and of the chains run (lib/set/kinject.tcl).
+    set kc [cibra::kinject::corner $kit $corner [cibra::kinject::kinds $kit \
+        [concat [chains [file join $::cibra::root tests cases chains.txt]] $all]]]
     set setups {}
     set sizes {}
     foreach c $chains {
         foreach input {0 1} {
-            lappend setups [cibra::rounds::setup [dict get $c netlist] [dict get $c cell] [dict create kit $kit corner $corner \
+            set s [cibra::rounds::setup [dict get $c netlist] [dict get $c cell] [dict create kit $kit corner $corner \
                 kind [dict get $c kind] odd-cell [dict get $c odd] length [cibra::spec::get chain_length] \
                 input $input tb [dict get $c tb]]]
+            lappend setups [dict set s kfit [dict get $kc fit]]
             lappend sizes [dict get $c size]
         }
     }
     set results [lmap r [cibra::rounds::studies $setups] size $sizes {dict set r size $size}]
-    set rows {}
+    set rows [cibra::kreport::figures $kc]
     foreach r $results {
         lappend rows {*}[cibra::chainreport::figures $r]
         if {[dict get $r setup chain kind] ne "load3"} continue
@@ -267,11 +274,12 @@ proc cibra::study::Set {chains netlist cell kit corner} {
             lappend rows [list [cibra::chainreport::prefix $r].tp_stage.$q.worst_of_limit $worst ratio 1 max]
         }
     }
-    set text [cibra::chainreport::markdown $results]
+    set text [cibra::kreport::markdown $kc]\n[cibra::chainreport::markdown $results]
     foreach a $adders {
         Step "SET in the adder [dict get $a cell] (scope [dict get $a scope]): Table 7, critical charges of its nodes and outputs"
         set net [cibra::adder::netlist $kit [file join [dict get $a netlist] [dict get $a cell].sp] [dict get $a cell]]
-        set r [cibra::adderset::study [cibra::adderset::setup $kit $corner $net [dict get $a tb] [dict get $a scope]] adder]
+        set s [cibra::adderset::setup $kit $corner $net [dict get $a tb] [dict get $a scope]]
+        set r [cibra::adderset::study [dict set s kfit [dict get $kc fit]] adder]
         lappend rows {*}[cibra::adderreport::figures $r]
         append text \n[cibra::adderreport::markdown $r]
     }
