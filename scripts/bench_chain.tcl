@@ -76,9 +76,11 @@ proc Main {argv} {
     return [expr {[cibra::figures::failed] eq "" ? 0 : 1}]
 }
 
+# The chain's setup with the corner's k attached (lib/set/kinject.tcl): its
+# sessions run here, before a study's time is taken, once a run.
 proc Chainsetup {length} {
-    return [cibra::rounds::setup [file join $::cibra::root tests cases] cibra_inv_1 [dict create kit {} corner {} \
-        kind load3 odd-cell {} length $length input 0 tb [cibra::spec::get tau_beta_1]]]
+    return [cibra::kinject::attach [cibra::rounds::setup [file join $::cibra::root tests cases] cibra_inv_1 [dict create kit {} corner {} \
+        kind load3 odd-cell {} length $length input 0 tb [cibra::spec::get tau_beta_1]]]]
 }
 
 exit [Main $argv]
