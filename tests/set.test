@@ -2,9 +2,9 @@
 # stage lists (Load1, Load3, unbalanced), windows (proven equal to the full
 # chain on 64 stages, and the time step's accuracy), a chain study of a
 # 64-stage Load3 chain (critical charges with the 2% fresh-deck check and
-# its planted unit fault, widths, tpLH/tpHL, the models with the corner's k), the two Load3
-# faults, the seegen cross-check, the command line and nokit.  ngspice runs:
-# CIBRA_JOBS side by side.
+# its planted unit fault, widths, tpLH/tpHL, the models with the corner's
+# k), the two Load3 faults, the seegen cross-check, the command line and
+# nokit.  ngspice runs: CIBRA_JOBS side by side.
 source [file join [file dirname [info script]] common.tcl]
 
 set ::inv [file join $::cases cibra_inv_1.sp]

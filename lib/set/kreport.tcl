@@ -88,6 +88,7 @@ proc cibra::kreport::markdown {r} {
     }
     lappend out "" [format "Cost: %d sessions side by side (one per chain cell, the adder's other cells in one: %s), %d transients of a few stages each, %.1f s of ngspice analysis; %.1f s from the first session's start to the fresh deck's end, the models loaded once a session and once for the fresh deck." \
         [dict size [dict get $r sessions]] [join [dict keys [dict get $r sessions]] {, }] $transients $analysis [dict get $r wall]] "" \
+        "The adder's NAND2 and NOR2 are measured as Load1 stages (each driving one like it, the side input tied to the level that sensitises the chain pin), not in place on Table 7's path: in place each gate rests at one level under a vector, so one polarity each, and a source forcing a path node overrides that node's own driver and load." "" \
         "The dying stages of the chains whose pulses attenuate are not fitted on: each gives one pair of widths (tau at the last node the pulse crosses, 0 at the next), which bounds k from one side only (k tp above that tau), at a pulse whose shape the strike and the stages before set, not a width bisected to the threshold; and those pairs are the chains' own strike points, which are scored (region 1 and 4 of the model tables), never fitted."
     return [join $out \n]\n
 }
