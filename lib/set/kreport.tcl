@@ -54,6 +54,19 @@ proc cibra::kreport::figures {r} {
         [list $p.wall_time [dict get $r wall] sec - report]]
 }
 
+# The points' k by pulse polarity: a sentence with each one's median and
+# range.
+proc cibra::kreport::Polarities {r} {
+    set parts {}
+    foreach pulse {010 101} {
+        set ks [lmap p [dict get $r points] {expr {[dict get $p pulse] eq $pulse ? [dict get $p k] : [continue]}}]
+        if {![llength $ks]} continue
+        lappend parts [format "%s pulses %.3f (%.3f to %.3f)" [string map {010 0-1-0 101 1-0-1} $pulse] \
+            [::math::statistics::median $ks] [tcl::mathfunc::min {*}$ks] [tcl::mathfunc::max {*}$ks]]
+    }
+    return "By polarity, the median and range of the points' k: [join $parts {; }]."
+}
+
 proc cibra::kreport::Ps {x} {
     return [format %.2f [expr {$x * 1e12}]]
 }
@@ -70,6 +83,7 @@ proc cibra::kreport::markdown {r} {
         [format "k = **%.3f** (median of %d threshold points; spread %.3f, from %.3f to %.3f), within the project's band %g to %g (spec k_band; a k outside is an error, never a result). The first document's %.1f is a starting value only: each corner gets its own." \
             [dict get $fit k] [dict get $fit n] [dict get $fit spread] [dict get $fit min] [dict get $fit max] $klo $khi [dict get $fit start]] "" \
         "How (lib/set/kinject.tcl): at each stage kind of the study (the chains' stages, a Load3 or unbalanced chain's odd and even stage apart, and the adder's cells as Load1 stages) a pulse of width w at VDD/2 is injected at the stage's input, both ways (0-1-0 and 1-0-1), the stage's output node loaded as in the chain. Its ramps are the chain's own edges at that input: the rise and fall times ([expr {int($elo * 100)}] % to [expr {int($ehi * 100)}] % of VDD, scaled to 0-100 %) of node k+1 in a wide-pulse run, [cibra::spec::get kinject_passes] runs in all. A bisection on w in the same session, from [format %g $blo] tp to [format %g $bhi] tp (both ends checked), finds w_min, the narrowest pulse whose output still crosses VDD/2 (eq. 4's edge); the point's k is w_min / tp, tp the stage's tpLH for a 1-0-1 pulse and its tpHL for a 0-1-0 pulse (section IV), measured on the same deck. These threshold points are the fitted ones and are never scored; no strike point fits k, so every strike of the chains and the adder is scored." "" \
+        [Polarities $r] "" \
         [format "Each w_min is checked by one fresh deck, its own ngspice process: at w_min x %g every output must cross VDD/2, at w_min x %g none may." [expr {1 + $a}] [expr {1 - $a}]] "" \
         "| stage kind | pulse | tpLH (ps) | tpHL (ps) | tp (ps) | w_min (ps) | k | ramps lead / trail (ps) | fresh x[format %g [expr {1 + $a}]] / x[format %g [expr {1 - $a}]] |" \
         "|---|---|---|---|---|---|---|---|---|"
