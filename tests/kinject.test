@@ -137,25 +137,27 @@ test kinject-fresh-2 {the fresh deck catches a w_min 5 % off: reported 5 % low, 
     set out
 } -result {0.95 0 0 0.95 0 0 0.95 0 0 0.95 0 0 1.05 1 1 1.05 1 1 1.05 1 1 1.05 1 1}
 
-test kinject-figures-1 {k's figures: the fresh decks' counts gated (all cross at x1.02, none at x0.98), one point off fails either; the bracket at most spec bisect_bound} -setup {
+test kinject-figures-1 {k's figures: the fresh decks' counts gated (all cross at x1.02, none at x0.98) and the bracket at most spec bisect_bound; one point off fails each: a x1.02 deck that does not cross, a x0.98 deck that does, a bracket just past 0.2 %} -setup {
     cibra::figures::reset
 } -body {
     set r [::load3k]
-    set rows [cibra::kreport::figures $r]
-    set out [lmap row $rows {
+    set out [lmap row [cibra::kreport::figures $r] {
         if {[lindex $row 4] eq "report"} continue
         list [lindex $row 0] [cibra::figures::add {*}$row]
     }]
-    set p0 [lindex [dict get $r points] 0]
-    set bad [dict replace $r points [lreplace [dict get $r points] 0 0 [dict set p0 agree dn swings 1]]]
+    lassign [dict get $r points] p0 p1 p2
+    dict set p0 agree dn swings 1
+    dict set p1 agree up swings 0
+    dict set p2 lo [expr {[dict get $p2 w] * (1 - 0.002001)}]
+    set bad [dict replace $r points [lreplace [dict get $r points] 0 2 $p0 $p1 $p2]]
     cibra::figures::reset
     foreach row [cibra::kreport::figures $bad] {
-        if {[string match *.fresh_* [lindex $row 0]]} { lappend out [list [lindex $row 0] [cibra::figures::add {*}$row]] }
+        if {[lindex $row 4] ne "report"} { lappend out [list [lindex $row 0] [cibra::figures::add {*}$row]] }
     }
     set out
 } -cleanup {
     cibra::figures::reset
-} -result {{k.sky130A.tt_025C_1v80.bracket_width PASS} {k.sky130A.tt_025C_1v80.fresh_up_swings PASS} {k.sky130A.tt_025C_1v80.fresh_dn_swings PASS} {k.sky130A.tt_025C_1v80.fresh_up_swings PASS} {k.sky130A.tt_025C_1v80.fresh_dn_swings FAIL}}
+} -result {{k.sky130A.tt_025C_1v80.bracket_width PASS} {k.sky130A.tt_025C_1v80.fresh_up_swings PASS} {k.sky130A.tt_025C_1v80.fresh_dn_swings PASS} {k.sky130A.tt_025C_1v80.bracket_width FAIL} {k.sky130A.tt_025C_1v80.fresh_up_swings FAIL} {k.sky130A.tt_025C_1v80.fresh_dn_swings FAIL}}
 
 test kinject-report-1 {set.md's section names k, its points and spread, and has a row for every point} -body {
     set md [cibra::kreport::markdown [::load3k]]
