@@ -379,7 +379,7 @@ test set-chain-cli-1 {cibra chain --i0: one line per node, INVnnn and the width 
 test set-chain-text-1 {the chain study's text: stage kinds, the four critical charges with their fresh-deck verdicts, a width row per strike, the gate} -body {
     set t [cibra::chainreport::text [study64]]
     list [regexp -all -line {^(odd|even) +[0-9.]+ +[0-9.]+$} $t] [regexp -all -line {^  INV0[0-9]{2} +[0-9.]+ fC \(I0 [0-9.]+ uA\)  fresh decks: PASS$} $t] \
-        [regexp -all -line {^i[0-7] +(fit|score) } $t] [regexp -line {^region-2 gate \(5 % or 2 ps, both models\): PASS} $t]
+        [regexp -all -line {^i[0-7] +[0-9.]+ } $t] [regexp -line {^region-2 gate \(5 % or 2 ps, both models\): PASS} $t]
 } -result {2 4 8 1}
 
 test set-seegen-1 {seegen vs the hand-made strike at a high node (190 uA): swing and width agree} -body {
