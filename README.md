@@ -176,6 +176,14 @@ ngspice session) and that those inputs sensitise every gate of the path.
   (measured; see `spec/spec.tcl`).
 - Strikes of a chain study are factors (1.02 to 3) on each chain's own critical I0 at INV001,
   not the document's 190, 380 and 890 uA: those are not near sky130's critical values.
+- k, the four-region model's filtering constant, is neither the document's 1.1 (a starting
+  value only) nor fitted on strikes: each corner gets its own from threshold points
+  (`lib/set/kinject.tcl`): at every stage kind of the chain list (and the adder's cells) a pulse
+  with the chain's own edges is injected at the stage's input, both polarities, and bisected on
+  width to the narrowest that still swings the next node past VDD/2; k is the median of
+  w_min / tp (section IV's tp), refused outside 0.5 to 3 (spec k_band), each w_min checked by a
+  fresh deck at x1.02 and x0.98. No strike fits k, so every strike is scored; `reports/set.md`
+  opens with the points.
 - The unbalanced chains of the x2 and x6 inverters use `cibra_inv_2p4` and `cibra_inv_7p2`,
   1.2 times those inverters, as `cibra_inv_1p2` is to the x1 (chain cells only, not in the
   Liberty set).
