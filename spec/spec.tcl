@@ -174,7 +174,9 @@ kinject_t0 {value 20e-12 unit s
 kinject_wide {value 300e-12 unit s
     reason "the wide pulse of a threshold session's edge and tp runs: longer than the settling of two stages after its leading edge (the slowest stage kind, Load3's odd x1 stage, takes about 45 ps a stage), so its trailing edge meets nodes at rest"}
 kinject_settle {value 200e-12 unit s
-    reason "a threshold run lasts t0 + the widest pulse's ramps and width + 200 ps: the stage's output reaches its extreme within a gate delay of the pulse's trailing edge, and node k+1's trailing edge (the next ramp) within two"}
+    reason "a wide-pulse pass of a threshold session lasts t0 + the widest pulse's ramps and width + 200 ps: node k+1's trailing edge (the next ramp) completes within two stage delays and its own 10 % to 90 % time (at most about 160 ps at tt_025C_1v80, the Load3 even kind's). A corner whose stages are slower fails that pass's measures (MEASFAIL), never a width: raise it there"}
+kinject_settle_tp {value 5 unit count
+    reason "a bisection run and the fresh deck last t0 + the widest pulse's ramps and width + 5 times the largest tp of the session's stages: a stage's output reaches its extreme within one tp of the pulse's trailing edge; counted in tp, the time follows the corner's speed (228 ps for cibra_inv_1's session at tt_025C_1v80)"}
 kinject_passes {value 3 unit count
     reason "the wide-pulse runs of a threshold session: the first with spec tp_ramp, each later one with the rise and fall times the one before measured at node k+1 (the input's parity); the last pass's tpLH/tpHL and ramps are the bisection's. The count is fixed: ramp_moved (the last pass's change of a ramp) is reported; measured at tt_025C_1v80 it is at most 0.018 % over the 34 points (the second pass had already moved the first's by under 0.5 %)"}
 kinject_edge {value {0.1 0.9} unit ratio

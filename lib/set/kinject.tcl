@@ -26,10 +26,11 @@
 # One ngspice session per cell (the stage kinds of the chains whose spine
 # is that cell; the adder's other cells in one more), every segment of it
 # in one deck: each run of the bisection moves every segment's width at
-# once (the segments share no node).  A run is spec kinject_settle longer
-# than its widest pulse.  The bracket (spec kinject_bracket, times each
-# segment's tp) is checked at both ends in the session; then a count of
-# geometric halvings (cibra::rounds::iterations).  One fresh deck, its own
+# once (the segments share no node).  A run lasts until its widest pulse
+# has ended and the stages have settled (spec kinject_settle; after the
+# passes, kinject_settle_tp times the largest tp).  The bracket (spec
+# kinject_bracket, times each segment's tp) is checked at both ends in the
+# session; then a count of geometric halvings (cibra::rounds::iterations).  One fresh deck, its own
 # ngspice process, holds every segment twice, at w_min x (1 +- spec
 # kinject_agree): the output must cross VDD/2 above and must not below.
 #
@@ -217,15 +218,19 @@ proc cibra::kinject::Passlines {segs vdd th} {
 
 # Lines setting kj_t, the stop time of a run: t0, the widest pulse of the
 # segments (its ramps and width: the vector expression w, or w_J with w
-# "each"), then spec kinject_settle.
+# "each"), then the time the stages settle in: spec kinject_settle for a
+# wide-pulse pass (w given), spec kinject_settle_tp times the largest tp
+# of the segments for a bisection run (w "each": its tp known by then, so
+# the time follows the corner's speed).
 proc cibra::kinject::Tstop {segs w} {
-    set lines [list "let kj_t = 0"]
+    set lines [list "let kj_t = 0" "let kj_s = 0"]
     foreach seg $segs {
         set j [dict get $seg j]
         set wj [expr {$w eq "each" ? "b_mid_$j" : $w}]
-        lappend lines "let kj_t = max(kj_t, kr1_$j + kr2_$j + $wj)"
+        lappend lines "let kj_t = max(kj_t, kr1_$j + kr2_$j + $wj)" "let kj_s = max(kj_s, ktp_$j)"
     }
-    lappend lines "let kj_t = kj_t + [Num [expr {[cibra::spec::get kinject_t0] + [cibra::spec::get kinject_settle]}]]"
+    set settle [expr {$w eq "each" ? "[Num [cibra::spec::get kinject_settle_tp]] * kj_s" : [Num [cibra::spec::get kinject_settle]]}]
+    lappend lines "let kj_t = kj_t + [Num [cibra::spec::get kinject_t0]] + $settle"
     return $lines
 }
 
@@ -401,6 +406,7 @@ proc cibra::kinject::Agreeplan {kit corner points} {
     set copies {}
     set segs {}; set ws {}; set ramps {}
     set tstop 0.0
+    set tpmax 0.0
     foreach {side f} [list up [expr {1 + $a}] dn [expr {1 - $a}]] {
         foreach p $points {
             set seg [Renumber [dict get $p seg] [expr {[llength $segs] + 1}]]
@@ -409,9 +415,10 @@ proc cibra::kinject::Agreeplan {kit corner points} {
             lappend ramps [dict get $p ramps]
             lappend copies [dict create side $side factor $f id [dict get $p id] seg $seg]
             set tstop [expr {max($tstop, [lindex $ws end] + [tcl::mathop::+ {*}[dict get $p ramps]])}]
+            set tpmax [expr {max($tpmax, [dict get $p tp])}]
         }
     }
-    set tstop [expr {$tstop + [cibra::spec::get kinject_t0] + [cibra::spec::get kinject_settle]}]
+    set tstop [expr {$tstop + [cibra::spec::get kinject_t0] + [cibra::spec::get kinject_settle_tp] * $tpmax}]
     set lines [list "set numdgt=10" "tran 1p [Num $tstop] 0 [Num [cibra::spec::get set_tmax]]"]
     set names {}
     foreach seg $segs {
