@@ -151,6 +151,11 @@ test model-score-1 {a fitted point is never scored: a threshold point handed to 
     cibra_error {cibra::model::score [concat [synth 1.2 {l m n}] [list [pt t2 26e-12 0 20e-12 0]]] $fit}
 } -result {FITSCORED {FITSCORED: point t2 was used to fit k; a fitted point is never scored}}
 
+test model-score-3 {a threshold point is refused by the scorer even under a fit that did not list it} -body {
+    set fit [cibra::model::kfit [thr t1 24e-12 20e-12]]
+    cibra_error {cibra::model::score [list [dict merge [pt t9 26e-12 0 20e-12 0] {stage threshold}]] $fit}
+} -result {FITSCORED {FITSCORED: point t9 is a threshold point, of the kind k is fitted on; a fitted point is never scored}}
+
 test model-score-2 {every strike point is scored with the corner's k: the model's own points at its k have no error} -body {
     set fit [cibra::model::kfit [thr t1 24e-12 20e-12]]
     set s [cibra::model::score [synth 1.2 {l m n o p q r s t u v}] $fit]

@@ -114,11 +114,12 @@ proc cibra::model::kband {fit what} {
 
 # Score points with a fit: per point the region (at the fitted k) and the
 # error of both models against the simulated next width.  A point the fit
-# saw is refused.  Returns a list of dicts: the point plus region, four,
-# bare (model widths), err_four, err_bare (model - sim), limit (the limit
-# region2 at the simulated width), verdict_four, verdict_bare (each model
-# against it through cibra::gate; given for every region, gated in region 2
-# only by gate).
+# saw is refused, and so is any threshold point (lib/set/kinject.tcl).
+# Returns a list of dicts: the point plus region, four, bare (model
+# widths), err_four, err_bare (model - sim), limit (the limit region2 at
+# the simulated width), verdict_four, verdict_bare (each model against it
+# through cibra::gate; given for every region, gated in region 2 only by
+# gate).
 proc cibra::model::score {points fit} {
     set fitted [dict get $fit fitted]
     set k [dict get $fit k]
@@ -126,6 +127,9 @@ proc cibra::model::score {points fit} {
     foreach p $points {
         if {[dict get $p id] in $fitted} {
             cibra::report::raise FITSCORED "point [dict get $p id] was used to fit k; a fitted point is never scored"
+        }
+        if {[dict exists $p stage] && [dict get $p stage] eq "threshold"} {
+            cibra::report::raise FITSCORED "point [dict get $p id] is a threshold point, of the kind k is fitted on; a fitted point is never scored"
         }
         set tau [dict get $p tau]
         set tp [dict get $p tp]
