@@ -275,7 +275,7 @@ proc cibra::chainreport::text {r} {
         incr j
     }
     set fit [dict get $r fit]
-    lappend out [format "k %.3f, the corner's, fitted on %d threshold points (no strike; the document's %.2f a starting value only), scored on %d points" \
+    lappend out [format "k %.3f, fitted at the corner on %d threshold points (pulses injected at stage kinds, no strike; the document's %.2f a starting value only), scored on %d points" \
         [dict get $fit k] [dict get $r nfit] [dict get $fit start] [dict get $r nscore]]
     lappend out "errors by region (scored strikes): region model n max|err|(ps) worst(err/limit)"
     foreach {label key} {"" summary "near strike (not gated): " strikesummary} {
