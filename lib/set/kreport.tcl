@@ -34,6 +34,8 @@ proc cibra::kreport::figures {r} {
         set analysis [expr {$analysis + [dict get $s analysis]}]
     }
     # k outside spec k_band never gets here (cibra::model::kband raises).
+    # The analysis time is the sessions' own (ngspice's rusage in their
+    # output), the same whether a run is made or found in the cache.
     return [list [list $p [dict get $fit k] ratio - report] \
         [list $p.points $n count - report] \
         [list $p.spread [dict get $fit spread] ratio - report] \
@@ -50,8 +52,7 @@ proc cibra::kreport::figures {r} {
         [list $p.ramp_moved [Worst $r {dict get $p ramp_moved}] ratio - report] \
         [list $p.sessions [dict size [dict get $r sessions]] count - report] \
         [list $p.transients $transients count - report] \
-        [list $p.analysis_time $analysis sec - report] \
-        [list $p.wall_time [dict get $r wall] sec - report]]
+        [list $p.analysis_time $analysis sec - report]]
 }
 
 # The points' k by pulse polarity: a sentence with each one's median and
@@ -100,7 +101,7 @@ proc cibra::kreport::markdown {r} {
         incr transients [dict get $s transients]
         set analysis [expr {$analysis + [dict get $s analysis]}]
     }
-    lappend out "" [format "Cost: %d sessions side by side (one per chain cell, the adder's other cells in one: %s), %d transients of a few stages each, %.1f s of ngspice analysis; %.1f s from the first session's start to the fresh deck's end, the models loaded once a session and once for the fresh deck." \
+    lappend out "" [format "Cost: %d sessions side by side (one per chain cell, the adder's other cells in one: %s), %d transients of a few stages each, %.1f s of ngspice analysis (the sessions' own count, cached or not); in this run %.1f s from the first session's start to the fresh deck's end (a run found in the cache takes none), the models loaded once a session and once for the fresh deck." \
         [dict size [dict get $r sessions]] [join [dict keys [dict get $r sessions]] {, }] $transients $analysis [dict get $r wall]] "" \
         "The adder's NAND2 and NOR2 are measured as Load1 stages (each driving one like it, the side input tied to the level that sensitises the chain pin), not in place on Table 7's path: in place each gate rests at one level under a vector, so one polarity each, and a source forcing a path node overrides that node's own driver and load." "" \
         "The dying stages of the chains whose pulses attenuate are not fitted on: each gives one pair of widths (tau at the last node the pulse crosses, 0 at the next), which bounds k from one side only (k tp above that tau), at a pulse whose shape the strike and the stages before set, not a width bisected to the threshold; and those pairs are the chains' own strike points, which are scored (region 1 and 4 of the model tables), never fitted."
