@@ -1,17 +1,83 @@
 # SET: critical charge and propagation
 
-Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model and the bare rule (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them.
+Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model (its k fitted at the corner on threshold points, the first section below) and the bare rule, every strike scored (region 2 gated at 5 % or 2 ps; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them.
 
 | figure | value | unit | limit | verdict |
 |---|---|---|---|---|
+| k.sky130A.tt_025C_1v80 | 1.24868 | ratio | - | REPORTED |
+| k.sky130A.tt_025C_1v80.analysis_time | 26.0536 | sec | - | REPORTED |
+| k.sky130A.tt_025C_1v80.bracket_width | 0.00078555 | ratio | 0.002 | PASS |
+| k.sky130A.tt_025C_1v80.fresh_dn_swings | 0 | count | 0 | PASS |
+| k.sky130A.tt_025C_1v80.fresh_up_swings | 34 | count | 34 | PASS |
+| k.sky130A.tt_025C_1v80.max | 1.493 | ratio | - | REPORTED |
+| k.sky130A.tt_025C_1v80.min | 1.10062 | ratio | - | REPORTED |
+| k.sky130A.tt_025C_1v80.points | 34 | count | - | REPORTED |
+| k.sky130A.tt_025C_1v80.pulse_width_err | 4.9824e-06 | ps | - | REPORTED |
+| k.sky130A.tt_025C_1v80.ramp_moved | 0.000176787 | ratio | - | REPORTED |
+| k.sky130A.tt_025C_1v80.sessions | 4 | count | - | REPORTED |
+| k.sky130A.tt_025C_1v80.spread | 0.392379 | ratio | - | REPORTED |
+| k.sky130A.tt_025C_1v80.transients | 68 | count | - | REPORTED |
 | seegen.swing_rel_err | 1.36485e-05 | ratio | 0.05 | PASS |
 | seegen.width_err | 0.0048 | ps | 8.30497 | PASS |
 
 Made from reports/figures.tsv by `./cibra study`.
 
+## k at tt_025C_1v80 (sky130A)
+
+k = **1.249** (median of 34 threshold points; spread 0.392, from 1.101 to 1.493), within the project's band 0.5 to 3 (spec k_band; a k outside is an error, never a result). The first document's 1.1 is a starting value only: each corner gets its own.
+
+How (lib/set/kinject.tcl): at each stage kind of the study (the chains' stages, a Load3 or unbalanced chain's odd and even stage apart, and the adder's cells as Load1 stages) a pulse of width w at VDD/2 is injected at the stage's input, both ways (0-1-0 and 1-0-1), the stage's output node loaded as in the chain. Its ramps are the chain's own edges at that input: the rise and fall times (10 % to 90 % of VDD, scaled to 0-100 %) of node k+1 in a wide-pulse run, 3 runs in all. A bisection on w in the same session, from 0.2 tp to 5 tp (both ends checked), finds w_min, the narrowest pulse whose output still crosses VDD/2 (eq. 4's edge); the point's k is w_min / tp, tp the stage's tpLH for a 1-0-1 pulse and its tpHL for a 0-1-0 pulse (section IV), measured on the same deck. These threshold points are the fitted ones and are never scored; no strike point fits k, so every strike of the chains and the adder is scored.
+
+By polarity, the median and range of the points' k: 0-1-0 pulses 1.161 (1.101 to 1.232); 1-0-1 pulses 1.366 (1.265 to 1.493).
+
+Each w_min is checked by one fresh deck, its own ngspice process: at w_min x 1.02 every output must cross VDD/2, at w_min x 0.98 none may.
+
+| stage kind | pulse | tpLH (ps) | tpHL (ps) | tp (ps) | w_min (ps) | k | ramps lead / trail (ps) | fresh x1.02 / x0.98 |
+|---|---|---|---|---|---|---|---|---|
+| load1.cibra_inv_1 | 0-1-0 | 22.35 | 22.40 | 22.40 | 26.00 | 1.161 | 43.07 / 30.08 | crosses / does not cross |
+| load1.cibra_inv_1 | 1-0-1 | 22.34 | 22.40 | 22.34 | 30.19 | 1.351 | 30.09 / 43.08 | crosses / does not cross |
+| load3.cibra_inv_1.odd | 0-1-0 | 45.68 | 39.37 | 39.37 | 48.53 | 1.232 | 52.87 / 43.90 | crosses / does not cross |
+| load3.cibra_inv_1.odd | 1-0-1 | 45.68 | 39.37 | 45.68 | 58.33 | 1.277 | 43.90 / 52.86 | crosses / does not cross |
+| load3.cibra_inv_1.even | 0-1-0 | 32.17 | 31.39 | 31.39 | 37.17 | 1.184 | 99.58 / 71.00 | crosses / does not cross |
+| load3.cibra_inv_1.even | 1-0-1 | 32.17 | 31.39 | 32.17 | 45.46 | 1.413 | 71.00 / 99.57 | crosses / does not cross |
+| unbal.cibra_inv_1_cibra_inv_1p2.odd | 0-1-0 | 21.74 | 22.10 | 22.10 | 25.32 | 1.146 | 48.26 / 33.39 | crosses / does not cross |
+| unbal.cibra_inv_1_cibra_inv_1p2.odd | 1-0-1 | 21.74 | 22.10 | 21.74 | 29.69 | 1.366 | 33.40 / 48.27 | crosses / does not cross |
+| unbal.cibra_inv_1_cibra_inv_1p2.even | 0-1-0 | 23.75 | 23.12 | 23.12 | 27.10 | 1.172 | 39.26 / 27.81 | crosses / does not cross |
+| unbal.cibra_inv_1_cibra_inv_1p2.even | 1-0-1 | 23.75 | 23.13 | 23.75 | 31.22 | 1.315 | 27.80 / 39.27 | crosses / does not cross |
+| load1.cibra_inv_2 | 0-1-0 | 21.74 | 21.23 | 21.23 | 24.34 | 1.147 | 41.61 / 27.41 | crosses / does not cross |
+| load1.cibra_inv_2 | 1-0-1 | 21.73 | 21.23 | 21.73 | 29.50 | 1.358 | 27.41 / 41.61 | crosses / does not cross |
+| load3.cibra_inv_2.odd | 0-1-0 | 45.26 | 36.90 | 36.90 | 45.48 | 1.232 | 50.20 / 41.05 | crosses / does not cross |
+| load3.cibra_inv_2.odd | 1-0-1 | 45.26 | 36.91 | 45.26 | 57.29 | 1.266 | 41.06 / 50.22 | crosses / does not cross |
+| load3.cibra_inv_2.even | 0-1-0 | 31.01 | 29.86 | 29.86 | 34.75 | 1.164 | 97.35 / 64.87 | crosses / does not cross |
+| load3.cibra_inv_2.even | 1-0-1 | 31.01 | 29.87 | 31.01 | 44.93 | 1.449 | 64.88 / 97.35 | crosses / does not cross |
+| unbal.cibra_inv_2_cibra_inv_2p4.odd | 0-1-0 | 20.78 | 20.74 | 20.74 | 23.46 | 1.131 | 46.53 / 30.21 | crosses / does not cross |
+| unbal.cibra_inv_2_cibra_inv_2p4.odd | 1-0-1 | 20.78 | 20.74 | 20.78 | 28.90 | 1.391 | 30.22 / 46.54 | crosses / does not cross |
+| unbal.cibra_inv_2_cibra_inv_2p4.even | 0-1-0 | 23.10 | 21.69 | 21.69 | 25.10 | 1.157 | 37.46 / 24.98 | crosses / does not cross |
+| unbal.cibra_inv_2_cibra_inv_2p4.even | 1-0-1 | 23.10 | 21.68 | 23.10 | 30.27 | 1.310 | 24.96 / 37.47 | crosses / does not cross |
+| load1.cibra_inv_6 | 0-1-0 | 21.00 | 19.56 | 19.56 | 21.92 | 1.121 | 39.37 / 25.61 | crosses / does not cross |
+| load1.cibra_inv_6 | 1-0-1 | 21.00 | 19.56 | 21.00 | 28.85 | 1.374 | 25.61 / 39.36 | crosses / does not cross |
+| load3.cibra_inv_6.odd | 0-1-0 | 44.13 | 33.94 | 33.94 | 41.44 | 1.221 | 47.18 / 38.49 | crosses / does not cross |
+| load3.cibra_inv_6.odd | 1-0-1 | 44.13 | 33.94 | 44.13 | 55.82 | 1.265 | 38.51 / 47.17 | crosses / does not cross |
+| load3.cibra_inv_6.even | 0-1-0 | 30.05 | 26.83 | 26.83 | 30.33 | 1.130 | 92.43 / 60.61 | crosses / does not cross |
+| load3.cibra_inv_6.even | 1-0-1 | 30.05 | 26.83 | 30.05 | 44.86 | 1.493 | 60.61 / 92.43 | crosses / does not cross |
+| unbal.cibra_inv_6_cibra_inv_7p2.odd | 0-1-0 | 19.91 | 19.06 | 19.06 | 20.98 | 1.101 | 44.23 / 28.12 | crosses / does not cross |
+| unbal.cibra_inv_6_cibra_inv_7p2.odd | 1-0-1 | 19.91 | 19.06 | 19.91 | 28.22 | 1.418 | 28.12 / 44.23 | crosses / does not cross |
+| unbal.cibra_inv_6_cibra_inv_7p2.even | 0-1-0 | 22.46 | 20.01 | 20.01 | 22.87 | 1.143 | 35.20 / 23.73 | crosses / does not cross |
+| unbal.cibra_inv_6_cibra_inv_7p2.even | 1-0-1 | 22.46 | 20.01 | 22.46 | 29.53 | 1.315 | 23.74 / 35.20 | crosses / does not cross |
+| load1.cibra_nand2_1 | 0-1-0 | 30.21 | 29.19 | 29.19 | 34.27 | 1.174 | 59.61 / 43.99 | crosses / does not cross |
+| load1.cibra_nand2_1 | 1-0-1 | 30.21 | 29.19 | 30.21 | 41.56 | 1.376 | 44.00 / 59.60 | crosses / does not cross |
+| load1.cibra_nor2_1 | 0-1-0 | 35.23 | 38.90 | 38.90 | 45.73 | 1.176 | 77.88 / 49.82 | crosses / does not cross |
+| load1.cibra_nor2_1 | 1-0-1 | 35.23 | 38.90 | 35.23 | 50.02 | 1.420 | 49.82 / 77.89 | crosses / does not cross |
+
+Cost: 4 sessions side by side (one per chain cell, the adder's other cells in one: cibra_inv_1, cibra_inv_2, cibra_inv_6, cibra_adder3), 68 transients of a few stages each, 26.1 s of ngspice analysis (the sessions' own count, cached or not); in this run 39.6 s from the first session's start to the fresh deck's end (a run found in the cache takes none), the models loaded once a session and once for the fresh deck.
+
+The adder's NAND2 and NOR2 are measured as Load1 stages (each driving one like it, the side input tied to the level that sensitises the chain pin), not in place on Table 7's path: in place each gate rests at one level under a vector, so one polarity each, and a source forcing a path node overrides that node's own driver and load.
+
+The dying stages of the chains whose pulses attenuate are not fitted on: each gives one pair of widths (tau at the last node the pulse crosses, 0 at the next), which bounds k from one side only (k tp above that tau), at a pulse whose shape the strike and the stages before set, not a width bisected to the threshold; and those pairs are the chains' own strike points, which are scored (region 1 and 4 of the model tables), never fitted.
+
 ## Chains
 
-Each chain is 250 stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of 24 stages (lib/set/window.tcl). Strikes are factors on INV001's own critical I0; the tables show strike 3 x (a scored strike). Widths in ps, 0 where the pulse is gone.
+Each chain is 250 stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of 24 stages (lib/set/window.tcl). Strikes are factors on INV001's own critical I0, every one scored (k is the corner's, fitted on threshold points: section k); the tables show strike 3 x. Widths in ps, 0 where the pulse is gone.
 
 ### Width at the document's nodes (ps)
 
@@ -90,32 +156,32 @@ Q = I0 (tb - ta) at the smallest I0 that moves the node by VDD/2 (the last node:
 | unbal x6 in0 | 1920.86 | 1922.86 | 2412.02 | 2083.97 | PASS |
 | unbal x6 in1 | 2866.40 | 2876.85 | 1606.32 | 2905.22 | PASS |
 
-### Models (scored strikes; region 2 gated at 5 % or 2 ps from the third stage after the strike)
+### Models (every strike scored; region 2 gated at 5 % or 2 ps from the third stage after the strike)
 
-| chain | k | fit / scored points | region 2 worst of limit (four, bare) | near strike (four, bare) | region 3 max error (ps) | region 4 max error (ps) |
+| chain | k (the corner's) | threshold points of k / scored points | region 2 worst of limit (four, bare) | near strike (four, bare) | region 3 max error (ps) | region 4 max error (ps) |
 |---|---|---|---|---|---|---|
-| load1 x1 in0 | 1.10 | 494 / 741 | 0.07, 0.07 | 1.43, 1.43 | 0.0 | 0.0 |
-| load1 x1 in1 | 1.10 | 741 / 741 | 0.06, 0.06 | 1.74, 1.74 | 0.0 | 0.0 |
-| load3 x1 in0 | 1.10 | 494 / 741 | 0.10, 0.10 | 0.84, 0.84 | 0.0 | 0.0 |
-| load3 x1 in1 | 0.20 | 237 / 340 | 0.21, 0.21 | 4.06, 4.06 | 14.3 | 22.3 |
-| unbal x1 in0 | 1.10 | 494 / 663 | 0.06, 0.06 | 1.72, 1.72 | 9.5 | 17.0 |
-| unbal x1 in1 | 1.10 | 741 / 741 | 0.08, 0.08 | 2.03, 2.03 | 0.0 | 0.0 |
-| load1 x2 in0 | 0.11 | 545 / 741 | 0.03, 0.03 | 43.13, 43.13 | 0.0 | 0.0 |
-| load1 x2 in1 | 1.10 | 741 / 941 | 0.21, 0.21 | 1.77, 1.77 | 9.5 | 16.2 |
-| load3 x2 in0 | 0.21 | 741 / 741 | 0.07, 0.07 | 68.17, 68.17 | 0.0 | 0.0 |
-| load3 x2 in1 | 0.10 | 286 / 417 | 0.23, 0.23 | 1.78, 1.78 | 15.0 | 21.0 |
-| unbal x2 in0 | 2.23 | 495 / 741 | 0.04, 0.04 | 1.41, 1.41 | 6.8 | 42.8 |
-| unbal x2 in1 | 1.10 | 741 / 988 | 0.07, 0.07 | 2.25, 2.25 | 5.7 | 0.0 |
-| load1 x6 in0 | 1.10 | 741 / 741 | 0.07, 0.07 | 96.28, 96.28 | 0.0 | 0.0 |
-| load1 x6 in1 | 1.10 | 988 / 988 | 0.19, 0.19 | 3.68, 3.68 | 0.0 | 0.0 |
-| load3 x6 in0 | 1.10 | 741 / 741 | 0.03, 0.03 | 148.66, 148.66 | 0.0 | 0.0 |
-| load3 x6 in1 | 0.10 | 675 / 768 | 0.22, 0.22 | 3.12, 3.12 | 14.8 | 18.5 |
-| unbal x6 in0 | 1.10 | 741 / 741 | 0.10, 0.10 | 91.21, 91.21 | 0.0 | 0.0 |
-| unbal x6 in1 | 1.10 | 988 / 988 | 0.20, 0.20 | 3.99, 3.99 | 0.0 | 0.0 |
+| load1 x1 in0 | 1.25 | 34 / 1235 | 0.07, 0.07 | 1.44, 1.44 | 0.0 | 0.0 |
+| load1 x1 in1 | 1.25 | 34 / 1482 | 0.08, 0.08 | 1.74, 1.74 | 0.0 | 0.0 |
+| load3 x1 in0 | 1.25 | 34 / 1235 | 0.10, 0.10 | 14.15, 14.15 | 0.0 | 0.0 |
+| load3 x1 in1 | 1.25 | 34 / 577 | 0.08, 0.08 | 1.35, 1.35 | 14.4 | 30.7 |
+| unbal x1 in0 | 1.25 | 34 / 1157 | 0.06, 0.06 | 1.80, 1.80 | 9.5 | 18.8 |
+| unbal x1 in1 | 1.25 | 34 / 1482 | 0.08, 0.08 | 2.03, 2.03 | 0.0 | 0.0 |
+| load1 x2 in0 | 1.25 | 34 / 1286 | 0.03, 0.03 | 8.47, 8.47 | 8.7 | 18.3 |
+| load1 x2 in1 | 1.25 | 34 / 1682 | 0.21, 0.21 | 2.06, 2.06 | 8.8 | 18.4 |
+| load3 x2 in0 | 1.25 | 34 / 1482 | 0.07, 0.07 | 68.17, 68.17 | 11.8 | 0.0 |
+| load3 x2 in1 | 1.25 | 34 / 703 | 0.13, 0.13 | 1.66, 1.66 | 14.7 | 31.5 |
+| unbal x2 in0 | 1.25 | 34 / 1236 | 0.05, 0.05 | 15.10, 15.10 | 8.7 | 31.7 |
+| unbal x2 in1 | 1.25 | 34 / 1729 | 0.09, 0.09 | 2.25, 2.25 | 5.7 | 0.0 |
+| load1 x6 in0 | 1.25 | 34 / 1482 | 0.08, 0.08 | 96.28, 96.28 | 0.0 | 0.0 |
+| load1 x6 in1 | 1.25 | 34 / 1976 | 0.19, 0.19 | 5.05, 5.05 | 0.0 | 0.0 |
+| load3 x6 in0 | 1.25 | 34 / 1482 | 0.27, 0.27 | 148.66, 148.66 | 0.0 | 0.0 |
+| load3 x6 in1 | 1.25 | 34 / 1443 | 0.13, 0.13 | 5.18, 5.18 | 14.9 | 29.6 |
+| unbal x6 in0 | 1.25 | 34 / 1482 | 0.10, 0.10 | 91.21, 91.21 | 0.0 | 0.0 |
+| unbal x6 in1 | 1.25 | 34 / 1976 | 0.20, 0.20 | 4.22, 4.22 | 0.0 | 0.0 |
 
 ## The three-bit adder
 
-The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv1 (tb 360.0 ps) under the first document's inputs (a0a1a2 b0b1b2 Cin) = (010 100 1) and 4 other vectors that sensitise the path of its Table 7 (spec adder_vector_flips). tpLH and tpHL are each gate's in place, its path input toggled; strikes are factors on inv1's own critical I0; the table shows strike 3 x (a scored strike). k (0.42) is fitted on the fitting strikes of every vector and the models scored on the others.
+The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv1 (tb 360.0 ps) under the first document's inputs (a0a1a2 b0b1b2 Cin) = (010 100 1) and 4 other vectors that sensitise the path of its Table 7 (spec adder_vector_flips). tpLH and tpHL are each gate's in place, its path input toggled; strikes are factors on inv1's own critical I0; the table shows strike 3 x. k (1.25) is the corner's, fitted on 34 threshold points (section k of this report), on no strike: every strike is scored.
 
 ### Table 7 of our own, and the document's (ps)
 
