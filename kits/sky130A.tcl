@@ -57,6 +57,10 @@ corners {
     default tt_025C_1v80
     temp {-40 125}
     vdd {0.3 1.95}
+    # How a corner is named from its parts (cibra::kit::cornername): the
+    # temperature as three digits, or n and two digits below 0 C; the supply
+    # as volts, v and hundredths of a volt.
+    name {temp {%03dC n%02dC} vdd %dv%02d join _}
 }
 
 # The shipped standard-cell Liberty of a corner: read for its header (units,

@@ -13,8 +13,10 @@
 #             with and without stress), report (reports/kit.md and its plot)
 #   liberty/  liberty (reader and writer), area (a cell's area by rule), logic
 #             (Boolean functions: Liberty's grammar, truth tables, when
-#             states), char (characterisation), verify (every entry type
-#             against transistor runs)
+#             states), margin (DC noise margins from transfer curves),
+#             char (characterisation), verify (every entry type against
+#             transistor runs), supply (the supply sweep and the lower
+#             supplies it chooses)
 #   set/      strike (the strike and I0's unit), chain (chains as stage
 #             lists), adder (the three-bit adder of cells: netlist, deck,
 #             DC levels), window (long chains in windows), rounds (critical
@@ -26,7 +28,8 @@
 #             verilog (structural netlists), path (a path and its power in
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
-#             figure rows and results), reports (made from those)
+#             figure rows and results), reports (made from those), supply
+#             (the lower supplies' step: sweep, Liberty, sign-off, plots)
 package require Tcl 8.6
 
 namespace eval cibra {
@@ -35,10 +38,10 @@ namespace eval cibra {
     variable parts {
         core {report flags commands spec gate deck control runner measure figures unmet}
         kit {kit mag layout stress compare drive report}
-        liberty {liberty area logic char verify}
+        liberty {liberty area logic margin char verify supply}
         set {strike chain adder window rounds model fit seegen report commands}
         signoff {tools sta yosys verilog path}
-        study {study steps reports}
+        study {study steps reports supply}
     }
 }
 

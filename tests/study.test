@@ -1,21 +1,34 @@
 # study.test -- the main job on the default cell and kit, run afresh on the
-# CI sample of the chains (tests/cases/chains_ci.txt): it writes the
-# Liberty sample, reports/figures.tsv and the reports; its failed figures
-# are exactly those of the unmet list that it writes; the committed sample
-# is what it writes, and the committed figures (of the full study,
-# tests/cases/chains.txt) hold its rows with the same names, units, limits
-# and verdicts.
+# CI sample of the chains (tests/cases/chains_ci.txt) and of the lower
+# supplies (-supplies lowest: of the supplies its sweep chooses only the
+# lowest gets its Liberty and sign-off here, the one farthest from the
+# nominal supply; each costs a characterisation and a verify of the set):
+# it writes the Liberty samples, reports/figures.tsv and the reports; its
+# failed figures are exactly those of the unmet list that it writes; the
+# committed samples are what it writes, and the committed figures (of the
+# full study, tests/cases/chains.txt, every chosen supply) hold its rows
+# with the same names, units, limits and verdicts.
 source [file join [file dirname [info script]] common.tcl]
 
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt]]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest]
     }
     return $::study_cli
 }
 
 proc ::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# The corners of the lower supplies the committed figures chose
+# (supply.chosen.N), highest first.
+proc ::chosencorners {} {
+    set out {}
+    foreach r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
+        if {[string match supply.chosen.* [lindex $r 0]]} { lappend out [cibra::kit::cornername sky130A tt 25 [lindex $r 1]] }
+    }
+    return $out
+}
 
 test study-1 {the study exits 0: no failed figure outside the unmet list; progress lines as it works} -body {
     lassign [study_run] code out
@@ -25,13 +38,24 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md}
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
-test study-3 {the committed Liberty sample is the study's, byte for byte} -body {
+test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
-    string equal [slurp $::study_out/liberty/cibra_tt_025C_1v80.lib] \
-        [slurp [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
-} -result 1
+    lmap c [list tt_025C_1v80 [lindex [chosencorners] end]] {
+        string equal [slurp $::study_out/liberty/cibra_$c.lib] [slurp [file join $::cibra::root liberty cibra_$c.lib]]
+    }
+} -result {1 1}
+
+test study-10 {the study's sweep chooses the committed lower supplies; each has its committed Liberty, at least two below the nominal supply} -body {
+    study_run
+    set fresh [lmap r [cibra::figures::fromfile $::study_out/reports/figures.tsv] {
+        expr {[string match supply.chosen.* [lindex $r 0]] ? [lindex $r 1] : [continue]}
+    }]
+    set committed [lmap c [chosencorners] {lindex [split $c _] end}]
+    list [expr {[lmap v $fresh {cibra::supply::label sky130A $v}] eq $committed}] [expr {[llength $committed] >= 2}] \
+        [lmap c [chosencorners] {file exists [file join $::cibra::root liberty cibra_$c.lib]}]
+} -result [list 1 1 [lmap c [chosencorners] {expr 1}]]
 
 # The chains of a list as figure prefixes: chain.KIND.SIZE.in
 proc ::chainprefixes {file} {
@@ -59,8 +83,10 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     set fresh [cibra::figures::fromfile $::study_out/reports/figures.tsv]
     set sample [chainprefixes [file join $::cases chains_ci.txt]]
     set others [lmap p [chainprefixes [file join $::cases chains.txt]] {expr {$p in $sample ? [continue] : $p}}]
+    # The lower supplies the CI study does not sign off (all but the lowest).
+    foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
-    # the study; the other chains' rows by the full study only.
+    # the study; the other chains' and supplies' rows by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
         if {[string match bench.* [lindex $r 0]]} continue
         set other 0

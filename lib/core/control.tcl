@@ -38,7 +38,10 @@ proc cibra::control::script {body} {
 # with drive 1 a second op per combination and output, the output forced
 # through RF to the rail opposite its level, printing the current it drives
 # there, drive__OUT__cK (|Vgs| = |Vds| = VDD on the conducting network).
-proc cibra::control::dc {inputs outputs vdd {drive 1}} {
+# With a tag the points are {tag}cK; with a vector name ivec (a vector the
+# session made before its first analysis) the weakest drive current is
+# kept in it, which must hold more than any current before the first op.
+proc cibra::control::dc {inputs outputs vdd {drive 1} {tag {}} {ivec {}}} {
     set body {}
     set n [llength $inputs]
     set half [num [expr {$vdd / 2.0}]]
@@ -55,11 +58,11 @@ proc cibra::control::dc {inputs outputs vdd {drive 1}} {
         }
         lappend body op
         foreach out $outputs {
-            set name [cibra::measure::name dcout $out c$k]
+            set name [cibra::measure::name dcout $out ${tag}c$k]
             lappend body "let $name = v([cibra::deck::net out $out])" "print $name"
         }
         foreach {q where expr} {idd VDD -i(vdd) igs GND i(vgs)} {
-            set name [cibra::measure::name $q $where c$k]
+            set name [cibra::measure::name $q $where ${tag}c$k]
             lappend body "let $name = $expr" "print $name"
         }
         if {!$drive} continue
@@ -67,10 +70,12 @@ proc cibra::control::dc {inputs outputs vdd {drive 1}} {
             set o [cibra::deck::net out $out]
             set rf [cibra::deck::net rf $out]
             set vf [cibra::deck::net vf $out]
-            set name [cibra::measure::name drive $out c$k]
+            set name [cibra::measure::name drive $out ${tag}c$k]
             lappend body "let vforce = (v($o) lt $half) * [num $vdd]" \
                 "alter $vf dc = \$&vforce" "alter $rf = [num [cibra::spec::get dc_short]]" op \
-                "let $name = abs(i($vf))" "print $name" \
+                "let $name = abs(i($vf))" "print $name"
+            if {$ivec ne ""} { lappend body "let $ivec = $ivec + ($name - $ivec) * ($name lt $ivec)" }
+            lappend body \
                 "alter $rf = [num [cibra::spec::get dc_open]]" "alter $vf dc = 0"
         }
     }
@@ -78,14 +83,14 @@ proc cibra::control::dc {inputs outputs vdd {drive 1}} {
 }
 
 # Measure names dc prints.
-proc cibra::control::dcnames {inputs outputs {drive 1}} {
+proc cibra::control::dcnames {inputs outputs {drive 1} {tag {}}} {
     set names {}
     for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
         foreach out $outputs {
-            lappend names [cibra::measure::name dcout $out c$k]
-            if {$drive} { lappend names [cibra::measure::name drive $out c$k] }
+            lappend names [cibra::measure::name dcout $out ${tag}c$k]
+            if {$drive} { lappend names [cibra::measure::name drive $out ${tag}c$k] }
         }
-        lappend names [cibra::measure::name idd VDD c$k] [cibra::measure::name igs GND c$k]
+        lappend names [cibra::measure::name idd VDD ${tag}c$k] [cibra::measure::name igs GND ${tag}c$k]
     }
     return $names
 }
@@ -138,11 +143,13 @@ proc cibra::control::Inputs {arc pulse vdd} {
 
 # Time an input stays at a level after its edge: the ramp, then
 # settle_charge times the time the cell's weakest drive current takes to
-# swing the load through VDD, then settle_fixed.  As an ngspice expression
-# of ramp and load, or a number where both are numbers.
-proc cibra::control::Settle {ramp load vdd idrive} {
+# swing the load through VDD, then settle_fixed times scale (the grid's
+# time scale: its largest input_net_transition over slew_max, 1 but at a
+# reduced supply, spec supply_grid).  As an ngspice expression of ramp and
+# load, or a number where both are numbers.
+proc cibra::control::Settle {ramp load vdd idrive {scale 1}} {
     set per [num [expr {[cibra::spec::get settle_charge] * $vdd / $idrive}]]
-    set fixed [num [cibra::spec::get settle_fixed]]
+    set fixed [num [expr {[cibra::spec::get settle_fixed] * $scale}]]
     if {[string is double -strict $ramp] && [string is double -strict $load]} {
         return [num [expr {$ramp + $load * $per + $fixed}]]
     }
@@ -169,9 +176,10 @@ proc cibra::control::Tmax {ramp load vdd idrive} {
 #   slews, loads: index values in SI (input_net_transition is the 20-80
 #           time over slew derate; the ramp is the full 0-100 swing)
 #   header: the kit header (thresholds); vdd; idrive the cell's weakest
-#           drive current (the settling time)
+#           drive current and scale the grid's time scale (the settling
+#           time, Settle)
 # Measures: cell_rise cell_fall rise_transition fall_transition __FROM_to_TO__sI_lJ
-proc cibra::control::arcsweep {arc slews loads header vdd idrive} {
+proc cibra::control::arcsweep {arc slews loads header vdd idrive {scale 1}} {
     set th [Thresholds $header $vdd]
     set cl [cibra::deck::net cl [dict get $arc to]]
     set lines [list "* arc [dict get $arc from] -> [dict get $arc to], side inputs [dict get $arc sides]"]
@@ -180,7 +188,7 @@ proc cibra::control::arcsweep {arc slews loads header vdd idrive} {
     lappend lines "  let l = 0"
     lappend lines "  foreach load [join [lmap x $loads {num $x}]]"
     lappend lines "    let ramp = \$slew * [num [Ramp $th 1]]"
-    lappend lines "    let width = [Settle ramp \$load $vdd $idrive]"
+    lappend lines "    let width = [Settle ramp \$load $vdd $idrive $scale]"
     lappend lines "    let tstop = 1e-10 + 2 * width + 2 * ramp"
     lappend lines "    let tmax = [Tmax ramp \$load $vdd $idrive]"
     lappend lines "    let tedge = 1e-10 + ramp + width"
@@ -250,9 +258,9 @@ proc cibra::control::arcnames {arc nslew nload} {
 # at t0 and down at tedge (each after the settling time), the run ends at
 # tstop.  Returns dict {lines t0 width tedge tstop}: the lines set the
 # inputs and the load and run the tran.
-proc cibra::control::Point {arc slew load th vdd idrive} {
+proc cibra::control::Point {arc slew load th vdd idrive {scale 1}} {
     set ramp [Ramp $th $slew]
-    set width [Settle $ramp $load $vdd $idrive]
+    set width [Settle $ramp $load $vdd $idrive $scale]
     set t0 1e-10
     set tstop [expr {$t0 + 2 * $width + 2 * $ramp}]
     set lines [Inputs $arc [Pulse $vdd $t0 [num $ramp] [num $width]] $vdd]
@@ -261,20 +269,56 @@ proc cibra::control::Point {arc slew load th vdd idrive} {
     return [dict create lines $lines t0 $t0 width $width tedge [expr {$t0 + $ramp + $width}] tstop $tstop]
 }
 
+# One transient of an arc at a slew and load in a session whose supply
+# moves (the supply sweep): the settling time and the time step are
+# Settle's and Tmax's with the cell's weakest drive current at this supply
+# read from the session's vector IVEC (A), and settle_fixed stretched by
+# the drive's time C x VDD / I against its value at the nominal supply
+# (ref: {idrive vdd} there).  slew is a number (s), or {stretch S}: S times
+# the largest input_net_transition of the cell's grid at this supply (spec
+# supply_grid, unrounded).  Measures as EdgeMeasures at POINT.
+proc cibra::control::supplypoint {arc slew load header vdd ivec ref point} {
+    set th [Thresholds $header $vdd]
+    lassign $ref iref vref
+    set f [num [Ramp $th 1]]
+    if {[lindex $slew 0] eq "stretch"} {
+        set t [expr {[lindex $slew 1] * [cibra::spec::get slew_max] * $vdd * $iref / $vref}]
+        set ramp "[num $t] / $ivec * $f"
+    } else {
+        set ramp [num [Ramp $th $slew]]
+    }
+    set per [num [expr {[cibra::spec::get settle_charge] * $vdd * $load}]]
+    set fixed [num [expr {[cibra::spec::get settle_fixed] * $vdd * $iref / $vref}]]
+    set lines [list "* arc [dict get $arc from] -> [dict get $arc to] at [num $vdd] V" \
+        "let sramp = $ramp" \
+        "let width = sramp + $per / $ivec + $fixed / $ivec" \
+        "let tstop = 1e-10 + 2 * width + 2 * sramp" \
+        "let tmax = (sramp + [num [expr {$load * $vdd}]] / $ivec) * [num [cibra::spec::get sweep_tmax_ramp]] + [num [cibra::spec::get sweep_tmax_floor]]" \
+        "let tedge = 1e-10 + sramp + width"]
+    lappend lines {*}[Inputs $arc [Pulse $vdd 1e-10 {$&sramp} {$&width}] $vdd]
+    lappend lines "alter [cibra::deck::net cl [dict get $arc to]] = [num $load]" \
+        "tran 1e-12 \$&tstop 0 \$&tmax"
+    lappend lines {*}[EdgeMeasures $arc $th $point [list 1e-10 {$&tedge} {$&tstop}]]
+    return [join $lines \n]
+}
+
 # Single points (verify): list of {slew load} pairs, index p; adds the
 # output's settled level after each input edge (vout_after_inrise/infall).
-proc cibra::control::arcpoints {arc points header vdd idrive tag} {
+proc cibra::control::arcpoints {arc points header vdd idrive tag {scale 1}} {
     set th [Thresholds $header $vdd]
     set where [dict get $arc from]_to_[dict get $arc to]
     set out [cibra::deck::net out [dict get $arc to]]
     set lines [list "* arc [dict get $arc from] -> [dict get $arc to], side inputs [dict get $arc sides]"]
     set p 0
     foreach pt $points {
-        set t [Point $arc {*}$pt $th $vdd $idrive]
+        set t [Point $arc {*}$pt $th $vdd $idrive $scale]
         lappend lines {*}[dict get $t lines]
         lappend lines {*}[EdgeMeasures $arc $th ${tag}$p [lmap k {t0 tedge tstop} {num [dict get $t $k]}]]
         foreach inedge {rise fall} tend [list [dict get $t tedge] [dict get $t tstop]] {
-            lappend lines "meas tran [cibra::measure::name vout_after_in$inedge $where ${tag}$p] find v($out) at=[num [expr {$tend - 1e-12}]]"
+            # 1 ps before the edge's window ends, or a hundred-thousandth
+            # of its time where that is more (numbers go to ngspice with 6
+            # digits: at microseconds 1 ps is below the last one).
+            lappend lines "meas tran [cibra::measure::name vout_after_in$inedge $where ${tag}$p] find v($out) at=[num [expr {$tend - max(1e-12, 1e-5 * $tend)}]]"
         }
         incr p
     }
@@ -284,14 +328,14 @@ proc cibra::control::arcpoints {arc points header vdd idrive tag} {
 # Input pin capacitance: the charge the pin's source delivers over a ramp,
 # over the supply.  The other inputs held as in arc (the pin's first arc).
 # Prints qin_rise / qin_fall __PIN__cK for each ramp K in slews.
-proc cibra::control::pincap {arc slews load header vdd idrive} {
+proc cibra::control::pincap {arc slews load header vdd idrive {scale 1}} {
     set th [Thresholds $header $vdd]
     set pin [dict get $arc from]
     set src [cibra::deck::net src $pin]
     set lines [list "* pin capacitance of $pin"]
     set k 0
     foreach slew $slews {
-        set t [Point $arc $slew $load $th $vdd $idrive]
+        set t [Point $arc $slew $load $th $vdd $idrive $scale]
         lappend lines {*}[dict get $t lines]
         # Charge into the pin while it rises (0 -> t0+width) and falls.
         set qr [cibra::measure::name qin_rise $pin c$k]
@@ -310,13 +354,13 @@ proc cibra::control::pincap {arc slews load header vdd idrive} {
 # quiet) and the output at load, printing the supply's charge over
 # each input edge, supply_charge_rise / supply_charge_fall __PIN__sI.
 # A slews list of numbers; tag names the point (s for the sweep, p verify).
-proc cibra::control::pinpower {pin sides out slews load header vdd idrive {tag s}} {
+proc cibra::control::pinpower {pin sides out slews load header vdd idrive {tag s} {scale 1}} {
     set th [Thresholds $header $vdd]
     set arc [dict create from $pin to $out sides $sides]
     set lines [list "* internal power of input $pin, side inputs $sides"]
     set k 0
     foreach slew $slews {
-        set t [Point $arc $slew $load $th $vdd $idrive]
+        set t [Point $arc $slew $load $th $vdd $idrive $scale]
         lappend lines {*}[dict get $t lines]
         foreach edge {rise fall} from [list [dict get $t t0] [dict get $t tedge]] to [list [dict get $t tedge] [dict get $t tstop]] {
             lappend lines "meas tran [cibra::measure::name supply_charge_$edge $pin $tag$k] integ i(vdd) from=[num $from] to=[num $to]"

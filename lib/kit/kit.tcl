@@ -216,3 +216,27 @@ proc cibra::kit::corner {name {kit {}}} {
 }
 
 
+
+# The name of the corner of PROCESS at TEMP (C, an integer) and VDD (V, to
+# the hundredth), as the kit names its corners (kits/KIT.tcl corners name),
+# checked by parsing it back (corner): tt 25 0.9 -> tt_025C_0v90 where the
+# kit names its corners so.
+proc cibra::kit::cornername {kit process temp vdd} {
+    set kit [resolve $kit]
+    set n [get $kit corners name]
+    lassign [dict get $n temp] pos neg
+    set t [expr {$temp < 0 ? [format $neg [expr {-$temp}]] : [format $pos $temp]}]
+    set hundredths [expr {round($vdd * 100)}]
+    set v [format [dict get $n vdd] [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
+    set name [join [list $process $t $v] [dict get $n join]]
+    set c [corner $name $kit]
+    if {[dict get $c process] ne $process || [dict get $c temp] != $temp || abs([dict get $c vdd] - $vdd) > 0.005} {
+        cibra::report::raise BADCORNER "corner $name does not name process $process at $temp C and $vdd V"
+    }
+    return $name
+}
+
+# Whether the kit ships a standard-cell Liberty for a corner.
+proc cibra::kit::shipped {kit corner} {
+    return [file readable [shippedlib $kit $corner]]
+}

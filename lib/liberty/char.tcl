@@ -5,7 +5,9 @@
 #   1. dc     the DC points: truth table (-> function, arcs and their
 #             timing_sense), leakage per input state, the drive current of
 #             each output (its weakest sets the cell's load index and the
-#             settling time of the sweep)
+#             settling time of the sweep), the transfer curves (the DC
+#             noise margins, cibra::margin: a cell that works no more at
+#             the corner's supply is refused, LOWSUPPLY)
 #   2. sweep  every timing arc of the cell, both edges, the whole
 #             input_net_transition x total_output_net_capacitance grid, then
 #             the rise/fall capacitance of every input pin
@@ -43,27 +45,69 @@ proc cibra::char::Outfile {file} {
     return $file
 }
 
-# The input_net_transition index values (SI): the same for every cell.
-proc cibra::char::slews {} {
-    return [cibra::spec::geometric [cibra::spec::get slew_min] [cibra::spec::get slew_max] \
-        [cibra::spec::get grid_points]]
+# The input_net_transition index values (SI): the same for every cell, but
+# at a reduced supply, where the largest is tmax (spec supply_grid), the
+# span the same, and the count n (supply_grid_points).
+proc cibra::char::slews {{tmax {}} {n {}}} {
+    set lo [cibra::spec::get slew_min]
+    set hi [cibra::spec::get slew_max]
+    if {$tmax ne ""} {
+        set lo [expr {$lo * $tmax / $hi}]
+        set hi $tmax
+    }
+    if {$n eq ""} { set n [cibra::spec::get grid_points] }
+    return [cibra::spec::geometric $lo $hi $n]
+}
+
+# A positive number rounded to two significant digits.
+proc cibra::char::Round2 {x} {
+    set e [expr {floor(log10($x)) - 1}]
+    return [expr {round($x / pow(10, $e)) * pow(10, $e)}]
 }
 
 # The total_output_net_capacitance index values (SI) of a cell whose weakest
 # drive current is idrive at supply vdd (spec load_rule): the largest load
-# is the one idrive swings through VDD in max_transition, rounded to two
-# significant digits; the smallest is load_span times smaller.
-proc cibra::char::loads {idrive vdd} {
-    set max [expr {$idrive * [cibra::spec::get slew_max] / $vdd}]
-    set e [expr {floor(log10($max)) - 1}]
-    set max [expr {round($max / pow(10, $e)) * pow(10, $e)}]
+# is the one idrive swings through VDD in max_transition (slew_max, or
+# tmax at a reduced supply), rounded to two significant digits; the
+# smallest is load_span times smaller; n points (grid_points unless given).
+proc cibra::char::loads {idrive vdd {tmax {}} {n {}}} {
+    if {$tmax eq ""} { set tmax [cibra::spec::get slew_max] }
+    if {$n eq ""} { set n [cibra::spec::get grid_points] }
+    set max [Round2 [expr {$idrive * $tmax / $vdd}]]
     set min [expr {$max / [cibra::spec::get load_span]}]
-    return [cibra::spec::geometric $min $max [cibra::spec::get grid_points]]
+    return [cibra::spec::geometric $min $max $n]
 }
 
-# The grid of a cell: {slews loads}.
-proc cibra::char::grid {idrive vdd} {
+# The grid of a cell: {slews loads}.  With ref, the weakest drive current
+# and supply {idrive vdd} of the cell at its reference corner (reference),
+# the grid of a reduced supply (spec supply_grid): max_transition is
+# slew_max stretched by the time the drive takes to swing a load through
+# VDD (C x VDD / idrive) against that time at the reference, to two
+# significant digits, and both indexes have supply_grid_points values; no
+# stretch where that time is not longer.
+proc cibra::char::grid {idrive vdd {ref {}}} {
+    if {$ref ne ""} {
+        lassign $ref iref vref
+        set r [expr {($vdd / $idrive) / ($vref / $iref)}]
+        if {$r > 1} {
+            set tmax [Round2 [expr {[cibra::spec::get slew_max] * $r}]]
+            set n [cibra::spec::get supply_grid_points]
+            return [list [slews $tmax $n] [loads $idrive $vdd $tmax $n]]
+        }
+    }
     return [list [slews] [loads $idrive $vdd]]
+}
+
+# The corner whose drive a reduced corner's grid is stretched against (spec
+# supply_grid): the same process and temperature at vdd_nominal, for a
+# corner below vdd_nominal that the kit ships no Liberty for; "" for any
+# other corner (its grid is the nominal rule's, as the shipped tables').
+proc cibra::char::reference {kit corner} {
+    if {[cibra::kit::shipped $kit $corner]} { return "" }
+    set c [cibra::kit::corner $corner $kit]
+    set vnom [cibra::spec::get vdd_nominal]
+    if {[dict get $c vdd] >= $vnom - 1e-9} { return "" }
+    return [cibra::kit::cornername $kit [dict get $c process] [dict get $c temp] $vnom]
 }
 
 # The DC session of a cell: truth table, leakage and drive.
@@ -74,6 +118,7 @@ proc cibra::char::grid {idrive vdd} {
 #     igs     {k -> A}  (ground current)
 #     drive   {out -> {pull_up A pull_down A}}  (weakest over the states)
 #     idrive  the weakest of them all (A)
+#     margins the DC noise margins (cibra::margin::collect)
 # truthjob plans the session (a runner job and what collecting needs),
 # truthcollect reads its output.
 proc cibra::char::truth {netlist cellname kit corner} {
@@ -87,8 +132,9 @@ proc cibra::char::truthjob {netlist cellname kit corner} {
     set outputs [dict get $sub roles outputs]
     set vdd [dict get [cibra::kit::corner $corner $kit] vdd]
     set deck [cibra::deck::celldeck $kit $corner $sub dc]
-    set control [cibra::control::script [cibra::control::dc $inputs $outputs $vdd]]
-    return [dict create sub $sub vdd $vdd job [list dc_[dict get $sub name] $deck $control \
+    set control [cibra::control::script [join [list [cibra::control::dc $inputs $outputs $vdd] \
+        [cibra::margin::control $inputs $outputs $vdd]] \n]]
+    return [dict create sub $sub vdd $vdd corner $corner job [list dc_[dict get $sub name] $deck $control \
         [dict create cell [dict get $sub name] corner $corner kit $kit models [cibra::kit::modelset $kit] purpose dc]]]
 }
 
@@ -97,7 +143,8 @@ proc cibra::char::truthcollect {plan dir text} {
     set vdd [dict get $plan vdd]
     set inputs [dict get $sub roles inputs]
     set outputs [dict get $sub roles outputs]
-    set v [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs $outputs]]
+    set v [cibra::measure::collect $dir $text [concat [cibra::control::dcnames $inputs $outputs] \
+        [cibra::margin::names $inputs $outputs]]]
     set margin [cibra::spec::get logic_margin]
     set table [dict create]
     set idd [dict create]
@@ -134,8 +181,11 @@ proc cibra::char::truthcollect {plan dir text} {
             if {$idrive eq "" || $i < $idrive} { set idrive $i }
         }
     }
+    set margins [cibra::margin::collect [dict get [cibra::measure::parse $text $dir] values] $v \
+        $table $inputs $outputs $vdd]
+    cibra::margin::check [dict get $sub name] [dict get $plan corner] $vdd $margins
     return [dict create sub $sub inputs $inputs outputs $outputs table $table \
-        idd $idd igs $igs drive $drive idrive $idrive vdd $vdd dir $dir]
+        idd $idd igs $igs drive $drive idrive $idrive vdd $vdd dir $dir margins $margins]
 }
 
 # Arcs: for each input and output, every setting of the side inputs that
@@ -174,23 +224,43 @@ proc cibra::char::cellset {cells kit corner} {
 
 # Characterise cells at their own corners and model libraries: a list of
 # {netlist cellname kit corner models} (models "" the kit's default), all
-# DC sessions side by side, then all sweep sessions.  Each deck is made with
-# its model library in use (cibra::kit::withmodels).  With a tag, a
-# progress line on stderr as each of the two rounds starts.
+# DC sessions side by side (with, for a reduced corner, the cell's DC
+# session at its reference corner: reference), then all sweep sessions.
+# Each deck is made with its model library in use (cibra::kit::withmodels).
+# With a tag, a progress line on stderr as each of the two rounds starts.
 proc cibra::char::cellsets {specs {tag {}}} {
-    set plans [lmap s $specs {
+    set plans {}
+    set refs {}
+    foreach s $specs {
         lassign $s netlist cellname kit corner models
-        cibra::kit::withmodels $kit $models {truthjob $netlist $cellname $kit $corner}
-    }]
+        lappend plans [cibra::kit::withmodels $kit $models {truthjob $netlist $cellname $kit $corner}]
+        set ref [reference $kit $corner]
+        if {$ref ne ""} {
+            lappend refs [llength $plans]
+            lappend plans [cibra::kit::withmodels $kit $models {truthjob $netlist $cellname $kit $ref}]
+        } else {
+            lappend refs {}
+        }
+    }
     set n [llength $specs]
-    if {$tag ne ""} { cibra::report::progress $tag 1 2 "one DC session per cell ($n): truth table, leakage, drive" }
-    set truths [lmap p $plans r [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
+    if {$tag ne ""} { cibra::report::progress $tag 1 2 "one DC session per cell ($n): truth table, leakage, drive, noise margins" }
+    set all [lmap p $plans r [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
         truthcollect $p {*}$r
     }]
-    set sweeps [lmap s $specs t $truths {
+    set sweeps {}
+    set i 0
+    foreach s $specs r $refs {
         lassign $s netlist cellname kit corner models
-        cibra::kit::withmodels $kit $models {SweepJob $t $kit $corner [cibra::liberty::kitheader $kit $corner]}
-    }]
+        set t [lindex $all $i]
+        incr i
+        set ref {}
+        if {$r ne ""} {
+            set rt [lindex $all $i]
+            incr i
+            set ref [list [dict get $rt idrive] [dict get $rt vdd]]
+        }
+        lappend sweeps [cibra::kit::withmodels $kit $models {SweepJob $t $kit $corner [cibra::liberty::kitheader $kit $corner] $ref}]
+    }
     if {$tag ne ""} { cibra::report::progress $tag 2 2 "one sweep session per cell ($n): every arc over the grid, pin capacitance, internal power" }
     return [lmap s $specs p $sweeps r [cibra::runner::batch [lmap p $sweeps {dict get $p job}]] {
         lassign $s netlist cellname kit corner
@@ -198,14 +268,16 @@ proc cibra::char::cellsets {specs {tag {}}} {
     }]
 }
 
-# Plan the sweep session of a cell from its DC session's result.
-proc cibra::char::SweepJob {truth kit corner header} {
+# Plan the sweep session of a cell from its DC session's result (and at a
+# reduced corner its reference's drive, ref {idrive vdd}: grid).
+proc cibra::char::SweepJob {truth kit corner header {ref {}}} {
     set vdd [dict get $truth vdd]
     set sub [dict get $truth sub]
     set name [dict get $sub name]
     set arcs [arcs $truth]
     set idrive [dict get $truth idrive]
-    lassign [grid $idrive $vdd] slews loads
+    lassign [grid $idrive $vdd $ref] slews loads
+    set scale [expr {[lindex $slews end] / [cibra::spec::get slew_max]}]
     foreach arc $arcs {
         if {[dict get $arc sense] eq "non_unate"} {
             cibra::report::raise BADNETLIST "$name: arc [dict get $arc from] -> [dict get $arc to] is non_unate; Cibra characterises unate arcs only"
@@ -225,16 +297,16 @@ proc cibra::char::SweepJob {truth kit corner header} {
     # One session: every arc's sweep, then every pin's capacitance.
     set body {}
     foreach arc $arcs {
-        lappend body [cibra::control::arcsweep $arc $slews $loads $header $vdd $idrive]
+        lappend body [cibra::control::arcsweep $arc $slews $loads $header $vdd $idrive $scale]
     }
     set mid [lindex $slews [expr {[llength $slews] / 2}]]
     foreach pin [dict get $truth inputs] {
-        lappend body [cibra::control::pincap [dict get $first $pin] [list $mid] [lindex $loads 0] $header $vdd $idrive]
+        lappend body [cibra::control::pincap [dict get $first $pin] [list $mid] [lindex $loads 0] $header $vdd $idrive $scale]
     }
     # Input pins' internal power where they switch without an output.
     set quiet [cibra::logic::quiet [dict get $truth table] [dict get $truth inputs] [dict get $truth outputs]]
     dict for {pin sides} $quiet {
-        lappend body [cibra::control::pinpower $pin $sides [lindex [dict get $truth outputs] 0] $slews [lindex $loads 0] $header $vdd $idrive]
+        lappend body [cibra::control::pinpower $pin $sides [lindex [dict get $truth outputs] 0] $slews [lindex $loads 0] $header $vdd $idrive s $scale]
     }
     set deck [cibra::deck::celldeck $kit $corner $sub sweep]
     set job [list sweep_$name $deck [cibra::control::script [join $body \n]] \
@@ -269,7 +341,7 @@ proc cibra::char::SweepCollect {plan dir text header} {
     set v [cibra::measure::collect $dir $text $names]
     set arcout [lmap arc [dict get $plan arcs] {
         set tables [Tables $arc $v [dict get $plan loads] $ns $vdd $header]
-        Monotone [dict get $sub name] $arc $tables $dir
+        Monotone [dict get $sub name] $arc $tables $dir [dict get $plan slews]
         dict merge $arc [dict create tables $tables]
     }]
     set functions [dict create]
@@ -317,12 +389,20 @@ proc cibra::char::Pins {plan v ns vdd} {
 # Delay and transition grow with load (physics: a larger load takes longer
 # to swing): in every row of the four timing tables of an arc each value is
 # at least the one before it; NOTMONOTONE naming the table and point if not.
-proc cibra::char::Monotone {cell arc tables dir} {
+# With the rows' input_net_transition values (slews), a transition may
+# fall with load where it is shorter than the row's input_net_transition:
+# there the output follows its slower input through the cell's gain, and a
+# later output meets the input steeper.  Measured: cibra_buf_1 at
+# 0.45 V (tt, 25 C), input_net_transition 6.25 us, rise_transition 422.9,
+# 423.1, 419.8, 417.3 ns over the four smallest loads, and 421.7, 421.6,
+# 418.7, 415.6 ns with a ten times smaller time step.
+proc cibra::char::Monotone {cell arc tables dir {slews {}}} {
     set where [dict get $arc from]_to_[dict get $arc to]
     foreach q {cell_rise cell_fall rise_transition fall_transition} {
         set i 0
         foreach row [dict get $tables $q] {
             for {set j 1} {$j < [llength $row]} {incr j} {
+                if {[string match *_transition $q] && [llength $slews] && [lindex $row $j] < [lindex $slews $i]} continue
                 if {[lindex $row $j] < [lindex $row $j-1]} {
                     cibra::report::raise NOTMONOTONE "$cell $where $q falls with load at s$i l$j: [lindex $row $j] s after [lindex $row $j-1] s at l[expr {$j - 1}] (run folder $dir)"
                 }

@@ -173,6 +173,15 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         }
     }
     set body [list [cibra::control::dc $inputs $outputs $vdd 0]]
+    # The grid's time scale (the settling time, cibra::control::Settle):
+    # its largest input_net_transition over slew_max where that is larger
+    # (a reduced supply's grid, spec supply_grid), else 1.
+    set scale 1
+    if {[llength $libarcs]} {
+        lassign [Index [lindex $libarcs 0] $units] i1
+        set scale [expr {max(1, [lindex $i1 end] / [cibra::spec::get slew_max])}]
+        if {$scale < 1 + 1e-6} { set scale 1 }
+    }
     set arcs {}
     foreach la $libarcs {
         set from [dict get $la from]
@@ -186,7 +195,7 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         }
         lassign [Index $la $units] i1 i2
         set pts [points $i1 $i2]
-        lappend body [cibra::control::arcpoints $sa $pts $header $vdd $idrive p]
+        lappend body [cibra::control::arcpoints $sa $pts $header $vdd $idrive p $scale]
         lappend arcs [list $la $sa $pts]
     }
     if {![llength $arcs]} {
@@ -208,7 +217,7 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         set n [llength $i1]
         set slew [expr {sqrt([lindex $i1 [expr {$n / 2 - 1}]] * [lindex $i1 [expr {$n / 2}]])}]
         set load [expr {sqrt([lindex $i2 1] * [lindex $i2 2])}]
-        lappend body [cibra::control::pincap $sa [list $slew] $load $header $vdd $idrive]
+        lappend body [cibra::control::pincap $sa [list $slew] $load $header $vdd $idrive $scale]
         lappend caps [list $pin $pg]
     }
     # Input pins' internal power, in the state where the netlist's pin
@@ -228,7 +237,7 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         set i1 [lmap v [dict get $pp rise_power index_1] {expr {$v * [dict get $units time]}}]
         set slews [lmap a [lrange $i1 0 end-1] b [lrange $i1 1 end] {expr {sqrt($a * $b)}}]
         set load [lindex [lindex [Index [lindex $libarcs 0] $units] 1] 0]
-        lappend body [cibra::control::pinpower $pin [dict get $quiet $pin] [lindex $outputs 0] $slews $load $header $vdd $idrive p]
+        lappend body [cibra::control::pinpower $pin [dict get $quiet $pin] [lindex $outputs 0] $slews $load $header $vdd $idrive p $scale]
         lappend pinpowers [list $pin $pp $slews]
     }
     set deck [cibra::deck::celldeck $kit $corner $sub verify]

@@ -19,7 +19,7 @@ namespace eval cibra::study {
     variable cellsfile [file join $::cibra::root tests cases cells.txt]
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
-    variable steps 6
+    variable steps 7
 }
 
 # The lines of a list file that are neither blank nor comments (#): a flat
@@ -140,6 +140,10 @@ proc cibra::study::Step {what} {
 proc cibra::study::cmd {o} {
     variable chainsfile
     if {[dict get $o chains] ne ""} { set chainsfile [file normalize [dict get $o chains]] }
+    if {[dict get $o supplies] ni {all lowest}} {
+        cibra::report::raise BADVALUE "-supplies [dict get $o supplies] is neither all nor lowest"
+    }
+    set ::cibra::study::supplies [dict get $o supplies]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -179,6 +183,7 @@ proc cibra::study::run {kit corner out} {
     dict set results characterise [Characterise $cells $kit $corner $lib]
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
+    dict set results supply [Supply $cells $kit $corner $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set [chains] [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results run [Runfigures $t0 $a0]
@@ -189,6 +194,7 @@ proc cibra::study::run {kit corner out} {
     }
     lappend files [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
     lappend files {*}[Reports $results [file join $out reports]]
+    lappend files [Supplyreport [dict get $results supply] [cibra::figures::rows] [file join $out reports supply.md]]
     lappend files [cibra::unmet::write [cibra::unmet::rows] [file join $out UNMET.md]]
     return [dict create files [lsort $files] failed [cibra::figures::failed]]
 }

@@ -15,7 +15,9 @@ thresholds, slew derate) and to compare with.
 
 On the default cells (the drawn set listed in `tests/cases/cells.txt`: inverters x1, x2, x6,
 the 1.2x inverter, NAND2, NOR2 and the two-stage buffer) and the default kit (sky130A, corner `tt_025C_1v80`, both from
-`kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`,
+`kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`, the
+set's Liberty at each lower supply its supply sweep chooses (`liberty/cibra_tt_025C_<v>.lib`,
+see "Reduced supply"),
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW, fJ, um2) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
@@ -48,7 +50,7 @@ of figures and features of the statement of work not yet met.
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with k fitted and scored on disjoint strikes; with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the kit cross-check, the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
@@ -113,6 +115,38 @@ for the two transistors of the extracted inv_1.
   A point where the shipped value is not positive (a delay that a slow input and a light load
   make negative) has no relative error and is left out, listed in the report. Nothing is
   fitted to the shipped tables.
+
+## Reduced supply
+
+The study sweeps the drawn cells at tt and 25 C from the nominal 1.8 V down to the kit's
+lowest rated supply (0.3 V) in steps of 0.05 V (spec `supply_step`: 31 supplies, a count), one
+ngspice session per cell (`lib/liberty/supply.tcl`): at each supply the DC points (leakage,
+the weakest drive current, the output levels), every input's transfer curve with the other
+inputs at each setting that lets it steer the output (the DC noise margins NMH = VOH - VIH,
+NML = VIL - VOL at the unit-gain points, spec `noise_margin`, `lib/liberty/margin.tcl`), and
+per arc the delay at the middle of the cell's nominal grid (spec `supply_point`) and at the
+smallest load of its grid at that supply with its smallest and largest input_net_transition.
+Figures `sweep.<cell>.<supply>.<delay|margin|leakage>` (the worst arc edge; the worst margin
+over VDD; the mean leakage), plotted in `reports/supply_delay.png`, `supply_margin.png` and
+`supply_leakage.png`, summed up in `reports/supply.md`.
+
+The lower supplies (`supply.chosen.<n>`, spec `supply_delay_ratios`, `supply_margin_min`,
+`supply_timing`): the highest swept supply at which the set's worst slowdown is at least 2, and
+at least 4, times its nominal value, and the lowest swept supply down to which every cell works
+(DC noise margin at least 10 % of VDD) and every arc's delay at its grid's smallest load grows
+with input_net_transition (below it a delay crosses zero inside the grid, where the
+statement's 5 % or 2 ps has no meaning). Each gets the set's Liberty, named as the kit names
+corners (`liberty/cibra_tt_025C_1v25.lib` ...), its header (operating conditions, nom_voltage,
+voltage_map) at that supply, each cell's grid stretched with its drive there (spec
+`supply_grid`, `supply_grid_points`: max_transition follows the time the weakest drive takes
+to swing a load, the loads stay the nominal ones, 11 x 11 points), and is signed off as the
+nominal one (`supply.<corner>.verify.*`, `supply.<corner>.sta.*`, `supply.<corner>.yosys.*`:
+every entry against transistor runs, OpenSTA's and Yosys's read with no warning, the adder
+mapped and timed). A request at a supply where a cell's measured noise margin is under 10 % of
+VDD (below the lowest working supply) is refused: `LOWSUPPLY: cibra_inv_1 at tt_025C_0v35 works
+no more: its DC noise margin is ...`, exit 2. CI (`tests/study.test`) signs off the lowest
+chosen supply only (`cibra study -supplies lowest`, the one farthest from nominal) and plants the
+faults on its Liberty (`tests/supply.test`); the full study signs off each.
 
 ## Strike and its sign convention
 
