@@ -71,7 +71,11 @@ proc cibra::liberty::write {file libname kit corner cells} {
         lassign $pg name type rail
         lappend L "    voltage_map (\"$name\", [F [expr {$rail eq "vdd" ? $vdd : 0.0}]]);"
     }
+    # The default max_transition: the cells' largest input_net_transition
+    # (slew_max, but at a reduced supply, spec supply_grid).
     set slewmax [cibra::spec::get slew_max]
+    set ends [lmap cell $cells {lindex [dict get $cell index_1] end}]
+    if {[llength $ends]} { set slewmax [tcl::mathfunc::max {*}$ends] }
     lappend L "    default_max_transition : [F [expr {$slewmax / $ts}]];"
     lappend L "    default_cell_leakage_power : [F 0];"
     set templates {}

@@ -3,7 +3,9 @@
 # On the drawn cell set (tests/cases/cells.txt) and the default kit:
 # characterise every cell, write the set's Liberty sample, verify it against
 # transistor runs, sign it off in OpenSTA and Yosys (a 3-bit adder mapped
-# onto it, timed and its power reported), cross-check the kit's own cells
+# onto it, timed and its power reported), sweep the cells' supply and
+# write and sign off the set's Liberty at each lower supply the sweep
+# chooses (supply.tcl), cross-check the kit's own cells
 # from their netlist and their layout against the shipped tables, run the
 # SET study on the chains of tests/cases/chains.txt, and write
 # reports/figures.tsv, the reports and UNMET.md.  Each step (steps.tcl)
