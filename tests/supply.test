@@ -119,6 +119,14 @@ test supply-study-1 {cibra study with a -supplies that is neither all nor lowest
     cibra_cli study -supplies some -out [makeDirectory study-supplies]
 } -result {2 {BADVALUE: -supplies some is neither all nor lowest}}
 
+test supply-plot-1 {the sweep's plots: delay, noise margin and leakage against supply, each a PNG under 100 kB} -body {
+    lmap q {delay margin leakage} {
+        set png [file join $::cibra::root reports supply_$q.png]
+        set fh [open $png rb]; set head [read $fh 8]; close $fh
+        list [expr {$head eq "\x89PNG\r\n\x1a\n"}] [expr {[file size $png] < 100000}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
 # ---- the planted faults on the lowest chosen supply's Liberty ----------------
 
 # The lowest Liberty's text cut to the header and one cell with strings of
