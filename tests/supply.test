@@ -32,6 +32,47 @@ test supply-sweep-1 {the swept supplies: vdd_nominal down to the kit's lowest ra
     list [llength $s] [lindex $s 0] [lindex $s 1] [lindex $s end] [cibra::supply::label sky130A 0.55]
 } -result {31 1.8 1.75 0.3 0v55}
 
+# The committed figures: figure -> {value unit}.
+proc ::committed {} {
+    set out [dict create]
+    foreach r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
+        dict set out [lindex $r 0] [lrange $r 1 2]
+    }
+    return $out
+}
+
+test supply-sweep-2 {the sweep against the Liberty, each made in its own session: at the nominal supply each cell's worst delay at the sweep's point is its table value there (5 % or 2 ps), and at every chosen supply its leakage the Liberty's cell_leakage_power (5 %)} -body {
+    set f [committed]
+    set bad {}
+    set n 0
+    set corners [list tt_025C_1v80]
+    dict for {k v} $f { if {[string match supply.chosen.* $k]} { lappend corners [cibra::kit::cornername sky130A tt 25 [lindex $v 0]] } }
+    foreach corner $corners {
+        set lib [cibra::liberty::library [file join $::cibra::root liberty cibra_$corner.lib]]
+        set tpl [cibra::liberty::templates $lib]
+        set label [lindex [split $corner _] end]
+        foreach c [cibra::liberty::children $lib cell] {
+            set cell [lindex [dict get $c args] 0]
+            set leak [expr {[cibra::liberty::attr $c cell_leakage_power] * 1e-9}]
+            set swept [expr {[lindex [dict get $f sweep.$cell.$label.leakage] 0] * 1e-9}]
+            if {[lindex [cibra::verify::gate $leak $swept 0.05 0] 0] ne "PASS"} { lappend bad "$cell $label leakage $swept $leak" }
+            incr n
+            if {$corner ne "tt_025C_1v80"} continue
+            lassign [cibra::spec::get supply_point] si li
+            set worst 0
+            foreach arc [cibra::liberty::arcs $c $tpl] {
+                foreach q {cell_rise cell_fall} {
+                    set worst [expr {max($worst, [lindex [dict get $arc tables $q values] $si $li] * 1e-9)}]
+                }
+            }
+            set swept [expr {[lindex [dict get $f sweep.$cell.$label.delay] 0] * 1e-12}]
+            if {[lindex [cibra::verify::gate $worst $swept] 0] ne "PASS"} { lappend bad "$cell delay $swept $worst" }
+            incr n
+        }
+    }
+    list $n $bad
+} -result {35 {}}
+
 test supply-grid-1 {a reduced corner's reference is the nominal supply; the kit's own corners and the nominal one have none} -body {
     list [cibra::char::reference sky130A tt_025C_0v55] [cibra::char::reference sky130A tt_025C_1v80] \
         [cibra::char::reference sky130A ss_n40C_1v60] [cibra::char::reference sky130A ff_n40C_1v95] \
