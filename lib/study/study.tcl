@@ -3,7 +3,9 @@
 # On the drawn cell set (tests/cases/cells.txt) and the default kit:
 # characterise every cell, write the set's Liberty sample, verify it against
 # transistor runs, sign it off in OpenSTA and Yosys (a 3-bit adder mapped
-# onto it, timed and its power reported), cross-check the kit's own cells
+# onto it, timed and its power reported), sweep the cells' supply and
+# write and sign off the set's Liberty at each lower supply the sweep
+# chooses (supply.tcl), cross-check the kit's own cells
 # from their netlist and their layout against the shipped tables, run the
 # SET study on the chains of tests/cases/chains.txt, and write
 # reports/figures.tsv, the reports and UNMET.md.  Each step (steps.tcl)
@@ -20,7 +22,7 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The count of steps, set by run.
-    variable steps 6
+    variable steps 7
 }
 
 # The lines of a list file that are neither blank nor comments (#): a flat
@@ -149,6 +151,10 @@ proc cibra::study::Step {what} {
 proc cibra::study::cmd {o} {
     variable chainsfile
     if {[dict get $o chains] ne ""} { set chainsfile [file normalize [dict get $o chains]] }
+    if {[dict get $o supplies] ni {all lowest}} {
+        cibra::report::raise BADVALUE "-supplies [dict get $o supplies] is neither all nor lowest"
+    }
+    set ::cibra::study::supplies [dict get $o supplies]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -177,9 +183,9 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Six steps, and one more for each adder of the chain list.
+    # Seven steps, and one more for each adder of the chain list.
     set chains [chains]
-    set steps [expr {6 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {7 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -192,6 +198,7 @@ proc cibra::study::run {kit corner out} {
     dict set results characterise [Characterise $cells $kit $corner $lib]
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
+    dict set results supply [Supply $cells $kit $corner $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results run [Runfigures $t0 $a0]
@@ -202,6 +209,7 @@ proc cibra::study::run {kit corner out} {
     }
     lappend files [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
     lappend files {*}[Reports $results [file join $out reports]]
+    lappend files [Supplyreport [dict get $results supply] [cibra::figures::rows] [file join $out reports supply.md]]
     lappend files [cibra::unmet::write [cibra::unmet::rows] [file join $out UNMET.md]]
     return [dict create files [lsort $files] failed [cibra::figures::failed]]
 }
