@@ -237,4 +237,16 @@ test adder-14 {the cost's gate: the spec's count of transients without a strike 
     cibra::figures::reset
 } -result {PASS FAIL {BADVALUE {BADVALUE: adder scope must be doc or all, got "some"}}}
 
+test adder-15 {the sum's non-inverting step (nand3 -> s2, both resting at 1): its pulse named as an inverting gate's input (0-1-0), its tp the falling edge, its dtp the simulated growth within 1 ps; an inverting step's as before} -body {
+    set r [::adder_study]
+    set v [lindex [dict get $r vectors] 0]
+    set g [lindex [dict get $v gates] end]
+    set i [cibra::addermodel::tablestrike]
+    set grow [expr {[lindex [dict get $v widths s2] $i] - [lindex [dict get $v widths nand3] $i]}]
+    set g1 [lindex [dict get $v gates] 0]
+    list [dict get $g from] [dict get $g to] [dict get $g pulse] [expr {[dict get $g tp] == [dict get $g tphl]}] \
+        [expr {abs([dict get $g dtp] - $grow) < 1e-12 ? "within 1 ps" : "dtp [dict get $g dtp], grew $grow"}] \
+        [dict get $g1 to] [dict get $g1 pulse] [expr {[dict get $g1 tp] == [dict get $g1 tplh]}]
+} -result {nand3 s2 010 1 {within 1 ps} nand1 101 1}
+
 cleanupTests

@@ -10,15 +10,21 @@
 namespace eval cibra::addermodel {}
 
 # The gates of a vector's path: per stage from -> to, dict from to cells
-# pulse (at from) tplh tphl (the gate's, in place) tp dtp stage (strike or
-# gate).
+# pulse (named as an inverting gate's input: the opposite of to's rest)
+# tplh tphl (the gate's, in place) tp dtp stage (strike or gate).
 proc cibra::addermodel::Gates {s v} {
     set first [cibra::spec::get region2_first_stage]
     set path [dict get $s path]
     set out {}
     foreach st [dict get $s stages] {
         set to [dict get $st to]
-        set p [cibra::strike::pulse [dict get $v rest [dict get $st from]]]
+        # Eqs. (2), (3) and section IV's tp are written for an inverting
+        # gate, the pulse named at its input.  The output's leading edge
+        # leaves the output's rest level (tpLH where it rests at 0) and its
+        # trailing edge returns: named by the pulse an inverting gate would
+        # see, the opposite of the output's rest, every step is one, the
+        # sum's non-inverting XOR (nand3 -> s2, two cells) too.
+        set p [cibra::strike::pulse [expr {![dict get $v rest $to]}]]
         set tplh [dict get $v tps $to tplh]
         set tphl [dict get $v tps $to tphl]
         lappend out [dict merge $st [dict create pulse $p tplh $tplh tphl $tphl \
