@@ -43,7 +43,7 @@ namespace eval cibra {
         core {report flags commands spec gate deck control runner measure figures unmet}
         kit {kit mag layout stress compare drive report}
         liberty {liberty area logic char verify}
-        set {strike chain adder window rounds model kinject fit adderset addermodel addercheck seegen report adderreport kreport commands}
+        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
         signoff {tools sta yosys verilog path}
         study {study steps reports}
     }

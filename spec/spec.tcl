@@ -188,6 +188,17 @@ kinject_agree {value 0.02 unit ratio
 region2_first_stage {value 2 unit stages
     reason "the region-2 gate is reported as two figures, each gated at 5% or 2 ps: the stages from the second after the struck node on (chain.*.region2.*) and the two stages nearest the strike (chain.*.region2_near_strike.*). Measured on the Load1 chain of cibra_inv_1 (tt_025C_1v80, tb 360 ps): the struck node's trailing edge is the strike current's tau_beta tail, not a gate's edge, giving 8 to 58 ps of extra broadening on the next stage while |dtp| < 0.75 ps; the stage after it still carries that slow edge; from there on every region-2 error is under 2 ps. The near-strike figure is unmet and stands in UNMET.md"}
 
+edge_stages {value 4 unit stages
+    reason "the edge session of a chain study (lib/set/edges.tcl) simulates the chain's first 4 stages and the stage that loads the fourth: INV001 is loaded as in the chain (stage 2 and its extra loads), and only INV001's edges are measured there"}
+edge_tstop_tb {value 5 unit count
+    reason "an edge session's strike run lasts strike_delay + 5 tau_beta: the widest strike of the study (3 x the critical I0) is back under 3 x e^-5 = 2 % of the critical current by then, so INV001's trailing edge has ended"}
+edge_near_dev {value 0.05 unit ratio
+    reason "the time an edge of the struck node takes between VDD/2 and 5 % of VDD from it on the rest side, which every pulse that crosses VDD/2 has: over 0.05 and times the slew thresholds' span (0.6) it gives the ramp of the same mean slope, the transition the slew-aware model takes for a pulse that never swings past both slew thresholds (ngspice's deriv measure fails in these control scripts)"}
+methods_sta_stages {value 8 unit stages
+    reason "method (b) times a chain of 8 stages and its load stage in OpenSTA (report_dcalc, slews propagated from the SDC's input transition): the stage kinds repeat with period 2, and on every chain of the study the 7th and 8th stages' tpLH and tpHL are those of the 5th and 6th within 0.05 ps (reported as method.b.CHAIN.VDD.sta_converged), so the last odd and even stage are the chain's own for all 250"}
+methods_hist_bins {value {-50 -20 -10 -5 -2 0 2 5 10 20 50} unit %
+    reason "the bin edges of the method comparison's error histograms, in % of the simulated width: below -50 % and above 50 % are bins of their own; 5 % is the region-2 limit's relative limb"}
+
 # ---- the adder's SET study (lib/set/adderset.tcl) ---------------------------------
 adder_vector_flips {value 2 unit count
     reason "besides the first document's inputs (010 100 1), the adder study strikes every vector within 2 input flips of them that sensitises Table 7's path: 4 of the 28, each changing one thing: inv1's rest level (010 000 1: a 0->1->0 SET), which bit-0 input carries the path (110 000 1), the bit-1 pair (000 110 1) and bit 2's generate (011 101 1: cout 1)"}

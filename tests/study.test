@@ -25,7 +25,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md}
+} -result {liberty/cibra_tt_025C_1v80.lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md}
 
 test study-3 {the committed Liberty sample is the study's, byte for byte} -body {
     study_run

@@ -262,11 +262,42 @@ proc cibra::sta::dcalc {libs netlist top inst from to {sdcdict {}} {digits 6}} {
     set body [cibra::tools::fill sta_dcalc.tcl [dict create LIBS [cibra::tools::words $libs] NETLIST [cibra::tools::word $netlist] \
         TOP [list $top] SDC [cibra::tools::word $sdcfile] FROM [list $inst/$from] TO [list $inst/$to] DIGITS $digits]]
     set p [Run dcalc-$top $body [list {*}$libs $netlist $sdcfile] "report_dcalc $inst/$from -> $inst/$to"]
+    return [Arcs [dict get $p steps dcalc] [Unit $p] "report_dcalc $inst/$from -> $inst/$to"]
+}
+
+# report_dcalc of several arcs in one run: ARCS a list of {INST FROM TO}.
+# Returns a list of Arcs dicts in the order of ARCS.
+proc cibra::sta::dcalcs {libs netlist top arcs {sdcdict {}} {digits 6}} {
+    if {$sdcdict eq ""} { set sdcdict [sdcdict] }
+    set sdcfile [sdcfile $top $sdcdict]
+    set pins {}
+    foreach a $arcs {
+        lassign $a inst from to
+        lappend pins $inst/$from $inst/$to
+    }
+    set body [cibra::tools::fill sta_dcalcs.tcl [dict create LIBS [cibra::tools::words $libs] NETLIST [cibra::tools::word $netlist] \
+        TOP [list $top] SDC [cibra::tools::word $sdcfile] ARCS [list $pins] DIGITS $digits]]
+    set p [Run dcalcs-$top $body [list {*}$libs $netlist $sdcfile] "report_dcalc of [llength $arcs] arcs of $top"]
     set unit [Unit $p]
+    set out {}
+    set i 0
+    foreach a $arcs {
+        lassign $a inst from to
+        lappend out [Arcs [dict get $p steps dcalc_$i] $unit "report_dcalc $inst/$from -> $inst/$to"]
+        incr i
+    }
+    return $out
+}
+
+# The arcs of one report_dcalc text (time unit UNIT s; WHAT names it in
+# messages): a dict arcs {list of {from_edge to_edge delay slew}} (s) and,
+# per output edge, cell_rise/rise_transition and cell_fall/fall_transition
+# (the larger where two input edges give one).
+proc cibra::sta::Arcs {text unit what} {
     set result [dict create arcs {}]
     set arcs {}
     set cur {}
-    foreach line [split [dict get $p steps dcalc] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$} $line -> a ea b eb]} {
             if {[llength $cur]} { lappend arcs $cur }
             set cur [dict create from_edge [Edge $ea] to_edge [Edge $eb]]
@@ -280,7 +311,7 @@ proc cibra::sta::dcalc {libs netlist top inst from to {sdcdict {}} {digits 6}} {
     set out {}
     foreach a $arcs {
         if {![dict exists $a delay] || ![dict exists $a slew]} {
-            cibra::report::raise TOOLFAIL "report_dcalc $inst/$from -> $inst/$to: arc [dict get $a from_edge] -> [dict get $a to_edge] without Delay or Slew"
+            cibra::report::raise TOOLFAIL "$what: arc [dict get $a from_edge] -> [dict get $a to_edge] without Delay or Slew"
         }
         lappend out [list [dict get $a from_edge] [dict get $a to_edge] [dict get $a delay] [dict get $a slew]]
         set e [dict get $a to_edge]
@@ -289,7 +320,7 @@ proc cibra::sta::dcalc {libs netlist top inst from to {sdcdict {}} {digits 6}} {
         }
     }
     if {![llength $out]} {
-        cibra::report::raise TOOLFAIL "report_dcalc $inst/$from -> $inst/$to printed no arc"
+        cibra::report::raise TOOLFAIL "$what printed no arc"
     }
     dict set result arcs $out
     return $result

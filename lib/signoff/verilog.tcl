@@ -81,3 +81,31 @@ proc cibra::verilog::node {net} {
     regsub -all {[^A-Za-z0-9_]} $n _ n
     return [string tolower $n]
 }
+
+# A chain of inverting stages as structural Verilog (module TOP, input n0,
+# output y): STAGES, a list of {cell fanout} for stages 1..N, stage k's
+# cell driven by net n(k-1) and driving nk, with fanout - 1 more cells of
+# its own kind on nk (outputs left open), as lib/set/chain.tcl loads a
+# node; LOAD, the {cell fanout} of stage N+1, which loads nN and drives
+# the output y.  PIN and OUT are the cells' input and output pins.
+proc cibra::verilog::chain {top stages load pin out} {
+    set n [llength $stages]
+    set L [list "// Cibra: a chain of $n stages and its load stage." "module $top (n0, y);" "  input n0;" "  output y;"]
+    set wires {}
+    set insts {}
+    set k 0
+    foreach st [concat $stages [list $load]] {
+        lassign $st cell fanout
+        incr k
+        set to [expr {$k <= $n ? "n$k" : "y"}]
+        if {$k <= $n} { lappend wires n$k }
+        lappend insts "  $cell s$k (.${pin}(n[expr {$k - 1}]), .${out}($to));"
+        if {$k > $n} break
+        for {set f 1} {$f < $fanout} {incr f} {
+            lappend wires n${k}_f$f
+            lappend insts "  $cell f${k}_$f (.${pin}(n$k), .${out}(n${k}_f$f));"
+        }
+    }
+    lappend L "  wire [join $wires {, }];" {*}$insts endmodule
+    return [join $L \n]\n
+}

@@ -19,6 +19,9 @@ proc cibra::study::Reports {results dir} {
     lappend files [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
         "Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model (its k fitted at the corner on threshold points, the first section below) and the bare rule, every strike scored (region 2 gated at [cibra::gate::text region2]; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them." \
         {k. seegen.} $rows {`./cibra study`} [dict get $results set text]]
+    set methodsmd [file join $dir methods.md]
+    cibra::deck::spit $methodsmd [dict get $results methods text]
+    lappend files $methodsmd
     lappend files [cibra::figures::markdown [file join $dir run.md] "The study's run" \
         "Wall time of the study and the ngspice analysis time inside it; their ratio is the overhead (model loading, process start, Tcl)." \
         {study.} $rows]

@@ -275,16 +275,42 @@ proc cibra::study::Set {chains netlist cell kit corner} {
         }
     }
     set text [cibra::kreport::markdown $kc]\n[cibra::chainreport::markdown $results]
+    set adderresults {}
     foreach a $adders {
         Step "SET in the adder [dict get $a cell] (scope [dict get $a scope]): Table 7, critical charges of its nodes and outputs"
         set net [cibra::adder::netlist $kit [file join [dict get $a netlist] [dict get $a cell].sp] [dict get $a cell]]
         set s [cibra::adderset::setup $kit $corner $net [dict get $a tb] [dict get $a scope]]
         set r [cibra::adderset::study [dict set s kfit [dict get $kc fit]] adder]
+        lappend adderresults $r
         lappend rows {*}[cibra::adderreport::figures $r]
         append text \n[cibra::adderreport::markdown $r]
     }
     Step "seegen cross-check of the strike"
     set g [cibra::seegen::check $netlist $cell -kit $kit -corner $corner]
     lappend rows {*}[cibra::seegen::figures $g]
-    return [dict create rows $rows text $text]
+    return [dict create rows $rows text $text results $results adders $adderresults]
+}
+
+# The method comparison at CORNER (lib/set/methods.tcl): the SET step's
+# chain and adder results SET, each point predicted by the four methods
+# (b and d from the corner's Liberty LIB), their figures, an error
+# histogram per method (PNGs under OUT/reports) and the text of
+# methods.md.  Another supply's results and Liberty go through the same.
+proc cibra::study::Methods {set lib kit corner out} {
+    Step "method comparison at $corner: four predictions of every scored width against the simulation, error histograms"
+    set m [cibra::methods::study [dict get $set results] [dict get $set adders] $lib $kit $corner]
+    set entries [dict get $m entries]
+    set rows {}
+    foreach e $entries { lappend rows {*}[cibra::methodreport::figures $e] }
+    lappend rows {*}[cibra::methodreport::histfigures $entries]
+    set dir [file join $out reports]
+    file mkdir $dir
+    set files {}
+    set pngs [dict create]
+    foreach k $cibra::methods::methods {
+        dict set pngs $k method_$k.png
+        lappend files [cibra::methodreport::plot $entries $k [file join $dir method_$k.png]]
+    }
+    return [dict create rows $rows files $files \
+        text [cibra::methodreport::markdown $entries $pngs $corner [dict get $m missing]]]
 }

@@ -20,7 +20,7 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The count of steps, set by run.
-    variable steps 6
+    variable steps 7
 }
 
 # The lines of a list file that are neither blank nor comments (#): a flat
@@ -177,9 +177,9 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Six steps, and one more for each adder of the chain list.
+    # Seven steps, and one more for each adder of the chain list.
     set chains [chains]
-    set steps [expr {6 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {7 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -194,6 +194,7 @@ proc cibra::study::run {kit corner out} {
     dict set results signoff [Signoff $lib $first $kit $corner $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
+    dict set results methods [Methods [dict get $results set] $lib $kit $corner $out]
     dict set results run [Runfigures $t0 $a0]
     set files {}
     dict for {step r} $results {
