@@ -195,7 +195,7 @@ edge_tstop_tb {value 5 unit count
 edge_near_dev {value 0.05 unit ratio
     reason "the time an edge of the struck node takes between VDD/2 and 5 % of VDD from it on the rest side, which every pulse that crosses VDD/2 has: over 0.05 and times the slew thresholds' span (0.6) it gives the ramp of the same mean slope, the transition the slew-aware model takes for a pulse that never swings past both slew thresholds (ngspice's deriv measure fails in these control scripts)"}
 methods_sta_stages {value 8 unit stages
-    reason "method (b) times a chain of 8 stages and its load stage in OpenSTA (report_dcalc, slews propagated from the SDC's input transition): the stage kinds repeat with period 2, and on every chain of the study the 7th and 8th stages' tpLH and tpHL are those of the 5th and 6th within 0.05 ps (reported as method.b.CHAIN.VDD.sta_converged), so the last odd and even stage are the chain's own for all 250"}
+    reason "method (b) times a chain of 8 stages and its load stage in OpenSTA (report_dcalc, slews propagated from the SDC's input transition): the stage kinds repeat with period 2, and on every chain of the study the 7th and 8th stages' tpLH and tpHL are those of the 5th and 6th within 0.005 ps (reported as method.b.CHAIN.VDD.sta_converged), so the last odd and even stage are the chain's own for all 250"}
 methods_hist_bins {value {-50 -20 -10 -5 -2 0 2 5 10 20 50} unit %
     reason "the bin edges of the method comparison's error histograms, in % of the simulated width: below -50 % and above 50 % are bins of their own; 5 % is the region-2 limit's relative limb"}
 

@@ -238,6 +238,25 @@ proc cibra::methodreport::Doc7 {entries} {
     return $L
 }
 
+# The adder's two-cell step under methods a and c: a paragraph, with its
+# dtp and the simulated change at the table strike (none without an
+# adder).
+proc cibra::methodreport::Xorstep {entries} {
+    foreach e $entries {
+        if {[dict get $e name] ne "adder"} continue
+        set r [dict get $e r]
+        set v [lindex [dict get $r vectors] 0]
+        set i [cibra::addermodel::tablestrike]
+        foreach g [dict get $v gates] {
+            if {[llength [dict get $g cells]] < 2} continue
+            set a [lindex [dict get $v widths [dict get $g from]] $i]
+            set b [lindex [dict get $v widths [dict get $g to]] $i]
+            return [list "On the adder, methods a and c take a step's tp and dtp from its tpLH and tpHL by eqs. (2)-(3), which hold for one inverting cell; the step [dict get $g from] to [dict get $g to] ([join [dict get $g cells] { and }]) does not invert, so there tp is its trailing edge's delay and dtp has the wrong sign: dtp [format %+.2f [expr {[dict get $g dtp] * 1e12}]] ps where the simulated width changes by [format %+.2f [expr {($b - $a) * 1e12}]] ps (the document's inputs, the table strike). Methods b and d take the leading and trailing edges through each cell." ""]
+        }
+    }
+    return {}
+}
+
 # Method b's stage kinds against the chain's own tpLH/tpHL (the chain's
 # ramp run, method a's): per chain and kind, in ps and %.
 proc cibra::methodreport::Stakinds {entries} {
@@ -311,7 +330,10 @@ proc cibra::methodreport::markdown {entries pngs corner missing} {
         {*}[Doc6 $entries] "" \
         "Its Table 7 (the three-bit adder, its model against Hspice: within 2.44 ps at every node) against ours at the table strike under its inputs:" "" \
         {*}[Doc7 $entries] "" \
+        {*}[Xorstep $entries] \
         "## What the models cannot see" "" \
-        "A pulse that swings only part of the way (the partial class: strikes near the critical charge) is no ramp: its edges are not the Liberty's, and a pulse may die while still wider than k tp because its amplitude, not its width, is short; eqs. (4)-(7) see only its width. Method d gives such a pulse the ramp of its mean slope next to VDD/2 and is scored apart." ""
+        "A pulse that swings only part of the way (the partial class: strikes near the critical charge) is no ramp: its edges are not the Liberty's, and a pulse may die while still wider than k tp because its amplitude, not its width, is short; eqs. (4)-(7) see only its width. Method d gives such a pulse the ramp of its mean slope next to VDD/2 and is scored apart." "" \
+        "## Other supplies" "" \
+        "This comparison is at $corner. The step takes the corner, and the comparison (cibra::methods::study) takes another supply's chain and adder results and that supply's Liberty unchanged, naming its figures by the supply (method.M.ENTRY.VDD.*); what is left is the sweep itself: the chain and adder studies at each supply, k fitted there on its own threshold points, and the Liberty characterised there." ""
     return [join $L \n]\n
 }

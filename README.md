@@ -22,7 +22,10 @@ study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, L
 unbalanced Load1 of the x1, x2 and x6 inverters, input 0 and 1, 250 stages; and the three-bit
 adder of the x1 cells (`tests/cases/cibra_adder3.sp`): the first document's Table 7 of our own
 under its inputs and four more vectors that sensitise the path, the critical charge of each of
-its 40 nets and the one propagated from inv1 to each output; the kit
+its 40 nets and the one propagated from inv1 to each output; the method comparison in
+`reports/methods.md` with an error histogram per method (`reports/method_*.png`): every scored
+width predicted by the four-region model on the chain's tp, on the Liberty's through OpenSTA
+report_dcalc, by the bare rule and by the project's slew-aware model; the kit
 cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; 86 minutes measured from empty run folders with 4 jobs,
 `CIBRA_JOBS=4`, on a busy 8-core machine),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
