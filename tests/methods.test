@@ -112,7 +112,7 @@ proc ::near {edgefn} {
         set p [dict create id x strike i0 node [cibra::chain::node $n] tau [lindex $w 0] next [lindex $w 1]]
         set st [lindex $d [expr {$n - 1}]]
         set sc [cibra::methods::Score $p [dict get $st tp] [dict get $st dtp] four 1.25]
-        lappend out [dict get $sc region] [expr {abs([dict get $sc err]) <= [dict get $sc limit] ? "PASS" : "FAIL"}]
+        lappend out [dict get $sc region] [dict get $sc verdict]
     }
     return $out
 }

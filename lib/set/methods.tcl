@@ -129,7 +129,9 @@ proc cibra::methods::StaKinds {lib chain kit} {
 
 # One point scored by one method: P a point of lib/set/fit.tcl (tau, next,
 # ...), TP and DTP the method's, MODEL four or bare, K the corner's k.
-# Returns {region R pred W err E rel E/next limit L}.
+# Returns {region R pred W err E rel E/next limit L verdict V}: the limit
+# region2 at the simulated width and the verdict against it (cibra::gate),
+# given in every region, gated in region 2 (gate).
 proc cibra::methods::Score {p tp dtp model k} {
     set tau [dict get $p tau]
     set sim [dict get $p next]
@@ -137,8 +139,9 @@ proc cibra::methods::Score {p tp dtp model k} {
     set err [expr {$pred - $sim}]
     # A pulse the simulation lost but the method keeps is Inf % off.
     set rel [expr {$sim > 0 ? $err / $sim : ($err > 0 ? Inf : 0.0)}]
+    set c [cibra::gate::within $pred $sim region2]
     return [dict create region [cibra::model::region $tau $tp $k] pred $pred err $err \
-        rel $rel limit [cibra::gate::allow $sim region2]]
+        rel $rel limit [dict get $c limit] verdict [dict get $c verdict]]
 }
 
 # The four methods on a chain result R (cibra::chainfit::analyse), its
@@ -298,25 +301,6 @@ proc cibra::methods::Whole {r sta d} {
     return $out
 }
 
-# Per method, class and region: {n N median_ps M median_rel MR worst_ps W
-# worst_rel WR worst_of_limit X} over points, errors by magnitude.
-proc cibra::methods::summary {points} {
-    set groups [dict create]
-    foreach p $points {
-        dict lappend groups [list [dict get $p method] [dict get $p class] [dict get $p region]] $p
-    }
-    set out [dict create]
-    dict for {key ps} $groups {
-        set abs [lmap p $ps {expr {abs([dict get $p err])}}]
-        set rel [lmap p $ps {expr {abs([dict get $p rel])}}]
-        set lim [lmap p $ps {expr {abs([dict get $p err]) / [dict get $p limit]}}]
-        dict set out {*}$key [dict create n [llength $ps] median [::math::statistics::median $abs] \
-            median_rel [::math::statistics::median $rel] worst [tcl::mathfunc::max {*}$abs] \
-            worst_rel [tcl::mathfunc::max {*}$rel] worst_of_limit [tcl::mathfunc::max {*}$lim]]
-    }
-    return $out
-}
-
 # The region-2 gate of one method and class over points: every region-2
 # point within region2.  {verdict PASS|FAIL checked N worst R}; nothing
 # checked is no pass (FAIL, worst Inf).
@@ -325,7 +309,7 @@ proc cibra::methods::gate {points method class} {
     set worst 0.0
     foreach p $points {
         if {[dict get $p method] ne $method || [dict get $p class] ne $class || [dict get $p region] != 2} continue
-        lappend verdicts [expr {abs([dict get $p err]) <= [dict get $p limit] ? "PASS" : "FAIL"}]
+        lappend verdicts [dict get $p verdict]
         set worst [expr {max($worst, abs([dict get $p err]) / [dict get $p limit])}]
     }
     if {![llength $verdicts]} { return [dict create verdict FAIL checked 0 worst Inf] }
