@@ -81,6 +81,8 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     set fresh [cibra::figures::fromfile $::study_out/reports/figures.tsv]
     set sample [chainprefixes [file join $::cases chains_ci.txt]]
     set others [lmap p [chainprefixes [file join $::cases chains.txt]] {expr {$p in $sample ? [continue] : $p}}]
+    # The method comparison's rows of those chains: method.M.KIND.SIZE.in..
+    lappend others {*}[lmap p $others {string cat method.? [string range $p [string length chain] end]}]
     if {[adderscope [file join $::cases chains_ci.txt]] eq "doc" && [adderscope [file join $::cases chains.txt]] eq "all"} {
         lappend others {*}[adderonly]
     }

@@ -167,7 +167,7 @@ proc cibra::methodreport::Gatecell {s gated} {
 # The comparison table: a row per entry and method.
 proc cibra::methodreport::Table {entries} {
     set L [list "| entry | method | region 2: n | median ps (%) | worst ps (%) | gate | near strike: n | median | worst | gate | region 3: n | median | worst | region 4: n | median | worst | region 1: n | median | worst | partial swing: n | median | worst |" \
-        "|[string repeat ---| 24]"]
+        "|[string repeat ---| 22]"]
     foreach e $entries {
         set have [lsort -unique [lmap x [dict get $e points] {dict get $x method}]]
         foreach m $cibra::methods::methods {

@@ -14,7 +14,7 @@ Classes: region 1-4 by each method's own tp (the bare rule by method a's), from 
 ## The comparison
 
 | entry | method | region 2: n | median ps (%) | worst ps (%) | gate | near strike: n | median | worst | gate | region 3: n | median | worst | region 4: n | median | worst | region 1: n | median | worst | partial swing: n | median | worst |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | load1.x1.in0 | a | 1235 | 0.00 (0.0) | 0.51 (0.3) | PASS 0.07 | 8 | 13.44 (4.5) | 30.09 (7.2) | (FAIL 1.44) | 0 | - | - | 0 | - | - | 0 | - | - | 6 | 22.42 (3.4) | 58.13 (115.2) |
 | load1.x1.in0 | b | 1235 | 0.74 (0.2) | 1.23 (0.7) | PASS 0.13 | 8 | 13.44 (4.4) | 30.84 (7.5) | (FAIL 1.51) | 0 | - | - | 0 | - | - | 0 | - | - | 6 | 23.37 (3.9) | 57.67 (126.2) |
 | load1.x1.in0 | c | 1235 | 0.00 (0.0) | 0.51 (0.3) | PASS 0.07 | 8 | 13.44 (4.5) | 30.09 (7.2) | (FAIL 1.44) | 0 | - | - | 0 | - | - | 0 | - | - | 6 | 41.57 (3.4) | 65.95 (127.9) |
