@@ -21,7 +21,11 @@
 #             charge by bisection, widths, the rounds of a chain study), model
 #             (four-region model, k of a corner from threshold points), kinject
 #             (those points: pulses injected at each stage kind, bisected
-#             on width), fit (the models on a chain),
+#             on width), fit (the models on a chain), edges (the struck
+#             node's own edges), methods (four predictions of every scored
+#             width: the comparison), addermethods (its Liberty methods on
+#             the adder's path), methodreport (its figures, histograms and
+#             methods.md),
 #             adderset (the adder's SET study in rounds of sessions),
 #             addermodel (the models on its path: Table 7), addercheck (its
 #             tp and widths against a fresh deck), seegen (XSPICE check of
