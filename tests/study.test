@@ -38,7 +38,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
 test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
@@ -105,6 +105,8 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     set fresh [cibra::figures::fromfile $::study_out/reports/figures.tsv]
     set sample [chainprefixes [file join $::cases chains_ci.txt]]
     set others [lmap p [chainprefixes [file join $::cases chains.txt]] {expr {$p in $sample ? [continue] : $p}}]
+    # The method comparison's rows of those chains: method.M.KIND.SIZE.in..
+    lappend others {*}[lmap p $others {string cat method.? [string range $p [string length chain] end]}]
     if {[adderscope [file join $::cases chains_ci.txt]] eq "doc" && [adderscope [file join $::cases chains.txt]] eq "all"} {
         lappend others {*}[adderonly]
     }
