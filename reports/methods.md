@@ -79,10 +79,10 @@ Classes: region 1-4 by each method's own tp (the bare rule by method a's), from 
 | unbal.x6.in0 | c | 1482 | 0.00 (0.0) | 3.57 (0.5) | PASS 0.10 | 8 | 26.57 (2.0) | 33.42 (3.0) | (PASS 0.61) | 0 | - | - | 0 | - | - | 0 | - | - | 6 | 26.48 (5.1) | 182.43 (11.9) |
 | unbal.x6.in1 | a | 1976 | 0.00 (0.0) | 3.31 (1.0) | PASS 0.20 | 12 | 36.04 (2.4) | 81.90 (15.3) | (FAIL 3.05) | 0 | - | - | 0 | - | - | 0 | - | - | 4 | 23.80 (14.4) | 55.07 (21.1) |
 | unbal.x6.in1 | c | 1976 | 0.00 (0.0) | 3.31 (1.0) | PASS 0.20 | 12 | 36.04 (2.4) | 81.90 (15.3) | (FAIL 3.05) | 0 | - | - | 0 | - | - | 0 | - | - | 4 | 23.80 (14.4) | 55.07 (21.1) |
-| adder | a | 175 | 0.02 (0.0) | 8.47 (3.3) | PASS 0.66 | 42 | 7.67 (1.5) | 33.94 (6.8) | (FAIL 1.37) | 7 | 21.89 (9.9) | 24.84 (11.3) | 1 | 6.06 (14.4) | 6.06 (14.4) | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 32.53 (5.4) | 87.44 (135.4) |
-| adder | b | 173 | 2.13 (0.5) | 5.31 (2.8) | PASS 0.57 | 42 | 12.39 (2.7) | 34.26 (6.9) | (FAIL 1.39) | 10 | 15.57 (7.1) | 25.32 (24.6) | 0 | - | - | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 23.56 (5.6) | 87.68 (135.9) |
-| adder | c | 175 | 0.02 (0.0) | 8.47 (3.3) | PASS 0.66 | 42 | 7.67 (1.5) | 33.94 (6.8) | (FAIL 1.37) | 7 | 5.83 (2.6) | 8.57 (5.0) | 1 | 20.81 (49.4) | 20.81 (49.4) | 1 | 38.57 (-) | 38.57 (-) | 29 | 61.48 (5.4) | 100.14 (150.9) |
-| adder | d | 173 | 1.49 (0.3) | 3.56 (2.0) | PASS 0.39 | 42 | 1.90 (0.4) | 5.74 (1.8) | PASS 0.36 | 9 | 14.90 (6.8) | 23.37 (13.7) | 1 | 0.51 (1.2) | 0.51 (1.2) | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 10.32 (3.9) | 55.59 (96.9) |
+| adder | a | 174 | 0.01 (0.0) | 1.36 (0.6) | PASS 0.13 | 42 | 7.67 (1.5) | 33.94 (6.8) | (FAIL 1.37) | 8 | 17.01 (7.9) | 23.27 (13.6) | 1 | 6.06 (14.4) | 6.06 (14.4) | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 32.53 (5.4) | 87.44 (135.4) |
+| adder | b | 174 | 2.83 (0.7) | 9.21 (3.6) | PASS 0.71 | 42 | 12.39 (2.7) | 34.26 (6.9) | (FAIL 1.39) | 9 | 22.70 (12.7) | 27.92 (24.6) | 0 | - | - | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 23.56 (5.6) | 87.68 (135.9) |
+| adder | c | 174 | 0.01 (0.0) | 1.36 (0.6) | PASS 0.13 | 42 | 7.67 (1.5) | 33.94 (6.8) | (FAIL 1.37) | 8 | 0.09 (0.0) | 1.05 (0.6) | 1 | 20.81 (49.4) | 20.81 (49.4) | 1 | 38.57 (-) | 38.57 (-) | 29 | 61.48 (5.4) | 100.14 (150.9) |
+| adder | d | 173 | 1.53 (0.4) | 6.79 (2.0) | PASS 0.39 | 42 | 1.90 (0.4) | 5.74 (1.8) | PASS 0.36 | 9 | 11.60 (6.4) | 29.85 (17.5) | 1 | 0.51 (1.2) | 0.51 (1.2) | 1 | 0.00 (0.0) | 0.00 (0.0) | 29 | 10.32 (3.9) | 55.59 (96.9) |
 
 Methods b and d need every cell of a chain in the Liberty: unbal.x2.in0 (cibra_inv_2p4 not in cibra_tt_025C_1v80.lib); unbal.x2.in1 (cibra_inv_2p4 not in cibra_tt_025C_1v80.lib); unbal.x6.in0 (cibra_inv_7p2 not in cibra_tt_025C_1v80.lib); unbal.x6.in1 (cibra_inv_7p2 not in cibra_tt_025C_1v80.lib).
 
@@ -151,10 +151,10 @@ Every scored point of every entry and class, the error in % of the simulated wid
 
 | method | < -50 % | -50 to -20 % | -20 to -10 % | -10 to -5 % | -5 to -2 % | -2 to 0 % | 0 to 2 % | 2 to 5 % | 5 to 10 % | 10 to 20 % | 20 to 50 % | >= 50 % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | 20 | 71 | 164 | 466 | 67 | 12092 | 12684 | 7 | 9 | 6 | 5 | 55 |
-| b | 20 | 60 | 148 | 336 | 102 | 9179 | 9242 | 11 | 7 | 4 | 6 | 49 |
-| c | 0 | 3 | 11 | 59 | 68 | 12093 | 13188 | 50 | 34 | 32 | 27 | 81 |
-| d | 20 | 58 | 141 | 285 | 35 | 9063 | 9469 | 37 | 10 | 5 | 4 | 37 |
+| a | 20 | 71 | 162 | 469 | 67 | 12076 | 12701 | 5 | 9 | 6 | 5 | 55 |
+| b | 20 | 60 | 151 | 332 | 105 | 9188 | 9229 | 13 | 7 | 4 | 6 | 49 |
+| c | 0 | 3 | 11 | 59 | 65 | 12076 | 13211 | 48 | 33 | 32 | 27 | 81 |
+| d | 20 | 58 | 141 | 281 | 39 | 9063 | 9469 | 37 | 10 | 5 | 4 | 37 |
 
 ![method a](method_a.png)
 ![method b](method_b.png)
@@ -195,9 +195,9 @@ Its Table 7 (the three-bit adder, its model against Hspice: within 2.44 ps at ev
 | nor2 | +0.01 | -33.36 | -33.61 | -33.36 | +4.68 | 685.39 |
 | inv4 | +0.01 | -33.36 | -38.60 | -33.36 | +3.58 | 686.89 |
 | nand3 | +1.02 | -33.35 | -37.25 | -33.35 | +5.01 | 693.90 |
-| s2 | +2.44 | -39.18 | -35.38 | -39.18 | +6.53 | 696.82 |
+| s2 | +2.44 | -33.34 | -44.93 | -33.34 | +10.90 | 696.82 |
 
-On the adder, methods a and c take a step's tp and dtp from its tpLH and tpHL by eqs. (2)-(3), which hold for one inverting cell; the step nand3 to s2 (Xsc2 and Xs2) does not invert, so there tp is its trailing edge's delay and dtp has the wrong sign: dtp -2.92 ps where the simulated width changes by +2.91 ps (the document's inputs, the table strike). Methods b and d take the leading and trailing edges through each cell.
+On the adder, methods a and c take a step's tp and dtp from its tpLH and tpHL by eqs. (2)-(3), written for one inverting cell; the step nand3 to s2 (Xsc2 and Xs2) does not invert, so its pulse is named as an inverting gate's input would be (the opposite of its output's rest): tp is its leading edge's delay and dtp +2.92 ps where the simulated width changes by +2.91 ps (the document's inputs, the table strike). Methods b and d take the leading and trailing edges through each cell.
 
 ## What the models cannot see
 

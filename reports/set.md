@@ -69,7 +69,7 @@ Each w_min is checked by one fresh deck, its own ngspice process: at w_min x 1.0
 | load1.cibra_nor2_1 | 0-1-0 | 35.23 | 38.90 | 38.90 | 45.73 | 1.176 | 77.88 / 49.82 | crosses / does not cross |
 | load1.cibra_nor2_1 | 1-0-1 | 35.23 | 38.90 | 35.23 | 50.02 | 1.420 | 49.82 / 77.89 | crosses / does not cross |
 
-Cost: 4 sessions side by side (one per chain cell, the adder's other cells in one: cibra_inv_1, cibra_inv_2, cibra_inv_6, cibra_adder3), 68 transients of a few stages each, 26.1 s of ngspice analysis (the sessions' own count, cached or not); in this run 39.6 s from the first session's start to the fresh deck's end (a run found in the cache takes none), the models loaded once a session and once for the fresh deck.
+Cost: 4 sessions side by side (one per chain cell, the adder's other cells in one: cibra_inv_1, cibra_inv_2, cibra_inv_6, cibra_adder3), 68 transients of a few stages each, 26.1 s of ngspice analysis (the sessions' own count, cached or not); in this run 0.6 s from the first session's start to the fresh deck's end (a run found in the cache takes none), the models loaded once a session and once for the fresh deck.
 
 The adder's NAND2 and NOR2 are measured as Load1 stages (each driving one like it, the side input tied to the level that sensitises the chain pin), not in place on Table 7's path: in place each gate rests at one level under a vector, so one polarity each, and a source forcing a path node overrides that node's own driver and load.
 
@@ -196,7 +196,7 @@ The adder of the project's x1 cells (tests/cases/cibra_adder3.sp), struck at inv
 | nor2 | Xnor2 | 29.3 | 34.1 | 685.4 | 652.0 | 652.0 | 240.7 | 109.4 | 937.7 |
 | inv4 | Xinv4 | 26.3 | 27.8 | 686.9 | 653.5 | 653.5 | 93.5 | 93.5 | 937.7 |
 | nand3 | Xnand3 | 53.5 | 46.5 | 693.9 | 660.6 | 660.6 | 130.0 | 142.2 | 925.5 |
-| s2 | Xsc2+Xs2 | 64.3 | 61.4 | 696.8 | 657.6 | 657.6 | 154.5 | 152.3 | 927.6 |
+| s2 | Xsc2+Xs2 | 64.3 | 61.4 | 696.8 | 663.5 | 663.5 | 154.5 | 152.3 | 927.6 |
 
 The document's column is its quarter-micron process; its widths are its model's. Ours: the gates from nor1 on are gated; nand1 and inv2, the first two after the strike, see the strike's own tau_beta tail and are scored apart, as on the chains.
 
