@@ -333,17 +333,17 @@ proc ::rb_rewrite {file from to} {
 # ---- 3. every run has a limit by count -------------------------------------
 
 test runner-limit-1 {every run folder holds the limit: stop after spec run_points_max time points} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-limit]
+    runs_into [makeDirectory rb-limit]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     set fh [open $dir/limits.sp]; set limits [read $fh]; close $fh
     list $limits [cibra::spec::get run_points_max] [cibra::measure::collect $dir $text vb__B__c0]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -match glob -result [list ".control\nstop after 500000\n.endc\n" 500000 {vb__B__c0 0.76*}]
 
 test runner-limit-2 {a run past the limit (2000 time points, limit 1000) is RUNFAIL naming the deck} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-limit]
+    runs_into [makeDirectory rb-limit]
     set spec [cibra::spec::readdict [file join $::cibra::root spec spec.tcl]]
     dict set spec run_points_max value 1000
     cibra::spec::init [makeFile $spec rb_spec.tcl]
@@ -356,16 +356,16 @@ test runner-limit-2 {a run past the limit (2000 time points, limit 1000) is RUNF
         [file exists $dir/deck.sp]
 } -cleanup {
     cibra::spec::init
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {RUNFAIL 1 1}
 
 test runner-limit-3 {the same deck under the spec's own limit is another folder and runs to its end} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-limit]
+    runs_into [makeDirectory rb-limit]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     dict get [cibra::measure::collect $dir $text vb__B__c0] vb__B__c0
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -match tolerance -result {0.7674558 1e-6}
 
 # ---- 4. a DC point that does not converge ----------------------------------
@@ -444,7 +444,7 @@ test runner-interrupt-2 {SIGINT likewise: no .todo or partial output left, the r
 } -result {0 1 1 0 0 1 0}
 
 test runner-interrupt-3 {partial output of a process no longer alive is deleted when its folder runs again} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-debris]
+    runs_into [makeDirectory rb-debris]
 } -body {
     set job [rb_job 0 2n]
     set dir [cibra::runner::prepare {*}$job]
@@ -456,13 +456,13 @@ test runner-interrupt-3 {partial output of a process no longer alive is deleted 
     lassign [cibra::runner::run {*}$job] dir2 text
     list [string equal $dir $dir2] [llength [rb_partial [cibra::runner::root]]] [dict get [cibra::measure::collect $dir $text vb__B__c0] vb__B__c0]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -match glob -result {1 0 0.76*}
 
 # ---- 8. the cache's digest, missing measures, monotone tables ---------------
 
 test runner-digest-1 {an output changed after its run (sentinel kept) is run again, and the value is the run's} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-digest]
+    runs_into [makeDirectory rb-digest]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     set v0 [cibra::measure::collect $dir $text vb__B__c0]
@@ -471,11 +471,11 @@ test runner-digest-1 {an output changed after its run (sentinel kept) is run aga
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     list [expr {[dict get [cibra::runner::stats] runs] - $before}] [string equal $v0 [cibra::measure::collect $dir $text vb__B__c0]]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {1 1}
 
 test runner-digest-2 {an output without its digest is run again; with it, a hit} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-digest]
+    runs_into [makeDirectory rb-digest]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     file delete $dir/ngspice.sum
@@ -486,11 +486,11 @@ test runner-digest-2 {an output without its digest is run again; with it, a hit}
     set s2 [cibra::runner::stats]
     list [expr {[dict get $s1 runs] - [dict get $s0 runs]}] [expr {[dict get $s2 cached] - [dict get $s1 cached]}]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {1 1}
 
 test runner-missing-1 {a cached output with its sentinel and digest but a measure missing is run once more and read again} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-missing]
+    runs_into [makeDirectory rb-missing]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     # As a later process finds it: a cache entry, its output lacking the
@@ -503,22 +503,22 @@ test runner-missing-1 {a cached output with its sentinel and digest but a measur
     set v [cibra::measure::collect $dir $text vb__B__c0]
     list [expr {[dict get [cibra::runner::stats] runs] - $before}] [dict get $v vb__B__c0]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -match glob -result {1 0.76*}
 
 test runner-missing-2 {a measure still missing after the run made again: MEASMISSING saying to remove the folder} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-missing]
+    runs_into [makeDirectory rb-missing]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     dict unset ::cibra::runner::fresh $dir
     dict unset ::cibra::runner::reran $dir
     cibra_error {cibra::measure::collect $dir $text {vb__B__c0 vc__B__c0}}
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -match glob -result [list MEASMISSING "MEASMISSING: measure vc__B__c0 missing from [file join [temporaryDirectory] rb-missing]/rc0-*/deck.sp at c 0; the run was made again and still lacks it: remove the folder [file join [temporaryDirectory] rb-missing]/rc0-*"]
 
 test runner-missing-3 {a measure missing from a run made in this process is MEASMISSING at once, the message as before} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory rb-missing3]
+    runs_into [makeDirectory rb-missing3]
 } -body {
     lassign [cibra::runner::run {*}[rb_job 0 2n]] dir text
     set before [dict get [cibra::runner::stats] runs]
@@ -526,7 +526,7 @@ test runner-missing-3 {a measure missing from a run made in this process is MEAS
     list [expr {[dict get [cibra::runner::stats] runs] - $before}] [lindex $r 0] \
         [string equal [lindex $r 1] "MEASMISSING: measure vc__B__c0 missing from $dir/deck.sp at c 0"]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {0 MEASMISSING 1}
 
 test runner-monotone-1 {a delay that falls with load is NOTMONOTONE naming the table and point; growing tables pass} -body {
@@ -616,8 +616,7 @@ test badinput-cli-units-1 {a bisection that did not converge names its bracket i
 } -result {{NOCONV {NOCONV: bisection on I0 for INV001 did not converge: bracket [99.8, 100] uA is 0.002 of its upper end, bound 0.002 (the count of halvings follows spec bisect_bound)}} {NOCONV {NOCONV: bisection on I0 for INV001 did not converge: bracket [0, 0] uA is 1 of its upper end, bound 0.002 (the count of halvings follows spec bisect_bound)}}}
 
 test badinput-cli-units-2 {-tb given in ps (off by 1e12) or under tau_alpha: BADVALUE in s, the unit -tb is given in, exit 2, before any run} -setup {
-    set ::keepruns [expr {[info exists ::env(CIBRA_RUNS)] ? $::env(CIBRA_RUNS) : ""}]
-    set ::env(CIBRA_RUNS) [makeDirectory runs-tb]
+    runs_into [makeDirectory runs-tb]
 } -body {
     set out {}
     foreach tb {360 1e-13 5e-12 10e-12} {
@@ -627,18 +626,17 @@ test badinput-cli-units-2 {-tb given in ps (off by 1e12) or under tau_alpha: BAD
     list $out [glob -nocomplain -directory $::env(CIBRA_RUNS) *]
 } -cleanup {
     removeDirectory [file tail $::env(CIBRA_RUNS)]
-    if {$::keepruns eq ""} { unset ::env(CIBRA_RUNS) } else { set ::env(CIBRA_RUNS) $::keepruns }
+    runs_back
 } -result {{{2 {} {BADVALUE: -tb must lie in [1e-12, 1e-6] s, got 360 s}} {2 {} {BADVALUE: -tb must lie in [1e-12, 1e-6] s, got 1e-13 s}} {2 {} {BADVALUE: -tb (5e-12 s) must exceed tau_alpha (10e-12 s)}} {2 {} {BADVALUE: -tb (10e-12 s) must exceed tau_alpha (10e-12 s)}}} {}}
 
 test badinput-cli-units-3 {-i0 that is no number: BADVALUE naming uA, exit 2, before any run} -setup {
-    set ::keepruns [expr {[info exists ::env(CIBRA_RUNS)] ? $::env(CIBRA_RUNS) : ""}]
-    set ::env(CIBRA_RUNS) [makeDirectory runs-i0]
+    runs_into [makeDirectory runs-i0]
 } -body {
     lassign [cibra_cli_split chain $::cases -cell cibra_inv_1 -length 8 -i0 250uA] code o e
     list $code $o [lindex [split $e \n] 0] [glob -nocomplain -directory $::env(CIBRA_RUNS) *]
 } -cleanup {
     removeDirectory [file tail $::env(CIBRA_RUNS)]
-    if {$::keepruns eq ""} { unset ::env(CIBRA_RUNS) } else { set ::env(CIBRA_RUNS) $::keepruns }
+    runs_back
 } -result {2 {} {BADVALUE: I0 must be a number (in uA), got "250uA"} {}}
 
 # ---- 12: reports and printed tables in the field's units ------------------------------------

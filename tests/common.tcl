@@ -20,6 +20,20 @@ proc ::tolerance_match {expected actual} {
 }
 ::tcltest::customMatch tolerance ::tolerance_match
 
+# A test's own run folder: runs_into DIR sets CIBRA_RUNS for the test,
+# runs_back puts the folder in use before it back (CI's own, or none), so
+# the test files after it keep running in, and sharing, one folder.
+proc ::runs_into {dir} {
+    lappend ::runs_saved [expr {[info exists ::env(CIBRA_RUNS)] ? [list $::env(CIBRA_RUNS)] : {}}]
+    set ::env(CIBRA_RUNS) $dir
+}
+proc ::runs_back {} {
+    set saved [lindex $::runs_saved end]
+    set ::runs_saved [lrange $::runs_saved 0 end-1]
+    if {[llength $saved]} { set ::env(CIBRA_RUNS) [lindex $saved 0] } else { unset -nocomplain ::env(CIBRA_RUNS) }
+}
+if {![info exists ::runs_saved]} { set ::runs_saved {} }
+
 # Run the cibra command line: returns {exitcode stdout+stderr}.
 proc ::cibra_cli {args} {
     set rc [catch {exec tclsh [file join $::cibra::root cibra] {*}$args 2>@1} out opts]

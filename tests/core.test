@@ -90,13 +90,13 @@ test kit-1d {a kit file lacking a fact, or naming another kit, is refused} -body
     [list BADSPEC "BADSPEC: kit file [file join [temporaryDirectory] other.tcl] names kit \"other\", not sky130A"]]
 
 test kit-device-1 {a device below the kit's minimum W is refused before any simulation, naming it and its W} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory runs-devmin]
+    runs_into [makeDirectory runs-devmin]
 } -body {
     set f [makeFile ".subckt narrow A VGND VNB VPB VPWR Y\nXMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.41 l=0.15\nXMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends\n" narrow.sp]
     list [cibra_cli liberty $f -cell narrow -o [file join [temporaryDirectory] narrow.lib]] \
         [glob -nocomplain -directory $::env(CIBRA_RUNS) *]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result [list [list 2 "BADNETLIST: narrow in [file join [temporaryDirectory] narrow.sp]: device XMN (sky130_fd_pr__nfet_01v8) has W = 0.41 um, below the kit's minimum 0.42 um"] {}]
 
 test kit-device-2 {the minimum itself passes; L below the minimum fails; another kind of card is not checked} -body {
@@ -150,7 +150,7 @@ test control-1 {a control script reusing a measure name is refused} -body {
 } -result {DUPMEAS {DUPMEAS: measure name a__Y__c0 used twice in one control script}}
 
 test runner-1 {a run without the sentinel keeps its deck and raises} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory runs-core]
+    runs_into [makeDirectory runs-core]
 } -body {
     set deck "* broken\nV1 a 0 1\nR1 a 0 1k\n.end\n"
     set control [cibra::control::script "tran 1p 1n\nquit"]
@@ -158,11 +158,11 @@ test runner-1 {a run without the sentinel keeps its deck and raises} -setup {
     set r [cibra_error {cibra::runner::run broken $deck $control {}}]
     list [lindex $r 0] [regexp {deck kept at (\S+)/deck.sp;} [lindex $r 1] -> dir] [file exists $dir/deck.sp]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {RUNFAIL 1 1}
 
 test runner-2 {the cache is keyed by deck and control: a second run is a hit} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory runs-core]
+    runs_into [makeDirectory runs-core]
 } -body {
     set deck "* ok\nV1 a 0 1\nR1 a 0 1k\n.end\n"
     set control [cibra::control::script "op\nlet ia__V1__c0 = i(v1)\nprint ia__V1__c0"]
@@ -172,7 +172,7 @@ test runner-2 {the cache is keyed by deck and control: a second run is a hit} -s
     list [string equal $dir1 $dir2] [expr {[dict get [cibra::runner::stats] cached] - $before}] \
         [cibra::measure::collect $dir1 $text1 ia__V1__c0] [lsort [glob -tails -directory $dir1 *]]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {1 1 {ia__V1__c0 -0.001} {conditions.dict control.sp deck.sp limits.sp ngspice.out ngspice.sum}}
 
 test cli-1 {help lists the commands} -body {

@@ -264,7 +264,7 @@ test cells-2 {the netlists' widths are the spec's: three NMOS widths, PMOS twice
 } -result {}
 
 test session-1 {the NAND2's whole characterisation is two ngspice sessions: the DC points and one sweep of every arc, edge, grid point and pin, internal power with them (each input pin's alone at 7 slews)} -setup {
-    set ::env(CIBRA_RUNS) [makeDirectory runs-session]
+    runs_into [makeDirectory runs-session]
 } -body {
     set before [cibra::runner::stats]
     set c [cibra::char::characterise $::cases/cibra_nand2_1.sp cibra_nand2_1 sky130A tt_025C_1v80]
@@ -278,7 +278,7 @@ test session-1 {the NAND2's whole characterisation is two ngspice sessions: the 
         [regexp -all {meas tran supply_charge_rise__A_to_Y} $control] [regexp -all {meas tran supply_charge_fall__[AB]__s[0-6] } $control] \
         [llength [dict get $c arcs]] [lsort [dict keys [dict get $c pins]]]
 } -cleanup {
-    unset ::env(CIBRA_RUNS)
+    runs_back
 } -result {2 {dc_cibra_nand2_1 sweep_cibra_nand2_1} 18 1 1 2 1 14 2 {A B}}
 
 test drive-1 {each cell's drive (DC session) equals a standalone deck's: the transistors alone, no cell deck, a fresh run} -body {
