@@ -64,6 +64,8 @@ nmos_l {value 0.15 unit um
     reason "the kit's minimum channel length for the 1.8 V devices"}
 bisect_bound {value 0.002 unit ratio
     reason "the bracket must end narrower than a tenth of the 2% agreement it is checked against; the count of geometric halvings is the least that takes the bracket there (cibra::rounds::iterations): a limit by count, never by time"}
+prop_probe_step {value 1.02 unit ratio
+    reason "the propagated critical I0 of a chain where no strike reached the last node is first probed at its estimate from the widths (lib/set/rounds.tcl Reach3) divided and multiplied by this; a candidate or halving whose I0 a probe already decides (at or under one that did not reach, at or over one that did) is not simulated, so the bracket at the end is the plain bisection's. On the x1 Load3 chain with input 1 the estimate was 1.8 % under the bisection's result: the two probes bracket the result and decide five of the bisection's eleven trials (its first candidate and four halvings): eight runs instead of eleven"}
 run_points_max {value 500000 unit count
     reason "every ngspice analysis stops after this many time points (ngspice's own stop after, set by the runner for every run): a deck that never settles ends as RUNFAIL instead of running on, a limit by count, never by time. ngspice 45 has no other limit on a transient's time points (itl1, itl2 and the gmin and source steps bound the DC points already, at ngspice's defaults). The largest count the project's own decks use is 36050 (the two-stage path's power transient), then 12659 (a 250-stage chain's transient) and 1771 (a cell sweep's): 500000 is 13.9 times the largest, so no figure comes near it"}
 strike_delay {value 200e-12 unit s

@@ -405,18 +405,23 @@ test kit-extract-sa-8 {irregular OD: BSIM4's rule over slices of the width} -bod
 # Idsat of the inv_1 card NAME of NETLIST alone, nets renamed d g s b, at
 # tt and 25 C, |Vgs| = |Vds| = 1.8 V (source and bulk at VS, gate and drain
 # at 1.8 - VS), MAP applied to the card.  In A.
-proc ::kt_idsat {netlist name vs {map {}}} {
+proc ::kt_idsatjob {netlist name vs {map {}}} {
     foreach line [split [dict get [cibra::deck::subckt $netlist $::kt_cell] text] \n] {
         if {[lindex $line 0] eq $name} { set card "XD d g s b [string map $map [join [lrange $line 5 end]]]" }
     }
     set v [expr {1.8 - $vs}]
     set deck "* Idsat of $name of $::kt_cell\n.lib [cibra::kit::path $::kt_kit libs.tech/combined/sky130.lib.spice] tt\n.temp 25\n$card\nVD d 0 $v\nVG g 0 $v\nVS s 0 $vs\nVB b 0 $vs\n.end\n"
-    lassign [cibra::runner::run kit-idsat $deck [cibra::control::script "op\nprint i(vs)"] {}] dir out
+    return [list kit-idsat $deck [cibra::control::script "op\nprint i(vs)"] {}]
+}
+proc ::kt_idsat {args} {
+    lassign [cibra::runner::run {*}[kt_idsatjob {*}$args]] dir out
     if {![regexp -line {^i\(vs\)\s*=\s*(\S+)} $out -> i]} { error "no i(vs) in $dir" }
     return [expr {abs($i)}]
 }
 
 test kit-extract-sa-9 {the stress terms move Idsat as measured: pfet 133.7 -> 155.2 uA, nfet 296.2 -> 278.5 uA} -body {
+    # The four sessions side by side, then each read.
+    cibra::runner::batch [lmap {n name vs} [list $::kt_magic X1 1.8 $::kt_pex X1 1.8 $::kt_magic X0 0 $::kt_pex X0 0] {kt_idsatjob $n $name $vs}]
     list [kt_idsat $::kt_magic X1 1.8] [kt_idsat $::kt_pex X1 1.8] [kt_idsat $::kt_magic X0 0] [kt_idsat $::kt_pex X0 0]
 } -match tolerance -result {{133.7e-6 155.2e-6 296.2e-6 278.5e-6} 0.01}
 

@@ -104,6 +104,36 @@ test set-iterations-1 {the bisection count reaches the bound from its bracket, a
     set out
 } -result {14 1 0 7 1 0}
 
+# Round 3's plan for planted widths on a 250-stage Load3 chain (input 1):
+# strike j's pulse last seen at node reach_j (every node when reached).
+proc ::round3_plan {reach} {
+    set s [cibra::rounds::setupchain [cibra::chain::make load3 [fakecell inv] {} 250 1] sky130A tt_025C_1v80 360e-12]
+    set r1 [dict create qcrit [dict create INV001 [dict create lo 234.4e-6 hi 234.479e-6]]]
+    set i0s [lmap f [lsort -real [cibra::spec::get chain_strikes]] {expr {$f * 234.479e-6}}]
+    set widths [dict create]
+    foreach r $reach j {0 1 2 3 4 5 6 7} {
+        for {set k 1} {$k <= 250} {incr k} { dict set widths width__[cibra::chain::node $k]__i$j [expr {$k <= $r ? 1e-10 : 0}] }
+    }
+    return [cibra::rounds::Round3 $s $r1 $i0s $widths]
+}
+
+test set-round3-probe-1 {no strike reached the last node: two probes at the estimate (the line of the two largest strikes' reach against ln I0, carried to the last node) divided and multiplied by spec prop_probe_step, run in the session before the candidates} -body {
+    set p [round3_plan {1 2 25 52 85 112 133 182}]
+    set est [expr {3 * 234.479e-6 * exp((250 - 182) * log(1.5) / (182 - 133))}]
+    set g [cibra::spec::get prop_probe_step]
+    set control [lindex [dict get $p job] 2]
+    list [dict get $p hi] [expr {abs([lindex [dict get $p probes] 0] / ($est / $g) - 1) < 1e-12}] \
+        [expr {abs([lindex [dict get $p probes] 1] / ($est * $g) - 1) < 1e-12}] [regexp -all -line {^  if \S+ lt p_hi$} $control] \
+        [expr {[string first "let p_lo" $control] < [string first "let b_found = 0" $control]}]
+} -result {{} 1 1 2 1}
+
+test set-round3-probe-2 {no probes where a strike reached the last node (the bracket is the strikes'), or where the two largest strikes' reach does not rise} -body {
+    lmap reach {{1 2 25 52 85 250 250 250} {1 2 25 52 85 112 182 182}} {
+        set p [round3_plan $reach]
+        list [dict get $p probes] [regexp {p_lo} [lindex [dict get $p job] 2]]
+    }
+} -result {{{} 0} {{} 0}}
+
 # The verdicts of the seegen cross-check's figures (swing, width) for a
 # planted check: the study's rows judged by the gate.
 proc ::seegen_verdicts {swing diff wb} {
@@ -181,15 +211,36 @@ test set-nand-stage-1 {the NAND2 and the NOR2 are chain stages: side input B hig
 
 # ---- ngspice: windows --------------------------------------------------------------------
 
-# Widths of one strike on a 64-stage Load3 chain: in windows, and as one
-# full-chain transient (the geometry of a single window).
-proc ::windowsvsfull {tmax {input 0} {i0 200e-6}} {
+# A 64-stage Load3 chain in windows, and as one full-chain transient (the
+# geometry of a single window): {windowed full}.
+proc ::windowpair {tmax input} {
     set s [cibra::rounds::setup $::cases cibra_inv_1 [dict create kit {} corner {} kind load3 odd-cell {} \
         length 64 input $input tb [cibra::spec::get tau_beta_1]]]
     dict set s tmax $tmax
-    set full [dict replace $s geometry [dict create m 64 w 64 starts 0] label [dict get $s label]_full]
+    return [list $s [dict replace $s geometry [dict create m 64 w 64 starts 0] label [dict get $s label]_full]]
+}
+
+# The window tests' strikes {tmax input i0}: their sessions run side by side
+# once, at the first test's call (full chains first, the longest first);
+# each test then reads its own from the run cache.
+set ::windowcases [list [list [expr {[cibra::spec::get set_tmax] / 2}] 0 200e-6] \
+    [list [cibra::spec::get set_tmax] 0 200e-6] [list [cibra::spec::get set_tmax] 1 270e-6]]
+
+# Widths of one strike on the 64-stage Load3 chain: in windows, and full.
+proc ::windowsvsfull {tmax {input 0} {i0 200e-6}} {
+    if {![info exists ::windowsran]} {
+        set ::windowsran 1
+        set jobs {}
+        foreach k {1 0} {
+            foreach c $::windowcases {
+                lassign $c t in i
+                lappend jobs [dict get [cibra::rounds::onejob [lindex [windowpair $t $in] $k] $i] job]
+            }
+        }
+        cibra::runner::batch $jobs
+    }
     set out {}
-    foreach x [list $s $full] {
+    foreach x [windowpair $tmax $input] {
         set r [cibra::rounds::one $x $i0]
         lappend out [dict get $r widths]
     }

@@ -105,8 +105,11 @@ test limits-2 {the load rule on the measured drive gives each cell's largest loa
     set lib [cibra::liberty::library [file join $::cibra::root liberty cibra_tt_025C_1v80.lib]]
     set templates [cibra::liberty::templates $lib]
     set out {}
-    foreach c [cibra::study::cells] {
-        set t [cibra::char::truth [dict get $c netlist] [dict get $c cell] sky130A tt_025C_1v80]
+    # The cells' DC sessions side by side, then each read.
+    set plans [lmap c [cibra::study::cells] {cibra::char::truthjob [dict get $c netlist] [dict get $c cell] sky130A tt_025C_1v80}]
+    set runs [cibra::runner::batch [lmap p $plans {dict get $p job}]]
+    foreach c [cibra::study::cells] p $plans run $runs {
+        set t [cibra::char::truthcollect $p {*}$run]
         set want [lindex [cibra::char::loads [dict get $t idrive] [dict get $t vdd]] end]
         foreach cell [cibra::liberty::children $lib cell] {
             if {[lindex [dict get $cell args] 0] ne [dict get $c cell]} continue

@@ -11,7 +11,9 @@
 #     INV001's critical I0), in windows (lib/set/window.tcl); and the fresh
 #     single-point decks of the three critical charges;
 #   3 one session: the propagated critical charge (the pulse still crosses
-#     VDD/2 at the chain's last node), bisection bracketed by round 2;
+#     VDD/2 at the chain's last node), bisection bracketed by round 2 (where
+#     no strike reached the last node, probed first near the estimate the
+#     widths give, the probes deciding the steps they can);
 #   4 its fresh single-point decks.
 
 namespace eval cibra::rounds {
@@ -361,13 +363,74 @@ proc cibra::rounds::Bracket3 {s r1 i0s widths} {
     return [list $lo $hi $candidates]
 }
 
+# The propagated critical I0 estimated from the widths when no strike
+# reached the last node: the node each strike's pulse last reached against
+# ln I0, on the line through the two largest strikes, carried to the last
+# node.  {} when those two give no rising line.
+proc cibra::rounds::Reach3 {s i0s widths} {
+    set length [dict get $s chain length]
+    set pts {}
+    set j 0
+    foreach i $i0s {
+        for {set k $length} {$k >= 1} {incr k -1} {
+            if {[dict get $widths [cibra::measure::name width [cibra::chain::node $k] i$j]] > 0} break
+        }
+        if {$k >= 1} { lappend pts $i $k }
+        incr j
+    }
+    if {[llength $pts] < 4} { return {} }
+    lassign [lrange $pts end-3 end] ia ka ib kb
+    if {!($ib > $ia && $kb > $ka)} { return {} }
+    return [expr {$ib * exp(($length - $kb) * log($ib / $ia) / ($kb - $ka))}]
+}
+
+# Probes of the propagated critical I0 (no strike reached): the estimate
+# divided and multiplied by spec prop_probe_step, those above lo and not
+# above strike_i0_hi.  Run before the candidates and the bisection, they
+# decide the steps whose I0 lies at or under a probe that did not reach or
+# at or over one that did, which are then not simulated: the bracket at
+# the end is the plain bisection's.
+proc cibra::rounds::Probes3 {s lo i0s widths} {
+    set est [Reach3 $s $i0s $widths]
+    if {$est eq ""} { return {} }
+    set g [cibra::spec::get prop_probe_step]
+    return [lmap p [list [expr {$est / $g}] [expr {$est * $g}]] {
+        expr {$p > $lo && $p <= [cibra::spec::get strike_i0_hi] ? $p : [continue]}
+    }]
+}
+
+# One trial of round 3 at I0 x (a number or a vector name): {lines test},
+# test the ngspice condition true when the pulse reaches the last node.
+# Without probes a windowed run; with them, the probes' verdict where one
+# decides it (b_up), else the windowed run.
+proc cibra::rounds::Trial3 {s x cmp th probed} {
+    if {!$probed} { return [list [Windowrun $s $x "" 1] "w_final $cmp $th"] }
+    return [list [list "let b_x = $x" "if b_x le p_lo" "  let b_up = 0" "else" "  let b_up = 1" "  if b_x lt p_hi" \
+        {*}[lmap l [Windowrun $s b_x "" 1] {string cat "    " $l}] \
+        "    let b_up = 0" "    if w_final $cmp $th" "      let b_up = 1" "    end" "  end" "end"] "b_up eq 1"]
+}
+
+# Lines of the probes: p_lo the largest I0 known not to reach the last
+# node, p_hi the smallest known to; each probe between them run.
+proc cibra::rounds::Probelines3 {s lo probes cmp th} {
+    set lines [list "let p_lo = [cibra::strike::num $lo]" "let p_hi = [cibra::strike::num [expr {2 * [cibra::spec::get strike_i0_hi]}]]"]
+    foreach p [lmap p $probes {cibra::strike::num $p}] {
+        lappend lines "if $p gt p_lo" "  if $p lt p_hi" {*}[lmap l [Windowrun $s $p "" 1] {string cat "    " $l}] \
+            "    if w_final $cmp $th" "      let p_hi = $p" "    else" "      let p_lo = $p" "    end" "  end" "end"
+    }
+    return $lines
+}
+
 proc cibra::rounds::Round3 {s r1 i0s widths} {
     lassign [Bracket3 $s $r1 $i0s $widths] lo hi candidates
+    set probes [expr {$hi eq "" ? [Probes3 $s $lo $i0s $widths] : {}}]
+    set probed [expr {[llength $probes] > 0}]
     set chain [dict get $s chain]
     set last [cibra::chain::node [dict get $chain length]]
     lassign [cibra::strike::sense [cibra::chain::rest $chain [dict get $chain length]]] f cmp
     set th [cibra::strike::num [dict get $s th]]
     set lines [cibra::window::head [dict get $s geometry m]]
+    if {$probed} { lappend lines {*}[Probelines3 $s $lo $probes $cmp $th] }
     lappend lines "let b_lo = [cibra::strike::num $lo]"
     if {$hi ne ""} {
         lappend lines "let b_hi = [cibra::strike::num $hi]" "let b_found = 1"
@@ -376,14 +439,16 @@ proc cibra::rounds::Round3 {s r1 i0s widths} {
         # Candidates in turn until one reaches the last node.
         lappend lines "let b_hi = 0" "let b_found = 0"
         foreach c $candidates {
-            lappend lines "if b_found eq 0" {*}[lmap l [Windowrun $s [cibra::strike::num $c] "" 1] {string cat "  " $l}] \
-                "  if w_final $cmp $th" "    let b_hi = [cibra::strike::num $c]" "    let b_found = 1" "  else" "    let b_lo = [cibra::strike::num $c]" "  end" "end"
+            lassign [Trial3 $s [cibra::strike::num $c] $cmp $th $probed] trial test
+            lappend lines "if b_found eq 0" {*}[lmap l $trial {string cat "  " $l}] \
+                "  if $test" "    let b_hi = [cibra::strike::num $c]" "    let b_found = 1" "  else" "    let b_lo = [cibra::strike::num $c]" "  end" "end"
         }
         set n [iterations 1 2]
     }
+    lassign [Trial3 $s b_mid $cmp $th $probed] trial test
     lappend lines "if b_found eq 1" "  let b_n = 0" "  while b_n lt $n" "    let b_mid = sqrt(b_lo * b_hi)" \
-        {*}[lmap l [Windowrun $s b_mid "" 1] {string cat "    " $l}] \
-        "    if w_final $cmp $th" "      let b_hi = b_mid" "    else" "      let b_lo = b_mid" "    end" \
+        {*}[lmap l $trial {string cat "    " $l}] \
+        "    if $test" "      let b_hi = b_mid" "    else" "      let b_lo = b_mid" "    end" \
         "    let b_n = b_n + 1" "  end" "end"
     set names {}
     foreach e {lo hi found} {
@@ -391,9 +456,10 @@ proc cibra::rounds::Round3 {s r1 i0s widths} {
         lappend names $name
         lappend lines "let $name = b_$e" "print $name"
     }
+    set more [expr {$probed ? [list probes $probes] : {}}]
     return [dict create job [list [tag $s round3] [Deck $s "propagated critical charge"] \
-        [cibra::control::script [join $lines \n]] [conditions $s round3 lo $lo hi $hi candidates $candidates]] \
-        names $names lo $lo hi $hi candidates $candidates]
+        [cibra::control::script [join $lines \n]] [conditions $s round3 lo $lo hi $hi candidates $candidates {*}$more]] \
+        names $names lo $lo hi $hi candidates $candidates probes $probes]
 }
 
 proc cibra::rounds::Collect3 {s plan dir text} {
@@ -484,19 +550,25 @@ proc cibra::rounds::Progress {tag k what} {
     if {$tag ne ""} { cibra::report::progress $tag $k 4 "round $k: $what" }
 }
 
-# One strike at INV001 (I0 in A): widths at every node (in windows) and the
-# tpLH/tpHL of every stage of the window deck, in one session.
-proc cibra::rounds::one {s i0} {
+# The session of one strike at INV001 (I0 in A): dict job names.
+proc cibra::rounds::onejob {s i0} {
     lassign [Tplines $s] tl tn
     set lines [concat [cibra::window::head [dict get $s geometry m]] $tl [Windowrun $s [cibra::strike::num $i0] i0 0]]
     set names $tn
     for {set k 1} {$k <= [dict get $s chain length]} {incr k} {
         lappend names [cibra::measure::name width [cibra::chain::node $k] i0]
     }
-    lassign [cibra::runner::run [tag $s one_[format %.6g [cibra::strike::i0 show $i0]]uA] [Deck $s "one strike"] \
-        [cibra::control::script [join $lines \n]] [conditions $s one i0 $i0]] dir text
+    return [dict create job [list [tag $s one_[format %.6g [cibra::strike::i0 show $i0]]uA] [Deck $s "one strike"] \
+        [cibra::control::script [join $lines \n]] [conditions $s one i0 $i0]] names $names]
+}
+
+# One strike at INV001 (I0 in A): widths at every node (in windows) and the
+# tpLH/tpHL of every stage of the window deck, in one session.
+proc cibra::rounds::one {s i0} {
+    set plan [onejob $s $i0]
+    lassign [cibra::runner::run {*}[dict get $plan job]] dir text
     cibra::window::check $dir $text
-    set v [cibra::measure::collect $dir $text $names]
+    set v [cibra::measure::collect $dir $text [dict get $plan names]]
     lassign [Tpcollect $s $v] tps kinds
     return [dict create widths [dict filter $v key width__*] tps $tps kinds $kinds dir $dir]
 }
