@@ -18,4 +18,3 @@ FAIL; the study and the tests fail on any other FAIL, and on a listed figure tha
 | 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | sky130A only: kit facts are data (`kits/sky130A.tcl`), and sg13g2 has no kit file yet |
 | 13 | Next release: a latching-window term for a flip-flop at the adder output | Next release | not built |
 | 14 | Next release: ngspice's built-in Monte Carlo, fixed seed, 50 samples on critical charge | Next release | not built |
-| ci | CI within 60 minutes on 2 cores | "each caught by a value outside its tolerance on that arc and not by a simulator error, and ends within 60 minutes" | measured on a clean clone with an empty HOME: 5021 s pinned to 2 cores (taskset -c 0,1: 518 passed, 0 failed), 3648 s on 6 cores (518 passed, 0 failed). The serial parts dominate: the CI study's Load3 chain (chains_ci.txt) spends about 13 min in one propagated-charge bisection over 250 stages (input 1, 440 fC), and the kit cross-check of 72 characterisations runs in kit.test. Needs a CI sample whose propagated bisection is short, or that bisection bracketed tighter |
