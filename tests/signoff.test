@@ -770,4 +770,16 @@ test signoff-adderpath-8 {the sign-off's adder path figures: path.adder3 rise an
 } -result {path.adder3.rise_err PASS path.adder3.fall_err PASS FAIL PASS}
 
 file delete -force $tmp
+test tools-plot-1 {gnuplot on a script it rejects is TOOLFAIL naming the plot, and leaves no script behind; a good one draws its PNG} -body {
+    set dir [makeDirectory plot-1]
+    set bad [file join $dir bad.png]
+    set good [file join $dir good.png]
+    set e [cibra_error {cibra::tools::plot $bad "set terminal pngcairo\nset output '$bad'\nplot nosuchfunction(x)\n" "the test plot"}]
+    cibra::tools::plot $good "set terminal png size 200,100\nset output '$good'\nplot x\n" "the test plot"
+    list [lindex $e 0] [string match "TOOLFAIL: gnuplot failed on the test plot $bad: *" [lindex $e 1]] \
+        [glob -nocomplain -directory $dir *.gp.tmp] [expr {[file size $good] > 0}]
+} -cleanup {
+    removeDirectory plot-1
+} -result {TOOLFAIL 1 {} 1}
+
 cleanupTests

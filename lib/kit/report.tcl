@@ -195,16 +195,7 @@ proc cibra::kitreport::plot {r png} {
         $cell $table $corner [expr {$slew * 1e12}] [expr {100 * $signed}]]
     set script [cibra::deck::fill kit_plot.gp [dict create PNG $png TITLE $title YLABEL "$table (ps)" \
         DATA [join $blocks "\n\n\n"] PLOTS [join $plots ", \\\n     "]] scripts]
-    if {[auto_execok gnuplot] eq ""} {
-        cibra::report::raise NOTOOL "gnuplot is not on PATH (needed to plot $png)"
-    }
-    set gp [file rootname $png].gp.tmp
-    cibra::deck::spit $gp $script
-    if {[catch {exec gnuplot $gp 2>@1} err]} {
-        file delete $gp
-        cibra::report::raise TOOLFAIL "gnuplot failed on the kit plot: $err"
-    }
-    file delete $gp
+    cibra::tools::plot $png $script "the kit plot"
     return [list $source $models $corner $cell $table $signed]
 }
 

@@ -116,9 +116,6 @@ proc cibra::methodreport::Binlabel {bin} {
 
 # gnuplot: one method's histogram into PNG (counts per bin, boxes).
 proc cibra::methodreport::plot {entries m png} {
-    if {[auto_execok gnuplot] eq ""} {
-        cibra::report::raise NOTOOL "gnuplot is not on PATH (needed to plot $png)"
-    }
     set h [Hist $entries $m]
     set lines {}
     set i 0
@@ -129,14 +126,7 @@ proc cibra::methodreport::plot {entries m png} {
     variable names
     set script [cibra::deck::fill method_hist.gp [dict create PNG $png \
         TITLE "method ($m): [dict get $names $m]" DATA [join $lines \n]] scripts]
-    set gp [file rootname $png].gp.tmp
-    cibra::deck::spit $gp $script
-    if {[catch {exec gnuplot $gp 2>@1} err]} {
-        file delete $gp
-        cibra::report::raise TOOLFAIL "gnuplot failed on $png: $err"
-    }
-    file delete $gp
-    return $png
+    return [cibra::tools::plot $png $script "the histogram"]
 }
 
 proc cibra::methodreport::Ps {x} {

@@ -6,6 +6,7 @@
 #                  and of every input file; lastrun, the last one made
 #   runtool DIR OUT TOOL ARGS   run TOOL in DIR, its output into DIR/OUT
 #   word FILE / words FILES     file names as Tcl words for a filled script
+#   plot PNG SCRIPT WHAT        gnuplot on a filled script, drawing PNG
 
 namespace eval cibra::tools {
     variable lastrun {}
@@ -88,4 +89,21 @@ proc cibra::tools::word {file} {
 
 proc cibra::tools::words {files} {
     return [list [lmap f $files {file normalize $f}]]
+}
+
+# Run gnuplot on SCRIPT (a filled scripts/*.gp) that draws PNG; WHAT names
+# the plot in errors: NOTOOL without gnuplot, TOOLFAIL when it fails.  The
+# script is kept beside PNG only while gnuplot runs.  Returns PNG.
+proc cibra::tools::plot {png script what} {
+    if {[auto_execok gnuplot] eq ""} {
+        cibra::report::raise NOTOOL "gnuplot is not on PATH (needed to plot $png)"
+    }
+    set gp [file rootname $png].gp.tmp
+    cibra::deck::spit $gp $script
+    if {[catch {exec gnuplot $gp 2>@1} err]} {
+        file delete $gp
+        cibra::report::raise TOOLFAIL "gnuplot failed on $what $png: $err"
+    }
+    file delete $gp
+    return $png
 }

@@ -50,6 +50,13 @@ proc cibra::study::Drive {cells chars} {
 # pin) and entry type, its worst error against its limit.
 proc cibra::study::Verify {lib cells kit corner} {
     Step "verify $lib against transistor runs"
+    set rows [Verifyrows $lib $cells $kit $corner]
+    return [dict create rows $rows]
+}
+
+# The rows of verify on LIB: per cell, arc and entry type its worst error
+# against its limit (verify.CELL.ARC.ENTRY; internal_power.* for power).
+proc cibra::study::Verifyrows {lib cells kit corner} {
     set rows {}
     foreach r [cibra::verify::verify $lib [file dirname [dict get [lindex $cells 0] netlist]] $kit $corner] {
         dict with r {
@@ -58,7 +65,7 @@ proc cibra::study::Verify {lib cells kit corner} {
             lappend rows [list $figure $err [cibra::verify::unit $entry] $limit max]
         }
     }
-    return [dict create rows $rows]
+    return $rows
 }
 
 # OpenSTA and Yosys read the Liberty with no warning; Yosys maps small

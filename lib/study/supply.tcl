@@ -53,14 +53,7 @@ proc cibra::study::Supply {cells kit corner out} {
 # mapped by Yosys and timed in OpenSTA; every row named supply.CORNER. and
 # then as the nominal one's.
 proc cibra::study::Supplysignoff {lib cells kit corner} {
-    set rows {}
-    foreach r [cibra::verify::verify $lib [file dirname [dict get [lindex $cells 0] netlist]] $kit $corner] {
-        dict with r {
-            set figure verify.$cell.$arc.$entry
-            if {$entry in {rise_power fall_power}} { set figure internal_power.$cell.$arc.$entry }
-            lappend rows [list $figure $err [cibra::verify::unit $entry] $limit max]
-        }
-    }
+    set rows [Verifyrows $lib $cells $kit $corner]
     lappend rows {*}[Readcheck $lib]
     set name [file rootname [file tail $lib]]
     set m [Mapped $lib $name [file join $::cibra::root tests cases adder3.v] adder3 $kit]
@@ -109,17 +102,7 @@ proc cibra::study::Supplyplot {sweep kit q png} {
     }
     set script [cibra::deck::fill supply_plot.gp [dict create PNG $png TITLE $title YLABEL $ylabel LOG $log \
         DATA [join $blocks "\n\n\n"] PLOTS [join $plots ", \\\n     "]] scripts]
-    if {[auto_execok gnuplot] eq ""} {
-        cibra::report::raise NOTOOL "gnuplot is not on PATH (needed to plot $png)"
-    }
-    set gp [file rootname $png].gp.tmp
-    cibra::deck::spit $gp $script
-    if {[catch {exec gnuplot $gp 2>@1} err]} {
-        file delete $gp
-        cibra::report::raise TOOLFAIL "gnuplot failed on the supply plot $png: $err"
-    }
-    file delete $gp
-    return $png
+    return [cibra::tools::plot $png $script "the supply plot"]
 }
 
 # reports/supply.md from the step's result and the run's figure rows.
