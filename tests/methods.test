@@ -65,12 +65,12 @@ test methods-verilog-1 {the Verilog chain: N stages, the extra loads of a node, 
 # at INV001 (I0 0.5 mA, about 3 x its critical I0): widths at every node
 # and every stage's tpLH/tpHL from its ramp run (cibra::rounds::one).
 proc ::short {kind} {
-    if {![info exists ::short($kind)]} {
+    if {![info exists ::methods_short($kind)]} {
         set s [cibra::rounds::setup $::cases cibra_inv_1 [dict create kit sky130A corner tt_025C_1v80 \
             kind $kind odd-cell {} length 8 input 0 tb [cibra::spec::get tau_beta_1]]]
-        set ::short($kind) [list $s [cibra::rounds::one $s 0.5e-3]]
+        set ::methods_short($kind) [list $s [cibra::rounds::one $s 0.5e-3]]
     }
-    return $::short($kind)
+    return $::methods_short($kind)
 }
 
 # Method b's stage kinds against the chain's: per kind and quantity the
