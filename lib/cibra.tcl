@@ -18,7 +18,8 @@
 #             transistor runs), supply (the supply sweep and the lower
 #             supplies it chooses)
 #   set/      strike (the strike and I0's unit), chain (chains as stage
-#             lists), adder (the three-bit adder of cells: netlist, deck,
+#             lists), timescale (a cell's slowdown
+#             at a corner, the SET study's times stretched by it), adder (the three-bit adder of cells: netlist, deck,
 #             DC levels), window (long chains in windows), rounds (critical
 #             charge by bisection, widths, the rounds of a chain study), model
 #             (four-region model, k of a corner from threshold points), kinject
@@ -40,7 +41,8 @@
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
 #             figure rows and results), reports (made from those), supply
-#             (the lower supplies' step: sweep, Liberty, sign-off, plots)
+#             (the lower supplies' step: sweep, Liberty, sign-off, plots),
+#             supplyset (the SET study at the lower supplies)
 package require Tcl 8.6
 
 namespace eval cibra {
@@ -50,9 +52,9 @@ namespace eval cibra {
         core {report flags commands spec gate deck control runner measure figures unmet}
         kit {kit mag layout stress compare drive report}
         liberty {liberty area logic margin char verify supply}
-        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
+        set {strike chain timescale adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
         signoff {tools sta yosys verilog path}
-        study {study steps reports supply}
+        study {study steps reports supply supplyset}
     }
 }
 

@@ -1,7 +1,8 @@
-# supply_plot.gp -- gnuplot script, filled by cibra::study::Supplyplot: one
-# quantity of the supply sweep (delay, noise margin or leakage) of every
-# drawn cell against the supply.  Data blocks are separated by two blank
-# lines, one block a cell.
+# supply_plot.gp -- gnuplot script, filled by cibra::study::Supplyplot and
+# Supplysetplot: one quantity against the supply, one data block a series
+# (the sweep's delay, noise margin or leakage of every drawn cell; each
+# chain's critical charge; k).  Data blocks are separated by two blank
+# lines.
 set terminal pngcairo size 640,420 font ",9"
 set output "@PNG@"
 set title "@TITLE@" noenhanced

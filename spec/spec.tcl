@@ -151,6 +151,10 @@ window_first_tb {value 2 unit count
     reason "the first window lasts strike_delay + 2 tau_beta + 24 stage allowances before any doubling"}
 window_stage_allow {value 45e-12 unit s
     reason "time allowed per stage for a pulse to cross a window: the slowest stage measured (Load3 odd stage of cibra_inv_1) takes 37 ps"}
+timescale_t0 {value 2e-9 unit s
+    reason "the first run of a time-scale session (lib/set/timescale.tcl) lasts 2 ns: a three-stage chain of any drawn cell settles within it at the default corner (cibra_inv_6, the slowest, about 0.1 ns); each later run lasts ten times the one before"}
+timescale_tries {value 6 unit count
+    reason "at most 6 runs of a time-scale session, 2 ns to 200 us: at the kit's lowest rated supply (0.3 V, reports/supply.md) a stage of the drawn cells switches in under 10 us. A cell that has not switched by then fails its measure (MEASFAIL), never a default"}
 chain_probe_stage {value 5 unit stage
     reason "tpLH/tpHL of the odd and even stage kinds are measured at stages 5 and 6 of the ramp run, where each stage sees the chain's own edges; the inner strikes (an odd and an even node down the chain) sit at the same place in their window"}
 chain_doc_nodes {value {INV001 INV002 INV003 INV004 INV067 INV068 INV128 INV129 INV249 INV250} unit nodes

@@ -38,7 +38,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_k.png reports/supply_leakage.png reports/supply_margin.png reports/supply_qcrit.png]]
 
 test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
@@ -110,8 +110,16 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     if {[adderscope [file join $::cases chains_ci.txt]] eq "doc" && [adderscope [file join $::cases chains.txt]] eq "all"} {
         lappend others {*}[adderonly]
     }
-    # The lower supplies the CI study does not sign off (all but the lowest).
-    foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }
+    # The lower supplies the CI study does not sign off (all but the lowest):
+    # their Liberty's rows, their k and the CI chains' rows there.
+    foreach c [lrange [chosencorners] 0 end-1] {
+        lappend others supply.$c. k.sky130A.$c.
+        set label [cibra::supply::label sky130A [dict get [cibra::kit::corner $c sky130A] vdd]]
+        foreach p $sample { lappend others $p?.$label. }
+    }
+    # At the lowest the CI sample strikes its chains with the input at 0 only.
+    set label [cibra::supply::label sky130A [dict get [cibra::kit::corner [lindex [chosencorners] end] sky130A] vdd]]
+    foreach p $sample { lappend others ${p}1.$label. }
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
     # the study; the other chains' and supplies' rows by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
@@ -134,6 +142,20 @@ test study-9 {the chain lists: the full study's 9 chains and the adder's scope a
         [cibra_error {cibra::study::chains [makeFile "adder x1 cibra_adder3 some tau_beta_1\n" c2.txt]}]
 } -result [list 9 1 1 all doc [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c1.txt] line 1: chain kind \"load2\" is not one of load1, load3, unbalanced, adder"] \
     [list BADVALUE "BADVALUE: [file join [temporaryDirectory] c2.txt] line 1: the adder's scope \"some\" is neither doc nor all"]]
+
+# The chains of a list that the lower supplies run: KIND.SIZE each.
+proc ::study_supplychains {file} {
+    set keep [lmap c [cibra::study::chains $cibra::study::supplychainsfile] {cibra::study::Chainkey $c}]
+    lmap c [cibra::study::chains $file] {
+        expr {[cibra::study::Chainkey $c] in $keep ? "[dict get $c kind].[dict get $c size]" : [continue]}
+    }
+}
+
+test study-11 {the chains of the lower supplies: of the study's list those chains_supply.txt holds (the full list: the three x1 chains; the CI sample: its Load3 x1 chain); a chain's figures there carry the supply, at the default corner none} -body {
+    list [study_supplychains [file join $::cases chains.txt]] [study_supplychains [file join $::cases chains_ci.txt]] \
+        [cibra::chainreport::cornerlabel sky130A tt_025C_1v80] [cibra::chainreport::cornerlabel sky130A tt_025C_0v55] \
+        [cibra::chainreport::cornerlabel sky130A ss_n40C_1v60]
+} -result {{load1.x1 load3.x1 unbalanced.x1} load3.x1 {} 0v55 ss_n40C_1v60}
 
 test study-6 {every gated figure is PASS or FAIL with a numeric limit; reported ones carry none} -body {
     study_run

@@ -375,12 +375,13 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -kit {value K help "the kit (default: the default kit)"}
         -corner {value C help "the kit corner, as the kit names it (default: the kit's)"}
         -chains {value FILE help "another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)"}
-        -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI)"}
+        -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
         sweep and the set's Liberty at each lower supply it chooses, signed off, the kit
-        cross-check, the SET study of the chain list, reports/figures.tsv and the reports made
-        from it; exit 1 when a gated figure the unmet list does not name is out of
+        cross-check, the SET study of the chain list, again at each lower supply with k
+        refitted there (the x1 chains, tests/cases/chains_supply.txt), reports/figures.tsv and
+        the reports made from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

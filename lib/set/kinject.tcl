@@ -34,6 +34,10 @@
 # ngspice process, holds every segment twice, at w_min x (1 +- spec
 # kinject_agree): the output must cross VDD/2 above and must not below.
 #
+# At a corner slower than the kit's default, the times that follow the
+# gates' speed (kinject_t0, kinject_wide, kinject_settle, tp_ramp,
+# set_tmax) are stretched by the session's time scale (lib/set/timescale.tcl).
+#
 # The pulse's width and ramps are set, not measured: the chain's dying
 # stages (a pulse's last crossing node) are not threshold points, see
 # cibra::kreport::markdown.
@@ -128,7 +132,7 @@ proc cibra::kinject::Source {seg vdd w r1 r2} {
     set rin [dict get $seg rin]
     return [cibra::deck::fill kinject_pulse [dict create SEG [dict get $seg prefix] NODE [dict get $seg in] \
         REST [expr {$rin ? "high" : "low"}] BASE [expr {$rin ? [Num $vdd] : 0}] SIGN [expr {$rin ? "-" : "+"}] \
-        VDD [Num $vdd] T0 [Num [cibra::spec::get kinject_t0]] W [Num $w] R1 [Num $r1] R2 [Num $r2]]]
+        VDD [Num $vdd] T0 [Num [T kinject_t0 [list $seg]]] W [Num $w] R1 [Num $r1] R2 [Num $r2]]]
 }
 
 # The deck of a session: segs at widths ws and ramps (lists by segment;
@@ -156,6 +160,25 @@ proc cibra::kinject::Num {x} {
     return [cibra::deck::num $x 10]
 }
 
+# Segments with the corner's time scale of their cells (key ts; the
+# largest of a session's segments: lib/set/timescale.tcl).
+proc cibra::kinject::Stamp {kit corner segs} {
+    set cells [dict create]
+    foreach seg $segs {
+        dict for {key c} [dict get $seg chain cells] { dict set cells [dict get $c file]/[dict get $c name] $c }
+    }
+    set ts [cibra::timescale::cells $kit $corner [dict values $cells]]
+    return [lmap seg $segs {dict set seg ts $ts}]
+}
+
+# A time of the spec that follows the gates' speed (kinject_t0,
+# kinject_wide, kinject_settle, tp_ramp, set_tmax), stretched by the
+# largest time scale of segs (1 for a segment not stamped).
+proc cibra::kinject::T {name segs} {
+    set ts [lmap seg $segs {expr {[dict exists $seg ts] ? [dict get $seg ts] : 1.0}}]
+    return [expr {[cibra::spec::get $name] * [tcl::mathfunc::max 1.0 {*}$ts]}]
+}
+
 # Measure names of a segment: QUANTITY__PJ_NODE__POINT at its output node.
 proc cibra::kinject::Name {seg quantity point} {
     return [cibra::measure::name $quantity [string toupper [dict get $seg out]] $point]
@@ -181,7 +204,7 @@ proc cibra::kinject::Passlines {segs vdd th} {
         foreach seg $segs {
             set j [dict get $seg j]
             set pj [dict get $seg prefix]
-            lappend lines "alter vw_$pj dc = [Num [cibra::spec::get kinject_wide]]" \
+            lappend lines "alter vw_$pj dc = [Num [T kinject_wide $segs]]" \
                 "alter vr1_$pj dc = kr1_$j" "alter vr2_$pj dc = kr2_$j"
             foreach {q v} [list ramp_lead kr1_$j ramp_trail kr2_$j] {
                 set n [Name $seg $q e$p]
@@ -189,8 +212,8 @@ proc cibra::kinject::Passlines {segs vdd th} {
                 lappend lines "let $n = $v" "print $n"
             }
         }
-        lappend lines {*}[Tstop $segs [Num [cibra::spec::get kinject_wide]]] \
-            "tran 1p \$&kj_t 0 [Num [cibra::spec::get set_tmax]]"
+        lappend lines {*}[Tstop $segs [Num [T kinject_wide $segs]]] \
+            "tran 1p \$&kj_t 0 [Num [T set_tmax $segs]]"
         foreach seg $segs {
             set j [dict get $seg j]
             set e v([string tolower [dict get $seg edge]])
@@ -229,8 +252,8 @@ proc cibra::kinject::Tstop {segs w} {
         set wj [expr {$w eq "each" ? "b_mid_$j" : $w}]
         lappend lines "let kj_t = max(kj_t, kr1_$j + kr2_$j + $wj)" "let kj_s = max(kj_s, ktp_$j)"
     }
-    set settle [expr {$w eq "each" ? "[Num [cibra::spec::get kinject_settle_tp]] * kj_s" : [Num [cibra::spec::get kinject_settle]]}]
-    lappend lines "let kj_t = kj_t + [Num [cibra::spec::get kinject_t0]] + $settle"
+    set settle [expr {$w eq "each" ? "[Num [cibra::spec::get kinject_settle_tp]] * kj_s" : [Num [T kinject_settle $segs]]}]
+    lappend lines "let kj_t = kj_t + [Num [T kinject_t0 $segs]] + $settle"
     return $lines
 }
 
@@ -243,7 +266,7 @@ proc cibra::kinject::Tstop {segs w} {
 proc cibra::kinject::Bisectlines {segs th} {
     lassign [cibra::spec::get kinject_bracket] flo fhi
     set th [Num $th]
-    set tran "tran 1p \$&kj_t 0 [Num [cibra::spec::get set_tmax]]"
+    set tran "tran 1p \$&kj_t 0 [Num [T set_tmax $segs]]"
     set lines {}
     set names {}
     foreach seg $segs {
@@ -299,7 +322,7 @@ proc cibra::kinject::Script {segs vdd th} {
     lappend lines "save [join $nodes]" "setplot const" "let kj_t = 0" "let b_n = 0" "let b_x = 0"
     foreach seg $segs {
         set j [dict get $seg j]
-        set r0 [Num [cibra::spec::get tp_ramp]]
+        set r0 [Num [T tp_ramp $segs]]
         lappend lines "let kr1_$j = $r0" "let kr2_$j = $r0" "let ktp_$j = 0" \
             "let b_lo_$j = 0" "let b_hi_$j = 0" "let b_mid_$j = 0"
     }
@@ -311,12 +334,12 @@ proc cibra::kinject::Script {segs vdd th} {
 # The plan of one cell's session: dict job names segs cell transients (the
 # count of its runs: the passes, the bracket's two ends, the halvings).
 proc cibra::kinject::Session {kit corner cell kinds stagecells} {
-    set segs [segments $kinds $stagecells]
+    set segs [Stamp $kit $corner [segments $kinds $stagecells]]
     set vdd [dict get [cibra::kit::corner $corner $kit] vdd]
     set th [expr {$vdd * [cibra::spec::get upset_fraction]}]
-    set r0 [cibra::spec::get tp_ramp]
+    set r0 [T tp_ramp $segs]
     set deck [Deck $kit $corner $cell "injection at the stage kinds of $cell" $segs \
-        [lmap s $segs {cibra::spec::get kinject_wide}] [lmap s $segs {list $r0 $r0}]]
+        [lmap s $segs {T kinject_wide $segs}] [lmap s $segs {list $r0 $r0}]]
     lassign [Script $segs $vdd $th] control names
     lassign [cibra::spec::get kinject_bracket] flo fhi
     return [dict create job [list kinject_${cell} $deck $control [dict create purpose kinject kit $kit corner $corner \
@@ -418,8 +441,8 @@ proc cibra::kinject::Agreeplan {kit corner points} {
             set tpmax [expr {max($tpmax, [dict get $p tp])}]
         }
     }
-    set tstop [expr {$tstop + [cibra::spec::get kinject_t0] + [cibra::spec::get kinject_settle_tp] * $tpmax}]
-    set lines [list "set numdgt=10" "tran 1p [Num $tstop] 0 [Num [cibra::spec::get set_tmax]]"]
+    set tstop [expr {$tstop + [T kinject_t0 $segs] + [cibra::spec::get kinject_settle_tp] * $tpmax}]
+    set lines [list "set numdgt=10" "tran 1p [Num $tstop] 0 [Num [T set_tmax $segs]]"]
     set names {}
     foreach seg $segs {
         lassign [cibra::strike::sense [expr {1 - [dict get $seg rin]}]] fn
@@ -482,7 +505,7 @@ proc cibra::kinject::fresh {kit corner kinds points} {
     set stagecells [Stagecells $kit $corner $kinds]
     set byid [dict create]
     dict for {g ks} [Groups $kinds] {
-        foreach seg [segments $ks $stagecells] { dict set byid [dict get $seg id] $seg }
+        foreach seg [Stamp $kit $corner [segments $ks $stagecells]] { dict set byid [dict get $seg id] $seg }
     }
     set points [lmap p $points {dict replace $p seg [dict get $byid [dict get $p id]]}]
     set a [Agreeplan $kit $corner $points]

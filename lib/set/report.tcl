@@ -22,10 +22,26 @@ proc cibra::chainreport::kindlabel {kind} {
     return [dict get {load1 load1 load3 load3 unbalanced unbal} $kind]
 }
 
-# The figure prefix of a result: chain.KIND.SIZE.inI.
+# The figure prefix of a result: chain.KIND.SIZE.inI, and .LABEL at a
+# corner other than the kit's default (cornerlabel).
 proc cibra::chainreport::prefix {r} {
     set chain [dict get $r setup chain]
-    return chain.[kindlabel [dict get $chain kind]].[dict get $r size].in[dict get $chain input]
+    set p chain.[kindlabel [dict get $chain kind]].[dict get $r size].in[dict get $chain input]
+    set label [cornerlabel [dict get $r setup kit] [dict get $r setup corner]]
+    return [expr {$label eq "" ? $p : "$p.$label"}]
+}
+
+# A corner in figure names: nothing at the kit's default corner, the
+# supply's label (0v55) at its process and temperature, else the corner.
+proc cibra::chainreport::cornerlabel {kit corner} {
+    set ref [cibra::kit::defaultcorner $kit {}]
+    if {$corner eq $ref} { return "" }
+    set c [cibra::kit::corner $corner $kit]
+    set d [cibra::kit::corner $ref $kit]
+    if {[dict get $c process] eq [dict get $d process] && [dict get $c temp] == [dict get $d temp]} {
+        return [cibra::supply::label $kit [dict get $c vdd]]
+    }
+    return $corner
 }
 
 # Broadening: width at the last node over width at INV004, at the table
@@ -146,7 +162,7 @@ proc cibra::chainreport::Name {r} {
 
 # The tables of reports/set.md: widths at the document's nodes, Table 6 of
 # our own, direction, critical charges, the models.
-proc cibra::chainreport::markdown {results} {
+proc cibra::chainreport::markdown {results {title Chains}} {
     variable table6nodes
     variable docinv250
     set out {}
@@ -155,7 +171,7 @@ proc cibra::chainreport::markdown {results} {
     set kit [dict get $r0 setup kit]
     set j [cibra::chainfit::tablestrike $r0]
     set f [lindex [lsort -real [cibra::spec::get chain_strikes]] $j]
-    lappend out "## Chains" "" \
+    lappend out "## $title" "" \
         "Each chain is [dict get $r0 setup chain length] stages, struck at INV001 (tb per size: x1 360 ps, x2 560 ps, x6 2000 ps), simulated in windows of [cibra::spec::get window_stages] stages (lib/set/window.tcl). Strikes are factors on INV001's own critical I0, every one scored (k is the corner's, fitted on threshold points: section k); the tables show strike $f x. Widths in ps, 0 where the pulse is gone." ""
     set nodes [lmap n [cibra::spec::get chain_doc_nodes] {
         expr {[cibra::chain::index $n] <= [dict get $r0 setup chain length] ? $n : [continue]}
@@ -215,6 +231,10 @@ proc cibra::chainreport::Directions {results j kit} {
         }
     }
     lappend out "" "Where $kit agrees with the document: [expr {[llength $agree] ? [join $agree {, }] : {nowhere}}]. Where it does not: [expr {[llength $differ] ? [join $differ {, }] : {nowhere}}]."
+    if {[cornerlabel $kit [dict get [lindex $results 0] setup corner]] ne ""} {
+        lappend out "" "Why: as at the nominal supply (its section above), a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even with the input at 0 and by its negative with the input at 1, the last column, here from this supply's own tpLH and tpHL: positive broadens, negative attenuates until the pulse is filtered."
+        return $out
+    }
     lappend out "" "Why: a pulse at node n meets stage n+1's delays: for a 1-0-1 pulse dtp = tpHL - tpLH (eq. 2), for 0-1-0 dtp = tpLH - tpHL (eq. 3). With the input at 0 even nodes rest low, so an odd stage sees 0-1-0 and adds (tpLH - tpHL) of the odd kind, and an even stage sees 1-0-1 and adds (tpHL - tpLH) of the even kind: a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even, the last column; with the input at 1 the sign flips. Where the pair's dtp is positive the pulse broadens, where negative it attenuates and, once narrower than about k tp, is filtered. In the unbalanced chains the document's 1.2x odd stages give its pair a positive dtp with the input at 0; on $kit the odd (1.2x) stage's tpLH - tpHL is below the even stage's (the table's tpLH/tpHL columns), so the pair's dtp and the direction turn over. Both differences are under 1.5 ps a pair, yet over 250 stages they move the width by the ratios above."
     return $out
 }

@@ -27,7 +27,10 @@ proc cibra::rounds::defaults {} {
 
 # Check the options and build the study's setup: dict chain geometry kit
 # corner vdd th td ta tb tmax q (the odd node further down, INVq; INVq+1
-# the even one) p (where INVq sits in its window) label.
+# the even one) p (where INVq sits in its window) ts (the corner's time
+# scale of the chain's cells, lib/set/timescale.tcl: tmax, the tp ramp,
+# the windows' allowances and the struck node's run are stretched by it)
+# label.
 proc cibra::rounds::setup {netlist cell o} {
     set kit [cibra::kit::resolve [dict get $o kit]]
     set c [cibra::kit::corner [cibra::kit::defaultcorner $kit [dict get $o corner]] $kit]
@@ -65,10 +68,13 @@ proc cibra::rounds::setupchain {chain kit corner tb} {
         set q [expr {$length - $m + $p}]
         if {$q % 2 == 0} { incr q -1 }
     }
+    # The times that follow the gates' speed, stretched at a slower corner
+    # (lib/set/timescale.tcl): ts 1 at the kit's default corner.
+    set ts [cibra::timescale::cells $kit $corner [dict values [dict get $chain cells]]]
     return [dict create chain $chain geometry $g kit $kit corner $corner vdd $vdd \
         th [expr {$vdd * [cibra::spec::get upset_fraction]}] td [cibra::spec::get strike_delay] \
-        ta [cibra::spec::get tau_alpha] tb $tb tmax [cibra::spec::get set_tmax] q $q p $p \
-        label [cibra::chain::label $chain]]
+        ta [cibra::spec::get tau_alpha] tb $tb tmax [expr {[cibra::spec::get set_tmax] * $ts}] q $q p $p \
+        ts $ts label [cibra::chain::label $chain]]
 }
 
 # The struck nodes of a study: name -> local node in its window deck.
@@ -106,10 +112,11 @@ proc cibra::rounds::tag {s purpose} {
 # The tp ramp at INV000: 0 -> VDD at t0, back to 0 after width.
 proc cibra::rounds::Ramp {s} {
     set m [dict get $s geometry m]
-    set allow [cibra::spec::get window_stage_allow]
+    set ts [dict get $s ts]
+    set allow [expr {[cibra::spec::get window_stage_allow] * $ts}]
     set t0 100e-12
-    set ramp [cibra::spec::get tp_ramp]
-    set width [expr {200e-12 + $m * $allow}]
+    set ramp [expr {[cibra::spec::get tp_ramp] * $ts}]
+    set width [expr {200e-12 * $ts + $m * $allow}]
     return [list $t0 $ramp $width [expr {$t0 + 2 * ($ramp + $width)}]]
 }
 
@@ -143,12 +150,19 @@ proc cibra::rounds::iterations {lo hi} {
     return [expr {int(ceil(log(log($hi / $lo) / -log(1 - $b)) / log(2))) + 1}]
 }
 
+# The end of a struck node's run: strike_delay + qcrit_tstop_tb tau_beta,
+# stretched by the corner's time scale (at a slow corner the node's own
+# recovery, not the strike, sets when its extreme comes).
+proc cibra::rounds::Qtstop {s} {
+    return [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb] * [dict get $s ts]}]
+}
+
 # Lines of the in-session bisections on the struck nodes: per node the two
 # ends checked (k0 must not upset, k1 must), then a fixed count of
 # geometric halvings.  The run lasts strike_delay + qcrit_tstop_tb tb.
 proc cibra::rounds::Bisectlines {s lo hi} {
     set chain [dict get $s chain]
-    set tran [list "tran 1p [cibra::strike::num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [cibra::strike::num [dict get $s tmax]]"]
+    set tran [list "tran 1p [cibra::strike::num [Qtstop $s]] 0 [cibra::strike::num [dict get $s tmax]]"]
     set lines {}
     set names {}
     dict for {node local} [Struck $s] {
@@ -289,7 +303,7 @@ proc cibra::rounds::Strikes {r1} {
 proc cibra::rounds::Windowrun {s i0 point final} {
     return [cibra::window::run [dict create chain [dict get $s chain] geometry [dict get $s geometry] \
         vdd [dict get $s vdd] th [dict get $s th] td [dict get $s td] tb [dict get $s tb] \
-        tmax [dict get $s tmax] strike INV001 i0 $i0 point $point final $final]]
+        tmax [dict get $s tmax] ts [dict get $s ts] strike INV001 i0 $i0 point $point final $final]]
 }
 
 proc cibra::rounds::Widthjob {s i0s} {
@@ -319,7 +333,7 @@ proc cibra::rounds::Agreejob {s node local i pt windowed} {
         set deck [Deck $s "agreement $pt"]
     } else {
         lassign [cibra::strike::sense [cibra::chain::rest $chain $local]] f
-        set lines [list "tran 1p [cibra::strike::num [expr {[dict get $s td] + [cibra::spec::get qcrit_tstop_tb] * [dict get $s tb]}]] 0 [cibra::strike::num [dict get $s tmax]]" \
+        set lines [list "tran 1p [cibra::strike::num [Qtstop $s]] 0 [cibra::strike::num [dict get $s tmax]]" \
             "let $name = ${f}(v([string tolower $local]))" "set numdgt=10" "print $name"]
         set deck [Deck $s "agreement $pt" [dict create $local $i]]
     }

@@ -76,6 +76,8 @@ proc cibra::window::head {m} {
 #   window 0) i0 (an ngspice expression: a number or a vector name)
 #   point (measure point of the widths, e.g. i3; empty: no widths)
 #   final (1: leave the last node's extreme voltage in w_final)
+#   ts (optional, 1: the corner's time scale, lib/set/timescale.tcl: the
+#   stage allowance and the window margin are stretched by it)
 # Widths are width__INVnnn__POINT for every node, measured in the window
 # where the node lies inside (0 for a node the pulse never reaches).
 proc cibra::window::run {r} {
@@ -88,7 +90,8 @@ proc cibra::window::run {r} {
     set vdd [dict get $r vdd]
     set vin [expr {[dict get $chain input] ? $vdd : 0}]
     set tb [dict get $r tb]
-    set allow [cibra::spec::get window_stage_allow]
+    set ts [expr {[dict exists $r ts] ? [dict get $r ts] : 1.0}]
+    set allow [expr {[cibra::spec::get window_stage_allow] * $ts}]
     set retries [cibra::spec::get window_retries]
     set vi0 [string tolower vi0_[dict get $r strike]]
     set last [cibra::chain::node $m]
@@ -142,7 +145,7 @@ proc cibra::window::run {r} {
             lappend lines "  let w_final = $f\(v([string tolower $last]))"
         }
         if {!$islast} {
-            lappend lines {*}[lmap l [Record $w $vdd] {string cat "  " $l}]
+            lappend lines {*}[lmap l [Record $w $vdd $ts] {string cat "  " $l}]
         }
         lappend lines "  destroy all" "else"
         if {[dict get $r point] ne ""} {
@@ -162,10 +165,11 @@ proc cibra::window::run {r} {
 # After a window's tran: the next window's input is w_v (node W here).
 # Gone when its swing stays under window_dead x VDD.  Otherwise its PWL
 # points from window_margin before it first leaves rest by
-# window_start_dev, compressed (swinging door: a point is kept only when
+# window_start_dev (window_margin stretched by the corner's time scale ts,
+# lib/set/timescale.tcl, as the stage allowance is), compressed (swinging door: a point is kept only when
 # the line from the last kept point can no longer pass within window_eps
 # of every point since), and the next window's time.
-proc cibra::window::Record {w vdd} {
+proc cibra::window::Record {w vdd {ts 1.0}} {
     set eps [Num [cibra::spec::get window_eps]]
     set max [cibra::spec::get window_pwl_max]
     return [list \
@@ -181,7 +185,7 @@ proc cibra::window::Record {w vdd} {
         "  end" \
         "  let w_i = w_i + 1" \
         "end" \
-        "let w_t0 = w_t\[w_i\] - [Num [cibra::spec::get window_margin]]" \
+        "let w_t0 = w_t\[w_i\] - [Num [expr {[cibra::spec::get window_margin] * $ts}]]" \
         "while w_i gt 0" \
         "  if w_t\[w_i\] le w_t0" \
         "    break" \
@@ -223,7 +227,7 @@ proc cibra::window::Record {w vdd} {
         "let w_pw\[w_np\] = w_t\[w_n-1\] - w_t0" \
         "let w_pw\[w_np+1\] = w_v\[w_n-1\]" \
         "let w_np = w_np + 2" \
-        "let w_tw = w_t\[w_n-1\] - w_t0 + [Num [expr {$w * [cibra::spec::get window_stage_allow]}]]"]
+        "let w_tw = w_t\[w_n-1\] - w_t0 + [Num [expr {$w * [cibra::spec::get window_stage_allow] * $ts}]]"]
 }
 
 # The width of the pulse at a node (time its change exceeds VDD/2), from

@@ -17,8 +17,8 @@ proc cibra::study::Reports {results dir} {
     cibra::deck::spit $kitmd [cibra::kitreport::tables [dict get $k crosscheck] [dict get $k driverows]][dict get $k text]
     lappend files $kitmd
     lappend files [cibra::figures::markdown [file join $dir set.md] "SET: critical charge and propagation" \
-        "Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model (its k fitted at the corner on threshold points, the first section below) and the bare rule, every strike scored (region 2 gated at [cibra::gate::text region2]; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*); the gated summaries are below, the tables after them." \
-        {k. seegen.} $rows {`./cibra study`} [dict get $results set text]]
+        "Chains (tests/cases/chains.txt) struck at INV001: critical charges by bisection on I0 in one ngspice session, checked by fresh single-point decks; pulse widths at every node against the four-region model (its k fitted at the corner on threshold points, the first section below) and the bare rule, every strike scored (region 2 gated at [cibra::gate::text region2]; regions 3/4 and whole-chain errors reported); the seegen cross-check of the strike. Every chain figure is in reports/figures.tsv (chain.KIND.SIZE.inI.*, and chain.KIND.SIZE.inI.VDD.* at each lower supply the supply step signed off, reports/supply.md, where k is refitted: k.KIT.CORNER.*); the gated summaries are below, the tables after them, each lower supply's at the end, with the critical charge and k against the supply in supply_qcrit.png and supply_k.png." \
+        {k. seegen.} $rows {`./cibra study`} [dict get $results set text][dict get $results supplyset text]]
     set methodsmd [file join $dir methods.md]
     cibra::deck::spit $methodsmd [dict get $results methods text]
     lappend files $methodsmd

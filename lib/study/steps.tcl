@@ -295,7 +295,7 @@ proc cibra::study::Set {chains netlist cell kit corner} {
     Step "seegen cross-check of the strike"
     set g [cibra::seegen::check $netlist $cell -kit $kit -corner $corner]
     lappend rows {*}[cibra::seegen::figures $g]
-    return [dict create rows $rows text $text results $results adders $adderresults]
+    return [dict create rows $rows text $text results $results adders $adderresults k $kc]
 }
 
 # The method comparison at CORNER (lib/set/methods.tcl): the SET step's
