@@ -26,6 +26,12 @@ models {
         percorner {library libs.tech/ngspice/sky130.lib.spice sections {tt tt ss ss ff ff sf sf fs fs}}
     }
     spiceinit {}
+    # Monte Carlo sections of a library, per process letter of a corner:
+    # process variation alone (MC_PR_SWITCH=1) and mismatch alone
+    # (MC_MM_SWITCH=1); the combined library draws them at typical process.
+    montecarlo {
+        combined {tt {process mc mismatch tt_mm}}
+    }
 }
 
 # Instance w/l of a netlist are in um: the library sets .option scale=1.0u

@@ -33,14 +33,16 @@
 #             tp and widths against a fresh deck), seegen (XSPICE check of
 #             the strike), report (chain figures and tables), adderreport
 #             (the adder's figures and tables), kreport (k's figures and
-#             section), commands (cibra chain,
-#             cibra qcrit)
+#             section), montecarlo (ngspice's Monte Carlo on critical
+#             charge and tp), mcreport (its statistics, figures, histograms
+#             and report), commands (cibra chain, cibra qcrit)
 #   signoff/  tools (tool runs and folders), sta (OpenSTA, SDC), yosys,
 #             verilog (structural netlists), path (a path and its power in
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
 #             figure rows and results), reports (made from those), supply
-#             (the lower supplies' step: sweep, Liberty, sign-off, plots)
+#             (the lower supplies' step: sweep, Liberty, sign-off, plots),
+#             montecarlo (the Monte Carlo's step)
 package require Tcl 8.6
 
 namespace eval cibra {
@@ -50,9 +52,9 @@ namespace eval cibra {
         core {report flags commands spec gate deck control runner measure figures unmet}
         kit {kit mag layout stress compare drive report}
         liberty {liberty area logic margin char verify supply}
-        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
+        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport montecarlo mcreport commands}
         signoff {tools sta yosys verilog path}
-        study {study steps reports supply}
+        study {study steps reports supply montecarlo}
     }
 }
 

@@ -213,6 +213,20 @@ adder_tp_hold {value 3e-9 unit s
 adder_quiet_max {value 40 unit count
     reason "the adder study's cost: at most its strikes plus 40 transients without a strike (its tp runs; nothing run twice)"}
 
+# ---- Monte Carlo on critical charge (lib/set/montecarlo.tcl) ------------------------
+mc_seed {value {process 7 mismatch 8} unit seed
+    reason "the fixed seeds of ngspice's random draws (setseed, in the control script before the first mc_source; every sample is drawn by an mc_source after it, never the parse before it, which ngspice draws before a control script can set a seed), one per variation kind; the same seed gives the same samples run after run (tests/montecarlo.test) and a fresh deck draws sample j again by setseed and j mc_source"}
+mc_stages {value 2 unit stages
+    reason "the Load1 chains of a Monte Carlo strike session (cibra::montecarlo: input 0 and input 1, struck at INV001): INV001 loaded by stage 2, stage 2 by the stage that loads the last node, as in the chain. Measured at tt_025C_1v80, nominal models: with 2 stages the critical charge of INV001 of the x1, x2 and x6 Load1 chains with the input at 0 and at 1 is the 250-stage chain study's to its printed digits (53.1135, 72.3663, 156.559, 229.532, 1595.50, 2392.05 fC: the same end of the geometric bisection's bracket, whose step is 0.05 %), inside the 0.5 % allowed; the x1 chains give the same with 3 and 4 stages. Every stage more is simulated in each of a session's transients"}
+mc_tp_stages {value 7 unit stages
+    reason "the Load1 and Load3 chains of a Monte Carlo session's tpLH/tpHL: the ramp run measures the odd and even stage kinds at stages chain_probe_stage and the one after (5 and 6), where each sees the chain's own edges, as the chain study's ramp run does; the seventh loads the sixth as the chain does"}
+mc_fresh_step {value 10 unit count
+    reason "the samples re-run as fresh batch decks: the first and every tenth after it (1, 11, 21, 31, 41 of 50: five), fixed before any result; each must upset at Q x 1.02 and must not at Q x 0.98 (qcrit_agree) with its own sample drawn again"}
+mc_bracket {value {0.5 2} unit factor
+    reason "the bisection of a Monte Carlo sample runs from 0.5 to 2 times the cell's nominal critical I0 of the same short chain (the nominal session's), both ends checked in the session for every sample (BRACKET), then geometric halvings to bisect_bound (cibra::rounds::iterations): 11 halvings against the nominal's 14 from strike_i0_lo to strike_i0_hi. Measured: the widest spread, mismatch of the x1 cell's node resting low (input 1), 61.2 to 82.7 fC in its first three samples around 72.4 fC nominal (-15 % to +14 %), well inside; a sample outside the bracket stops the study (BRACKET), it is never cut"}
+mc_hist_bin {value 1 unit %
+    reason "the bin of the Monte Carlo histograms (reports/mc_process.png, mc_mismatch.png): 1 % of the node's nominal critical charge, half the 2 % of qcrit_agree"}
+
 # ---- benchmarks (scripts/bench_*.tcl) -----------------------------------------------
 bench_liberty_ratio {value 20 unit ratio
     reason "the goal for the cell set's table points per second against one fresh ngspice process per point, in one run on the same cores (13x measured on the inverter alone)"}

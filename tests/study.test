@@ -2,7 +2,9 @@
 # CI sample of the chains (tests/cases/chains_ci.txt) and of the lower
 # supplies (-supplies lowest: of the supplies its sweep chooses only the
 # lowest gets its Liberty and sign-off here, the one farthest from the
-# nominal supply; each costs a characterisation and a verify of the set):
+# nominal supply; each costs a characterisation and a verify of the set)
+# and of the Monte Carlo (-samples 10: the x1 cell of chains_ci.txt, 10
+# samples a kind, the sessions tests/montecarlo.test made before):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -13,7 +15,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -samples 10]
     }
     return $::study_cli
 }
@@ -38,7 +40,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/mc_mismatch.png reports/mc_process.png reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/montecarlo.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
 test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
@@ -109,6 +111,15 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     lappend others {*}[lmap p $others {string cat method.? [string range $p [string length chain] end]}]
     if {[adderscope [file join $::cases chains_ci.txt]] eq "doc" && [adderscope [file join $::cases chains.txt]] eq "all"} {
         lappend others {*}[adderonly]
+    }
+    # The Monte Carlo of the cells the CI chain list lacks (it runs the x1
+    # cell only, at 10 samples: the same names).
+    set cisizes [lmap c [cibra::study::Mccells [cibra::study::chains [file join $::cases chains_ci.txt]]] {dict get $c size}]
+    foreach c [cibra::study::Mccells [cibra::study::chains [file join $::cases chains.txt]]] {
+        if {[dict get $c size] in $cisizes} continue
+        foreach k {nominal process mismatch} {
+            lappend others mc.$k.load1.[dict get $c size]. mc.$k.load3.[dict get $c size]. mc.$k.[dict get $c cell].
+        }
     }
     # The lower supplies the CI study does not sign off (all but the lowest).
     foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }

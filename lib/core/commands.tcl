@@ -376,11 +376,13 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -corner {value C help "the kit corner, as the kit names it (default: the kit's)"}
         -chains {value FILE help "another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)"}
         -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI)"}
+        -samples {value N help "the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
         sweep and the set's Liberty at each lower supply it chooses, signed off, the kit
-        cross-check, the SET study of the chain list, reports/figures.tsv and the reports made
+        cross-check, the SET study of the chain list, the Monte Carlo of its cells' critical
+        charge and tpLH/tpHL, reports/figures.tsv and the reports made
         from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

@@ -162,6 +162,18 @@ proc cibra::kit::modellines {kit process} {
     return ".lib [models $kit] [dict get $sections $process]"
 }
 
+# The deck line that loads the Monte Carlo section of VARIATION (process
+# or mismatch) for a process letter: .lib FILE SECTION; BADCORNER where the
+# library has none.
+proc cibra::kit::mclines {kit process variation} {
+    set mc [get $kit models montecarlo]
+    set set [modelset $kit]
+    if {![dict exists $mc $set $process $variation]} {
+        cibra::report::raise BADCORNER "kit $kit has no Monte Carlo section of $variation variation for process \"$process\" in its $set model library"
+    }
+    return ".lib [models $kit] [dict get $mc $set $process $variation]"
+}
+
 # The kit's shipped standard-cell Liberty of a corner (read for its header
 # and to compare, never copied from).
 proc cibra::kit::shippedlib {kit corner} {

@@ -7,7 +7,8 @@
 # write and sign off the set's Liberty at each lower supply the sweep
 # chooses (supply.tcl), cross-check the kit's own cells
 # from their netlist and their layout against the shipped tables, run the
-# SET study on the chains of tests/cases/chains.txt, and write
+# SET study on the chains of tests/cases/chains.txt, run ngspice's Monte
+# Carlo on the chain list's cells (montecarlo.tcl), and write
 # reports/figures.tsv, the reports and UNMET.md.  Each step (steps.tcl)
 # returns a dict: its figure rows ({figure value unit limit kind}, added
 # here), the files it wrote, and what its report needs; the reports
@@ -22,7 +23,9 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The count of steps, set by run.
-    variable steps 8
+    variable steps 9
+    # The Monte Carlo's samples per cell and kind (cmd's -samples).
+    variable samples {}
 }
 
 # The lines of a list file that are neither blank nor comments (#): a flat
@@ -155,6 +158,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-supplies [dict get $o supplies] is neither all nor lowest"
     }
     set ::cibra::study::supplies [dict get $o supplies]
+    set ::cibra::study::samples [cibra::spec::get mc_samples]
+    if {[dict get $o samples] ne ""} {
+        set ::cibra::study::samples [cibra::flags::number -samples [dict get $o samples] int 2 [cibra::spec::get mc_samples]]
+    }
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -183,9 +190,9 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eight steps, and one more for each adder of the chain list.
+    # Nine steps, and one more for each adder of the chain list.
     set chains [chains]
-    set steps [expr {8 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {9 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -202,6 +209,7 @@ proc cibra::study::run {kit corner out} {
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results methods [Methods [dict get $results set] $lib $kit $corner $out]
+    dict set results montecarlo [Montecarlo $chains $kit $corner $out [Samples]]
     dict set results run [Runfigures $t0 $a0]
     set files {}
     dict for {step r} $results {

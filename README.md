@@ -57,7 +57,7 @@ of figures and features of the statement of work not yet met.
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-samples N] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the SET study of the chain list, the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-samples N` the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
@@ -185,6 +185,32 @@ waveform recorded in the one before and runs only while the pulse crosses it, so
 cost grows linearly with the length (`lib/set/window.tcl`, `reports/bench_chain.md`); a test proves
 the windows equal to the full-chain transient within 0.1 ps per node on 64 stages.
 
+## Monte Carlo on critical charge
+
+The statement's "ngspice's built-in Monte Carlo with a fixed seed and 50 samples on critical
+charge" (`lib/set/montecarlo.tcl`, the study's step in `lib/study/montecarlo.tcl`, its report
+`reports/montecarlo.md` with a histogram per kind, `reports/mc_process.png` and
+`mc_mismatch.png`). For each cell of the chain list (x1, x2, x6), one ngspice session per
+variation kind, process variation alone and mismatch alone (the kit's Monte Carlo sections of
+the client's library, `kits/sky130A.tcl` models montecarlo: `mc` and `tt_mm`), 50 samples
+(spec `mc_samples`): the control script sets the kind's fixed seed (`setseed`, spec `mc_seed`)
+and draws each sample by `mc_source`; ngspice draws once more when it parses the deck, before
+any control line can set a seed, and that draw is never used. Per sample the critical charge of
+INV001 of the cell's Load1 chain with the input at 0 and at 1 (both chains in the same
+transients), by bisection on I0 from 0.5 to 2 times the nominal (spec `mc_bracket`, both ends
+checked per sample) to spec `bisect_bound`, the nominal's convergence check; 2-stage chains
+(spec `mc_stages`: they give the 250-stage study's nominal charge to its printed digits). A
+second session per cell and kind measures tpLH/tpHL of the Load1 stage and of the Load3 odd
+and even stages with the same seed, and from them the Load3 stage pair's dtp, whose sign is the
+first document's direction. Samples 1, 11, 21, 31 and 41 (spec `mc_fresh_step`) are drawn
+again in fresh batch decks (the same deck and seed, as many `mc_source`), which must upset at
+Q x 1.02 and must not at Q x 0.98. Figures: `mc.<process|mismatch>.load1.<size>.in<0|1>.qcrit.
+<mean|sigma|min|max|p02>` (fC; p02 the charge all samples but one in fifty exceed, the lowest of
+50), `mc.<kind>.<cell>.<tplh|tphl>.<mean|sigma>`, `mc.<kind>.load3.<size>.pair_dtp.*` (ps),
+the gated fresh-deck counts `...qcrit.batch_no_upset_at_q_x1.02` and `batch_upsets_at_q_x0.98`
+(0), and `mc.nominal.*` beside them. CI runs the x1 cell of `chains_ci.txt` at 10 samples
+(`cibra study -samples 10`), its figures named as the full study's.
+
 ## The three-bit adder
 
 `tests/cases/cibra_adder3.sp` is the first document's three-bit ripple adder drawn from the
@@ -259,11 +285,13 @@ ngspice session) and that those inputs sensitise every gate of the path.
   - `set/` the strike and I0's unit, chains, windows, the rounds of a chain study
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
-    seegen check, the chain report, the `chain` and `qcrit` commands;
+    seegen check, the chain report, the Monte Carlo on critical charge and tp and its
+    report, the `chain` and `qcrit` commands;
   - `signoff/` tool runs, OpenSTA and the SDC, Yosys, structural Verilog, a path and its
     power at transistor level against OpenSTA;
   - `study/` the main job: the command and its run, its steps (each returns its figure
-    rows and results), its reports (made from those).
+    rows and results; the lower supplies' and the Monte Carlo's in files of their own), its
+    reports (made from those).
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
   code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
