@@ -12,6 +12,7 @@ set grid
 set style fill transparent solid 0.35
 bw = @BIN@
 bin(x) = bw * floor(x / bw) + bw / 2
+set boxwidth bw absolute
 $data << EOD
 @DATA@
 EOD

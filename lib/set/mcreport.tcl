@@ -173,7 +173,20 @@ proc cibra::mcreport::markdown {results kinds pngs} {
             lappend L "| load3 [dict get $r size] | $k | [F [lindex [values $r nominal tp pair_dtp] 0] 1e12] | [F [dict get $st mean] 1e12] | [F [dict get $st sigma] 1e12] | [F [dict get $st min] 1e12] | [F [dict get $st max] 1e12] | [llength $rev] |"
         }
     }
-    lappend L "" "The first document predicts that Load3 broadens with the input at 0 and attenuates with it at 1: a positive dtp per stage pair with the input at 0 (reports/set.md, Direction). A sample with dtp <= 0 turns that direction over for a chain of its stages: [expr {[llength $reversed] ? [join $reversed {, }] : "none"}]." \
+    lappend L "" "The first document predicts that Load3 broadens with the input at 0 and attenuates with it at 1: a positive dtp per stage pair with the input at 0 (reports/set.md, Direction). Samples whose stage pair has dtp <= 0, the direction turned over: [expr {[llength $reversed] ? [join $reversed {, }] : "none"}].[Pairs $results $kinds]" \
         "" "How: one ngspice session per cell and variation kind ([join [lmap k $kinds {string cat $k ", seed " [dict get $seeds $k]}] {; }]; spec mc_seed) draws every sample by mc_source after setseed; the kit's Monte Carlo sections: process variation alone and mismatch alone. The critical charge is bisected on I0 in each sample ([cibra::spec::get mc_stages]-stage Load1 chains, spec mc_stages: the 250-stage study's INV001 to its printed digits), both inputs' chains in the same transients, to spec bisect_bound; tpLH/tpHL in a session of its own per cell and kind on [cibra::spec::get mc_tp_stages]-stage Load1 and Load3 chains (stages [cibra::spec::get chain_probe_stage] and [expr {[cibra::spec::get chain_probe_stage] + 1}], the chain study's). The samples listed under fresh decks (spec mc_fresh_step) are drawn again in fresh batch decks (the same deck, seed and draw index), which must upset at Q x [format %.2f [expr {1 + $a}]] and must not at Q x [format %.2f [expr {1 - $a}]]. With process variation every device of a sample shares one draw of the process parameters; with mismatch each device draws its own, so a mismatch sample of the strike session and of the tp session are different devices."
     return [join $L \n]\n
+}
+
+# What a sample's pair dtp says of a chain: with process variation the
+# whole chain's, with mismatch one pair's of the chain's length / 2.
+proc cibra::mcreport::Pairs {results kinds} {
+    set t " With process variation a sample is one die, every pair of its chain alike, so such a sample would turn the whole chain over."
+    if {"mismatch" ni $kinds} { return $t }
+    set pairs [expr {[cibra::spec::get chain_length] / 2}]
+    set est [lmap r $results {
+        set st [stats [values $r mismatch tp pair_dtp]]
+        format "load3 %s: %.0f +- %.0f ps" [dict get $r size] [expr {$pairs * [dict get $st mean] * 1e12}] [expr {sqrt($pairs) * [dict get $st sigma] * 1e12}]
+    }]
+    return "$t With mismatch every device draws its own: a sample is one stage pair, and a [cibra::spec::get chain_length]-stage chain adds $pairs of them; were they independent, its broadening would be $pairs times the mean dtp with [format %.1f [expr {sqrt($pairs)}]] times the sigma ([join $est {, }]: an estimate from these figures, not a simulated chain)."
 }

@@ -22,9 +22,7 @@ proc cibra::study::Reports {results dir} {
     set methodsmd [file join $dir methods.md]
     cibra::deck::spit $methodsmd [dict get $results methods text]
     lappend files $methodsmd
-    lappend files [cibra::figures::markdown [file join $dir montecarlo.md] "Monte Carlo: critical charge and tpLH/tpHL" \
-        "ngspice's own Monte Carlo on the cells of the chain list, process variation and mismatch apart, a fixed seed per kind: per sample the critical charge of INV001 of the cell's Load1 chain with the input at 0 and at 1 (bisection on I0), tpLH/tpHL of the Load1 stage and the Load3 stage pair's dtp; mean, standard deviation, min, max and p02 (the charge all samples but one in fifty exceed); fresh batch decks of a fixed choice of samples, each drawing its sample again, must upset at Q x 1.02 and must not at Q x 0.98 (gate: the count of samples that miss, 0). Names: mc.KIND.load1.SIZE.inI.qcrit.*, mc.KIND.CELL.tplh|tphl.*, mc.KIND.load3.SIZE.pair_dtp.*; mc.nominal.* the same short chains at the corner's own models." \
-        {mc.} $rows {`./cibra study`} [dict get $results montecarlo text]]
+    lappend files [Mcreport [file join $dir montecarlo.md] $rows [dict get $results montecarlo text]]
     lappend files [cibra::figures::markdown [file join $dir run.md] "The study's run" \
         "Wall time of the study and the ngspice analysis time inside it; their ratio is the overhead (model loading, process start, Tcl)." \
         {study.} $rows]
