@@ -22,6 +22,7 @@ proc cibra::study::Reports {results dir} {
     set methodsmd [file join $dir methods.md]
     cibra::deck::spit $methodsmd [dict get $results methods text]
     lappend files $methodsmd
+    lappend files [Mcreport [file join $dir montecarlo.md] $rows [dict get $results montecarlo text]]
     lappend files [cibra::figures::markdown [file join $dir run.md] "The study's run" \
         "Wall time of the study and the ngspice analysis time inside it; their ratio is the overhead (model loading, process start, Tcl)." \
         {study.} $rows]
