@@ -84,6 +84,18 @@ stdcells {
         cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
         corners {tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95}
         drive sky130_fd_sc_hd__inv_1
+        # The corners at reduced supply the kit ships a Liberty for (the
+        # slow end at 1.28 to 1.44 V, the fast end at 1.56 to 1.76 V, both
+        # at -40 C): the only external reference for the supplies below
+        # the nominal one.  The same cells, netlists and model libraries.
+        reduced {ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76}
+        # The CI sample of them (cibra study -corners sample): ss_n40C_1v28,
+        # the lowest supply the kit ships and the farthest from the three
+        # corners above, where the client's models miss the shipped tables
+        # most; inv_1, the drive cell, from both netlists with the client's
+        # library (the gated one; the per-corner library, reported only,
+        # takes three times as long to load into each session).
+        sample {corners {ss_n40C_1v28} cells {sky130_fd_sc_hd__inv_1} models {combined}}
     }
 }
 

@@ -40,7 +40,8 @@
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
 #             figure rows and results), reports (made from those), supply
-#             (the lower supplies' step: sweep, Liberty, sign-off, plots)
+#             (the lower supplies' step: sweep, Liberty, sign-off, plots),
+#             pvt (the set's Liberty at the PVT corners, signed off)
 package require Tcl 8.6
 
 namespace eval cibra {
@@ -52,7 +53,7 @@ namespace eval cibra {
         liberty {liberty area logic margin char verify supply}
         set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
         signoff {tools sta yosys verilog path}
-        study {study steps reports supply}
+        study {study steps reports supply pvt}
     }
 }
 

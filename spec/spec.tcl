@@ -88,6 +88,8 @@ settle_fixed {value 0.1e-9 unit s
     reason "the fixed part of the settling time (settle_charge). Measured on cibra_nand2_1's 392 table values: 0.1 ns against 0.5 ns moves none by more than 0.02 % (the time steps fall elsewhere) and cuts the sweep's analysis time by 30 %"}
 sweep_tmax_ramp {value 0.005 unit ratio
     reason "the largest time step of a timing tran is (ramp + C x VDD / idrive) x 0.005 + sweep_tmax_floor: in proportion to the slower of the input's ramp and the output's swing. Measured against a fixed 0.25 ps step: cibra_inv_1's 196 table values within 0.3 % or 0.13 ps (ramp term alone; a fixed 1 ps step: 0.7 % or 0.04 ps), cibra_nand2_1's 392 within 0.22 % at half the analysis time of the ramp term alone; ramp/40 missed by 4.2 % and ramp/10 by 81 % (fall_transition at the slowest ramp and smallest load)"}
+sweep_retries {value 3 unit count
+    reason "a cell's sweep session whose output misses a measure (an edge that did not cross its thresholds before the next input edge) is run again with the fixed part of its settling time (settle_fixed) twice as long, at most this many times (8 times at most): a limit by count. Measured: the extracted sky130_fd_sc_hd__buf_1 at ss_n40C_1v28 with the client's models, whose second stage (its input not loaded by the grid's load, so not in the settling time's load term) outlasts the 0.1 ns fixed part at 1.28 V: its cell_fall had no output crossing at the smallest loads (MEASFAIL), twice as long still missed, four times as long every measure was found, and its timing tables agree with sixteen times as long within 0.002 % (its fall_power within 1.2 %). A session that settles the first time is the same deck as before, so no other table moves"}
 sweep_tmax_floor {value 0.5e-12 unit s
     reason "the floor of the largest time step (sweep_tmax_ramp)"}
 leak_gmin {value 1e-18 unit S
@@ -118,8 +120,12 @@ sdc_load {value 0.01e-12 unit F
     reason "set_load on the timed path's output: a mid-grid load, not an index value"}
 sdc_derate {value none unit -
     reason "no set_timing_derate: the statement of work names no derate, so none is applied and none is written"}
-corner_rc {value {tt_025C_1v80 none tt_025C_1v80@layout extracted ss_n40C_1v60@layout extracted ff_n40C_1v95@layout extracted} unit -
-    reason "corner-RC pairs: the project's drawn cells have no layout, so no RC; the kit cells taken from their layout use Magic's extracted RC at each corner of the kit cross-check (kits/sky130A.tcl stdcells crosscheck: typical, and the 1.8 V devices' slow and fast ends at -40 C)"}
+corner_rc {value {tt_025C_1v80 none ss_n40C_1v80 none ss_125C_1v80 none ff_n40C_1v80 none ff_125C_1v80 none tt_025C_1v80@layout extracted ss_n40C_1v60@layout extracted ff_n40C_1v95@layout extracted ss_n40C_1v28@layout extracted ss_n40C_1v35@layout extracted ss_n40C_1v40@layout extracted ss_n40C_1v44@layout extracted ff_n40C_1v56@layout extracted ff_n40C_1v65@layout extracted ff_n40C_1v76@layout extracted} unit -
+    reason "corner-RC pairs: the project's drawn cells have no layout, so no RC, at the study's corner and at the PVT corners (pvt_process); the kit cells taken from their layout use Magic's extracted RC at each corner of the kit cross-check (kits/sky130A.tcl stdcells crosscheck: typical, and the 1.8 V devices' slow and fast ends at -40 C, then the kit's corners at reduced supply)"}
+pvt_process {value {ss ff} unit -
+    reason "the PVT corners of the set's Liberty: each of these processes (the kit's slow and fast ends) at temp_min and at temp_max, the statement's 'Temperature stays within -40 to 125 C', at vdd_nominal (sky130A: ss_n40C_1v80, ss_125C_1v80, ff_n40C_1v80, ff_125C_1v80), so the Liberty covers process and temperature as the lower supplies cover supply; each is signed off as they are (verify against transistor runs, OpenSTA's and Yosys's read, the adder mapped and timed)"}
+pvt_sample {value {ff 125} unit {- C}
+    reason "the PVT corner CI signs off (cibra study -corners sample; the full study signs off all four): the fast process at 125 C, the farthest from the nominal 25 C of the four and the one the kit ships no Liberty near at 1.8 V, and the one with the most leakage, where leakage_power and internal_power (the supply's energy less C x VDD^2 / 2) are likeliest to break"}
 chain_length {value 250 unit count says "250"
     sentence "The document's own model is 13% low at Inv250 of Chain1-L3."}
 # ---- SET study: project choices (lib/set/strike.tcl, lib/set/model.tcl) ------------------------

@@ -181,6 +181,62 @@ test kit-gate-nan {a median that is no number is no pass} -body {
     cibra_error {cibra::kitcompare::gate {cell_rise nan} 0.1}
 } -result {BADVALUE {BADVALUE: kit cross-check: median relative error of cell_rise: value "nan" is not a number, so it cannot be judged (abs)}}
 
+# ---- the reduced-supply corners' gate ------------------------------------------
+
+# A planted cross-check result at the kit's reduced-supply corners (source
+# -> models -> corner -> cell -> compare result, as crosscheck gives it):
+# one cell, the client's library, every table just inside the limit of
+# SOURCE on SIDE (+1 ours slower, -1 faster) but cell_fall at FAILING just
+# past it.
+proc ::kit_reduced_case {source side failing} {
+    set limit [cibra::spec::get kit_median_$source]
+    set r [dict create]
+    foreach c [dict get [cibra::kit::get sky130A stdcells crosscheck] reduced] {
+        set signed [dict create]
+        foreach q {cell_rise cell_fall rise_transition fall_transition} {
+            dict set signed $q [expr {$side * $limit * ($c eq $failing && $q eq "cell_fall" ? 1 + 1e-6 : 1 - 1e-6)}]
+        }
+        set medians [dict map {q m} $signed {expr {abs($m)}}]
+        dict set r $source combined $c k_inv [dict create cell k_inv kit sky130A corner $c source $source \
+            models combined gated 1 limit $limit signed $signed medians $medians pins {} \
+            verdicts [cibra::kitcompare::verdicts $medians $limit] signed_verdicts [cibra::kitcompare::verdicts $signed $limit]]
+    }
+    return $r
+}
+
+# The figures of a planted result judged (cibra::figures::add): the failed
+# ones; and the corners the kit report's reduced section says miss.
+proc ::kit_reduced_judge {r} {
+    cibra::figures::reset
+    dict for {s a} $r { dict for {m b} $a { dict for {c d} $b { dict for {cell res} $d {
+        foreach row [cibra::kitcompare::figures $res] { cibra::figures::add {*}$row }
+    } } } }
+    set failed [cibra::figures::failed]
+    cibra::figures::reset
+    set text [cibra::kitreport::reduced $r {} [dict get [cibra::kit::get sky130A stdcells crosscheck] reduced]]
+    set missing [lmap {-> c n} [regexp -all -inline {\*\*([A-Za-z0-9_]+)\*\*: ([0-9]+) of} $text] {expr {$n ? $c : [continue]}}]
+    list $failed $missing [regexp -all -line {\| FAIL \|$} $text]
+}
+
+set kt_n 0
+foreach {kt_source kt_side kt_corner} {extracted 1 ss_n40C_1v28 extracted -1 ff_n40C_1v76 plain 1 ff_n40C_1v56 plain -1 ss_n40C_1v44} {
+    incr kt_n
+    test kit-reduced-gate-$kt_n "the reduced-supply corners, $kt_source, ours [expr {$kt_side > 0 ? "slower" : "faster"}]: cell_fall just past the limit at $kt_corner alone fails, every other corner and table just inside passes" -body {
+        kit_reduced_judge [kit_reduced_case $kt_source $kt_side $kt_corner]
+    } -result [list [list kit_median.$kt_source.combined.k_inv.$kt_corner.cell_fall kit_median_abs.$kt_source.combined.k_inv.$kt_corner.cell_fall] [list $kt_corner] 1]
+}
+unset kt_n kt_source kt_side kt_corner
+
+test kit-reduced-sample-1 {the CI sample of the reduced-supply corners: the kit's crosscheck sample, each of its corners, cells and libraries one of the full study's; one that is not is BADSPEC} -setup {
+    set ::cibra::study::sample 1
+} -body {
+    set x [cibra::kit::get sky130A stdcells crosscheck]
+    list [cibra::study::Kitreduced sky130A $x [dict get $x reduced] {combined percorner}] \
+        [cibra_error {cibra::study::Kitreduced sky130A $x {ss_n40C_1v35} {combined percorner}}]
+} -cleanup {
+    set ::cibra::study::sample 0
+} -result {{corners ss_n40C_1v28 cells sky130_fd_sc_hd__inv_1 models combined} {BADSPEC {BADSPEC: kit sky130A: the crosscheck sample's corners names ss_n40C_1v28, which is not one of ss_n40C_1v35}}}
+
 # ---- unknown kit --------------------------------------------------------------
 
 test kit-nokit-1 {extraction from an unknown kit} -body {
@@ -538,7 +594,11 @@ test kit-cross-gated {the client's library: every gated median within its bound 
             if {$kind ne "report" && abs($v) > $limit} { lappend over $f }
         }
     }
-    set listed [lsearch -all -inline [cibra::unmet::figures] kit_median*]
+    # The listed figures of these corners (the reduced-supply corners' are
+    # the study's: kit-reduced-* below).
+    set listed [lmap f [lsearch -all -inline [cibra::unmet::figures] kit_median*] {
+        expr {[lindex [split $f .] end-1] in $::kt_corners ? $f : [continue]}
+    }]
     list [lsort -unique $kinds] [expr {[lsort $over] eq [lsort $listed] ? "same" : "over: $over; listed: $listed"}]
 } -result {{combined:abs combined:max percorner:report} same}
 

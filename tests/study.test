@@ -1,8 +1,11 @@
 # study.test -- the main job on the default cell and kit, run afresh on the
-# CI sample of the chains (tests/cases/chains_ci.txt) and of the lower
+# CI sample of the chains (tests/cases/chains_ci.txt), of the lower
 # supplies (-supplies lowest: of the supplies its sweep chooses only the
 # lowest gets its Liberty and sign-off here, the one farthest from the
-# nominal supply; each costs a characterisation and a verify of the set):
+# nominal supply; each costs a characterisation and a verify of the set)
+# and of the corners beyond the nominal one (-corners sample: the PVT
+# corner of spec pvt_sample, and the kit cross-check's reduced-supply
+# corners of the kit's crosscheck sample):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -13,12 +16,45 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -corners sample]
     }
     return $::study_cli
 }
 
 proc ::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# The PVT corner of the CI sample (spec pvt_sample).
+proc ::pvtsample {} {
+    lassign [cibra::spec::get pvt_sample] p t
+    return [cibra::kit::cornername sky130A $p $t [cibra::spec::get vdd_nominal]]
+}
+
+# The committed figures' names that the full study writes and the CI
+# sample does not, as glob patterns: the PVT corners but the sample's, the
+# reduced-supply corners of the kit cross-check but the sample's, and at
+# the sample's the cells and libraries it leaves out (kit_median,
+# kit_median_abs, kit_pin_error, kit_drive and each Liberty's read).
+proc ::fullonly {} {
+    set out {}
+    foreach c [cibra::study::pvtcorners sky130A] {
+        if {$c ne [pvtsample]} { lappend out pvt.$c.* }
+    }
+    set x [cibra::kit::get sky130A stdcells crosscheck]
+    set s [dict get $x sample]
+    foreach c [dict get $x reduced] {
+        if {$c ni [dict get $s corners]} {
+            lappend out kit_*.$c.* *.read_liberty.cibra_*_$c.warnings
+            continue
+        }
+        foreach m [cibra::kit::modelsets sky130A] {
+            if {$m ni [dict get $s models]} { lappend out kit_*.$m.*.$c.* *.read_liberty.cibra_*_${m}_$c.warnings }
+        }
+        foreach cell [dict get $x cells] {
+            if {$cell ni [dict get $s cells]} { lappend out kit_*.$cell.$c.* }
+        }
+    }
+    return $out
+}
 
 # The corners of the lower supplies the committed figures chose
 # (supply.chosen.N), highest first.
@@ -38,14 +74,19 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib liberty/cibra_[pvtsample].lib reports/pvt.md reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
-test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
+test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one, the lowest chosen supply's and the CI sample's PVT corner's} -body {
     study_run
-    lmap c [list tt_025C_1v80 [lindex [chosencorners] end]] {
+    lmap c [list tt_025C_1v80 [lindex [chosencorners] end] [pvtsample]] {
         string equal [slurp $::study_out/liberty/cibra_$c.lib] [slurp [file join $::cibra::root liberty cibra_$c.lib]]
     }
-} -result {1 1}
+} -result {1 1 1}
+
+test study-11 {the full study's Liberty at each PVT corner is committed; the CI sample's corner is one of them} -body {
+    list [lmap c [cibra::study::pvtcorners sky130A] {file exists [file join $::cibra::root liberty cibra_$c.lib]}] \
+        [expr {[pvtsample] in [cibra::study::pvtcorners sky130A]}]
+} -result {{1 1 1 1} 1}
 
 test study-10 {the study's sweep chooses the committed lower supplies; each has its committed Liberty, at least two below the nominal supply} -body {
     study_run
@@ -113,11 +154,13 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     # The lower supplies the CI study does not sign off (all but the lowest).
     foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
-    # the study; the other chains' and supplies' rows by the full study only.
+    # the study; the other chains', supplies' and corners' rows (fullonly)
+    # by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
         if {[string match bench.* [lindex $r 0]]} continue
         set other 0
         foreach p $others { if {[string match $p* [lindex $r 0]]} { set other 1 } }
+        foreach p [fullonly] { if {[string match $p [lindex $r 0]]} { set other 1 } }
         if {$other} continue
         set r
     }]

@@ -376,11 +376,13 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -corner {value C help "the kit corner, as the kit names it (default: the kit's)"}
         -chains {value FILE help "another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)"}
         -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI)"}
+        -corners {value all|sample default all help "the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, spec pvt_sample)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
-        sweep and the set's Liberty at each lower supply it chooses, signed off, the kit
-        cross-check, the SET study of the chain list, reports/figures.tsv and the reports made
+        sweep and the set's Liberty at each lower supply it chooses, signed off, the set's
+        Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's
+        reduced-supply corners), the SET study of the chain list, reports/figures.tsv and the reports made
         from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

@@ -249,3 +249,126 @@ proc cibra::kitreport::markdown {r worst png drivecell} {
     lappend L "" "The drive figures are of $drivecell's extracted netlist." "" "Made by \`./cibra study\`."
     return [join $L \n]\n
 }
+
+# The worst gated table of one corner and netlist of cross-check result R,
+# per table type: table -> {cell signed other} where signed is the gated
+# library's signed median with the largest magnitude over the cells and
+# other the same cell's with each other library (models -> signed).
+proc cibra::kitreport::Worsttables {r source corner} {
+    set out [dict create]
+    dict for {models bycorner} [dict get $r $source] {
+        if {![dict exists $bycorner $corner]} continue
+        dict for {cell c} [dict get $bycorner $corner] {
+            if {![dict get $c gated]} continue
+            dict for {q v} [dict get $c signed] {
+                if {[dict exists $out $q] && abs($v) <= abs([dict get $out $q signed])} continue
+                set other [dict create]
+                dict for {m bc} [dict get $r $source] {
+                    if {$m ne $models && [dict exists $bc $corner $cell signed $q]} {
+                        dict set other $m [dict get $bc $corner $cell signed $q]
+                    }
+                }
+                dict set out $q [dict create cell $cell signed $v verdict [dict get $c verdicts $q] \
+                    sverdict [dict get $c signed_verdicts $q] other $other]
+            }
+        }
+    }
+    return $out
+}
+
+# The share of a miss SIGNED (the gated library's signed median) that
+# another library explains, whose same table is OTHER: 1 - |other| /
+# |signed|, 0 where the other is no nearer.
+proc cibra::kitreport::Explained {signed other} {
+    if {$signed == 0 || abs($other) >= abs($signed)} { return 0.0 }
+    return [expr {1.0 - abs($other) / abs($signed)}]
+}
+
+# The reduced-supply section of reports/kit.md: per corner of CORNERS and
+# netlist of cross-check result R, the worst gated table of each type with
+# the same cell's from each other library and the share of the miss it
+# explains; the drive cell's Idsat with its stress terms per library (DRIVE,
+# cibra::kitdrive::idsat's rows); a line per corner saying what the miss
+# means for a Liberty made with the gated library there.
+proc cibra::kitreport::reduced {r drive corners} {
+    if {![llength $corners]} { return "" }
+    set any [lindex [dict values [lindex [dict values [lindex [dict values [lindex [dict values $r] 0]] 0]] 0]] 0]
+    set gated [cibra::kit::get [dict get $any kit] models default]
+    set L [list "" "## The kit's corners at reduced supply" "" \
+        "Per corner and netlist, for each table type the cell whose signed median with the gated library (the client's) is largest, beside the same cell's with the kit's per-corner library, and the share of the miss the model libraries explain there (1 - |per-corner| / |client's|; 0 where the per-corner one is no nearer). The drive figures are the drive cell's extracted transistors with their stress terms, |Vgs| = |Vds| = VDD." "" \
+        "| corner | netlist | table | cell | client's signed % | per-corner signed % | explained % | verdict |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set lines {}
+    foreach corner $corners {
+        set fails 0
+        set total 0
+        set shares {}
+        set signs {}
+        foreach source [lsort [dict keys $r]] {
+            set w [Worsttables $r $source $corner]
+            foreach q [lsort [dict keys $w]] {
+                set t [dict get $w $q]
+                set others [dict values [dict get $t other]]
+                set o [expr {[llength $others] ? [lindex $others 0] : ""}]
+                set share [expr {$o eq "" ? "-" : [format %.0f [expr {100 * [Explained [dict get $t signed] $o]}]]}]
+                set verdict [cibra::gate::all [list [dict get $t verdict] [dict get $t sverdict]]]
+                lappend L "| $corner | $source | $q | [dict get $t cell] | [Pct [dict get $t signed]] | [Pct $o] | $share | $verdict |"
+                if {$verdict eq "FAIL"} {
+                    if {$share ne "-"} { lappend shares $share }
+                    lappend signs [dict get $t signed]
+                }
+            }
+            dict for {models bycorner} [dict get $r $source] {
+                if {![dict exists $bycorner $corner]} continue
+                dict for {cell c} [dict get $bycorner $corner] {
+                    if {![dict get $c gated]} continue
+                    dict for {q v} [dict get $c verdicts] {
+                        incr total
+                        if {$v ne "PASS" || [dict get $c signed_verdicts $q] ne "PASS"} { incr fails }
+                    }
+                }
+            }
+        }
+        lappend lines [Reducedline $corner $fails $total $shares $signs [Driveratio $drive $corner $gated]]
+    }
+    lappend L "" {*}$lines
+    return [join $L \n]\n
+}
+
+# The client's library's Idsat over the per-corner one's at CORNER, with
+# the stress terms, per device type: {n RATIO p RATIO}, empty where either
+# library's is missing.  GATED is the client's library (the kit's default);
+# the other the one the rows hold beside it.
+proc cibra::kitreport::Driveratio {drive corner gated} {
+    set by [dict create]
+    foreach d $drive {
+        if {[dict get $d corner] ne $corner || [dict get $d stress] ne "stress"} continue
+        dict set by [dict get $d type] [dict get $d models] [dict get $d idsat]
+    }
+    set out [dict create]
+    dict for {type bym} $by {
+        if {[dict size $bym] != 2 || ![dict exists $bym $gated]} continue
+        set other [lindex [dict keys [dict remove $bym $gated]] 0]
+        dict set out $type [expr {[dict get $bym $gated] / [dict get $bym $other]}]
+    }
+    return $out
+}
+
+# The line of one corner: the gated tables that miss, the median share of
+# the failing ones the models explain, the drive ratios, and what it means
+# for a Liberty made with the gated library at that corner.
+proc cibra::kitreport::Reducedline {corner fails total shares signs ratios} {
+    set s "- **$corner**: $fails of the client's $total gated medians miss"
+    if {!$fails} { return "$s; a Liberty made with the client's models there stands within the statement's bound against the kit's own tables." }
+    set neg [llength [lmap v $signs {expr {$v < 0 ? $v : [continue]}}]]
+    set dir [expr {$neg * 2 > [llength $signs] ? "faster" : "slower"}]
+    append s ", most with ours $dir"
+    if {[llength $shares]} {
+        append s "; of the worst failing tables the model libraries explain a median [cibra::kitcompare::median $shares] %"
+    }
+    if {[dict size $ratios]} {
+        append s " (the client's library gives the nfet [Pct [expr {[dict get $ratios n] - 1}]] % and the pfet [Pct [expr {[dict get $ratios p] - 1}]] % of the per-corner library's Idsat)"
+    }
+    append s ". A Liberty made with the client's models at this supply is so $dir than the kit's own tables: [expr {$dir eq "faster" ? "optimistic for setup (late) timing" : "pessimistic for setup timing and optimistic for hold"}]."
+    return $s
+}

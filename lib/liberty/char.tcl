@@ -259,18 +259,49 @@ proc cibra::char::cellsets {specs {tag {}}} {
             incr i
             set ref [list [dict get $rt idrive] [dict get $rt vdd]]
         }
-        lappend sweeps [cibra::kit::withmodels $kit $models {SweepJob $t $kit $corner [cibra::liberty::kitheader $kit $corner] $ref}]
+        lappend sweeps [list $t $ref]
     }
     if {$tag ne ""} { cibra::report::progress $tag 2 2 "one sweep session per cell ($n): every arc over the grid, pin capacitance, internal power" }
-    return [lmap s $specs p $sweeps r [cibra::runner::batch [lmap p $sweeps {dict get $p job}]] {
-        lassign $s netlist cellname kit corner
-        SweepCollect $p {*}$r [cibra::liberty::kitheader $kit $corner]
-    }]
+    return [Sweeps $specs $sweeps]
+}
+
+# The sweep sessions of cells (SPECS as cellsets takes them, SWEEPS their
+# {truth ref}), side by side.  A session whose output misses a measure
+# (MEASFAIL: an edge that did not cross its thresholds before the next)
+# is run again with its settling time stretched twice as long, at most
+# spec sweep_retries times (a count); the others are collected as they
+# are.  Returns the cell dicts in SPECS' order.
+proc cibra::char::Sweeps {specs sweeps} {
+    set out [lrepeat [llength $specs] {}]
+    set stretch [lrepeat [llength $specs] 1]
+    set todo [lsearch -all $specs *]
+    set retries [cibra::spec::get sweep_retries]
+    for {set round 0} {[llength $todo]} {incr round} {
+        set plans [lmap i $todo {
+            lassign [lindex $specs $i] netlist cellname kit corner models
+            lassign [lindex $sweeps $i] t ref
+            cibra::kit::withmodels $kit $models {SweepJob $t $kit $corner [cibra::liberty::kitheader $kit $corner] $ref [lindex $stretch $i]}
+        }]
+        set next {}
+        foreach i $todo p $plans r [cibra::runner::batch [lmap p $plans {dict get $p job}]] {
+            lassign [lindex $specs $i] netlist cellname kit corner
+            if {[catch {SweepCollect $p {*}$r [cibra::liberty::kitheader $kit $corner]} c opts]} {
+                if {[lindex [dict get $opts -errorcode] 1] ne "MEASFAIL" || $round >= $retries} { return -options $opts $c }
+                lset stretch $i [expr {2 * [lindex $stretch $i]}]
+                lappend next $i
+                continue
+            }
+            lset out $i $c
+        }
+        set todo $next
+    }
+    return $out
 }
 
 # Plan the sweep session of a cell from its DC session's result (and at a
-# reduced corner its reference's drive, ref {idrive vdd}: grid).
-proc cibra::char::SweepJob {truth kit corner header {ref {}}} {
+# reduced corner its reference's drive, ref {idrive vdd}: grid); the
+# settling time's fixed part stretched STRETCH times more (Sweeps).
+proc cibra::char::SweepJob {truth kit corner header {ref {}} {stretch 1}} {
     set vdd [dict get $truth vdd]
     set sub [dict get $truth sub]
     set name [dict get $sub name]
@@ -278,6 +309,7 @@ proc cibra::char::SweepJob {truth kit corner header {ref {}}} {
     set idrive [dict get $truth idrive]
     lassign [grid $idrive $vdd $ref] slews loads
     set scale [expr {[lindex $slews end] / [cibra::spec::get slew_max]}]
+    if {$stretch != 1} { set scale [expr {$scale * $stretch}] }
     foreach arc $arcs {
         if {[dict get $arc sense] eq "non_unate"} {
             cibra::report::raise BADNETLIST "$name: arc [dict get $arc from] -> [dict get $arc to] is non_unate; Cibra characterises unate arcs only"

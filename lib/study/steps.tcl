@@ -208,38 +208,81 @@ proc cibra::study::Readcheck {lib} {
 # The kit's own cells (kits/KIT.tcl stdcells crosscheck) from their plain
 # netlist and from their layout, at the corners of the study's corner-RC
 # pairs taken from layout, with each of the kit's model libraries, against
-# the kit's shipped tables; each cross-check Liberty read and mapped like
-# the set's; the drive of the drive cell's transistors with and without
-# their stress terms; the plot of the worst table.  Returns the rows, the
-# plot, and for kit.md the cross-check's result, the drive rows and text.
+# the kit's shipped tables; each cross-check Liberty read (and at the
+# kit's three corners mapped) like the set's; the drive of the drive cell's
+# transistors with and without their stress terms; the plot of the worst
+# table.  The kit's reduced-supply corners (crosscheck reduced) go through
+# the same, with the CI sample (-corners sample) its crosscheck sample's
+# corners, cells and libraries only.  Returns the rows, the plot, and for
+# kit.md the cross-check's result, the drive rows and text.
 proc cibra::study::Kit {kit corner out} {
     set x [cibra::kit::get $kit stdcells crosscheck]
     set cells [dict get $x cells]
-    set corners [lmap {c rc} [corners $kit $corner] {
+    set layout [lmap {c rc} [corners $kit $corner] {
         expr {[string match *@layout $c] ? [lindex [split $c @] 0] : [continue]}
     }]
     set modelsets [cibra::kit::modelsets $kit]
-    Step "kit cross-check: [llength $cells] cells x [join $corners {, }] x plain, extracted x [join $modelsets {, }] models against the shipped tables"
+    set corners [lmap c $layout {expr {$c in [dict get $x reduced] ? [continue] : $c}}]
+    set red [Kitreduced $kit $x [lmap c $layout {expr {$c in [dict get $x reduced] ? $c : [continue]}}] $modelsets]
+    Step "kit cross-check: [llength $cells] cells x [join $corners {, }] x plain, extracted x [join $modelsets {, }] models against the shipped tables; at reduced supply [llength [dict get $red cells]] cells x [join [dict get $red corners] {, }] x [join [dict get $red models] {, }] models"
     set r [cibra::kitcompare::crosscheck $kit $cells $corners {} {plain extracted} $modelsets]
+    set rr [dict create]
+    if {[llength [dict get $red corners]]} {
+        set rr [cibra::kitcompare::crosscheck $kit [dict get $red cells] [dict get $red corners] {} {plain extracted} [dict get $red models]]
+    }
     set rows {}
-    dict for {source bymodels} $r {
-        dict for {models bycorner} $bymodels {
-            dict for {c bycell} $bycorner {
-                dict for {cell result} $bycell {
-                    lappend rows {*}[cibra::kitcompare::figures $result]
+    foreach {res mapped} [list $r 1 $rr 0] {
+        dict for {source bymodels} $res {
+            dict for {models bycorner} $bymodels {
+                dict for {c bycell} $bycorner {
+                    dict for {cell result} $bycell {
+                        lappend rows {*}[cibra::kitcompare::figures $result]
+                    }
+                    set klib [dict get $result lib]
+                    lappend rows {*}[Readcheck $klib]
+                    if {!$mapped} continue
+                    lappend rows {*}[Default $klib [file rootname [file tail $klib]] [file join $::cibra::root tests cases adder3.v] adder3]
                 }
-                set klib [dict get $result lib]
-                lappend rows {*}[Readcheck $klib]
-                lappend rows {*}[Default $klib [file rootname [file tail $klib]] [file join $::cibra::root tests cases adder3.v] adder3]
             }
         }
     }
-    set driverows [cibra::kitdrive::figures [cibra::kitdrive::idsat $kit [dict get $x drive] $corners $modelsets]]
+    set drive [cibra::kitdrive::idsat $kit [dict get $x drive] $corners $modelsets]
+    if {[llength [dict get $red corners]]} {
+        lappend drive {*}[cibra::kitdrive::idsat $kit [dict get $x drive] [dict get $red corners] [dict get $red models]]
+    }
+    set driverows [cibra::kitdrive::figures $drive]
     set png [file join $out reports kit_worst.png]
     file mkdir [file dirname $png]
     set worst [cibra::kitreport::plot $r $png]
-    return [dict create rows [concat $rows $driverows] files [list $png] crosscheck $r driverows $driverows \
-        text [cibra::kitreport::markdown $r $worst [file tail $png] [dict get $x drive]]]
+    set all $r
+    dict for {source bymodels} $rr {
+        dict for {models bycorner} $bymodels {
+            dict for {c bycell} $bycorner { dict set all $source $models $c $bycell }
+        }
+    }
+    return [dict create rows [concat $rows $driverows] files [list $png] crosscheck $all driverows $driverows \
+        text [cibra::kitreport::reduced $rr $drive [dict get $red corners]][cibra::kitreport::markdown $all $worst [file tail $png] [dict get $x drive]]]
+}
+
+# The reduced-supply part of the kit cross-check: {corners cells models},
+# the study's reduced CORNERS with all cells and MODELSETS, or with the CI
+# sample (-corners sample) those of the kit's crosscheck sample, each of
+# which must be one of them.
+proc cibra::study::Kitreduced {kit x corners modelsets} {
+    variable sample
+    set out [dict create corners $corners cells [dict get $x cells] models $modelsets]
+    if {!$sample} { return $out }
+    set s [dict get $x sample]
+    foreach {key from} [list corners $corners cells [dict get $x cells] models $modelsets] {
+        if {![dict exists $s $key]} continue
+        foreach v [dict get $s $key] {
+            if {$v ni $from} {
+                cibra::report::raise BADSPEC "kit $kit: the crosscheck sample's $key names $v, which is not one of [join $from {, }]"
+            }
+        }
+        dict set out $key [dict get $s $key]
+    }
+    return $out
 }
 
 # The SET study on the chains, each with the input at 0 and at 1, all

@@ -111,11 +111,13 @@ proc cibra::study::cells {{file {}}} {
 # (tests/spec.test compares them with the spec's corner_rc).
 proc cibra::study::plan {kit corner} {
     set out {}
-    foreach c [cells] {
-        lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $corner rc none]
+    foreach pc [concat [list $corner] [pvtcorners $kit]] {
+        foreach c [cells] {
+            lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $pc rc none]
+        }
     }
     set x [cibra::kit::get $kit stdcells crosscheck]
-    foreach c [dict get $x corners] {
+    foreach c [concat [dict get $x corners] [dict get $x reduced]] {
         foreach cell [dict get $x cells] {
             lappend out [dict create cell $cell netlist kit source plain corner $c rc none compare only]
             lappend out [dict create cell $cell netlist layout source extracted corner $c rc extracted]
@@ -155,6 +157,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-supplies [dict get $o supplies] is neither all nor lowest"
     }
     set ::cibra::study::supplies [dict get $o supplies]
+    if {[dict get $o corners] ni {all sample}} {
+        cibra::report::raise BADVALUE "-corners [dict get $o corners] is neither all nor sample"
+    }
+    set ::cibra::study::sample [expr {[dict get $o corners] eq "sample"}]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -183,9 +189,9 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eight steps, and one more for each adder of the chain list.
+    # Nine steps, and one more for each adder of the chain list.
     set chains [chains]
-    set steps [expr {8 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {9 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -199,6 +205,7 @@ proc cibra::study::run {kit corner out} {
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
     dict set results supply [Supply $cells $kit $corner $out]
+    dict set results pvt [Pvt $cells $kit $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results methods [Methods [dict get $results set] $lib $kit $corner $out]
@@ -211,6 +218,7 @@ proc cibra::study::run {kit corner out} {
     lappend files [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
     lappend files {*}[Reports $results [file join $out reports]]
     lappend files [Supplyreport [dict get $results supply] [cibra::figures::rows] [file join $out reports supply.md]]
+    lappend files [Pvtreport [dict get $results pvt] [cibra::figures::rows] [file join $out reports pvt.md]]
     lappend files [cibra::unmet::write [cibra::unmet::rows] [file join $out UNMET.md]]
     return [dict create files [lsort $files] failed [cibra::figures::failed]]
 }

@@ -48,17 +48,17 @@ proc cibra::study::Supply {cells kit corner out} {
     return [dict create rows $rows files $files choice $choice signed $signed kit $kit]
 }
 
-# A Liberty at a lower supply signed off as the nominal one: verify (every
-# entry against transistor runs), OpenSTA's and Yosys's read, the adder
-# mapped by Yosys and timed in OpenSTA; every row named supply.CORNER. and
-# then as the nominal one's.
-proc cibra::study::Supplysignoff {lib cells kit corner} {
+# A Liberty at a lower supply (or another corner: the PVT step) signed off
+# as the nominal one: verify (every entry against transistor runs),
+# OpenSTA's and Yosys's read, the adder mapped by Yosys and timed in
+# OpenSTA; every row named PREFIX.CORNER. and then as the nominal one's.
+proc cibra::study::Supplysignoff {lib cells kit corner {prefix supply}} {
     set rows [Verifyrows $lib $cells $kit $corner]
     lappend rows {*}[Readcheck $lib]
     set name [file rootname [file tail $lib]]
     set m [Mapped $lib $name [file join $::cibra::root tests cases adder3.v] adder3 $kit]
     lappend rows {*}[dict get $m rows]
-    return [dict create rows [lmap r $rows {lreplace $r 0 0 supply.$corner.[lindex $r 0]}]]
+    return [dict create rows [lmap r $rows {lreplace $r 0 0 $prefix.$corner.[lindex $r 0]}]]
 }
 
 # One plot of the sweep (gnuplot, scripts/supply_plot.gp): quantity q

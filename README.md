@@ -17,7 +17,8 @@ On the default cells (the drawn set listed in `tests/cases/cells.txt`: inverters
 the 1.2x inverter, NAND2, NOR2 and the two-stage buffer) and the default kit (sky130A, corner `tt_025C_1v80`, both from
 `kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`, the
 set's Liberty at each lower supply its supply sweep chooses (`liberty/cibra_tt_025C_<v>.lib`,
-see "Reduced supply"),
+see "Reduced supply"), the set's Liberty at the four PVT corners (`liberty/cibra_ss_n40C_1v80.lib` ...,
+see "Process and temperature"),
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW, fJ, um2) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
@@ -57,7 +58,7 @@ of figures and features of the statement of work not yet met.
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-corners all\|sample] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the set's Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's reduced-supply corners), the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-corners all\|sample` the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, spec pvt_sample) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
@@ -105,6 +106,17 @@ relative error, + ours slower), `kit_median_abs...` (the median of its magnitude
 gated at 10 % extracted, 25 % plain), `kit_pin_error...`, and
 `kit_drive.<models>.<nfet|pfet>.<corner>.<stress|nostress>.idsat` (uA, |Vgs| = |Vds| = VDD)
 for the two transistors of the extracted inv_1.
+
+The same cross-check runs at the kit's corners at reduced supply (`kits/sky130A.tcl` stdcells
+crosscheck reduced: `ss_n40C_1v28`, `ss_n40C_1v35`, `ss_n40C_1v40`, `ss_n40C_1v44`,
+`ff_n40C_1v56`, `ff_n40C_1v65`, `ff_n40C_1v76`), the only external reference for the supplies
+below the nominal one: the same cells, netlists and libraries, the same figures and gate, each
+Liberty read by OpenSTA and Yosys, and the drive of inv_1's transistors at each. `reports/kit.md`
+gives per corner and netlist the worst table of each type with the client's library beside the
+same cell's with the per-corner one, the share of the miss the model libraries explain, and
+what it means for a Liberty made with the client's models at that supply. CI (`cibra study
+-corners sample`) runs the kit's crosscheck sample: `ss_n40C_1v28` (the lowest supply the kit
+ships, the farthest from the three corners above), inv_1, both netlists, the client's library.
 
 - **Extraction with stress.** The sky130 models apply their layout-stress (LOD) terms only
   where a device card carries `sa` and `sb`; Magic writes neither. For every transistor finger
@@ -154,6 +166,18 @@ VDD (below the lowest working supply) is refused: `LOWSUPPLY: cibra_inv_1 at tt_
 no more: its DC noise margin is ...`, exit 2. CI (`tests/study.test`) signs off the lowest
 chosen supply only (`cibra study -supplies lowest`, the one farthest from nominal) and plants the
 faults on its Liberty (`tests/supply.test`); the full study signs off each.
+
+## Process and temperature
+
+The set's Liberty is also written at the PVT corners (spec `pvt_process`): the slow and fast
+process at the statement's -40 and 125 C, at the nominal 1.8 V (`liberty/cibra_ss_n40C_1v80.lib`,
+`cibra_ss_125C_1v80.lib`, `cibra_ff_n40C_1v80.lib`, `cibra_ff_125C_1v80.lib`), each cell's grid by
+the nominal rule from its own drive there, each signed off as the lower supplies' are
+(`pvt.<corner>.verify.*`, `pvt.<corner>.sta.*`, `pvt.<corner>.yosys.*`: every entry against
+transistor runs, OpenSTA's and Yosys's read with no warning, the adder mapped and timed;
+`reports/pvt.md`). CI (`cibra study -corners sample`) signs off `ff_125C_1v80` only (spec
+`pvt_sample`: the farthest from 25 C and the leakiest) and plants faults on its Liberty
+(`tests/pvt.test`, among them a cell characterised at -40 C); the full study signs off all four.
 
 ## Strike and its sign convention
 
