@@ -92,10 +92,10 @@ stdcells {
         # The CI sample of them (cibra study -corners sample): ss_n40C_1v28,
         # the lowest supply the kit ships and the farthest from the three
         # corners above, where the client's models miss the shipped tables
-        # most; inv_1, the drive cell, from both netlists with the client's
-        # library (the gated one; the per-corner library, reported only,
-        # takes three times as long to load into each session).
-        sample {corners {ss_n40C_1v28} cells {sky130_fd_sc_hd__inv_1} models {combined}}
+        # most; inv_1, the drive cell, from its layout (the tighter gate)
+        # with the client's library (the gated one; the per-corner library,
+        # reported only, takes three times as long to load into a session).
+        sample {corners {ss_n40C_1v28} cells {sky130_fd_sc_hd__inv_1} models {combined} sources {extracted}}
     }
 }
 

@@ -235,7 +235,37 @@ test kit-reduced-sample-1 {the CI sample of the reduced-supply corners: the kit'
         [cibra_error {cibra::study::Kitreduced sky130A $x {ss_n40C_1v35} {combined percorner}}]
 } -cleanup {
     set ::cibra::study::sample 0
-} -result {{corners ss_n40C_1v28 cells sky130_fd_sc_hd__inv_1 models combined} {BADSPEC {BADSPEC: kit sky130A: the crosscheck sample's corners names ss_n40C_1v28, which is not one of ss_n40C_1v35}}}
+} -result {{corners ss_n40C_1v28 cells sky130_fd_sc_hd__inv_1 models combined sources extracted} {BADSPEC {BADSPEC: kit sky130A: the crosscheck sample's corners names ss_n40C_1v28, which is not one of ss_n40C_1v35}}}
+
+# The sweep's retry (cibra::char::Sweeps) with the session planned,
+# run and collected by stand-ins: a cell whose session misses a measure
+# until its settling time is NEED times longer.  Returns each cell's
+# stretch as collected, or the error.
+proc ::kit_retry_case {needs} {
+    rename ::cibra::char::SweepJob ::kit_retry_job
+    rename ::cibra::char::SweepCollect ::kit_retry_collect
+    rename ::cibra::runner::batch ::kit_retry_batch
+    proc ::cibra::char::SweepJob {t kit corner header ref stretch} { dict create job [list $t $stretch] }
+    proc ::cibra::runner::batch {jobs} { lmap j $jobs {list dir $j} }
+    proc ::cibra::char::SweepCollect {p dir job header} {
+        lassign $job need stretch
+        if {$stretch < $need} { cibra::report::raise MEASFAIL "measure m failed at stretch $stretch" }
+        return $stretch
+    }
+    set specs [lmap n $needs {list net c sky130A tt_025C_1v80 {}}]
+    set rc [catch {cibra::char::Sweeps $specs [lmap n $needs {list $n {}}]} out opts]
+    rename ::cibra::char::SweepJob {}
+    rename ::cibra::char::SweepCollect {}
+    rename ::cibra::runner::batch {}
+    rename ::kit_retry_job ::cibra::char::SweepJob
+    rename ::kit_retry_collect ::cibra::char::SweepCollect
+    rename ::kit_retry_batch ::cibra::runner::batch
+    return [expr {$rc ? [list [lindex [dict get $opts -errorcode] 1] $out] : $out}]
+}
+
+test kit-sweep-retry-1 {a sweep session that misses a measure is run again with its settling time twice as long, the others collected as they are; after sweep_retries more runs (8 times as long) a miss is MEASFAIL} -body {
+    list [kit_retry_case {1 4 2 8}] [kit_retry_case {1 16}] [cibra::spec::get sweep_retries]
+} -result {{1 4 2 8} {MEASFAIL {MEASFAIL: measure m failed at stretch 8}} 3}
 
 # ---- unknown kit --------------------------------------------------------------
 

@@ -1,20 +1,19 @@
 # pvt.test -- the set's Liberty at the PVT corners (spec pvt_process): the
 # committed Liberty of each corner holds its corner's conditions, a bad
-# -corners is bad input, and planted faults are caught on the committed
-# Liberty of the CI sample's corner (spec pvt_sample), among them a cell
-# characterised at the other end of the temperature range.  The Liberty of
-# that corner and its sign-off run in study.test (cibra study -corners
-# sample); the full study signs off all four.
+# -corners is bad input, the committed Liberty of the CI sample's corner
+# (spec pvt_sample) is signed off afresh as the study signs it off (every
+# entry of every cell against transistor runs, OpenSTA's and Yosys's read,
+# the adder mapped and timed), and planted faults are caught on it, among
+# them a cell characterised at the other end of the temperature range.
+# The full study characterises and signs off all four corners (cibra study
+# -corners sample, in study.test, characterises none).
 source [file join [file dirname [info script]] common.tcl]
 
 proc ::pvt_slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # The committed Liberty of a PVT corner; the CI sample's corner.
 proc ::pvt_lib {corner} { file join $::cibra::root liberty cibra_$corner.lib }
-proc ::pvt_sample {} {
-    lassign [cibra::spec::get pvt_sample] p t
-    return [cibra::kit::cornername sky130A $p $t [cibra::spec::get vdd_nominal]]
-}
+proc ::pvt_sample {} { cibra::study::pvtsample sky130A }
 
 test pvt-header-1 {each PVT corner's committed Liberty is at its corner: nominal process, temperature and voltage, its operating conditions the default} -body {
     lmap c [cibra::study::pvtcorners sky130A] {
@@ -30,6 +29,24 @@ test pvt-header-1 {each PVT corner's committed Liberty is at its corner: nominal
 test pvt-study-1 {cibra study with a -corners that is neither all nor sample is bad input, before any run} -body {
     cibra_cli study -corners some -out [makeDirectory study-corners]
 } -result {2 {BADVALUE: -corners some is neither all nor sample}}
+
+test pvt-signoff-1 {the CI sample corner's committed Liberty signed off afresh as the study does: every gated figure passes, verify covers every cell of the set and each entry type, the figures named pvt.CORNER.} -body {
+    set c [pvt_sample]
+    set rows [dict get [cibra::study::Supplysignoff [pvt_lib $c] [cibra::study::cells] sky130A $c pvt] rows]
+    set bad {}
+    set cells {}
+    set entries {}
+    foreach r $rows {
+        lassign $r f v u l kind
+        if {![string match pvt.$c.* $f]} { lappend bad "name $f" }
+        if {[cibra::gate::bound $v $l $kind $f] eq "FAIL"} { lappend bad $f }
+        if {[regexp "^pvt\\.$c\\.(?:verify|internal_power)\\.(\[a-z0-9_\]+)\\.\[^.\]+\\.(\[a-z_\]+)$" $f -> cell entry]} {
+            lappend cells $cell
+            lappend entries $entry
+        }
+    }
+    list $bad [lsort -unique $cells] [lsort -unique $entries]
+} -result {{} {cibra_buf_1 cibra_inv_1 cibra_inv_1p2 cibra_inv_2 cibra_inv_6 cibra_nand2_1 cibra_nor2_1} {cell_fall cell_leakage_power cell_rise fall_capacitance fall_power fall_transition function leakage_power rise_capacitance rise_power rise_transition timing_sense}}
 
 # The sample corner's Liberty cut to its header and one cell, whose group
 # is taken from the Liberty of FROM (a corner) with strings replaced;

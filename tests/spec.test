@@ -153,13 +153,14 @@ test corners-2 {every corner of the study parses and keeps within -40 to 125 C} 
     }
 } -result [lrepeat [expr {[llength [cibra::spec::get corner_rc]] / 2}] 1]
 
-test corners-3 {the PVT corners: each process of pvt_process at the statement's lowest and highest temperature, at the nominal supply, each a corner of the study with no RC; the CI sample one of them} -body {
+test corners-3 {the PVT corners: each process of pvt_process at the statement's lowest and highest temperature, at the nominal supply, each a corner of the study with no RC; the CI study characterises none of them, CI signs off the committed Liberty of one} -body {
     set pairs [cibra::study::corners]
     set pvt [cibra::study::pvtcorners sky130A]
     set ::cibra::study::sample 1
     set s [cibra::study::Pvtplan sky130A]
     set ::cibra::study::sample 0
-    list $pvt [lmap c $pvt {dict get $pairs $c}] [lmap c $pvt {dict get [cibra::kit::corner $c sky130A] temp}] $s
-} -result {{ss_n40C_1v80 ss_125C_1v80 ff_n40C_1v80 ff_125C_1v80} {none none none none} {-40 125 -40 125} ff_125C_1v80}
+    list $pvt [lmap c $pvt {dict get $pairs $c}] [lmap c $pvt {dict get [cibra::kit::corner $c sky130A] temp}] \
+        [expr {[cibra::study::Pvtplan sky130A] eq $pvt}] $s [cibra::study::pvtsample sky130A]
+} -result {{ss_n40C_1v80 ss_125C_1v80 ff_n40C_1v80 ff_125C_1v80} {none none none none} {-40 125 -40 125} 1 {} ff_125C_1v80}
 
 cleanupTests

@@ -3,9 +3,10 @@
 # supplies (-supplies lowest: of the supplies its sweep chooses only the
 # lowest gets its Liberty and sign-off here, the one farthest from the
 # nominal supply; each costs a characterisation and a verify of the set)
-# and of the corners beyond the nominal one (-corners sample: the PVT
-# corner of spec pvt_sample, and the kit cross-check's reduced-supply
-# corners of the kit's crosscheck sample):
+# and of the corners beyond the nominal one (-corners sample: the kit
+# cross-check's reduced-supply corners of the kit's crosscheck sample, no
+# PVT corner; tests/pvt.test signs off the committed Liberty of spec
+# pvt_sample afresh):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -23,22 +24,14 @@ proc ::study_run {} {
 
 proc ::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-# The PVT corner of the CI sample (spec pvt_sample).
-proc ::pvtsample {} {
-    lassign [cibra::spec::get pvt_sample] p t
-    return [cibra::kit::cornername sky130A $p $t [cibra::spec::get vdd_nominal]]
-}
-
 # The committed figures' names that the full study writes and the CI
-# sample does not, as glob patterns: the PVT corners but the sample's, the
-# reduced-supply corners of the kit cross-check but the sample's, and at
-# the sample's the cells and libraries it leaves out (kit_median,
+# sample does not, as glob patterns: the PVT corners, the reduced-supply
+# corners of the kit cross-check but the sample's, and at
+# the sample's the cells, libraries and netlists it leaves out (kit_median,
 # kit_median_abs, kit_pin_error, kit_drive and each Liberty's read).
 proc ::fullonly {} {
     set out {}
-    foreach c [cibra::study::pvtcorners sky130A] {
-        if {$c ne [pvtsample]} { lappend out pvt.$c.* }
-    }
+    foreach c [cibra::study::pvtcorners sky130A] { lappend out pvt.$c.* }
     set x [cibra::kit::get sky130A stdcells crosscheck]
     set s [dict get $x sample]
     foreach c [dict get $x reduced] {
@@ -51,6 +44,9 @@ proc ::fullonly {} {
         }
         foreach cell [dict get $x cells] {
             if {$cell ni [dict get $s cells]} { lappend out kit_*.$cell.$c.* }
+        }
+        foreach src {plain extracted} {
+            if {$src ni [dict get $s sources]} { lappend out kit_*.$src.*.$c.* *.read_liberty.cibra_${src}_*_$c.warnings }
         }
     }
     return $out
@@ -74,19 +70,18 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib liberty/cibra_[pvtsample].lib reports/pvt.md reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/pvt.md reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
-test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one, the lowest chosen supply's and the CI sample's PVT corner's} -body {
+test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
-    lmap c [list tt_025C_1v80 [lindex [chosencorners] end] [pvtsample]] {
+    lmap c [list tt_025C_1v80 [lindex [chosencorners] end]] {
         string equal [slurp $::study_out/liberty/cibra_$c.lib] [slurp [file join $::cibra::root liberty cibra_$c.lib]]
     }
-} -result {1 1 1}
+} -result {1 1}
 
-test study-11 {the full study's Liberty at each PVT corner is committed; the CI sample's corner is one of them} -body {
-    list [lmap c [cibra::study::pvtcorners sky130A] {file exists [file join $::cibra::root liberty cibra_$c.lib]}] \
-        [expr {[pvtsample] in [cibra::study::pvtcorners sky130A]}]
-} -result {{1 1 1 1} 1}
+test study-11 {the full study's Liberty at each PVT corner is committed} -body {
+    lmap c [cibra::study::pvtcorners sky130A] {file exists [file join $::cibra::root liberty cibra_$c.lib]}
+} -result {1 1 1 1}
 
 test study-10 {the study's sweep chooses the committed lower supplies; each has its committed Liberty, at least two below the nominal supply} -body {
     study_run

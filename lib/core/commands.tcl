@@ -376,7 +376,7 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -corner {value C help "the kit corner, as the kit names it (default: the kit's)"}
         -chains {value FILE help "another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)"}
         -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI)"}
-        -corners {value all|sample default all help "the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, spec pvt_sample)"}
+        -corners {value all|sample default all help "the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply

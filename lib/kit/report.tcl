@@ -364,11 +364,13 @@ proc cibra::kitreport::Reducedline {corner fails total shares signs ratios} {
     set dir [expr {$neg * 2 > [llength $signs] ? "faster" : "slower"}]
     append s ", most with ours $dir"
     if {[llength $shares]} {
-        append s "; of the worst failing tables the model libraries explain a median [cibra::kitcompare::median $shares] %"
+        append s "; of the worst failing tables the model libraries explain a median [format %.0f [cibra::kitcompare::median $shares]] %"
     }
     if {[dict size $ratios]} {
-        append s " (the client's library gives the nfet [Pct [expr {[dict get $ratios n] - 1}]] % and the pfet [Pct [expr {[dict get $ratios p] - 1}]] % of the per-corner library's Idsat)"
+        append s " (the drive cell's Idsat with the client's library against the per-corner one's: nfet [Pct [expr {[dict get $ratios n] - 1}]] %, pfet [Pct [expr {[dict get $ratios p] - 1}]] %)"
     }
-    append s ". A Liberty made with the client's models at this supply is so $dir than the kit's own tables: [expr {$dir eq "faster" ? "optimistic for setup (late) timing" : "pessimistic for setup timing and optimistic for hold"}]."
+    set worst [lindex [lsort -real -decreasing [lmap v $signs {expr {abs($v)}}]] 0]
+    append s [format ". A Liberty made with the client's models at this supply is %s than the kit's own tables, by up to %.0f %% on a table's median (%s); what the models do not explain is the netlist's and the characterisation's." \
+        $dir [expr {100 * $worst}] [expr {$dir eq "faster" ? "optimistic for setup timing" : "pessimistic for setup timing, optimistic for hold"}]]
     return $s
 }

@@ -8,8 +8,10 @@
 
 namespace eval cibra::study {
     # 1 for the CI sample of the corners beyond the nominal one (cibra study
-    # -corners sample): the PVT corner of spec pvt_sample, and the kit
-    # cross-check's reduced-supply corners of the kit's crosscheck sample.
+    # -corners sample): the kit cross-check's reduced-supply corners of the
+    # kit's crosscheck sample, and no PVT corner (CI signs off the committed
+    # Liberty of spec pvt_sample afresh in tests/pvt.test instead: the set's
+    # characterisation there would cost 14 sessions more).
     variable sample 0
 }
 
@@ -27,18 +29,24 @@ proc cibra::study::pvtcorners {kit} {
     return $out
 }
 
-# The PVT corners the step signs off: all, or with the CI sample the one of
-# spec pvt_sample (which must be one of them).
+# The PVT corners the step characterises and signs off: all, or with the
+# CI sample none.
 proc cibra::study::Pvtplan {kit} {
     variable sample
+    if {$sample} { return {} }
+    return [pvtcorners $kit]
+}
+
+# The PVT corner whose committed Liberty CI signs off afresh (spec
+# pvt_sample), which must be one of the PVT corners.
+proc cibra::study::pvtsample {kit} {
     set all [pvtcorners $kit]
-    if {!$sample} { return $all }
     lassign [cibra::spec::get pvt_sample] p t
     set c [cibra::kit::cornername $kit $p $t [cibra::spec::get vdd_nominal]]
     if {$c ni $all} {
         cibra::report::raise BADSPEC "spec pvt_sample names $c, which is not one of the PVT corners [join $all {, }]"
     }
-    return [list $c]
+    return $c
 }
 
 # The step: the set's Liberty at each PVT corner, all cells of all corners
@@ -48,7 +56,8 @@ proc cibra::study::Pvtplan {kit} {
 proc cibra::study::Pvt {cells kit out} {
     set corners [Pvtplan $kit]
     set pairs [lmap x $cells {list [dict get $x netlist] [dict get $x cell]}]
-    Step "the set's Liberty at the PVT corners [join $corners {, }], each signed off"
+    Step "the set's Liberty at the PVT corners [expr {[llength $corners] ? [join $corners {, }] : "(none in the CI sample)"}], each signed off"
+    if {![llength $corners]} { return [dict create rows {} files {} signed {} kit $kit] }
     set specs {}
     foreach c $corners {
         foreach p $pairs { lappend specs [list {*}$p $kit $c {}] }

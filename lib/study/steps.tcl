@@ -213,7 +213,7 @@ proc cibra::study::Readcheck {lib} {
 # transistors with and without their stress terms; the plot of the worst
 # table.  The kit's reduced-supply corners (crosscheck reduced) go through
 # the same, with the CI sample (-corners sample) its crosscheck sample's
-# corners, cells and libraries only.  Returns the rows, the plot, and for
+# corners, cells, netlists and libraries only.  Returns the rows, the plot, and for
 # kit.md the cross-check's result, the drive rows and text.
 proc cibra::study::Kit {kit corner out} {
     set x [cibra::kit::get $kit stdcells crosscheck]
@@ -224,11 +224,11 @@ proc cibra::study::Kit {kit corner out} {
     set modelsets [cibra::kit::modelsets $kit]
     set corners [lmap c $layout {expr {$c in [dict get $x reduced] ? [continue] : $c}}]
     set red [Kitreduced $kit $x [lmap c $layout {expr {$c in [dict get $x reduced] ? $c : [continue]}}] $modelsets]
-    Step "kit cross-check: [llength $cells] cells x [join $corners {, }] x plain, extracted x [join $modelsets {, }] models against the shipped tables; at reduced supply [llength [dict get $red cells]] cells x [join [dict get $red corners] {, }] x [join [dict get $red models] {, }] models"
+    Step "kit cross-check: [llength $cells] cells x [join $corners {, }] x plain, extracted x [join $modelsets {, }] models against the shipped tables; at reduced supply [llength [dict get $red cells]] cells x [join [dict get $red corners] {, }] x [join [dict get $red sources] {, }] x [join [dict get $red models] {, }] models"
     set r [cibra::kitcompare::crosscheck $kit $cells $corners {} {plain extracted} $modelsets]
     set rr [dict create]
     if {[llength [dict get $red corners]]} {
-        set rr [cibra::kitcompare::crosscheck $kit [dict get $red cells] [dict get $red corners] {} {plain extracted} [dict get $red models]]
+        set rr [cibra::kitcompare::crosscheck $kit [dict get $red cells] [dict get $red corners] {} [dict get $red sources] [dict get $red models]]
     }
     set rows {}
     foreach {res mapped} [list $r 1 $rr 0] {
@@ -264,16 +264,16 @@ proc cibra::study::Kit {kit corner out} {
         text [cibra::kitreport::reduced $rr $drive [dict get $red corners]][cibra::kitreport::markdown $all $worst [file tail $png] [dict get $x drive]]]
 }
 
-# The reduced-supply part of the kit cross-check: {corners cells models},
-# the study's reduced CORNERS with all cells and MODELSETS, or with the CI
-# sample (-corners sample) those of the kit's crosscheck sample, each of
-# which must be one of them.
+# The reduced-supply part of the kit cross-check: {corners cells models
+# sources}, the study's reduced CORNERS with all cells, MODELSETS and both
+# netlists, or with the CI sample (-corners sample) those of the kit's
+# crosscheck sample, each of which must be one of them.
 proc cibra::study::Kitreduced {kit x corners modelsets} {
     variable sample
-    set out [dict create corners $corners cells [dict get $x cells] models $modelsets]
+    set out [dict create corners $corners cells [dict get $x cells] models $modelsets sources {plain extracted}]
     if {!$sample} { return $out }
     set s [dict get $x sample]
-    foreach {key from} [list corners $corners cells [dict get $x cells] models $modelsets] {
+    foreach {key from} [list corners $corners cells [dict get $x cells] models $modelsets sources {plain extracted}] {
         if {![dict exists $s $key]} continue
         foreach v [dict get $s $key] {
             if {$v ni $from} {
