@@ -218,14 +218,14 @@ proc ::kit_reduced_judge {r} {
     list $failed $missing [regexp -all -line {\| FAIL \|$} $text]
 }
 
-set kt_n 0
-foreach {kt_source kt_side kt_corner} {extracted 1 ss_n40C_1v28 extracted -1 ff_n40C_1v76 plain 1 ff_n40C_1v56 plain -1 ss_n40C_1v44} {
-    incr kt_n
-    test kit-reduced-gate-$kt_n "the reduced-supply corners, $kt_source, ours [expr {$kt_side > 0 ? "slower" : "faster"}]: cell_fall just past the limit at $kt_corner alone fails, every other corner and table just inside passes" -body {
-        kit_reduced_judge [kit_reduced_case $kt_source $kt_side $kt_corner]
-    } -result [list [list kit_median.$kt_source.combined.k_inv.$kt_corner.cell_fall kit_median_abs.$kt_source.combined.k_inv.$kt_corner.cell_fall] [list $kt_corner] 1]
+set kr_n 0
+foreach {kr_source kr_side kr_corner} {extracted 1 ss_n40C_1v28 extracted -1 ff_n40C_1v76 plain 1 ff_n40C_1v56 plain -1 ss_n40C_1v44} {
+    incr kr_n
+    test kit-reduced-gate-$kr_n "the reduced-supply corners, $kr_source, ours [expr {$kr_side > 0 ? "slower" : "faster"}]: cell_fall just past the limit at $kr_corner alone fails, every other corner and table just inside passes" -body {
+        kit_reduced_judge [kit_reduced_case $kr_source $kr_side $kr_corner]
+    } -result [list [list kit_median.$kr_source.combined.k_inv.$kr_corner.cell_fall kit_median_abs.$kr_source.combined.k_inv.$kr_corner.cell_fall] [list $kr_corner] 1]
 }
-unset kt_n kt_source kt_side kt_corner
+unset kr_n kr_source kr_side kr_corner
 
 test kit-reduced-sample-1 {the CI sample of the reduced-supply corners: the kit's crosscheck sample, each of its corners, cells and libraries one of the full study's; one that is not is BADSPEC} -setup {
     set ::cibra::study::sample 1
