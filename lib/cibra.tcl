@@ -44,7 +44,8 @@
 #             figure rows and results), reports (made from those), supply
 #             (the lower supplies' step: sweep, Liberty, sign-off, plots),
 #             supplyset (the SET study at the lower supplies),
-#             montecarlo (the Monte Carlo's step)
+#             montecarlo (the Monte Carlo's step),
+#             pvt (the set's Liberty at the PVT corners, signed off)
 package require Tcl 8.6
 
 namespace eval cibra {
@@ -56,7 +57,7 @@ namespace eval cibra {
         liberty {liberty area logic margin char verify supply}
         set {strike chain timescale adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport montecarlo mcreport commands}
         signoff {tools sta yosys verilog path}
-        study {study steps reports supply supplyset montecarlo}
+        study {study steps reports supply supplyset montecarlo pvt}
     }
 }
 

@@ -24,7 +24,7 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The count of steps, set by run.
-    variable steps 10
+    variable steps 11
     # The Monte Carlo's samples per cell and kind (cmd's -samples).
     variable samples {}
 }
@@ -115,11 +115,13 @@ proc cibra::study::cells {{file {}}} {
 # (tests/spec.test compares them with the spec's corner_rc).
 proc cibra::study::plan {kit corner} {
     set out {}
-    foreach c [cells] {
-        lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $corner rc none]
+    foreach pc [concat [list $corner] [pvtcorners $kit]] {
+        foreach c [cells] {
+            lappend out [dict create cell [dict get $c cell] netlist [dict get $c netlist] source drawn corner $pc rc none]
+        }
     }
     set x [cibra::kit::get $kit stdcells crosscheck]
-    foreach c [dict get $x corners] {
+    foreach c [concat [dict get $x corners] [dict get $x reduced]] {
         foreach cell [dict get $x cells] {
             lappend out [dict create cell $cell netlist kit source plain corner $c rc none compare only]
             lappend out [dict create cell $cell netlist layout source extracted corner $c rc extracted]
@@ -163,6 +165,10 @@ proc cibra::study::cmd {o} {
     if {[dict get $o samples] ne ""} {
         set ::cibra::study::samples [cibra::flags::number -samples [dict get $o samples] int 2 [cibra::spec::get mc_samples]]
     }
+    if {[dict get $o corners] ni {all sample}} {
+        cibra::report::raise BADVALUE "-corners [dict get $o corners] is neither all nor sample"
+    }
+    set ::cibra::study::sample [expr {[dict get $o corners] eq "sample"}]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -191,9 +197,9 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Ten steps, and one more for each adder of the chain list.
+    # Eleven steps, and one more for each adder of the chain list.
     set chains [chains]
-    set steps [expr {10 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {11 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -207,6 +213,7 @@ proc cibra::study::run {kit corner out} {
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
     dict set results supply [Supply $cells $kit $corner $out]
+    dict set results pvt [Pvt $cells $kit $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results supplyset [Supplyset $chains $kit $corner [dict get $results supply] [dict get $results set] $out]
@@ -221,6 +228,7 @@ proc cibra::study::run {kit corner out} {
     lappend files [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
     lappend files {*}[Reports $results [file join $out reports]]
     lappend files [Supplyreport [dict get $results supply] [cibra::figures::rows] [file join $out reports supply.md]]
+    lappend files [Pvtreport [dict get $results pvt] [cibra::figures::rows] [file join $out reports pvt.md]]
     lappend files [cibra::unmet::write [cibra::unmet::rows] [file join $out UNMET.md]]
     return [dict create files [lsort $files] failed [cibra::figures::failed]]
 }
