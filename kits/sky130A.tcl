@@ -41,6 +41,9 @@ pins {
     nwell VPB
     pwell VNB
     outputs {Y X Q Q_N}
+    # The clock pin of a flip-flop: a cell with one is characterised as
+    # sequential (lib/liberty/seq.tcl).
+    clocks {CLK}
 }
 
 # Corner names as the kit's Liberty files name them: PROCESS_TEMPC_SUPPLY,

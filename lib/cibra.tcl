@@ -47,12 +47,12 @@ namespace eval cibra {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable version 0.1.0
     variable parts {
-        core {report flags commands spec gate deck control runner measure figures unmet}
-        kit {kit mag layout stress compare drive report}
-        liberty {liberty area logic margin char verify supply}
+        core {report flags commands spec gate deck control seqcontrol runner measure figures unmet}
+        kit {kit mag layout stress compare seqcompare drive report}
+        liberty {liberty area logic margin char seq verify seqverify supply}
         set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
-        signoff {tools sta yosys verilog path}
-        study {study steps reports supply}
+        signoff {tools sta yosys verilog path regpath}
+        study {study steps dff reports supply}
     }
 }
 

@@ -2,7 +2,9 @@
 # CI sample of the chains (tests/cases/chains_ci.txt) and of the lower
 # supplies (-supplies lowest: of the supplies its sweep chooses only the
 # lowest gets its Liberty and sign-off here, the one farthest from the
-# nominal supply; each costs a characterisation and a verify of the set):
+# nominal supply; each costs a characterisation and a verify of the set;
+# -flipflop no: the flip-flop's step, minutes of bisections, is the full
+# study's, and tests/dff.test verifies its committed Liberty):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -13,7 +15,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -flipflop no]
     }
     return $::study_cli
 }
@@ -112,6 +114,8 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     }
     # The lower supplies the CI study does not sign off (all but the lowest).
     foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }
+    # The flip-flop's step (-flipflop no: tests/dff.test verifies its Liberty).
+    lappend others {*}[cibra::study::dffprefixes]
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
     # the study; the other chains' and supplies' rows by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {

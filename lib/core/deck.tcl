@@ -262,7 +262,8 @@ proc cibra::deck::celldeck {kit corner sub purpose} {
         # stepping fail) a source takes its transient value, which for a
         # pulse is not the dc value the session altered (measured: the
         # extracted nor2_1 at ss_n40C_1v60 read its inputs low there).
-        set wave [expr {$purpose eq "dc" ? "" : " pulse(0 0 0 1e-12 1e-12 1 2)"}]
+        # A flip-flop's runs (purpose seq...) set PWL waveforms.
+        set wave [expr {$purpose eq "dc" ? "" : [string match seq* $purpose] ? " pwl(0 0 1 0)" : " pulse(0 0 0 1e-12 1e-12 1 2)"}]
         lappend sources "[string toupper [net src $p]] [net in $p] 0 dc 0$wave"
     }
     set outputs {}

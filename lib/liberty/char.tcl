@@ -21,7 +21,13 @@ proc cibra::char::cmd {o} {
     set corner [cibra::kit::defaultcorner $kit [dict get $o corner]]
     set out [Outfile [dict get $o o]]
     set netlist [lindex [dict get $o args] 0]
-    set cell [lindex [cellsets [list [list $netlist [dict get $o cell] $kit $corner {}]] liberty] 0]
+    set spec [list [list $netlist [dict get $o cell] $kit $corner {}]]
+    # A cell with the kit's clock pin is a flip-flop (lib/liberty/seq.tcl).
+    if {[cibra::seq::sequential $kit [cibra::deck::cell $kit $netlist [dict get $o cell]]]} {
+        set cell [lindex [cibra::seq::cellsets $spec liberty] 0]
+    } else {
+        set cell [lindex [cellsets $spec liberty] 0]
+    }
     set lib [dict get $o library]
     if {$lib eq ""} { set lib cibra_$corner }
     cibra::liberty::write $out $lib $kit $corner [list $cell]

@@ -101,6 +101,7 @@ proc cibra::liberty::write {file libname kit corner cells} {
         lappend L "        variable_1 : \"input_transition_time\";"
         lappend L "        index_1 ([Row [dict get $cell index_1] $ts]);"
         lappend L "    \}"
+        if {[dict exists $cell cindex]} { lappend L {*}[Ctemplates $cell $ts] }
     }
     foreach cell [lsort -index 1 $cells] {
         lappend L {*}[Cell $cell $kit $u]
@@ -123,7 +124,58 @@ proc cibra::liberty::Template {cell {kind timing}} {
         power { return "cibra_power_${n1}x${n2}_$hash" }
         input_power { return "cibra_power_${n1}_$hash" }
     }
-    cibra::report::raise INTERNAL "template kind \"$kind\" is not timing, power or input_power"
+    # A flip-flop's constraint tables: on its constraint index (cindex).
+    set c [dict get $cell cindex]
+    set n [llength $c]
+    set hash [string range [sha1::sha1 -hex $c] 0 5]
+    switch -- $kind {
+        constraint { return "cibra_constraint_${n}x${n}_$hash" }
+        pulse { return "cibra_constraint_${n}_$hash" }
+    }
+    cibra::report::raise INTERNAL "template kind \"$kind\" is not timing, power, input_power, constraint or pulse"
+}
+
+# The constraint templates of a flip-flop: setup and hold over the
+# related pin's (the clock's) and the constrained pin's transition,
+# min_pulse_width over the clock's.
+proc cibra::liberty::Ctemplates {cell ts} {
+    set row [Row [dict get $cell cindex] $ts]
+    return [list "    lu_table_template (\"[Template $cell constraint]\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        variable_2 : \"constrained_pin_transition\";" \
+        "        index_1 ($row);" "        index_2 ($row);" "    \}" \
+        "    lu_table_template (\"[Template $cell pulse]\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        index_1 ($row);" "    \}"]
+}
+
+# The constraint timing groups of a flip-flop's input pin: each of its
+# constraints (setup_rising, hold_rising, min_pulse_width) with its
+# rise_constraint and fall_constraint, in the library's time unit.
+proc cibra::liberty::Constraints {cell pin units} {
+    set ts [dict get $units time]
+    set row [Row [dict get $cell cindex] $ts]
+    set L {}
+    foreach c [dict get $cell constraints] {
+        if {[dict get $c pin] ne $pin} continue
+        lappend L "            timing () \{" \
+            "                related_pin : \"[dict get $c related]\";" \
+            "                timing_type : \"[dict get $c type]\";"
+        foreach q {rise_constraint fall_constraint} {
+            set values [dict get $c tables $q]
+            if {[dict get $c type] eq "min_pulse_width"} {
+                lappend L "                $q (\"[Template $cell pulse]\") \{" \
+                    "                    index_1 ($row);" "                    values ([Row $values $ts]);"
+            } else {
+                lappend L "                $q (\"[Template $cell constraint]\") \{" \
+                    "                    index_1 ($row);" "                    index_2 ($row);" \
+                    "                    values ([join [lmap r $values {Row $r $ts}] ", \\\n                            "]);"
+            }
+            lappend L "                \}"
+        }
+        lappend L "            \}"
+    }
+    return $L
 }
 
 # A leakage power value in the library's unit: significant digits, not
@@ -144,6 +196,12 @@ proc cibra::liberty::Cell {cell kit units} {
             lassign $lk when value
             lappend L "        leakage_power () \{ when : \"$when\"; value : [P [expr {$value / $ps}]]; related_pg_pin : \"[dict get $p power]\"; \}"
         }
+    }
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        lappend L "        ff (\"[lindex $ff 0]\", \"[lindex $ff 1]\") \{" \
+            "            clocked_on : \"[dict get [lrange $ff 2 end] clocked_on]\";" \
+            "            next_state : \"[dict get [lrange $ff 2 end] next_state]\";" "        \}"
     }
     foreach pg [Pgpins $kit] {
         lassign $pg name type rail bias phys
@@ -185,8 +243,12 @@ proc cibra::liberty::Inpin {cell pin p units} {
     lappend L "            rise_capacitance : [F $rc];"
     lappend L "            fall_capacitance : [F $fc];"
     lappend L "            max_transition : $slewmax;"
+    if {[dict exists $cell clock] && [dict get $cell clock] eq $pin} {
+        lappend L "            clock : \"true\";"
+    }
     lappend L "            related_power_pin : \"[dict get $p power]\";"
     lappend L "            related_ground_pin : \"[dict get $p ground]\";"
+    if {[dict exists $cell constraints]} { lappend L {*}[Constraints $cell $pin $units] }
     if {[dict exists $pp internal]} {
         set ip [dict get $pp internal]
         lappend L "            internal_power () \{"
@@ -221,7 +283,7 @@ proc cibra::liberty::Outpin {cell out p units} {
         lappend L "            timing () \{"
         lappend L "                related_pin : \"[dict get $arc from]\";"
         lappend L "                timing_sense : \"[dict get $arc sense]\";"
-        lappend L "                timing_type : \"combinational\";"
+        lappend L "                timing_type : \"[expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]\";"
         foreach q {cell_rise rise_transition cell_fall fall_transition} {
             lappend L {*}[Table2 $cell $q [Template $cell] [dict get $arc tables $q] [dict get $units time] $units]
         }

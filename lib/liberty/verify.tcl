@@ -118,18 +118,37 @@ proc cibra::verify::verify {libfile netlists kit corner} {
     # The cells' DC sessions of characterisation (cached where they ran),
     # side by side; then every cell's verify session planned, run side by
     # side, and judged.
+    # A flip-flop (a cell with an ff group) has a state session instead
+    # (lib/liberty/seqverify.tcl).
     set dcplans [lmap cellg $cells {
         set cell [lindex [dict get $cellg args] 0]
-        cibra::char::truthjob [netlistfor $netlists $cell] $cell $kit $corner
+        if {[cibra::seqverify::sequential $cellg]} {
+            cibra::seq::statejob [netlistfor $netlists $cell] $cell $kit $corner
+        } else {
+            cibra::char::truthjob [netlistfor $netlists $cell] $cell $kit $corner
+        }
     }]
-    cibra::report::progress verify 1 2 "one DC session per cell ([llength $cells]): truth table, leakage"
-    set truths [lmap p $dcplans r [cibra::runner::batch [lmap p $dcplans {dict get $p job}]] {
-        cibra::char::truthcollect $p {*}$r
+    cibra::report::progress verify 1 2 "one DC (a flip-flop's: state) session per cell ([llength $cells]): truth table, leakage"
+    set truths [lmap p $dcplans cellg $cells r [cibra::runner::batch [lmap p $dcplans {dict get $p job}]] {
+        if {[cibra::seqverify::sequential $cellg]} {
+            cibra::seq::statecollect $p {*}$r
+        } else {
+            cibra::char::truthcollect $p {*}$r
+        }
     }]
     set plans {}
     set jobs {}
     foreach cellg $cells truth $truths {
-        set plan [Plan $cellg [lindex [dict get $cellg args] 0] $truth $kit $corner $vdd $header $templates $units]
+        set cell [lindex [dict get $cellg args] 0]
+        if {[cibra::seqverify::sequential $cellg]} {
+            set plan [cibra::seqverify::plan $cellg $cell $truth $kit $corner $vdd $header $templates $units]
+            dict set plan seq 1
+            dict set plan job [list verify_$cell [cibra::deck::celldeck $kit $corner [dict get $truth sub] seqverify] \
+                [cibra::control::script [join [dict get $plan body] \n]] \
+                [dict create cell $cell purpose seqverify netlist [file normalize [dict get $truth sub file]]]]
+        } else {
+            set plan [Plan $cellg $cell $truth $kit $corner $vdd $header $templates $units]
+        }
         dict set plan lib [file tail $libfile]
         lappend plans $plan
         lappend jobs [dict get $plan job]
@@ -137,7 +156,11 @@ proc cibra::verify::verify {libfile netlists kit corner} {
     cibra::report::progress verify 2 2 "one verify session per cell ([llength $cells]): every entry between index values"
     set rows {}
     foreach plan $plans run [cibra::runner::batch $jobs] {
-        lappend rows {*}[Judge $plan {*}$run $vdd $header $units]
+        if {[dict exists $plan seq]} {
+            lappend rows {*}[cibra::seqverify::judge $plan {*}$run $vdd $header $units]
+        } else {
+            lappend rows {*}[Judge $plan {*}$run $vdd $header $units]
+        }
     }
     return [lsort -index 1 [lsort -index 3 [lsort -index 5 $rows]]]
 }

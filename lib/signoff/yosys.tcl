@@ -92,17 +92,36 @@ proc cibra::yosys::plan {cells} {
 # Map DESIGN.v (module TOP) onto LIB with Yosys; only the library's cells
 # may remain.  Returns the path of mapped.v in the run folder.
 proc cibra::yosys::map {lib design top} {
-    foreach f [list $lib $design] {
+    foreach f [list {*}$lib $design] {
         if {![file readable $f]} { cibra::report::raise NOFILE "$f is not readable" }
     }
-    set cells [libcells $lib]
+    # LIB may be a list: the combinational cells' Liberty and a flip-flop's
+    # (dfflibmap maps the registers onto the one with an ff group, abc the
+    # logic onto the other).
+    set cells {}
+    set seqlib {}
+    set comblib {}
+    foreach l $lib {
+        set lc [libcells $l]
+        lappend cells {*}$lc
+        if {1 in [lmap c $lc {dict get $c sequential}]} {
+            set seqlib [file normalize $l]
+        } else {
+            set comblib [file normalize $l]
+        }
+    }
+    if {$comblib eq ""} { set comblib $seqlib }
+    if {$seqlib eq ""} { set seqlib $comblib }
     set plan [plan $cells]
-    set libw [file normalize $lib]
+    set libw $comblib
     set extra {}
     if {[dict get $plan flow] eq "abc"} {
         set map {}
-        if {[dict get $plan sequential]} { lappend map "dfflibmap -liberty $libw" }
+        if {[dict get $plan sequential]} { lappend map "dfflibmap -liberty $seqlib" }
         lappend map "abc -liberty $libw[expr {[dict get $plan script] ne "" ? " -script [dict get $plan script]" : ""}]"
+        # A register's bus (the adder's sum and carry) leaves an assign of
+        # an unused bit; split, it goes (cibra::verilog reads no assign).
+        if {[dict get $plan sequential]} { lappend map "opt_clean -purge" "splitnets" }
     } else {
         dict set extra inv_map.v [join [list \
             "// Cibra: Yosys's \$_NOT_ onto the library's inverter [dict get $plan inverter]" \
@@ -111,9 +130,10 @@ proc cibra::yosys::map {lib design top} {
             "endmodule"] \n]\n
         set map [list "techmap -map inv_map.v"]
     }
-    set fill [dict create LIB $libw DESIGN [file normalize $design] TOP $top \
+    set fill [dict create READLIB [join [lmap l $lib {string cat "read_liberty -lib " [file normalize $l]}] \n] \
+        DESIGN [file normalize $design] TOP $top \
         MAP [join $map \n] CELLS [Union [lmap c $cells {dict get $c name}]]]
-    set r [Run $top yosys_map.ys $fill [list $lib $design] $extra]
+    set r [Run $top yosys_map.ys $fill [list {*}$lib $design] $extra]
     set dir [dict get $r dir]
     set left [leftover [file join $dir left.json]]
     if {[dict size $left]} {

@@ -155,6 +155,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-supplies [dict get $o supplies] is neither all nor lowest"
     }
     set ::cibra::study::supplies [dict get $o supplies]
+    if {[dict get $o flipflop] ni {yes no}} {
+        cibra::report::raise BADVALUE "-flipflop [dict get $o flipflop] is neither yes nor no"
+    }
+    set ::cibra::study::flipflop [dict get $o flipflop]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -183,9 +187,12 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eight steps, and one more for each adder of the chain list.
+    # Eight steps, the flip-flop's unless -flipflop no, and one more for
+    # each adder of the chain list.
+    variable flipflop
+    if {![info exists flipflop]} { set flipflop yes }
     set chains [chains]
-    set steps [expr {8 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {8 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -198,6 +205,7 @@ proc cibra::study::run {kit corner out} {
     dict set results characterise [Characterise $cells $kit $corner $lib]
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
+    if {$flipflop eq "yes"} { dict set results dff [Dff $lib $kit $corner $out] }
     dict set results supply [Supply $cells $kit $corner $out]
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
