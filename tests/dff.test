@@ -181,6 +181,49 @@ test dff-bisect-1 {a bisection's result: its upper end; an upper end that fails 
     rename ::dff_v {}
 } -result {1 BRACKET BRACKET NOCONV}
 
+# The registered adder on the cell set's Liberty and the flip-flop's.
+proc ::dff_signoff {dfflib} {
+    set libs [list [file join $::cibra::root liberty cibra_tt_025C_1v80.lib] $dfflib]
+    set mapped [cibra::yosys::map $libs [file join $::cases adder3_reg.v] adder3_reg]
+    set v [cibra::verilog::netlist $mapped adder3_reg]
+    set spice [lmap c [lsort -unique [lmap i [dict get $v instances] {lindex $i 1}]] {file join $::cases $c.sp}]
+    set sides {ra[0] 0 ra[1] 1 ra[2] 0 rb[0] 1 rb[1] 0 rb[2] 0}
+    return [list $v [cibra::regpath::check $libs $spice $mapped adder3_reg clk rc {s[2]} $sides cibra_dff_1]]
+}
+
+test dff-signoff-1 {OpenSTA reads the flip-flop's Liberty with no warning; Yosys maps the registered adder onto it and the set's (11 registers, no cell left); the path from cin's register through the carry to s[2]'s register in OpenSTA within 10 % of transistor level, both edges; setup and hold slack reported} -setup {
+    runs_into [makeDirectory runs-dff-signoff]
+} -body {
+    cibra::sta::readcheck $::dff_lib
+    lassign [dff_signoff $::dff_lib] v r
+    list [dict size [cibra::regpath::registers $v cibra_dff_1]] [dict get $r rise verdict] [dict get $r fall verdict] \
+        [expr {[dict get $r slack max] > 0}] [string is double -strict [dict get $r slack min]]
+} -cleanup {
+    runs_back
+} -result {11 PASS PASS 1 1}
+
+test dff-signoff-2 {the flip-flop's clock-to-Q (cell_rise, cell_fall) planted at twice its value: the register-to-register path fails its 10 % on both edges} -setup {
+    runs_into [makeDirectory runs-dff-signoff]
+} -body {
+    set fh [open $::dff_lib]; set text [read $fh]; close $fh
+    set out {}
+    set scale 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s+cell_(rise|fall) \(} $line]} { set scale 1 }
+        if {$scale && [regexp {^\s+\}} $line]} { set scale 0 }
+        if {$scale && ([string match *values* $line] || [regexp {^\s+"} $line])} {
+            set line [regsub -all {[-0-9.]+(?=[,"])} $line {[expr {2 * &}]}]
+            set line [subst -novariables -nobackslashes $line]
+        }
+        lappend out $line
+    }
+    set bad [makeFile [join $out \n] dff_slow.lib]
+    lassign [dff_signoff $bad] v r
+    list [dict get $r rise verdict] [dict get $r fall verdict]
+} -cleanup {
+    runs_back
+} -result {FAIL FAIL}
+
 # The flip-flop's leakage per state is a transient's (no DC point holds a
 # latch's state): the method on a cell whose states a DC point does hold.
 test dff-leak-1 {the state runs' leakage (mean supply current over the second half of a dff_leak_hold rest after an edge, Gear's rule) equals the DC point's on cibra_inv_1, input high and low, within 1 %} -setup {

@@ -35,11 +35,18 @@ proc cibra::seq::Check {sub} {
     }
 }
 
-# The constraint index (SI): dff_constraint_points geometric from slew_min
-# to slew_max; the same for the clock and D.
+# The constraint index (SI): dff_constraint_points from slew_min to
+# slew_max, evenly spaced in the square root of the slew (spec
+# dff_constraint_points); the same for the clock and D.
 proc cibra::seq::cindex {} {
-    return [cibra::spec::geometric [cibra::spec::get slew_min] [cibra::spec::get slew_max] \
-        [cibra::spec::get dff_constraint_points]]
+    set a [expr {sqrt([cibra::spec::get slew_min])}]
+    set b [expr {sqrt([cibra::spec::get slew_max])}]
+    set n [cibra::spec::get dff_constraint_points]
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend out [expr {$k == $n - 1 ? [cibra::spec::get slew_max] : $k == 0 ? [cibra::spec::get slew_min] : pow($a + $k * ($b - $a) / ($n - 1), 2)}]
+    }
+    return $out
 }
 
 # The constraints: {timing_type table v2 kind}: the level edge 2 takes

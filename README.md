@@ -245,6 +245,48 @@ ngspice session) and that those inputs sensitise every gate of the path.
   ngspice 45, OpenSTA, Yosys and Magic from the machine image; gnuplot (Debian `gnuplot-nox`)
   draws the kit report's plot.
 
+## The flip-flop
+
+`tests/cases/cibra_dff_1.sp` is a positive-edge static master-slave D flip-flop drawn by the
+project in the topology of the kit's `sky130_fd_sc_hd__dfxtp_1` (clock buffered twice, D
+inverted, transmission-gate master and slave, each latch kept by a clocked inverter that is off
+while it is transparent, Q the output inverter), every transistor `cibra_inv_1`'s (spec
+`dff_stages`). A cell with the kit's clock pin (`kits/sky130A.tcl` pins clocks) is characterised
+as a flip-flop (`lib/liberty/seq.tcl`, control pieces `lib/core/seqcontrol.tcl`) in two ngspice
+sessions: the states (each of the 8 {CLK D Q} held 100 us, its leakage the supply's mean current
+under Gear's rule, spec `dff_leak_hold`; Q's drive, forced to the opposite rail) and one sweep:
+Q's `rising_edge` arc (cell_rise, cell_fall, rise_transition, fall_transition over CLK's
+input_net_transition x Q's load, the grid of the combinational cells), the pins' capacitance,
+D's `setup_rising` and `hold_rising` (rise_ and fall_constraint over CLK's x D's transition,
+7 x 7, spec `dff_constraint_points`) and CLK's `min_pulse_width` (high: rise_constraint, low:
+fall_constraint), each point a bisection inside the session on the data-to-clock time (or the
+pulse width) with the clock-to-Q push-out criterion (10 %, spec `dff_pushout`), its bracket's
+ends checked and its halvings a count (spec `dff_bisect_step`, `dff_bracket`). A hold keeps its
+sign. The Liberty (`liberty/cibra_dff_tt_025C_1v80.lib`) carries `ff ("IQ", "IQN") {
+next_state : "D"; clocked_on : "CLK"; }`, `clock : "true"` on CLK and Q's function `IQ`.
+`cibra verify` re-simulates every entry of a cell with an ff group (`lib/liberty/seqverify.tcl`):
+clock-to-Q at points between the index values (5 % or 2 ps), each setup and hold table by fresh
+bisections at points between its index values (2 ps), min_pulse_width (5 % or 2 ps), the pins'
+capacitance and leakage per state at ramps the characterisation did not use, and the ff's
+function from Q's level after each run; a table is run as its own names say, so setup and hold
+swapped, rise and fall swapped, `rising_edge` written `falling_edge` or `next_state` written
+`!D` fail by value (`tests/dff.test`).
+
+The study's flip-flop step (`lib/study/dff.tcl`; `cibra study -flipflop no` leaves it out, as
+CI's sample does: its sweep is minutes of bisections, and `tests/dff.test` verifies the
+committed Liberty) writes that Liberty, verifies it (`dff.clk_to_q.<rise|fall>`,
+`dff.setup.<rise|fall>`, `dff.hold.<rise|fall>`, `dff.min_pulse_width.<high|low>`: the worst
+error against its limit), signs it off on the registered adder `tests/cases/adder3_reg.v`
+(Yosys `dfflibmap` onto it and `abc` onto the cell set's Liberty; OpenSTA's worst setup and hold
+slack at spec `dff_clock_period`; the path from cin's register through the carry of all three
+bits to s[2]'s register, the other input registers at the SET study's levels, in OpenSTA
+against transistor level, `lib/signoff/regpath.tcl`, gate 10 %), and characterises the kit's
+own `sky130_fd_sc_hd__dfxtp_1` from its plain netlist with the same code against its shipped
+tables (`kit.dfxtp_1.<table>.median`, `lib/kit/seqcompare.tcl`, gate 25 %; a hold's error
+relative to the magnitude of the kit's value). The flip-flop stays out of the cell set's
+Liberty: the supply sweep's DC points, noise margins and grids are the combinational cells',
+and each lower supply would add a sweep of bisections.
+
 ## Layout of the tree
 
 - `cibra` the command; `lib/` one namespace per concern, one file each, in folders by layer
@@ -255,13 +297,15 @@ ngspice session) and that those inputs sensitise every gate of the path.
   - `kit/` kit facts and corners, Magic layouts as geometry, extraction, stress terms, the
     kit cross-check, the drive figures, the kit report;
   - `liberty/` the Liberty reader and writer, the area rule, Boolean functions (Liberty's
-    function grammar, truth tables, `when` states), characterisation, verify;
+    function grammar, truth tables, `when` states), characterisation, verify, and the
+    flip-flop's characterisation and verify;
   - `set/` the strike and I0's unit, chains, windows, the rounds of a chain study
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
     seegen check, the chain report, the `chain` and `qcrit` commands;
   - `signoff/` tool runs, OpenSTA and the SDC, Yosys, structural Verilog, a path and its
-    power at transistor level against OpenSTA;
+    power at transistor level against OpenSTA, a registered design's register-to-register
+    path and its slack;
   - `study/` the main job: the command and its run, its steps (each returns its figure
     rows and results), its reports (made from those).
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
