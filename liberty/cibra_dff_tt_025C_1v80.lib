@@ -50,15 +50,15 @@ library ("cibra_dff_tt_025C_1v80") {
         variable_1 : "input_transition_time";
         index_1 ("0.0100000, 0.0191938, 0.0368403, 0.0707107, 0.1357209, 0.2605004, 0.5000000");
     }
-    lu_table_template ("cibra_constraint_5x5_6f0945") {
+    lu_table_template ("cibra_constraint_7x7_fc0dfa") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-        index_2 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
+        index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+        index_2 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
     }
-    lu_table_template ("cibra_constraint_5_6f0945") {
+    lu_table_template ("cibra_constraint_7_fc0dfa") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
+        index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
     }
     cell ("cibra_dff_1") {
         area : 16.2656000;
@@ -91,13 +91,13 @@ library ("cibra_dff_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                rise_constraint ("cibra_constraint_5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("0.0685221, 0.0717389, 0.0966420, 0.1458222, 0.2146423");
+                rise_constraint ("cibra_constraint_7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("0.0685221, 0.0780254, 0.1076422, 0.1374034, 0.1652287, 0.1911094, 0.2146423");
                 }
-                fall_constraint ("cibra_constraint_5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("0.0898438, 0.0909515, 0.1087355, 0.1604352, 0.2348572");
+                fall_constraint ("cibra_constraint_7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("0.0898438, 0.0935930, 0.1204676, 0.1516175, 0.1806115, 0.2082254, 0.2348572");
                 }
             }
         }
@@ -112,45 +112,53 @@ library ("cibra_dff_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("cibra_constraint_5x5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    index_2 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("0.0462240, 0.0521737, 0.0674691, 0.0984453, 0.1464172", \
-                            "0.0393066, 0.0451640, 0.0605921, 0.0916866, 0.1395875", \
-                            "0.0268391, 0.0328348, 0.0481295, 0.0778365, 0.1237133", \
-                            "0.0106136, 0.0163783, 0.0314202, 0.0595068, 0.1026053", \
-                            "-0.0096863, -0.0038814, 0.0108440, 0.0379693, 0.0787435");
+                rise_constraint ("cibra_constraint_7x7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    index_2 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("0.0462240, 0.0572062, 0.0738608, 0.0928944, 0.1112987, 0.1292199, 0.1464172", \
+                            "0.0348864, 0.0455516, 0.0624413, 0.0812643, 0.0993941, 0.1171600, 0.1341217", \
+                            "0.0229026, 0.0337589, 0.0503472, 0.0680333, 0.0852143, 0.1021149, 0.1183382", \
+                            "0.0132091, 0.0240205, 0.0402899, 0.0573081, 0.0739238, 0.0899919, 0.1058028", \
+                            "0.0047053, 0.0154699, 0.0314736, 0.0482693, 0.0643900, 0.0801054, 0.0954691", \
+                            "-0.0029471, 0.0077708, 0.0236449, 0.0403013, 0.0561227, 0.0716144, 0.0866014", \
+                            "-0.0096863, 0.0010261, 0.0166364, 0.0330955, 0.0488756, 0.0640190, 0.0787435");
                 }
-                fall_constraint ("cibra_constraint_5x5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    index_2 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("0.0323893, 0.0387778, 0.0555877, 0.0929078, 0.1518921", \
-                            "0.0260869, 0.0324498, 0.0494215, 0.0865483, 0.1453377", \
-                            "0.0110327, 0.0173765, 0.0342661, 0.0708741, 0.1292117", \
-                            "-0.0198429, -0.0134880, 0.0032134, 0.0390301, 0.0980137", \
-                            "-0.0645752, -0.0582213, -0.0418487, -0.0074172, 0.0510152");
+                fall_constraint ("cibra_constraint_7x7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    index_2 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("0.0323893, 0.0442644, 0.0630966, 0.0860027, 0.1087650, 0.1306935, 0.1518921", \
+                            "0.0211944, 0.0329161, 0.0521614, 0.0747133, 0.0970737, 0.1189532, 0.1399849", \
+                            "0.0043515, 0.0161180, 0.0348444, 0.0572540, 0.0795404, 0.1013354, 0.1224188", \
+                            "-0.0143577, -0.0026516, 0.0157272, 0.0378624, 0.0601847, 0.0821916, 0.1034021", \
+                            "-0.0323942, -0.0206910, -0.0023552, 0.0194536, 0.0416641, 0.0636275, 0.0851995", \
+                            "-0.0491942, -0.0374195, -0.0193577, 0.0021667, 0.0241458, 0.0461308, 0.0675342", \
+                            "-0.0645752, -0.0527692, -0.0349992, -0.0138898, 0.0077973, 0.0295063, 0.0510152");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("cibra_constraint_5x5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    index_2 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("-0.0216471, -0.0274970, -0.0428577, -0.0692194, -0.1065490", \
-                            "-0.0169212, -0.0227718, -0.0380252, -0.0640682, -0.1013480", \
-                            "-0.0068954, -0.0128631, -0.0277268, -0.0533787, -0.0902649", \
-                            "0.0073834, 0.0014451, -0.0132108, -0.0385776, -0.0752321", \
-                            "0.0247070, 0.0189758, 0.0047347, -0.0208389, -0.0577372");
+                rise_constraint ("cibra_constraint_7x7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    index_2 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("-0.0216471, -0.0324481, -0.0487825, -0.0646097, -0.0796283, -0.0936278, -0.1065490", \
+                            "-0.0133168, -0.0242093, -0.0402315, -0.0558400, -0.0705814, -0.0844030, -0.0973298", \
+                            "-0.0035499, -0.0143412, -0.0301197, -0.0454145, -0.0599497, -0.0736630, -0.0866349", \
+                            "0.0050252, -0.0057712, -0.0213819, -0.0366278, -0.0510658, -0.0647133, -0.0776801", \
+                            "0.0124872, 0.0017404, -0.0137028, -0.0290589, -0.0433475, -0.0569384, -0.0699853", \
+                            "0.0190429, 0.0083686, -0.0068856, -0.0222452, -0.0365450, -0.0502231, -0.0634864", \
+                            "0.0247070, 0.0142184, -0.0010986, -0.0164620, -0.0308088, -0.0445257, -0.0577372");
                 }
-                fall_constraint ("cibra_constraint_5x5_6f0945") {
-                    index_1 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    index_2 ("0.0100000, 0.0265915, 0.0707107, 0.1880302, 0.5000000");
-                    values ("0.0058594, -0.0001763, -0.0150638, -0.0410702, -0.0779114", \
-                            "0.0116333, 0.0053134, -0.0095909, -0.0356470, -0.0733158", \
-                            "0.0266269, 0.0200845, 0.0047083, -0.0219585, -0.0612457", \
-                            "0.0544526, 0.0480110, 0.0324914, 0.0047515, -0.0377927", \
-                            "0.0922302, 0.0859663, 0.0711733, 0.0437971, -0.0007202");
+                fall_constraint ("cibra_constraint_7x7_fc0dfa") {
+                    index_1 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    index_2 ("0.0100000, 0.0404752, 0.0914270, 0.1628553, 0.2547603, 0.3671419, 0.5000000");
+                    values ("0.0058594, -0.0050641, -0.0208414, -0.0364686, -0.0513965, -0.0651767, -0.0779114", \
+                            "0.0163178, 0.0048843, -0.0109145, -0.0266722, -0.0417687, -0.0560694, -0.0693328", \
+                            "0.0328652, 0.0210676, 0.0047247, -0.0114861, -0.0270844, -0.0420932, -0.0563441", \
+                            "0.0496777, 0.0379025, 0.0213819, 0.0048357, -0.0113074, -0.0270120, -0.0420124", \
+                            "0.0651504, 0.0535646, 0.0371474, 0.0204263, 0.0039279, -0.0122361, -0.0277659", \
+                            "0.0793456, 0.0677854, 0.0518369, 0.0351012, 0.0184357, 0.0022321, -0.0138477", \
+                            "0.0922302, 0.0809127, 0.0652900, 0.0487001, 0.0323302, 0.0156586, -0.0007202");
                 }
             }
         }

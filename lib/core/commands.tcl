@@ -309,7 +309,10 @@ cibra::commands::declare liberty -proc cibra::char::cmd \
         each edge's internal_power (rise_power, fall_power: the supply's energy over the edge
         less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power
         where it switches without the output (its `when`); `area` from the netlist by the
-        rule of `spec/spec.tcl` area_rule
+        rule of `spec/spec.tcl` area_rule. A cell with the kit's clock pin is a flip-flop:
+        its states (leakage_power per state, Q's drive), then one sweep of Q's rising_edge
+        arc, the pins' capacitance, D's setup_rising and hold_rising and CLK's
+        min_pulse_width by bisection (README "The flip-flop")
     }
 
 cibra::commands::declare verify -proc cibra::verify::cmd \
@@ -324,7 +327,9 @@ cibra::commands::declare verify -proc cibra::verify::cmd \
         rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition,
         rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power)
         at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps
-        (internal power 5 % or 2 fJ, capacitance and leakage 5 %)
+        (internal power 5 % or 2 fJ, capacitance and leakage 5 %); a flip-flop's clock-to-Q
+        (5 % or 2 ps), setup_rising and hold_rising by fresh bisections (2 ps),
+        min_pulse_width, ff function, capacitance and leakage per state
     }
 
 cibra::commands::declare chain -proc cibra::setcmd::chain \

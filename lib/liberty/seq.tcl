@@ -19,7 +19,9 @@ namespace eval cibra::seq {}
 
 # 1 when a subcircuit dict (cibra::deck::cell) has the kit's clock pin.
 proc cibra::seq::sequential {kit sub} {
-    set clocks [dict get [cibra::kit::pins $kit] clocks]
+    set pins [cibra::kit::pins $kit]
+    if {![dict exists $pins clocks]} { return 0 }
+    set clocks [dict get $pins clocks]
     foreach p [dict get $sub roles inputs] {
         if {[string toupper $p] in $clocks} { return 1 }
     }

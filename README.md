@@ -52,8 +52,8 @@ of figures and features of the statement of work not yet met.
 <!-- generated from lib/core/commands.tcl: echo 'source lib/cibra.tcl; puts [cibra::commands::readme]' | tclsh; tests/cli.test checks it -->
 | command | does | flags |
 |---|---|---|
-| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) with each edge's internal_power (rise_power, fall_power: the supply's energy over the edge less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power where it switches without the output (its `when`); `area` from the netlist by the rule of `spec/spec.tcl` area_rule | `NETLIST` the cell's SPICE netlist<br>`-cell NAME` the subcircuit (Liberty cell) name (required)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-kit K` the kit (default: the default kit)<br>`-o FILE.lib` the Liberty file written (required)<br>`-library NAME` the Liberty library name (default: cibra_CORNER) |
-| `cibra verify FILE.lib -netlist DIR\|FILE [-kit K] [-corner C]` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (internal power 5 % or 2 fJ, capacitance and leakage 5 %) | `FILE.lib` the Liberty file checked<br>`-netlist DIR\|FILE` the cells' netlists: a file, or a folder of CELL.sp (required)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner (default: the library's default_operating_conditions) |
+| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) with each edge's internal_power (rise_power, fall_power: the supply's energy over the edge less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power where it switches without the output (its `when`); `area` from the netlist by the rule of `spec/spec.tcl` area_rule. A cell with the kit's clock pin is a flip-flop: its states (leakage_power per state, Q's drive), then one sweep of Q's rising_edge arc, the pins' capacitance, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection (README "The flip-flop") | `NETLIST` the cell's SPICE netlist<br>`-cell NAME` the subcircuit (Liberty cell) name (required)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-kit K` the kit (default: the default kit)<br>`-o FILE.lib` the Liberty file written (required)<br>`-library NAME` the Liberty library name (default: cibra_CORNER) |
+| `cibra verify FILE.lib -netlist DIR\|FILE [-kit K] [-corner C]` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (internal power 5 % or 2 fJ, capacitance and leakage 5 %); a flip-flop's clock-to-Q (5 % or 2 ps), setup_rising and hold_rising by fresh bisections (2 ps), min_pulse_width, ff function, capacitance and leakage per state | `FILE.lib` the Liberty file checked<br>`-netlist DIR\|FILE` the cells' netlists: a file, or a folder of CELL.sp (required)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner (default: the library's default_operating_conditions) |
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
