@@ -129,14 +129,14 @@ test dff-fault-1 {setup and hold tables swapped: caught on every setup and hold 
 test dff-fault-2 {rise and fall constraints swapped (setup and hold): caught on each, nothing else} -setup {
     runs_into [makeDirectory runs-dff]
 } -body {
-    set bad [dff_planted swap_rise_fall {rise_constraint ("cibra_constraint_5x5 fall_constraint ("cibra_constraint_5x5 fall_constraint ("cibra_constraint_5x5 rise_constraint ("cibra_constraint_5x5}]
+    set bad [dff_planted swap_rise_fall {{rise_constraint ("cibra_constraint_7x7} {fall_constraint ("cibra_constraint_7x7} {fall_constraint ("cibra_constraint_7x7} {rise_constraint ("cibra_constraint_7x7}}]
     lassign [cibra_cli verify $bad -netlist $::cases] code out
     list $code [lsearch -all -inline [dff_verdicts $out] *FAIL]
 } -cleanup {
     runs_back
 } -result {1 {{cibra_dff_1 D hold_rising.fall_constraint FAIL} {cibra_dff_1 D hold_rising.rise_constraint FAIL} {cibra_dff_1 D setup_rising.fall_constraint FAIL} {cibra_dff_1 D setup_rising.rise_constraint FAIL}}}
 
-test dff-fault-3 {Q's arc written falling_edge: caught on its four tables by value, not by a simulator error} -setup {
+test dff-fault-3 {Q's arc written falling_edge: caught on cell_rise and cell_fall by value (timed from the falling edge that follows), not by a simulator error; the transitions are Q's own either way} -setup {
     runs_into [makeDirectory runs-dff]
 } -body {
     set bad [dff_planted falling {{timing_type : "rising_edge";} {timing_type : "falling_edge";}}]
@@ -144,7 +144,7 @@ test dff-fault-3 {Q's arc written falling_edge: caught on its four tables by val
     list $code [lsearch -all -inline [dff_verdicts $out] *FAIL] [regexp {MEASFAIL|RUNFAIL} $out]
 } -cleanup {
     runs_back
-} -result {1 {{cibra_dff_1 CLK_to_Q cell_fall FAIL} {cibra_dff_1 CLK_to_Q cell_rise FAIL} {cibra_dff_1 CLK_to_Q fall_transition FAIL} {cibra_dff_1 CLK_to_Q rise_transition FAIL}} 0}
+} -result {1 {{cibra_dff_1 CLK_to_Q cell_fall FAIL} {cibra_dff_1 CLK_to_Q cell_rise FAIL}} 0}
 
 test dff-fault-4 {the ff's next_state written !D: caught on Q's function} -setup {
     runs_into [makeDirectory runs-dff]
@@ -223,6 +223,12 @@ test dff-signoff-2 {the flip-flop's clock-to-Q (cell_rise, cell_fall) planted at
 } -cleanup {
     runs_back
 } -result {FAIL FAIL}
+
+test dff-kit-1 {the kit comparison of a constraint table: at the kit's index points inside ours, relative to the magnitude of the kit's value (a negative hold); a point outside our index is not scored} -body {
+    set ours {index_1 {0.01 0.5} index_2 {0.01 0.5} values {{0.1 0.2} {-0.05 0.3}}}
+    set kit {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5} values {{0.08 0.2 9} {-0.1 0.15 9} {9 9 9}}}
+    lmap e [cibra::kitseq::Cerrors $ours $kit 1.0 1.0] {format %.4f $e}
+} -result {0.2500 0.0000 0.5000 1.0000}
 
 # The flip-flop's leakage per state is a transient's (no DC point holds a
 # latch's state): the method on a cell whose states a DC point does hold.

@@ -7,9 +7,11 @@
 # transistor level), and the kit's own sky130_fd_sc_hd__dfxtp_1 from its
 # plain netlist characterised by the same code and compared with its
 # shipped tables.  The flip-flop stays out of the cell set's Liberty: its
-# sweep is a session of 120 bisections (minutes of ngspice), and the
+# sweep is one session of 224 bisections (827 s of ngspice analysis at
+# tt_025C_1v80, measured; the set's seven cells' sweeps take a fraction of
+# that), which the set's Liberty at each lower supply would repeat, and the
 # supply sweep's DC points, noise margins and grids are the combinational
-# cells'.
+# cells' (no DC point holds a latch's state).
 
 # The prefixes of the figures the step writes (a study run with -flipflop
 # no writes none of them).
