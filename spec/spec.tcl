@@ -267,7 +267,7 @@ dff_bisect_step {value 0.2e-12 unit s
 dff_bracket {value 0.3e-9 unit s
     reason "the bracket of a bisection is x in [-B, B] (setup, hold) or [0, B] (min_pulse_width: a pulse of no width touches VDD/2) with B = 0.3 ns + the clock's and D's full ramps: D that far after (before) the clock fails a setup (hold) run, that far before (after) passes; both ends are run and checked (BRACKET where an end does not hold)"}
 dff_rest {value 0.3e-9 unit s
-    reason "the time a flip-flop's run waits after an event before the next one moves (edge 1's high phase past its ramp, D's first edge after it) and, twice, after edge 2's ramp: the settled clock-to-Q at the constraint load is under 0.25 ns at every clock ramp of the grid"}
+    reason "the time a flip-flop's run waits after an event before the next one moves (edge 1's high phase past its ramp, D's first edge after it) and, twice, after edge 2's ramp: the settled clock-to-Q at the constraint load is at most 0.255 ns at every clock ramp of the grid (cibra_dff_1: 0.134 to 0.236 ns Q rising, 0.152 to 0.255 ns falling)"}
 dff_tmax {value 5e-12 unit s
     reason "the largest time step of a flip-flop's runs; the bisections compare Q's level at one time, interpolated between steps. Measured on cibra_dff_1 (CLK and D slews 0.05 ns, 1 fF): setup and hold of both edges with 5 ps equal those with 1 ps and 2 ps within 0.12 ps (one halving) at 43 % of the 1 ps analysis time; 10 ps moved one by 0.23 ps"}
 dff_leak_hold {value 100e-6 unit s

@@ -126,9 +126,10 @@ proc cibra::regpath::sim {spice netlist top clk data tod ties kit corner sdcdict
         lappend dw [{*}$num [expr {$t - $r / 2}]] [{*}$num [expr {$from * $vdd}]] [{*}$num [expr {$t + $r / 2}]] [{*}$num [expr {$lv * $vdd}]]
     }
     set lines {}
+    set cells [cibra::path::Cells $spice]
     foreach inst [dict get $v instances] {
         lassign $inst name cell pins
-        set sub [cibra::deck::cell $kit [cibra::path::Cells $spice] $cell]
+        set sub [cibra::deck::cell $kit $cells $cell]
         lappend lines [cibra::deck::instance $kit $name [dict get $sub name] [dict get $sub pins] \
             [dict map {pin net} $pins {cibra::verilog::node $net}]]
     }
@@ -145,7 +146,7 @@ proc cibra::regpath::sim {spice netlist top clk data tod ties kit corner sdcdict
     dict set m TOP $top
     dict set m FROM_REG $data
     dict set m TO_REG $tod
-    dict set m NETLIST [file normalize [cibra::path::Cells $spice]]
+    dict set m NETLIST [file normalize $cells]
     dict set m CLK [cibra::verilog::node $clk]
     dict set m DATA [cibra::verilog::node $data]
     dict set m CLKWAVE [join $cw]
