@@ -17,7 +17,8 @@ On the default cells (the drawn set listed in `tests/cases/cells.txt`: inverters
 the 1.2x inverter, NAND2, NOR2 and the two-stage buffer) and the default kit (sky130A, corner `tt_025C_1v80`, both from
 `kits/sky130A.tcl`) it writes the Liberty sample `liberty/cibra_tt_025C_1v80.lib`, the
 set's Liberty at each lower supply its supply sweep chooses (`liberty/cibra_tt_025C_<v>.lib`,
-see "Reduced supply"),
+see "Reduced supply"), the flip-flop's own Liberty `liberty/cibra_dff_tt_025C_1v80.lib` (see
+"The flip-flop"; its figures in `reports/dff.md`),
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW, fJ, um2) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
