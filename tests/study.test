@@ -8,7 +8,9 @@
 # and of the corners beyond the nominal one (-corners sample: the kit
 # cross-check's reduced-supply corners of the kit's crosscheck sample, no
 # PVT corner; tests/pvt.test signs off the committed Liberty of spec
-# pvt_sample afresh):
+# pvt_sample afresh), without the flip-flop (-flipflop no: its step,
+# minutes of bisections, is the full study's, and tests/dff.test verifies
+# its committed Liberty):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -19,7 +21,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -samples 10 -corners sample]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -samples 10 -corners sample -flipflop no]
     }
     return $::study_cli
 }
@@ -167,6 +169,8 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     # At the lowest the CI sample strikes its chains with the input at 0 only.
     set label [cibra::supply::label sky130A [dict get [cibra::kit::corner [lindex [chosencorners] end] sky130A] vdd]]
     foreach p $sample { lappend others ${p}1.$label. }
+    # The flip-flop's step (-flipflop no: tests/dff.test verifies its Liberty).
+    lappend others {*}[cibra::study::dffprefixes]
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
     # the study; the other chains', supplies' and corners' rows (fullonly)
     # by the full study only.

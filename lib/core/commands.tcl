@@ -309,7 +309,10 @@ cibra::commands::declare liberty -proc cibra::char::cmd \
         each edge's internal_power (rise_power, fall_power: the supply's energy over the edge
         less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power
         where it switches without the output (its `when`); `area` from the netlist by the
-        rule of `spec/spec.tcl` area_rule
+        rule of `spec/spec.tcl` area_rule. A cell with the kit's clock pin is a flip-flop:
+        its states (leakage_power per state, Q's drive), then one sweep of Q's rising_edge
+        arc, the pins' capacitance, D's setup_rising and hold_rising and CLK's
+        min_pulse_width by bisection (README "The flip-flop")
     }
 
 cibra::commands::declare verify -proc cibra::verify::cmd \
@@ -324,7 +327,9 @@ cibra::commands::declare verify -proc cibra::verify::cmd \
         rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition,
         rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power)
         at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps
-        (internal power 5 % or 2 fJ, capacitance and leakage 5 %)
+        (internal power 5 % or 2 fJ, capacitance and leakage 5 %); a flip-flop's clock-to-Q
+        (5 % or 2 ps), setup_rising and hold_rising by fresh bisections (2 ps),
+        min_pulse_width, ff function, capacitance and leakage per state
     }
 
 cibra::commands::declare chain -proc cibra::setcmd::chain \
@@ -378,14 +383,17 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only)"}
         -corners {value all|sample default all help "the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner)"}
         -samples {value N help "the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)"}
+        -flipflop {value yes|no default yes help "the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
         sweep and the set's Liberty at each lower supply it chooses, signed off, the set's
         Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's
-        reduced-supply corners), the SET study of the chain list, again at each lower supply
-        with k refitted there (the x1 chains, tests/cases/chains_supply.txt), the Monte Carlo
-        of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made
+        reduced-supply corners), the flip-flop's own Liberty, verified and signed off on the
+        registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of
+        the chain list, again at each lower supply with k refitted there (the x1 chains,
+        tests/cases/chains_supply.txt), the Monte Carlo of its cells' critical charge and
+        tpLH/tpHL, reports/figures.tsv and the reports made
         from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

@@ -169,6 +169,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-corners [dict get $o corners] is neither all nor sample"
     }
     set ::cibra::study::sample [expr {[dict get $o corners] eq "sample"}]
+    if {[dict get $o flipflop] ni {yes no}} {
+        cibra::report::raise BADVALUE "-flipflop [dict get $o flipflop] is neither yes nor no"
+    }
+    set ::cibra::study::flipflop [dict get $o flipflop]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -197,9 +201,12 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eleven steps, and one more for each adder of the chain list.
+    # Eleven steps, the flip-flop's unless -flipflop no, and one more for
+    # each adder of the chain list.
+    variable flipflop
+    if {![info exists flipflop]} { set flipflop yes }
     set chains [chains]
-    set steps [expr {11 + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {11 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -212,6 +219,7 @@ proc cibra::study::run {kit corner out} {
     dict set results characterise [Characterise $cells $kit $corner $lib]
     dict set results verify [Verify $lib $cells $kit $corner]
     dict set results signoff [Signoff $lib $first $kit $corner $out]
+    if {$flipflop eq "yes"} { dict set results dff [Dff $lib $kit $corner $out] }
     dict set results supply [Supply $cells $kit $corner $out]
     dict set results pvt [Pvt $cells $kit $out]
     dict set results kit [Kit $kit $corner $out]

@@ -19,6 +19,8 @@ the 1.2x inverter, NAND2, NOR2 and the two-stage buffer) and the default kit (sk
 set's Liberty at each lower supply its supply sweep chooses (`liberty/cibra_tt_025C_<v>.lib`,
 see "Reduced supply"), the set's Liberty at the four PVT corners (`liberty/cibra_ss_n40C_1v80.lib` ...,
 see "Process and temperature"),
+the flip-flop's own Liberty `liberty/cibra_dff_tt_025C_1v80.lib` (see
+"The flip-flop"; its figures in `reports/dff.md`),
 `reports/figures.tsv` (every reported figure: figure, value, unit, limit, verdict, in the
 field's units: ps, fF, fC, uA, nW, fJ, um2) and the short reports `reports/*.md` made from it (the SET
 study of the 18 chains of `tests/cases/chains.txt` in `reports/set.md`: Load1, Load3 and
@@ -55,12 +57,12 @@ of figures and features of the statement of work not yet met.
 <!-- generated from lib/core/commands.tcl: echo 'source lib/cibra.tcl; puts [cibra::commands::readme]' | tclsh; tests/cli.test checks it -->
 | command | does | flags |
 |---|---|---|
-| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) with each edge's internal_power (rise_power, fall_power: the supply's energy over the edge less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power where it switches without the output (its `when`); `area` from the netlist by the rule of `spec/spec.tcl` area_rule | `NETLIST` the cell's SPICE netlist<br>`-cell NAME` the subcircuit (Liberty cell) name (required)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-kit K` the kit (default: the default kit)<br>`-o FILE.lib` the Liberty file written (required)<br>`-library NAME` the Liberty library name (default: cibra_CORNER) |
-| `cibra verify FILE.lib -netlist DIR\|FILE [-kit K] [-corner C]` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (internal power 5 % or 2 fJ, capacitance and leakage 5 %) | `FILE.lib` the Liberty file checked<br>`-netlist DIR\|FILE` the cells' netlists: a file, or a folder of CELL.sp (required)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner (default: the library's default_operating_conditions) |
+| `cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]` | characterise one cell in two ngspice sessions: the DC points (truth table -> function and timing_sense, leakage_power per input state, drive current), then one sweep of every timing arc, both edges, the 7 x 7 input_net_transition x total_output_net_capacitance grid (the load index from the cell's own drive) with each edge's internal_power (rise_power, fall_power: the supply's energy over the edge less C x VDD^2 / 2), every input pin's capacitance, and each input's internal_power where it switches without the output (its `when`); `area` from the netlist by the rule of `spec/spec.tcl` area_rule. A cell with the kit's clock pin is a flip-flop: its states (leakage_power per state, Q's drive), then one sweep of Q's rising_edge arc, the pins' capacitance, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection (README "The flip-flop") | `NETLIST` the cell's SPICE netlist<br>`-cell NAME` the subcircuit (Liberty cell) name (required)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-kit K` the kit (default: the default kit)<br>`-o FILE.lib` the Liberty file written (required)<br>`-library NAME` the Liberty library name (default: cibra_CORNER) |
+| `cibra verify FILE.lib -netlist DIR\|FILE [-kit K] [-corner C]` | re-simulate every Liberty entry type of every cell (function, timing_sense, rise/fall_capacitance, cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power of arcs and of input pins, leakage_power, cell_leakage_power) at points between the index values, one session per cell; exit 1 outside 5 % or 2 ps (internal power 5 % or 2 fJ, capacitance and leakage 5 %); a flip-flop's clock-to-Q (5 % or 2 ps), setup_rising and hold_rising by fresh bisections (2 ps), min_pulse_width, ff function, capacitance and leakage per state | `FILE.lib` the Liberty file checked<br>`-netlist DIR\|FILE` the cells' netlists: a file, or a folder of CELL.sp (required)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner (default: the library's default_operating_conditions) |
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-corners all\|sample] [-samples N] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the set's Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's reduced-supply corners), the SET study of the chain list, again at each lower supply with k refitted there (the x1 chains, tests/cases/chains_supply.txt), the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only) (default: all)<br>`-corners all\|sample` the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner) (default: all)<br>`-samples N` the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-corners all\|sample] [-samples N] [-flipflop yes\|no] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the set's Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's reduced-supply corners), the flip-flop's own Liberty, verified and signed off on the registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain list, again at each lower supply with k refitted there (the x1 chains, tests/cases/chains_supply.txt), the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only) (default: all)<br>`-corners all\|sample` the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner) (default: all)<br>`-samples N` the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)<br>`-flipflop yes\|no` the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty) (default: yes)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
@@ -315,6 +317,48 @@ ngspice session) and that those inputs sensitise every gate of the path.
   ngspice 45, OpenSTA, Yosys and Magic from the machine image; gnuplot (Debian `gnuplot-nox`)
   draws the kit report's plot.
 
+## The flip-flop
+
+`tests/cases/cibra_dff_1.sp` is a positive-edge static master-slave D flip-flop drawn by the
+project in the topology of the kit's `sky130_fd_sc_hd__dfxtp_1` (clock buffered twice, D
+inverted, transmission-gate master and slave, each latch kept by a clocked inverter that is off
+while it is transparent, Q the output inverter), every transistor `cibra_inv_1`'s (spec
+`dff_stages`). A cell with the kit's clock pin (`kits/sky130A.tcl` pins clocks) is characterised
+as a flip-flop (`lib/liberty/seq.tcl`, control pieces `lib/core/seqcontrol.tcl`) in two ngspice
+sessions: the states (each of the 8 {CLK D Q} held 100 us, its leakage the supply's mean current
+under Gear's rule, spec `dff_leak_hold`; Q's drive, forced to the opposite rail) and one sweep:
+Q's `rising_edge` arc (cell_rise, cell_fall, rise_transition, fall_transition over CLK's
+input_net_transition x Q's load, the grid of the combinational cells), the pins' capacitance,
+D's `setup_rising` and `hold_rising` (rise_ and fall_constraint over CLK's x D's transition,
+7 x 7, spec `dff_constraint_points`) and CLK's `min_pulse_width` (high: rise_constraint, low:
+fall_constraint), each point a bisection inside the session on the data-to-clock time (or the
+pulse width) with the clock-to-Q push-out criterion (10 %, spec `dff_pushout`), its bracket's
+ends checked and its halvings a count (spec `dff_bisect_step`, `dff_bracket`). A hold keeps its
+sign. The Liberty (`liberty/cibra_dff_tt_025C_1v80.lib`) carries `ff ("IQ", "IQN") {
+next_state : "D"; clocked_on : "CLK"; }`, `clock : "true"` on CLK and Q's function `IQ`.
+`cibra verify` re-simulates every entry of a cell with an ff group (`lib/liberty/seqverify.tcl`):
+clock-to-Q at points between the index values (5 % or 2 ps), each setup and hold table by fresh
+bisections at points between its index values (2 ps), min_pulse_width (5 % or 2 ps), the pins'
+capacitance and leakage per state at ramps the characterisation did not use, and the ff's
+function from Q's level after each run; a table is run as its own names say, so setup and hold
+swapped, rise and fall swapped, `rising_edge` written `falling_edge` or `next_state` written
+`!D` fail by value (`tests/dff.test`).
+
+The study's flip-flop step (`lib/study/dff.tcl`; `cibra study -flipflop no` leaves it out, as
+CI's sample does: its sweep is minutes of bisections, and `tests/dff.test` verifies the
+committed Liberty) writes that Liberty, verifies it (`dff.clk_to_q.<rise|fall>`,
+`dff.setup.<rise|fall>`, `dff.hold.<rise|fall>`, `dff.min_pulse_width.<high|low>`: the worst
+error against its limit), signs it off on the registered adder `tests/cases/adder3_reg.v`
+(Yosys `dfflibmap` onto it and `abc` onto the cell set's Liberty; OpenSTA's worst setup and hold
+slack at spec `dff_clock_period`; the path from cin's register through the carry of all three
+bits to s[2]'s register, the other input registers at the SET study's levels, in OpenSTA
+against transistor level, `lib/signoff/regpath.tcl`, gate 10 %), and characterises the kit's
+own `sky130_fd_sc_hd__dfxtp_1` from its plain netlist with the same code against its shipped
+tables (`kit.dfxtp_1.<table>.median`, `lib/kit/seqcompare.tcl`, gate 25 %; a hold's error
+relative to the magnitude of the kit's value). The flip-flop stays out of the cell set's
+Liberty: the supply sweep's DC points, noise margins and grids are the combinational cells',
+and each lower supply would add a sweep of bisections.
+
 ## Layout of the tree
 
 - `cibra` the command; `lib/` one namespace per concern, one file each, in folders by layer
@@ -325,14 +369,16 @@ ngspice session) and that those inputs sensitise every gate of the path.
   - `kit/` kit facts and corners, Magic layouts as geometry, extraction, stress terms, the
     kit cross-check, the drive figures, the kit report;
   - `liberty/` the Liberty reader and writer, the area rule, Boolean functions (Liberty's
-    function grammar, truth tables, `when` states), characterisation, verify;
+    function grammar, truth tables, `when` states), characterisation, verify, and the
+    flip-flop's characterisation and verify;
   - `set/` the strike and I0's unit, chains, windows, the rounds of a chain study
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
     seegen check, the chain report, the Monte Carlo on critical charge and tp and its
     report, the `chain` and `qcrit` commands;
   - `signoff/` tool runs, OpenSTA and the SDC, Yosys, structural Verilog, a path and its
-    power at transistor level against OpenSTA;
+    power at transistor level against OpenSTA, a registered design's register-to-register
+    path and its slack;
   - `study/` the main job: the command and its run, its steps (each returns its figure
     rows and results; the lower supplies' and the Monte Carlo's in files of their own), its
     reports (made from those).
