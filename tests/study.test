@@ -162,7 +162,7 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     # The lower supplies the CI study does not sign off (all but the lowest):
     # their Liberty's rows, their k and the CI chains' rows there.
     foreach c [lrange [chosencorners] 0 end-1] {
-        lappend others supply.$c. k.sky130A.$c.
+        lappend others supply.$c. k.sky130A.$c
         set label [cibra::supply::label sky130A [dict get [cibra::kit::corner $c sky130A] vdd]]
         foreach p $sample { lappend others $p?.$label. }
     }

@@ -371,7 +371,8 @@ and each lower supply would add a sweep of bisections.
   - `liberty/` the Liberty reader and writer, the area rule, Boolean functions (Liberty's
     function grammar, truth tables, `when` states), characterisation, verify, and the
     flip-flop's characterisation and verify;
-  - `set/` the strike and I0's unit, chains, windows, the rounds of a chain study
+  - `set/` the strike and I0's unit, chains, a corner's time scale (the study's times
+    stretched at a slower corner), windows, the rounds of a chain study
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
     seegen check, the chain report, the Monte Carlo on critical charge and tp and its
@@ -380,14 +381,16 @@ and each lower supply would add a sweep of bisections.
     power at transistor level against OpenSTA, a registered design's register-to-register
     path and its slack;
   - `study/` the main job: the command and its run, its steps (each returns its figure
-    rows and results; the lower supplies' and the Monte Carlo's in files of their own), its
+    rows and results; the lower supplies', their SET study's, the PVT corners', the
+    flip-flop's and the Monte Carlo's in files of their own), its
     reports (made from those).
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
   code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
   scripts, and the benchmarks.
 - `tests/` tcltest files; `tests/cases/` inputs the project writes itself (the drawn cells and
-  their list `cells.txt`, the chain lists `chains.txt` and `chains_ci.txt`, small Verilog
+  their list `cells.txt`, the chain lists `chains.txt`, `chains_ci.txt` and `chains_supply.txt`
+  (the lower supplies'), small Verilog
   designs).
 - `liberty/` small Liberty samples; `reports/` `figures.tsv` and the reports made from it;
   `unmet.tsv` the unmet list as data and `UNMET.md` the page the study writes from it. Run folders go under `runs/` (or `$CIBRA_RUNS`), never committed: one per ngspice session, a cache keyed by its deck, control, model library and count limit (every analysis stops after spec `run_points_max` time points: RUNFAIL). An output is reused only whole, holding the sentinel and matching the digest written when its run ended; two commands may share one folder at once, and an interrupted command leaves no ngspice behind (they get the parent-death signal) and nothing a rerun reuses.
