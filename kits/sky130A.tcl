@@ -89,6 +89,9 @@ liberty {
 stdcells {
     netlist libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     layout libs.ref/sky130_fd_sc_hd/mag/@CELL@.mag
+    # The kit's positive-edge D flip-flop, characterised by the flip-flop
+    # step's code and compared with its shipped tables (lib/study/dff.tcl).
+    flipflop sky130_fd_sc_hd__dfxtp_1
     crosscheck {
         cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
         corners {tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95}

@@ -257,15 +257,18 @@ proc cibra::seqverify::JudgePins {plan v vdd units} {
         }
         lappend gates [cibra::verify::gate [dict get $sims $when] [expr {[cibra::liberty::number $g value] * $ps}] $rel 0]
     }
+    # The rows' pin: the leakage groups' related_pg_pin (the kit's power
+    # pin), as the combinational cells' (cibra::verify).
+    set power [expr {[llength $gates] ? [cibra::liberty::attr [lindex [cibra::liberty::children $cellg leakage_power] 0] related_pg_pin cell] : "cell"}]
     if {[llength $gates] != 8} {
-        lappend rows [cibra::verify::Row $cell VPWR leakage_power Inf 0 [llength $gates] FAIL]
+        lappend rows [cibra::verify::Row $cell $power leakage_power Inf 0 [llength $gates] FAIL]
     } else {
         lassign [cibra::verify::Worst $gates] verdict err limit
-        lappend rows [cibra::verify::Row $cell VPWR leakage_power $err $limit 8 $verdict]
+        lappend rows [cibra::verify::Row $cell $power leakage_power $err $limit 8 $verdict]
     }
     set mean [expr {[tcl::mathop::+ {*}[dict values $sims]] / 8.0}]
     lassign [cibra::verify::gate $mean [expr {[cibra::liberty::number $cellg cell_leakage_power] * $ps}] $rel 0] verdict err limit
-    lappend rows [cibra::verify::Row $cell VPWR cell_leakage_power $err $limit 8 $verdict]
+    lappend rows [cibra::verify::Row $cell $power cell_leakage_power $err $limit 8 $verdict]
     return $rows
 }
 

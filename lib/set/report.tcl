@@ -23,11 +23,14 @@ proc cibra::chainreport::kindlabel {kind} {
 }
 
 # The figure prefix of a result: chain.KIND.SIZE.inI, and .LABEL at a
-# corner other than the kit's default (cornerlabel).
+# corner other than the kit's default (cornerlabel; a setup that names no
+# kit and corner is the default corner's).
 proc cibra::chainreport::prefix {r} {
     set chain [dict get $r setup chain]
     set p chain.[kindlabel [dict get $chain kind]].[dict get $r size].in[dict get $chain input]
-    set label [cornerlabel [dict get $r setup kit] [dict get $r setup corner]]
+    set s [dict get $r setup]
+    if {![dict exists $s kit] || ![dict exists $s corner]} { return $p }
+    set label [cornerlabel [dict get $s kit] [dict get $s corner]]
     return [expr {$label eq "" ? $p : "$p.$label"}]
 }
 
@@ -231,7 +234,8 @@ proc cibra::chainreport::Directions {results j kit} {
         }
     }
     lappend out "" "Where $kit agrees with the document: [expr {[llength $agree] ? [join $agree {, }] : {nowhere}}]. Where it does not: [expr {[llength $differ] ? [join $differ {, }] : {nowhere}}]."
-    if {[cornerlabel $kit [dict get [lindex $results 0] setup corner]] ne ""} {
+    set s0 [dict get [lindex $results 0] setup]
+    if {[dict exists $s0 corner] && [cornerlabel $kit [dict get $s0 corner]] ne ""} {
         lappend out "" "Why: as at the nominal supply (its section above), a pair of stages changes the width by (tpLH - tpHL)odd - (tpLH - tpHL)even with the input at 0 and by its negative with the input at 1, the last column, here from this supply's own tpLH and tpHL: positive broadens, negative attenuates until the pulse is filtered."
         return $out
     }

@@ -4,11 +4,11 @@
 # bisections, signed off with the cell set's Liberty on the registered
 # adder (tests/cases/adder3_reg.v: Yosys dfflibmap and abc, OpenSTA's setup
 # and hold slack at dff_clock_period, the register-to-register path against
-# transistor level), and the kit's own sky130_fd_sc_hd__dfxtp_1 from its
-# plain netlist characterised by the same code and compared with its
+# transistor level), and the kit's own flip-flop (kits/KIT.tcl stdcells
+# flipflop) from its plain netlist characterised by the same code and compared with its
 # shipped tables.  The flip-flop stays out of the cell set's Liberty: its
 # sweep is one session of 224 bisections (827 s of ngspice analysis at
-# tt_025C_1v80, measured; the set's seven cells' sweeps take a fraction of
+# the default corner, measured; the set's seven cells' sweeps take a fraction of
 # that), which the set's Liberty at each lower supply would repeat, and the
 # supply sweep's DC points, noise margins and grids are the combinational
 # cells' (no DC point holds a latch's state).
@@ -23,7 +23,7 @@ proc cibra::study::dffprefixes {} {
 # The flip-flop of the step and the kit's: {netlist cell}.
 proc cibra::study::Dffcells {kit} {
     return [list [file join $::cibra::root tests cases cibra_dff_1.sp] cibra_dff_1 \
-        [cibra::layout::netlist $kit sky130_fd_sc_hd__dfxtp_1 plain] sky130_fd_sc_hd__dfxtp_1]
+        [cibra::layout::netlist $kit [cibra::kit::get $kit stdcells flipflop] plain] [cibra::kit::get $kit stdcells flipflop]]
 }
 
 # The step: rows and files (the flip-flop's Liberty), and for the report
@@ -130,6 +130,6 @@ proc cibra::study::Dffsignoff {setlib lib kit corner} {
 # reports/dff.md from the run's figure rows.
 proc cibra::study::Dffreport {rows dir} {
     return [cibra::figures::markdown [file join $dir dff.md] "The flip-flop" \
-            "The drawn flip-flop cibra_dff_1 (tests/cases/cibra_dff_1.sp, the topology of the kit's dfxtp_1, every transistor cibra_inv_1's) in its own Liberty (liberty/cibra_dff_tt_025C_1v80.lib): ff (IQ, IQN), Q's rising_edge arc over the clock's slew and Q's load, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection inside one ngspice session (the smallest data-to-clock time, or clock pulse, at which the clock-to-Q stays within [expr {round(100 * [cibra::spec::get dff_pushout])}] % of its settled value), verified against fresh runs and fresh bisections between the index values (dff.*: clock-to-Q [cibra::gate::text tol], setup and hold within [expr {[cibra::spec::get tol_abs] * 1e12}] ps); dff.value.* its values at the fastest ramps. The kit's own sky130_fd_sc_hd__dfxtp_1 from its plain netlist, by the same code, against its shipped tables at their index points inside our grid (kit.dfxtp_1.*: median of the relative error's magnitude, gated at [expr {round(100 * [cibra::spec::get kit_median_plain])}] %; a hold's error relative to the magnitude of the kit's value). The registered adder (tests/cases/adder3_reg.v) signed off with it is in liberty.md (sta.adder3_reg.*, path.adder3_reg.*)." \
+            "The drawn flip-flop cibra_dff_1 (tests/cases/cibra_dff_1.sp, the topology of the kit's dfxtp_1, every transistor cibra_inv_1's) in its own Liberty (liberty/cibra_dff_CORNER.lib): ff (IQ, IQN), Q's rising_edge arc over the clock's slew and Q's load, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection inside one ngspice session (the smallest data-to-clock time, or clock pulse, at which the clock-to-Q stays within [expr {round(100 * [cibra::spec::get dff_pushout])}] % of its settled value), verified against fresh runs and fresh bisections between the index values (dff.*: clock-to-Q [cibra::gate::text tol], setup and hold within [expr {[cibra::spec::get tol_abs] * 1e12}] ps); dff.value.* its values at the fastest ramps. The kit's own flip-flop (dfxtp_1) from its plain netlist, by the same code, against its shipped tables at their index points inside our grid (kit.dfxtp_1.*: median of the relative error's magnitude, gated at [expr {round(100 * [cibra::spec::get kit_median_plain])}] %; a hold's error relative to the magnitude of the kit's value). The registered adder (tests/cases/adder3_reg.v) signed off with it is in liberty.md (sta.adder3_reg.*, path.adder3_reg.*)." \
             {dff. kit.dfxtp_1.} $rows]
 }

@@ -1,6 +1,6 @@
 # The flip-flop
 
-The drawn flip-flop cibra_dff_1 (tests/cases/cibra_dff_1.sp, the topology of the kit's dfxtp_1, every transistor cibra_inv_1's) in its own Liberty (liberty/cibra_dff_tt_025C_1v80.lib): ff (IQ, IQN), Q's rising_edge arc over the clock's slew and Q's load, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection inside one ngspice session (the smallest data-to-clock time, or clock pulse, at which the clock-to-Q stays within 10 % of its settled value), verified against fresh runs and fresh bisections between the index values (dff.*: clock-to-Q 5 % or 2 ps, setup and hold within 2.0 ps); dff.value.* its values at the fastest ramps. The kit's own sky130_fd_sc_hd__dfxtp_1 from its plain netlist, by the same code, against its shipped tables at their index points inside our grid (kit.dfxtp_1.*: median of the relative error's magnitude, gated at 25 %; a hold's error relative to the magnitude of the kit's value). The registered adder (tests/cases/adder3_reg.v) signed off with it is in liberty.md (sta.adder3_reg.*, path.adder3_reg.*).
+The drawn flip-flop cibra_dff_1 (tests/cases/cibra_dff_1.sp, the topology of the kit's dfxtp_1, every transistor cibra_inv_1's) in its own Liberty (liberty/cibra_dff_CORNER.lib): ff (IQ, IQN), Q's rising_edge arc over the clock's slew and Q's load, D's setup_rising and hold_rising and CLK's min_pulse_width by bisection inside one ngspice session (the smallest data-to-clock time, or clock pulse, at which the clock-to-Q stays within 10 % of its settled value), verified against fresh runs and fresh bisections between the index values (dff.*: clock-to-Q 5 % or 2 ps, setup and hold within 2.0 ps); dff.value.* its values at the fastest ramps. The kit's own flip-flop (dfxtp_1) from its plain netlist, by the same code, against its shipped tables at their index points inside our grid (kit.dfxtp_1.*: median of the relative error's magnitude, gated at 25 %; a hold's error relative to the magnitude of the kit's value). The registered adder (tests/cases/adder3_reg.v) signed off with it is in liberty.md (sta.adder3_reg.*, path.adder3_reg.*).
 
 | figure | value | unit | limit | verdict |
 |---|---|---|---|---|
