@@ -34,12 +34,16 @@
 #             the strike), report (chain figures and tables), adderreport
 #             (the adder's figures and tables), kreport (k's figures and
 #             section), commands (cibra chain,
-#             cibra qcrit)
+#             cibra qcrit), latch (the flip-flop's storage nodes' critical
+#             charges and its latching window), latchreport (the window
+#             terms from its Liberty, the adder's outputs' latching
+#             probabilities, their figures)
 #   signoff/  tools (tool runs and folders), sta (OpenSTA, SDC), yosys,
 #             verilog (structural netlists), path (a path and its power in
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
-#             figure rows and results), reports (made from those), supply
+#             figure rows and results), dff and latch (the flip-flop's
+#             steps), reports (made from those), supply
 #             (the lower supplies' step: sweep, Liberty, sign-off, plots)
 package require Tcl 8.6
 
@@ -50,9 +54,9 @@ namespace eval cibra {
         core {report flags commands spec gate deck control seqcontrol runner measure figures unmet}
         kit {kit mag layout stress compare seqcompare drive report}
         liberty {liberty area logic margin char seq verify seqverify supply}
-        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands}
+        set {strike chain adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport commands latch latchreport}
         signoff {tools sta yosys verilog path regpath}
-        study {study steps dff reports supply}
+        study {study steps dff latch reports supply}
     }
 }
 

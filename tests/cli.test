@@ -103,7 +103,7 @@ test cli-usage-2 {each command's usage starts with its command line} -body {
     lmap name [cibra::commands::names] {
         regsub -all {\s+} [lindex [regexp -inline {^usage: (.*?)\n  [^ ]} [cibra::commands::usage $name]] 1] " "
     }
-} -result {{cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]} {cibra verify FILE.lib -netlist DIR|FILE [-kit K] [-corner C]} {cibra chain NETLIST -cell C [-kind load1|load3|unbalanced] [-odd-cell C2] [-length N] [-input 0|1] [-tb S] [-kit K] [-corner C] [-i0 UA]} {cibra qcrit NETLIST -cell C [-kind load1|load3|unbalanced] [-odd-cell C2] [-length N] [-input 0|1] [-tb S] [-kit K] [-corner C]} {cibra kitcheck CELL [-corner C] [-netlist plain|extracted] [-models NAME] [-kit K]} {cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all|lowest] [-flipflop yes|no] [-out DIR]}}
+} -result {{cibra liberty NETLIST -cell NAME [-corner C] [-kit K] -o FILE.lib [-library NAME]} {cibra verify FILE.lib -netlist DIR|FILE [-kit K] [-corner C]} {cibra chain NETLIST -cell C [-kind load1|load3|unbalanced] [-odd-cell C2] [-length N] [-input 0|1] [-tb S] [-kit K] [-corner C] [-i0 UA]} {cibra qcrit NETLIST -cell C [-kind load1|load3|unbalanced] [-odd-cell C2] [-length N] [-input 0|1] [-tb S] [-kit K] [-corner C]} {cibra kitcheck CELL [-corner C] [-netlist plain|extracted] [-models NAME] [-kit K]} {cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all|lowest] [-flipflop yes|no] [-latch all|sample] [-out DIR]}}
 
 test cli-usage-3 {the whole usage: every command's line and one-line help} -body {
     set u [cibra::commands::usage]

@@ -4,7 +4,8 @@
 # lowest gets its Liberty and sign-off here, the one farthest from the
 # nominal supply; each costs a characterisation and a verify of the set;
 # -flipflop no: the flip-flop's step, minutes of bisections, is the full
-# study's, and tests/dff.test verifies its committed Liberty):
+# study's, and tests/dff.test verifies its committed Liberty; -latch
+# sample: the latching window at the planted widths alone, both polarities):
 # it writes the Liberty samples, reports/figures.tsv and the reports; its
 # failed figures are exactly those of the unmet list that it writes; the
 # committed samples are what it writes, and the committed figures (of the
@@ -15,7 +16,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::study_run {} {
     if {![info exists ::study_out]} {
         set ::study_out [makeDirectory study-out]
-        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -flipflop no]
+        set ::study_cli [cibra_cli study -out $::study_out -chains [file join $::cases chains_ci.txt] -supplies lowest -flipflop no -latch sample]
     }
     return $::study_cli
 }
@@ -40,7 +41,7 @@ test study-1 {the study exits 0: no failed figure outside the unmet list; progre
 test study-2 {it writes the Liberty sample, the figures and the reports} -body {
     study_run
     lsort [glob -tails -directory $::study_out liberty/* reports/*]
-} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
+} -result [lsort [list liberty/cibra_tt_025C_1v80.lib liberty/cibra_[lindex [chosencorners] end].lib reports/cells.md reports/figures.tsv reports/kit.md reports/kit_worst.png reports/latch.md reports/liberty.md reports/method_a.png reports/method_b.png reports/method_c.png reports/method_d.png reports/methods.md reports/run.md reports/set.md reports/sta_adder3.md reports/supply.md reports/supply_delay.png reports/supply_leakage.png reports/supply_margin.png]]
 
 test study-3 {the committed Liberty samples are the study's, byte for byte: the nominal one and the lowest chosen supply's} -body {
     study_run
@@ -116,6 +117,8 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     foreach c [lrange [chosencorners] 0 end-1] { lappend others supply.$c. }
     # The flip-flop's step (-flipflop no: tests/dff.test verifies its Liberty).
     lappend others {*}[cibra::study::dffprefixes]
+    # The latching window's widths the CI sample leaves out (-latch sample).
+    lappend others {*}[cibra::study::latchonly]
     # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
     # the study; the other chains' and supplies' rows by the full study only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {

@@ -382,13 +382,15 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -chains {value FILE help "another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)"}
         -supplies {value all|lowest default all help "the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI)"}
         -flipflop {value yes|no default yes help "the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty)"}
+        -latch {value all|sample default all help "the widths of the latching window's sweep: all (spec latch_widths), or the sample (CI: latch_widths_sample)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
         sweep and the set's Liberty at each lower supply it chooses, signed off, the kit
         cross-check, the flip-flop's own Liberty, verified and signed off on the registered
         adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain
-        list, reports/figures.tsv and the reports made
+        list, the flip-flop at the adder's output (its storage nodes' critical charges, its
+        latching window, the outputs' latching probabilities), reports/figures.tsv and the reports made
         from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

@@ -13,6 +13,7 @@ proc cibra::study::Reports {results dir} {
         "Each drawn cell's weakest pull-up and pull-down current per output (|Vgs| = |Vds| = VDD, from its DC session); the NAND2 and NOR2 are sized to match the x1 inverter (gate: spec drive_match). The weakest sets the cell's load index (spec load_rule)." \
         {drive.} $rows]
     if {[dict exists $results dff]} { lappend files [Dffreport $rows $dir] }
+    if {[dict exists $results latch]} { lappend files [Latchreport $rows [dict get $results latch] $dir] }
     set k [dict get $results kit]
     set kitmd [file join $dir kit.md]
     cibra::deck::spit $kitmd [cibra::kitreport::tables [dict get $k crosscheck] [dict get $k driverows]][dict get $k text]

@@ -159,6 +159,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-flipflop [dict get $o flipflop] is neither yes nor no"
     }
     set ::cibra::study::flipflop [dict get $o flipflop]
+    if {[dict get $o latch] ni {all sample}} {
+        cibra::report::raise BADVALUE "-latch [dict get $o latch] is neither all nor sample"
+    }
+    set ::cibra::study::latch [dict get $o latch]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -187,12 +191,12 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eight steps, the flip-flop's unless -flipflop no, and one more for
-    # each adder of the chain list.
+    # Nine steps (the latching window's among them), the flip-flop's
+    # unless -flipflop no, and one more for each adder of the chain list.
     variable flipflop
     if {![info exists flipflop]} { set flipflop yes }
     set chains [chains]
-    set steps [expr {8 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {9 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -210,6 +214,7 @@ proc cibra::study::run {kit corner out} {
     dict set results kit [Kit $kit $corner $out]
     dict set results set [Set $chains [dict get $first netlist] [dict get $first cell] $kit $corner]
     dict set results methods [Methods [dict get $results set] $lib $kit $corner $out]
+    dict set results latch [Latch $kit $corner [Latchlib $out $corner] [dict get $results set]]
     dict set results run [Runfigures $t0 $a0]
     set files {}
     dict for {step r} $results {

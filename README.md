@@ -58,7 +58,7 @@ of figures and features of the statement of work not yet met.
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-flipflop yes\|no] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the flip-flop's own Liberty, verified and signed off on the registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain list, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-flipflop yes\|no` the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty) (default: yes)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-flipflop yes\|no] [-latch all\|sample] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the kit cross-check, the flip-flop's own Liberty, verified and signed off on the registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain list, the flip-flop at the adder's output (its storage nodes' critical charges, its latching window, the outputs' latching probabilities), reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty and its sign-off: all, or the lowest (CI) (default: all)<br>`-flipflop yes\|no` the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty) (default: yes)<br>`-latch all\|sample` the widths of the latching window's sweep: all (spec latch_widths), or the sample (CI: latch_widths_sample) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
