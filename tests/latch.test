@@ -78,7 +78,7 @@ test latch-7 {the polarity of a node's rest level, the storage nodes' rest holdi
         [lmap n {master slave} {list [cibra::latch::rest $n 0] [cibra::latch::rest $n 1]}]
 } -result {010 101 {{1 0} {0 1}}}
 
-test latch-8 {a storage node's critical charge: the slave holding 1 (s rests high) by bisection in one session, its fresh decks pass; the same decks at half its I0 fail} -setup {
+test latch-8 {a storage node's critical charge: the slave holding 1 (s rests high) by bisection in one session, its fresh decks pass; the same decks at half its I0 (no upset at x 1.02) and at twice (an upset at x 0.98) fail} -setup {
     runs_into [makeDirectory latch-runs]
 } -body {
     set kit [cibra::kit::resolve {}]
@@ -87,17 +87,21 @@ test latch-8 {a storage node's critical charge: the slave holding 1 (s rests hig
     lassign [cibra::runner::run {*}[dict get $p job]] dir text
     set q [cibra::latch::Qcritcollect $s $p $dir $text]
     set good [dict create slave.1 $q]
-    set bad [dict create slave.1 [dict replace $q i0_uA [expr {[dict get $q i0_uA] / 2}]]]
+    set half [dict create slave.1 [dict replace $q i0_uA [expr {[dict get $q i0_uA] / 2}]]]
+    set twice [dict create slave.1 [dict replace $q i0_uA [expr {[dict get $q i0_uA] * 2}]]]
     set gp [cibra::latch::Agreeplans $s $good]
-    set bp [cibra::latch::Agreeplans $s $bad]
-    set runs [cibra::runner::batch [lmap x [concat $gp $bp] {dict get $x job}]]
+    set hp [cibra::latch::Agreeplans $s $half]
+    set tp [cibra::latch::Agreeplans $s $twice]
+    set runs [cibra::runner::batch [lmap x [concat $gp $hp $tp] {dict get $x job}]]
     set g [cibra::latch::Agreecollect $s $good $gp [lrange $runs 0 1]]
-    set b [cibra::latch::Agreecollect $s $bad $bp [lrange $runs 2 3]]
+    set h [cibra::latch::Agreecollect $s $half $hp [lrange $runs 2 3]]
+    set t [cibra::latch::Agreecollect $s $twice $tp [lrange $runs 4 5]]
     list [format %.1f [expr {[dict get $q q] * 1e15}]] [dict get $q rest] [dict get $g slave.1 agree verdict] \
-        [dict get $b slave.1 agree up upset] [dict get $b slave.1 agree verdict]
+        [dict get $h slave.1 agree up upset] [dict get $h slave.1 agree verdict] \
+        [dict get $t slave.1 agree dn upset] [dict get $t slave.1 agree verdict]
 } -cleanup {
     runs_back
-} -result {31.4 1 PASS 0 FAIL}
+} -result {31.4 1 PASS 0 FAIL 1 FAIL}
 
 test latch-9 {cibra study -latch takes all or sample} -body {
     lassign [cibra_cli study -latch some -out [makeDirectory latch-out]] code out

@@ -288,6 +288,60 @@ relative to the magnitude of the kit's value). The flip-flop stays out of the ce
 Liberty: the supply sweep's DC points, noise margins and grids are the combinational cells',
 and each lower supply would add a sweep of bisections.
 
+### The flip-flop at the adder's output: critical charges and the latching window
+
+The study's latching step (`lib/study/latch.tcl`, runs `lib/set/latch.tcl` on the deck
+`decks/latch.sp`, judged and reported by `lib/set/latchreport.tcl`; `reports/latch.md`) answers
+which of the adder's transients the register at its output captures, and how much charge
+upsets the register itself. Q carries the load of the flip-flop's constraint tables (the
+Liberty's smallest total_output_net_capacitance).
+
+- **Critical charge of the storage nodes** (`dff.qcrit.<master|slave>.<0|1>`, the state the
+  value Q holds; with the flip-flop step): the node that holds the state in each clock phase,
+  the master's m with CLK high and the slave's s with CLK low, struck by the SET study's
+  strike (tau_alpha 10 ps, tau_beta spec `tau_beta_1`; its direction by the node's rest
+  level: m rests at !Q, s at Q) at dff_rest after the last clock edge. An upset is Q ending
+  past VDD/2 from the state held, 5 tau_beta after the strike (spec `dff_upset_tb`: a
+  transient at Q that the keeper pulls back leaves the register's value). One session per node
+  and state, a bisection on I0 (`cibra::rounds::bisect`, halvings counted from spec
+  `bisect_bound`), its bracket's ends checked; each charge checked by fresh single-point decks
+  at Q x 1.02 (must upset) and x 0.98 (must not), as the chain study's (`.bracket_width`,
+  `.batch_upsets_at_q_x1.02`, `.batch_upsets_at_q_x0.98`, gated). At tt_025C_1v80: master
+  31.6 fC holding 0 and 47.9 fC holding 1, slave 47.2 fC holding 0 and 31.4 fC holding 1
+  (the node resting high, whose strike is an NMOS drain's, is the weaker, as on the chains).
+- **The latching window** (`latch.window.<010|101>.<w>ps.<simulated|model_tight|model_loose>`):
+  CLK of period spec `dff_clock_period` (2 ns, the registered adder's) and transition
+  `sdc_input_transition`; a pulse of width w at D (50 % to 50 %, edges of spec `latch_slew`),
+  resting low (010) or high (101); its arrival moved over one period in spec `latch_steps`
+  (100) steps, one transient each inside one session per polarity and width, and the
+  fraction of arrivals that flip Q (crossing VDD/2 at any time after the sweep starts) set
+  beside the tight term max(0, w - (t_setup + t_hold)) / T and the loose (w + t_setup +
+  t_hold) / T (each at most 1), t_setup and t_hold read from the flip-flop's Liberty by the
+  one Liberty reader, bilinear, at the clock's and the pulse's transitions (010: setup_rising
+  rise_constraint and hold_rising fall_constraint; 101: the other two). Widths, spec
+  `latch_widths`: 50 ps to 1.5 ns across the adder's output SET widths, and two planted ones
+  that check the simulated fraction itself (gated): 1 ps, whose pulse peaks within
+  logic_margin of VDD/2, must latch at no arrival, 2.2 ns, over the period, at every arrival.
+  Each term's worst error over the other widths, `latch.window.<pol>.model_<tight|loose>.worst_err`,
+  is reported, not gated (the statement gates no latching figure). The tight term holds:
+  within 0.025 of the simulated fraction at every width (0.018 for 010, whose setup plus hold
+  is 56.3 ps; for 101 it is -0.1 ps and both terms coincide), the loose one misses 010 by up
+  to 0.053; the simulated fraction of 010 lies a step or two over the tight term, as Q still
+  flips at arrivals the Liberty's 10 % push-out criterion counts as violations, and a 50 ps
+  pulse latches at no arrival of either polarity.
+- **The adder's outputs** (`latch.adder.<output>.probability`, `.pulses`): the widths the
+  adder study's strikes at inv1 leave at each output (every vector, every strike that reaches
+  it), taken from the SET step's result in the run, each of its output's polarity under that
+  vector, latched with the simulated fraction at its width (linear between the swept widths);
+  the probability is their mean: 0.213 at s0, 0.212 at s1, 0.226 at s2 (26 of the 40 strikes
+  of the five vectors reach each, 153 to 717 ps wide; none reaches cout).
+
+CI (`tests/study.test`) runs the step with `-flipflop no -latch sample`: the window at the two
+planted widths, both polarities (spec `latch_widths_sample`, about 70 s of ngspice), the
+adder's outputs from the CI adder, no storage-node bisection (a flip-flop figure, `dff.*`);
+`tests/latch.test` bisects the slave holding 1 and runs its fresh decks, and at half its I0
+the same decks fail.
+
 ## Layout of the tree
 
 - `cibra` the command; `lib/` one namespace per concern, one file each, in folders by layer
@@ -303,7 +357,8 @@ and each lower supply would add a sweep of bisections.
   - `set/` the strike and I0's unit, chains, windows, the rounds of a chain study
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
-    seegen check, the chain report, the `chain` and `qcrit` commands;
+    seegen check, the chain report, the `chain` and `qcrit` commands, the flip-flop's
+    storage nodes and latching window and their report;
   - `signoff/` tool runs, OpenSTA and the SDC, Yosys, structural Verilog, a path and its
     power at transistor level against OpenSTA, a registered design's register-to-register
     path and its slack;

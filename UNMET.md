@@ -16,5 +16,5 @@ FAIL; the study and the tests fail on any other FAIL, and on a listed figure tha
 | 7 | k refitted per supply and critical charge per supply; the kit's own corners as the reference of the lower supplies | Outputs (1): "at lower supplies chosen by sweep"; "k is refitted per supply" | the supply sweep, the lower supplies it chooses and the set's Liberty at each, signed off, are built (reports/supply.md, sweep.*, supply.*). Not built yet: k refitted at each chosen supply and the critical charges there; the lower supplies' Liberty set against the kit's own corners as the reference |
 | 8 | Method comparison table with error histograms, including the model fed tp from the project's Liberty through OpenSTA report_dcalc (figures: `method.b.load3.x2.in0.1v80.region2.worst_of_limit`) | Outputs (4) | built at tt_025C_1v80 (reports/methods.md, reports/method_*.png, `method.*` figures): every scored width of the 18 chains and the adder predicted by (a) the four-region model on the chain's measured tp, (b) the same on tpLH/tpHL from the Liberty through OpenSTA report_dcalc (an 8-stage structural chain of each chain's cells, converged within 0.01 ps; the adder in place), (c) the bare rule and (d) the slew-aware model; per entry, method and region the count, median and worst error in ps and %, region 2 gated; histograms per method with the counts per bin; the first document's Table 6, Table 7 and Chain1-L3 Inv250 -13 % beside ours (ours at INV250 of Load3 x1 input 0: a -2.5 %, b -6.7 %, c -2.5 %, d -4.1 %). Misses: method b on the x2 Load3 chain with input 0 (2.84 times the region-2 limit): the Liberty's tpHL of the Load3 even stage is 1.8 to 2.7 ps under the chain's (-6 to -8 %), so a pulse the chain keeps in region 3 falls in method b's region 2. Left: the supply sweep (the step takes a corner and cibra::methods::study another supply's results and Liberty, figures named by the supply; the chain and adder studies, k and the Liberty at each supply are the sweep's); methods b and d on the unbalanced x2 and x6 chains (their 1.2x cells are not in the Liberty) |
 | 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | sky130A only: kit facts are data (`kits/sky130A.tcl`), and sg13g2 has no kit file yet |
-| 13 | Next release: a latching-window term for a flip-flop at the adder output | Next release | part 1 built: the flip-flop at the adder output, without its latching window. `tests/cases/cibra_dff_1.sp`, a positive-edge static master-slave D flip-flop in the kit's dfxtp_1 topology, every transistor cibra_inv_1's (spec dff_stages), in its own Liberty `liberty/cibra_dff_tt_025C_1v80.lib` (ff (IQ, IQN), Q's rising_edge arc 7 x 7, D's setup_rising and hold_rising 7 x 7 and CLK's min_pulse_width by in-session bisection with the 10 % clock-to-Q push-out criterion, leakage per state): clock-to-Q 133.8 ps rise, 152.4 ps fall at 0.01 ns and 0.43 fF; setup 46.2 ps (D rising), 32.4 ps (falling); hold -21.6 ps (D rising), +5.9 ps (falling); min_pulse_width 68.5 ps high, 89.8 ps low; verify within 0.73 ps on every setup and hold table (dff.*), the registered adder (tests/cases/adder3_reg.v) signed off (setup slack 1306.5 ps, hold slack -4.8 ps at 2 ns, the port-to-register hold of an input at delay 0; the register-to-register path within 6.5 %). Not built: the latching window (part 2: strike the flip-flop and the adder's registered output, the window in which a transient at D is latched); the flip-flop at the lower supplies (it is in its own Liberty, not the set's) |
+| 13 | Next release: a latching-window term for a flip-flop at the adder output, at the lower supplies | Next release | built at tt_025C_1v80 (reports/latch.md; `latch.*`, `dff.qcrit.*`; lib/set/latch.tcl, lib/study/latch.tcl): the drawn flip-flop `tests/cases/cibra_dff_1.sp` (its Liberty `liberty/cibra_dff_tt_025C_1v80.lib`) at the adder's output. Its latching window by direct simulation: a pulse at D of 1 ps to 2.2 ns, both polarities, its arrival moved over the 2 ns period in 100 steps (spec latch_steps), the fraction that flips Q beside the window terms with t_setup and t_hold from the Liberty: the tight max(0, w - (t_setup + t_hold)) / T holds within 0.025 (0.018 for a pulse 010, setup plus hold 56.3 ps; for 101, -0.1 ps, the two terms coincide), the loose (w + t_setup + t_hold) / T misses 010 by up to 0.053; the planted 1 ps pulse latches at no arrival and 2.2 ns at every one (gated). The adder's outputs' registers latch its SETs (strikes at inv1, every vector and strike, 153 to 717 ps) with probability 0.213 (s0), 0.212 (s1), 0.226 (s2); none reaches cout. The storage nodes' critical charges by bisection, each checked by fresh decks at Q x 1.02 and x 0.98: master (CLK high) 31.6 fC holding 0, 47.9 fC holding 1; slave (CLK low) 47.2 fC holding 0, 31.4 fC holding 1. Not built: the flip-flop at the lower supplies the supply sweep chooses (its Liberty, the storage nodes' charges and the window there: the flip-flop is in its own Liberty at tt_025C_1v80 only); the pulse at D with the adder outputs' own edges (the runs give it spec latch_slew, 20 ps) |
 | 14 | Next release: ngspice's built-in Monte Carlo, fixed seed, 50 samples on critical charge | Next release | not built |
