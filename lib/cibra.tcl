@@ -36,12 +36,16 @@
 #             (the adder's figures and tables), kreport (k's figures and
 #             section), montecarlo (ngspice's Monte Carlo on critical
 #             charge and tp), mcreport (its statistics, figures, histograms
-#             and report), commands (cibra chain, cibra qcrit)
+#             and report), latch (the flip-flop's storage nodes'
+#             critical charges and its latching window), latchreport (the
+#             window terms from its Liberty, the adder's outputs' latching
+#             probabilities, their figures), commands (cibra chain, cibra qcrit)
 #   signoff/  tools (tool runs and folders), sta (OpenSTA, SDC), yosys,
 #             verilog (structural netlists), path (a path and its power in
 #             ngspice against OpenSTA)
 #   study/   study (the command and its run), steps (each returns its
-#             figure rows and results), reports (made from those), supply
+#             figure rows and results), dff and latch (the flip-flop's
+#             steps), reports (made from those), supply
 #             (the lower supplies' step: sweep, Liberty, sign-off, plots),
 #             supplyset (the SET study at the lower supplies),
 #             montecarlo (the Monte Carlo's step),
@@ -55,9 +59,9 @@ namespace eval cibra {
         core {report flags commands spec gate deck control seqcontrol runner measure figures unmet}
         kit {kit mag layout stress compare seqcompare drive report}
         liberty {liberty area logic margin char seq verify seqverify supply}
-        set {strike chain timescale adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport montecarlo mcreport commands}
+        set {strike chain timescale adder window rounds model kinject fit edges methods adderset addermodel addermethods addercheck seegen report adderreport kreport methodreport montecarlo mcreport latch latchreport commands}
         signoff {tools sta yosys verilog path regpath}
-        study {study steps dff reports supply supplyset montecarlo pvt}
+        study {study steps dff latch reports supply supplyset montecarlo pvt}
     }
 }
 

@@ -384,6 +384,7 @@ cibra::commands::declare study -proc cibra::study::cmd \
         -corners {value all|sample default all help "the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner)"}
         -samples {value N help "the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)"}
         -flipflop {value yes|no default yes help "the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty)"}
+        -latch {value all|sample default all help "the widths of the latching window's sweep: all (spec latch_widths), or the sample (CI: latch_widths_sample)"}
         -out {value DIR help "the folder the tracked outputs are written under (default: the checkout)"}
     } -about {
         the main job (see "Run the main job"): the cells' Liberty, its checks, the supply
@@ -392,8 +393,10 @@ cibra::commands::declare study -proc cibra::study::cmd \
         reduced-supply corners), the flip-flop's own Liberty, verified and signed off on the
         registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of
         the chain list, again at each lower supply with k refitted there (the x1 chains,
-        tests/cases/chains_supply.txt), the Monte Carlo of its cells' critical charge and
-        tpLH/tpHL, reports/figures.tsv and the reports made
+        tests/cases/chains_supply.txt), the flip-flop at the adder's output (its storage
+        nodes' critical charges, its latching window, the outputs' latching probabilities),
+        the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and
+        the reports made
         from it; exit 1 when a gated figure the unmet list does not name is out of
         tolerance, or a figure it names passes
     }

@@ -24,7 +24,7 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The count of steps, set by run.
-    variable steps 11
+    variable steps 12
     # The Monte Carlo's samples per cell and kind (cmd's -samples).
     variable samples {}
 }
@@ -173,6 +173,10 @@ proc cibra::study::cmd {o} {
         cibra::report::raise BADVALUE "-flipflop [dict get $o flipflop] is neither yes nor no"
     }
     set ::cibra::study::flipflop [dict get $o flipflop]
+    if {[dict get $o latch] ni {all sample}} {
+        cibra::report::raise BADVALUE "-latch [dict get $o latch] is neither all nor sample"
+    }
+    set ::cibra::study::latch [dict get $o latch]
     set out [dict get $o out]
     if {$out eq ""} { set out $::cibra::root }
     # The output folder, checked before any run: a folder, writable.
@@ -201,12 +205,12 @@ proc cibra::study::cmd {o} {
 proc cibra::study::run {kit corner out} {
     variable done 0
     variable steps
-    # Eleven steps, the flip-flop's unless -flipflop no, and one more for
-    # each adder of the chain list.
+    # Twelve steps (the latching window's among them), the flip-flop's
+    # unless -flipflop no, and one more for each adder of the chain list.
     variable flipflop
     if {![info exists flipflop]} { set flipflop yes }
     set chains [chains]
-    set steps [expr {11 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
+    set steps [expr {12 + ($flipflop eq "yes") + [llength [lsearch -all -index 1 [lmap c $chains {list kind [dict get $c kind]}] adder]]}]
     cibra::kit::check $kit
     cibra::kit::corner $corner $kit
     set t0 [clock milliseconds]
@@ -227,6 +231,7 @@ proc cibra::study::run {kit corner out} {
     dict set results supplyset [Supplyset $chains $kit $corner [dict get $results supply] [dict get $results set] $out]
     dict set results methods [Methods [dict get $results set] $lib $kit $corner $out]
     dict set results montecarlo [Montecarlo $chains $kit $corner $out [Samples]]
+    dict set results latch [Latch $kit $corner [Latchlib $out $corner] [dict get $results set]]
     dict set results run [Runfigures $t0 $a0]
     set files {}
     dict for {step r} $results {

@@ -62,7 +62,7 @@ of figures and features of the statement of work not yet met.
 | `cibra chain NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C] [-i0 UA]` | a chain study (NETLIST a file or a folder of CELL.sp): tpLH/tpHL per stage kind, critical charges (INV001, an odd and an even node further down, the one propagated to the last node), widths at every node for strikes that are factors on INV001's critical I0, the four-region model and the bare rule with every strike scored, k the corner's fitted on pulses injected at the chain's own stage kinds (never on a strike); with `-i0` one strike: a line `INVnnn WIDTH_PS` per node, then every stage's tpLH/tpHL | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-i0 UA` one strike of amplitude I0 at INV001 instead of the study (in uA) |
 | `cibra qcrit NETLIST -cell C [-kind load1\|load3\|unbalanced] [-odd-cell C2] [-length N] [-input 0\|1] [-tb S] [-kit K] [-corner C]` | the critical charges of a chain study, each by bisection on I0 in one session and checked by fresh single-point decks at Q x 1.02 and Q x 0.98 | `NETLIST` a netlist file, or a folder of CELL.sp<br>`-cell C` the stage cell: the subcircuit name in NETLIST (required)<br>`-kind load1\|load3\|unbalanced` the chain: every node fanout 1, odd nodes fanout 3, or Load1 with the 1.2x cell at odd stages (default: load1)<br>`-odd-cell C2` the 1.2x cell of the odd stages (unbalanced only)<br>`-length N` the chain's length (in stages; default: 250)<br>`-input 0\|1` the chain input's level (default: 0)<br>`-tb S` the strike's slow time constant tau_beta, above tau_alpha (in s; default: 360e-12)<br>`-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's) |
 | `cibra kitcheck CELL [-corner C] [-netlist plain\|extracted] [-models NAME] [-kit K]` | a kit cell characterised with the same code as `cibra liberty`, from the kit's plain netlist or (default) from Magic's extraction of its layout with the layout's stress terms, with the client's model library (default) or the kit's per-corner one, against the kit's shipped Liberty of that corner: per table type the signed median error and the median of its magnitude at the shipped table's own index points inside our grid (printed); exit 1 past 10 % (extracted) or 25 % (plain) | `CELL` a cell of the kit's standard-cell netlist<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-netlist plain\|extracted` the kit's plain netlist, or Magic's extraction of the layout with its stress terms (default: extracted)<br>`-models NAME` the kit's model library, e.g. combined or percorner (default: the kit's default)<br>`-kit K` the kit (default: the default kit) |
-| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-corners all\|sample] [-samples N] [-flipflop yes\|no] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the set's Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's reduced-supply corners), the flip-flop's own Liberty, verified and signed off on the registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain list, again at each lower supply with k refitted there (the x1 chains, tests/cases/chains_supply.txt), the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only) (default: all)<br>`-corners all\|sample` the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner) (default: all)<br>`-samples N` the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)<br>`-flipflop yes\|no` the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty) (default: yes)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
+| `cibra study [-kit K] [-corner C] [-chains FILE] [-supplies all\|lowest] [-corners all\|sample] [-samples N] [-flipflop yes\|no] [-latch all\|sample] [-out DIR]` | the main job (see "Run the main job"): the cells' Liberty, its checks, the supply sweep and the set's Liberty at each lower supply it chooses, signed off, the set's Liberty at the PVT corners, signed off, the kit cross-check (also at the kit's reduced-supply corners), the flip-flop's own Liberty, verified and signed off on the registered adder, with the kit's dfxtp_1 against its shipped tables, the SET study of the chain list, again at each lower supply with k refitted there (the x1 chains, tests/cases/chains_supply.txt), the flip-flop at the adder's output (its storage nodes' critical charges, its latching window, the outputs' latching probabilities), the Monte Carlo of its cells' critical charge and tpLH/tpHL, reports/figures.tsv and the reports made from it; exit 1 when a gated figure the unmet list does not name is out of tolerance, or a figure it names passes | `-kit K` the kit (default: the default kit)<br>`-corner C` the kit corner, as the kit names it (default: the kit's)<br>`-chains FILE` another chain list (default: tests/cases/chains.txt; CI runs tests/cases/chains_ci.txt)<br>`-supplies all\|lowest` the lower supplies the sweep chooses that get a Liberty, its sign-off and the SET study: all, or the lowest (CI; its chains struck with the input at 0 only) (default: all)<br>`-corners all\|sample` the kit cross-check's reduced-supply corners and the set's Liberty at the PVT corners: all, or the CI sample (the kit's crosscheck sample, no PVT corner) (default: all)<br>`-samples N` the Monte Carlo's samples per cell and variation kind (default: spec mc_samples, 50; CI runs 10)<br>`-flipflop yes\|no` the flip-flop step: its Liberty, verify, the registered adder's sign-off and the kit's dfxtp_1 (no: CI, whose tests verify the committed flip-flop Liberty) (default: yes)<br>`-latch all\|sample` the widths of the latching window's sweep: all (spec latch_widths), or the sample (CI: latch_widths_sample) (default: all)<br>`-out DIR` the folder the tracked outputs are written under (default: the checkout) |
 <!-- end of the generated table -->
 
 | script | does |
@@ -359,6 +359,60 @@ relative to the magnitude of the kit's value). The flip-flop stays out of the ce
 Liberty: the supply sweep's DC points, noise margins and grids are the combinational cells',
 and each lower supply would add a sweep of bisections.
 
+### The flip-flop at the adder's output: critical charges and the latching window
+
+The study's latching step (`lib/study/latch.tcl`, runs `lib/set/latch.tcl` on the deck
+`decks/latch.sp`, judged and reported by `lib/set/latchreport.tcl`; `reports/latch.md`) answers
+which of the adder's transients the register at its output captures, and how much charge
+upsets the register itself. Q carries the load of the flip-flop's constraint tables (the
+Liberty's smallest total_output_net_capacitance).
+
+- **Critical charge of the storage nodes** (`dff.qcrit.<master|slave>.<0|1>`, the state the
+  value Q holds; with the flip-flop step): the node that holds the state in each clock phase,
+  the master's m with CLK high and the slave's s with CLK low, struck by the SET study's
+  strike (tau_alpha 10 ps, tau_beta spec `tau_beta_1`; its direction by the node's rest
+  level: m rests at !Q, s at Q) at dff_rest after the last clock edge. An upset is Q ending
+  past VDD/2 from the state held, 5 tau_beta after the strike (spec `dff_upset_tb`: a
+  transient at Q that the keeper pulls back leaves the register's value). One session per node
+  and state, a bisection on I0 (`cibra::rounds::bisect`, halvings counted from spec
+  `bisect_bound`), its bracket's ends checked; each charge checked by fresh single-point decks
+  at Q x 1.02 (must upset) and x 0.98 (must not), as the chain study's (`.bracket_width`,
+  `.batch_upsets_at_q_x1.02`, `.batch_upsets_at_q_x0.98`, gated). At tt_025C_1v80: master
+  31.6 fC holding 0 and 47.9 fC holding 1, slave 47.2 fC holding 0 and 31.4 fC holding 1
+  (the node resting high, whose strike is an NMOS drain's, is the weaker, as on the chains).
+- **The latching window** (`latch.window.<010|101>.<w>ps.<simulated|model_tight|model_loose>`):
+  CLK of period spec `dff_clock_period` (2 ns, the registered adder's) and transition
+  `sdc_input_transition`; a pulse of width w at D (50 % to 50 %, edges of spec `latch_slew`),
+  resting low (010) or high (101); its arrival moved over one period in spec `latch_steps`
+  (100) steps, one transient each inside one session per polarity and width, and the
+  fraction of arrivals that flip Q (crossing VDD/2 at any time after the sweep starts) set
+  beside the tight term max(0, w - (t_setup + t_hold)) / T and the loose (w + t_setup +
+  t_hold) / T (each at most 1), t_setup and t_hold read from the flip-flop's Liberty by the
+  one Liberty reader, bilinear, at the clock's and the pulse's transitions (010: setup_rising
+  rise_constraint and hold_rising fall_constraint; 101: the other two). Widths, spec
+  `latch_widths`: 50 ps to 1.5 ns across the adder's output SET widths, and two planted ones
+  that check the simulated fraction itself (gated): 1 ps, whose pulse peaks within
+  logic_margin of VDD/2, must latch at no arrival, 2.2 ns, over the period, at every arrival.
+  Each term's worst error over the other widths, `latch.window.<pol>.model_<tight|loose>.worst_err`,
+  is reported, not gated (the statement gates no latching figure). The tight term holds:
+  within 0.025 of the simulated fraction at every width (0.018 for 010, whose setup plus hold
+  is 56.3 ps; for 101 it is -0.1 ps and both terms coincide), the loose one misses 010 by up
+  to 0.053; the simulated fraction of 010 lies a step or two over the tight term, as Q still
+  flips at arrivals the Liberty's 10 % push-out criterion counts as violations, and a 50 ps
+  pulse latches at no arrival of either polarity.
+- **The adder's outputs** (`latch.adder.<output>.probability`, `.pulses`): the widths the
+  adder study's strikes at inv1 leave at each output (every vector, every strike that reaches
+  it), taken from the SET step's result in the run, each of its output's polarity under that
+  vector, latched with the simulated fraction at its width (linear between the swept widths);
+  the probability is their mean: 0.213 at s0, 0.212 at s1, 0.226 at s2 (26 of the 40 strikes
+  of the five vectors reach each, 153 to 717 ps wide; none reaches cout).
+
+CI (`tests/study.test`) runs the step with `-flipflop no -latch sample`: the window at the two
+planted widths, both polarities (spec `latch_widths_sample`, about 70 s of ngspice), the
+adder's outputs from the CI adder, no storage-node bisection (a flip-flop figure, `dff.*`);
+`tests/latch.test` bisects the slave holding 1 and runs its fresh decks, and at half its I0
+the same decks fail.
+
 ## Layout of the tree
 
 - `cibra` the command; `lib/` one namespace per concern, one file each, in folders by layer
@@ -376,7 +430,8 @@ and each lower supply would add a sweep of bisections.
     (bisection, widths), the four-region model, k of a corner from pulses injected at each
     stage kind (bisected on width to the filtering threshold), the models on a chain, the
     seegen check, the chain report, the Monte Carlo on critical charge and tp and its
-    report, the `chain` and `qcrit` commands;
+    report, the flip-flop's storage nodes and latching window and their report, the `chain`
+    and `qcrit` commands;
   - `signoff/` tool runs, OpenSTA and the SDC, Yosys, structural Verilog, a path and its
     power at transistor level against OpenSTA, a registered design's register-to-register
     path and its slack;
