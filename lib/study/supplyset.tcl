@@ -98,7 +98,7 @@ proc cibra::study::Supplysetplot {bycorner kit q png} {
         foreach c [dict get $r results] {
             set name [cibra::chainreport::Name $c]
             set last [cibra::chain::node [dict get $c setup chain length]]
-            foreach {node label} [list INV001 $name $last "$name, propagated to $last"] {
+            foreach {node label} [list INV001 $name $last "$name $last"] {
                 set qc [dict get $c qcrit $node]
                 if {[dict get $qc found]} { dict lappend series $label [format "%.4g %.6g" $v [expr {[dict get $qc q] * 1e15}]] }
             }
@@ -113,7 +113,7 @@ proc cibra::study::Supplysetplot {bycorner kit q png} {
             lappend plots "\$data index $k with yerrorbars pt 7 ps 0.6 title \"the threshold points' range\"" \
                 "\$data index $k with lines title \"k (their median)\""
         } else {
-            set dash [expr {[string match *propagated* $name] ? "dt 2 " : ""}]
+            set dash [expr {[string match *INV??? $name] ? "dt 2 " : ""}]
             lappend plots "\$data index $k with linespoints ${dash}pt 7 ps 0.5 title \"$name\""
         }
         incr k
@@ -125,7 +125,7 @@ proc cibra::study::Supplysetplot {bycorner kit q png} {
         set log "unset logscale y"
         lappend plots "$lo with lines dt 2 lc rgb \"black\" notitle" "$hi with lines dt 2 lc rgb \"black\" notitle"
     } else {
-        set title "critical charge at INV001 and propagated to the last node (dashed), tt 25 C"
+        set title "critical charge: INV001 solid, propagated to the last node dashed; tt 25 C"
         set ylabel "critical charge (fC)"
         set log "set logscale y"
     }

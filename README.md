@@ -186,7 +186,18 @@ step, the tp ramp, a window's allowance per stage and its margin, the time a str
 watched, the injected pulses' width and settling) are stretched at each corner by its time
 scale, the FO1 tp of the chain's cells there over the default corner's, measured in one short
 session per cell (`lib/set/timescale.tcl`); the strike's own times never move.
-@SUPPLYSET_RESULTS@
+Measured (tt, 25 C, the x1 chains): k is 1.25 at 1.80 V, 1.30 at 1.25 V, 1.36 at 1.00 V and
+1.44 at 0.55 V (each the median of 34 threshold points). The critical charge at INV001 falls
+from 52 to 82 fC at 1.80 V to 18 to 33 fC at 1.25 V, 7 to 14 fC at 1.00 V and 0.41 to 0.98 fC at
+0.55 V. The time scale is 2.2 at 1.25 V, 5 at 1.00 V and about 1400 at 0.55 V, where a stage
+takes 24 to 70 ns and a 360 ps strike's pulse is 1.7 to 64 ns wide at INV001. There the Load3
+chain's direction turns over: its fanout-3 stage's tpHL (68 ns) far exceeds its tpLH (39 ns),
+so with the input at 0 every pulse dies within three stages, and with the input at 1 it grows
+28-fold by INV250 (a propagated critical charge of 2.4 fC); at 1.25 and 1.00 V the Load3 chain
+with the input at 1 carries no strike up to 1750 fC to INV250. The region-2 gate from the third
+stage on holds at 1.25 and 1.00 V (worst 0.22 of the limit); what misses is in `UNMET.md` (row 7).
+CI runs the lowest supply on its sample chain (the x1 Load3) with the input at 0 only
+(`-supplies lowest`).
 
 ## Process and temperature
 
