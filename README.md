@@ -188,7 +188,7 @@ scale, the FO1 tp of the chain's cells there over the default corner's, measured
 session per cell (`lib/set/timescale.tcl`); the strike's own times never move.
 Measured (tt, 25 C, the x1 chains): k is 1.25 at 1.80 V, 1.30 at 1.25 V, 1.36 at 1.00 V and
 1.44 at 0.55 V (each the median of 34 threshold points). The critical charge at INV001 falls
-from 52 to 82 fC at 1.80 V to 18 to 33 fC at 1.25 V, 7 to 14 fC at 1.00 V and 0.41 to 0.98 fC at
+from 53 to 86 fC at 1.80 V to 18 to 33 fC at 1.25 V, 7 to 14 fC at 1.00 V and 0.41 to 0.98 fC at
 0.55 V. The time scale is 2.2 at 1.25 V, 5 at 1.00 V and about 1400 at 0.55 V, where a stage
 takes 24 to 70 ns and a 360 ps strike's pulse is 1.7 to 64 ns wide at INV001. There the Load3
 chain's direction turns over: its fanout-3 stage's tpHL (68 ns) far exceeds its tpLH (39 ns),
