@@ -17,4 +17,4 @@ FAIL; the study and the tests fail on any other FAIL, and on a listed figure tha
 | 8 | Method comparison table with error histograms, including the model fed tp from the project's Liberty through OpenSTA report_dcalc (figures: `method.b.load3.x2.in0.1v80.region2.worst_of_limit`) | Outputs (4) | built at tt_025C_1v80 (reports/methods.md, reports/method_*.png, `method.*` figures): every scored width of the 18 chains and the adder predicted by (a) the four-region model on the chain's measured tp, (b) the same on tpLH/tpHL from the Liberty through OpenSTA report_dcalc (an 8-stage structural chain of each chain's cells, converged within 0.01 ps; the adder in place), (c) the bare rule and (d) the slew-aware model; per entry, method and region the count, median and worst error in ps and %, region 2 gated; histograms per method with the counts per bin; the first document's Table 6, Table 7 and Chain1-L3 Inv250 -13 % beside ours (ours at INV250 of Load3 x1 input 0: a -2.5 %, b -6.7 %, c -2.5 %, d -4.1 %). Misses: method b on the x2 Load3 chain with input 0 (2.84 times the region-2 limit): the Liberty's tpHL of the Load3 even stage is 1.8 to 2.7 ps under the chain's (-6 to -8 %), so a pulse the chain keeps in region 3 falls in method b's region 2. Left: the supply sweep (the step takes a corner and cibra::methods::study another supply's results and Liberty, figures named by the supply; the chain and adder studies, k and the Liberty at each supply are the sweep's); methods b and d on the unbalanced x2 and x6 chains (their 1.2x cells are not in the Liberty) |
 | 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | sky130A only: kit facts are data (`kits/sky130A.tcl`), and sg13g2 has no kit file yet |
 | 13 | Next release: a latching-window term for a flip-flop at the adder output, at the lower supplies | Next release | built at tt_025C_1v80 (reports/latch.md; `latch.*`, `dff.qcrit.*`; lib/set/latch.tcl, lib/study/latch.tcl): the drawn flip-flop `tests/cases/cibra_dff_1.sp` (its Liberty `liberty/cibra_dff_tt_025C_1v80.lib`) at the adder's output. Its latching window by direct simulation: a pulse at D of 1 ps to 2.2 ns, both polarities, its arrival moved over the 2 ns period in 100 steps (spec latch_steps), the fraction that flips Q beside the window terms with t_setup and t_hold from the Liberty: the tight max(0, w - (t_setup + t_hold)) / T holds within 0.025 (0.018 for a pulse 010, setup plus hold 56.3 ps; for 101, -0.1 ps, the two terms coincide), the loose (w + t_setup + t_hold) / T misses 010 by up to 0.053; the planted 1 ps pulse latches at no arrival and 2.2 ns at every one (gated). The adder's outputs' registers latch its SETs (strikes at inv1, every vector and strike, 153 to 717 ps) with probability 0.213 (s0), 0.212 (s1), 0.226 (s2); none reaches cout. The storage nodes' critical charges by bisection, each checked by fresh decks at Q x 1.02 and x 0.98: master (CLK high) 31.6 fC holding 0, 47.9 fC holding 1; slave (CLK low) 47.2 fC holding 0, 31.4 fC holding 1. Not built: the flip-flop at the lower supplies the supply sweep chooses (its Liberty, the storage nodes' charges and the window there: the flip-flop is in its own Liberty at tt_025C_1v80 only); the pulse at D with the adder outputs' own edges (the runs give it spec latch_slew, 20 ps) |
-| 14 | Next release: Monte Carlo of the critical charge of the flip-flop's storage nodes | Next release | built for INV001 of the x1, x2 and x6 Load1 chains with the input at 0 and at 1, and for tpLH/tpHL and the Load3 stage pair's dtp, process variation and mismatch apart, 50 samples a fixed seed (reports/montecarlo.md, mc.* figures). Not built: the flip-flop at the adder output is not drawn yet (row 13), so its storage nodes have no Monte Carlo |
+| 14 | Next release: Monte Carlo of the critical charge of the flip-flop's storage nodes | Next release | built for INV001 of the x1, x2 and x6 Load1 chains with the input at 0 and at 1, and for tpLH/tpHL and the Load3 stage pair's dtp, process variation and mismatch apart, 50 samples a fixed seed (reports/montecarlo.md, mc.* figures). Not built: the Monte Carlo of the flip-flop's storage nodes (the flip-flop is drawn and their nominal critical charges are found, 31.4 to 47.9 fC, row 13 and reports/latch.md; their 50 samples a kind are not run) |
