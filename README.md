@@ -32,10 +32,14 @@ its 40 nets and the one propagated from inv1 to each output; the method comparis
 width predicted by the four-region model on the chain's tp, on the Liberty's through OpenSTA
 report_dcalc, by the bare rule and by the project's slew-aware model; the kit
 cross-check in `reports/kit.md` with the plot `reports/kit_worst.png`; the Monte Carlo on
-critical charge in `reports/montecarlo.md` (see "Monte Carlo on critical charge"); 86 minutes
-measured from empty run folders with 4 jobs, `CIBRA_JOBS=4`, on a busy 8-core machine before the
-supply sweep and the method comparison joined it, which add a few minutes more, and the Monte
-Carlo, whose step alone took 16 minutes with 2 jobs on a busy machine),
+critical charge in `reports/montecarlo.md` (see "Monte Carlo on critical charge"); the SET
+study at the lower supplies at the end of `reports/set.md`; the flip-flop's latching window in
+`reports/latch.md`. Its time: 86 minutes measured from empty run folders with 4 jobs,
+`CIBRA_JOBS=4`, on a busy 8-core machine before the supply sweep and the method comparison
+joined it; of the steps added since, each measured alone on a busy machine from its own run
+folder: the Monte Carlo 16 minutes with 2 jobs, the SET study of the x1 chains at the three
+lower supplies about 60 minutes with 4 jobs; the whole has not been timed again from empty run
+folders),
 printing progress lines (`progress study N/M`) on stderr while it works. It rewrites those
 tracked files in place, `UNMET.md` among them, written from `unmet.tsv` (`--out DIR` writes
 them under DIR instead). It exits 0 when the only failing figures are the ones `unmet.tsv`
