@@ -25,6 +25,8 @@ models {
         combined {library libs.tech/combined/sky130.lib.spice sections {tt tt ss ss ff ff sf sf fs fs}}
         percorner {library libs.tech/ngspice/sky130.lib.spice sections {tt tt ss ss ff ff sf sf fs fs}}
     }
+    # ngspice needs no .spiceinit for these libraries (the key names a file
+    # and its environment where a kit needs one: kits/ihp-sg13g2.tcl).
     spiceinit {}
     # Monte Carlo sections of a library, per process letter of a corner:
     # process variation alone (MC_PR_SWITCH=1) and mismatch alone
@@ -37,6 +39,11 @@ models {
 # Instance w/l of a netlist are in um: the library sets .option scale=1.0u
 # (continuous/models_global.spice).
 length_unit 1e-6
+
+# The nominal supply of the 1.8 V devices: the statement's sky130A
+# "sky130_fd_pr 1.8 V devices" (spec vdd_nominal holds the same number;
+# tests/kit.test checks they agree).
+vdd_nominal 1.8
 
 # Pin names and their roles.  Supplies: the primary power and ground pins and
 # the wells' bias pins (tied to power and ground in every deck).  Outputs: the
@@ -59,6 +66,8 @@ pins {
 corners {
     pattern {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$}
     fields {process neg temp vint vfrac}
+    # The mark of a temperature below 0 C (the neg field).
+    negative n
     describe "PROCESS_TEMPC_SUPPLY with process tt, ss, ff, sf or fs (e.g. tt_025C_1v80, ss_n40C_1v44)"
     default tt_025C_1v80
     temp {-40 125}
@@ -66,7 +75,8 @@ corners {
     # How a corner is named from its parts (cibra::kit::cornername): the
     # temperature as three digits, or n and two digits below 0 C; the supply
     # as volts, v and hundredths of a volt.
-    name {temp {%03dC n%02dC} vdd %dv%02d join _}
+    # The parts in the order process, temperature, supply.
+    name {temp {%03dC n%02dC} vdd %dv%02d join _ order {process temp vdd}}
 }
 
 # The shipped standard-cell Liberty of a corner: read for its header (units,

@@ -104,6 +104,14 @@ nand2_nmos_w {value 0.68 unit um
     reason "the NAND2's two series NMOS, sized so the stack's current at |Vgs| = |Vds| = VDD matches cibra_inv_1's pull-down (185.4 uA at tt_025C_1v80) on a 0.01 um grid: 186.2 uA (+0.4 %). The textbook 2 x 0.42 = 0.84 um gives 239.4 uA (+29 %): velocity saturation makes a stack stronger than half. Its PMOS are 0.84 um each, cibra_inv_1's, since one alone is the worst-case pull-up"}
 nor2_pmos_w {value 1.83 unit um
     reason "the NOR2's two series PMOS, sized so the stack's current matches cibra_inv_1's pull-up (156.6 uA at tt_025C_1v80) on a 0.01 um grid: 156.9 uA (+0.2 %). The textbook 2 x 0.84 = 1.68 um gives 143.9 uA (-8 %): the upper device's body effect weakens the stack. Its NMOS are 0.42 um each, cibra_inv_1's, since one alone is the worst-case pull-down"}
+sg13g2_inv_nmos_w {value {0.15 0.30 0.90} unit um
+    reason "the three inverters x1, x2, x6 on ihp-sg13g2 (tests/cases/sg13g2/cibra_inv_1, _2, _6): the first document's NMOS 0.3, 0.6 and 1.8 um in the same ratios 1:2:6, from the kit's minimum sg13_lv_nmos width 0.15 um (kits/ihp-sg13g2.tcl devices); PMOS twice NMOS (pmos_ratio); the 1.2x inverter 0.18 and 0.36 um (inv_wide_factor)"}
+sg13g2_nmos_l {value 0.13 unit um
+    reason "the channel length of every drawn ihp-sg13g2 device: the length of every device of the kit's standard cells, its shortest low-voltage gate"}
+sg13g2_nand2_nmos_w {value 0.41 unit um
+    reason "the ihp-sg13g2 NAND2's two series NMOS, sized so the stack's current at |Vgs| = |Vds| = VDD matches cibra_inv_1's pull-down there (82.33 uA at typ_1p20V_25C) on a 0.01 um grid: 81.82 uA (-0.6 %; 0.42 um gives +1.8 %). The textbook 2 x 0.15 = 0.30 um gives 60.95 uA (-26 %): the minimum-width device is weak for its width, so the stack needs more than twice it. Its PMOS are 0.30 um each, cibra_inv_1's"}
+sg13g2_nor2_pmos_w {value 0.65 unit um
+    reason "the ihp-sg13g2 NOR2's two series PMOS, sized so the stack's current matches cibra_inv_1's pull-up (64.42 uA at typ_1p20V_25C) on a 0.01 um grid: 64.40 uA (-0.03 %). The textbook 2 x 0.30 = 0.60 um gives 59.51 uA (-7.6 %). Its NMOS are 0.15 um each, cibra_inv_1's"}
 drive_match {value 0.02 unit ratio
     reason "the NAND2's and NOR2's worst-case pull-up and pull-down currents, measured in their DC sessions, match cibra_inv_1's within 2 % (the 0.01 um sizing grid moves the current by about 1 %)"}
 logic_margin {value 0.1 unit ratio

@@ -66,7 +66,7 @@ NOKIT: nokit: nokit}}
 test kit-1b {the kits are the kit files; the default kit and corner are the kit file's} -body {
     list [cibra::kit::known] [cibra::kit::default] [cibra::kit::defaultcorner [cibra::kit::default]] \
         [cibra::kit::modellines sky130A tt]
-} -result [list sky130A sky130A tt_025C_1v80 ".lib [file join [cibra::kit::pdkroot] sky130A libs.tech combined sky130.lib.spice] tt"]
+} -result [list {ihp-sg13g2 sky130A} sky130A tt_025C_1v80 ".lib [file join [cibra::kit::pdkroot] sky130A libs.tech combined sky130.lib.spice] tt"]
 
 test kit-1c {the engine under lib/ names no kit, device or pin of a kit} -body {
     set bad {}

@@ -289,6 +289,7 @@ proc cibra::deck::checkdevices {kit sub} {
         foreach {key what} {w W l L} {
             set v [dict get $d $key]
             set min [dict get $minima $model ${key}min]
+            if {[string is double -strict $v]} { set v [cibra::kit::um $kit $v] }
             if {![string is double -strict $v]} {
                 cibra::report::raise BADNETLIST "[dict get $sub name] in [dict get $sub file]: device [dict get $d name] ($model) has $what \"$v\", not a number to check against the kit's minimum $min um"
             }

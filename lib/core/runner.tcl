@@ -6,7 +6,10 @@
 # ngspice.out and ngspice.sum, the length and CRC-32 of ngspice.out written
 # when the run ended.  Its name is TAG-KEY, KEY the sha1 of deck, control,
 # model library text and limits: a folder whose output holds the sentinel
-# and matches its digest is a cache hit; any other is run again.  A run
+# and matches its digest is a cache hit; any other is run again.  A deck
+# that loads a model library some kit reads through a .spiceinit (preload)
+# gets that file in its folder, and the file and the environment it reads
+# in its key; a deck without one has the key it always had.  A run
 # whose output lacks the sentinel line keeps its deck and raises RUNFAIL; a
 # run stopped by the limit is RUNFAIL, a DC point not found NOCONV.
 #
@@ -25,6 +28,11 @@ package require sha1
 namespace eval cibra::runner {
     variable sentinel CIBRA_END
     variable modelsig {}
+    # Model library path -> {text T env E}: the .spiceinit ngspice needs for
+    # decks that load it, and the environment that file reads.
+    variable preloads {}
+    # Run folder -> environment of its .spiceinit, for execute.
+    variable runenv {}
     variable stats [dict create runs 0 cached 0 analysis 0.0]
     # Folders run by this process: only their analysis time is counted.
     variable ranhere [dict create]
@@ -72,10 +80,33 @@ proc cibra::runner::ModelSig {deck} {
     return $sig
 }
 
+# Register the .spiceinit (text) and its environment (dict) that decks
+# loading the model library PATH need.
+proc cibra::runner::preload {path text env} {
+    variable preloads
+    dict set preloads $path [dict create text $text env $env]
+}
+
+# The .spiceinit of a deck: {text T env E} of the first model library it
+# loads that has one; {} when none has.
+proc cibra::runner::Preload {deck} {
+    variable preloads
+    foreach {-> path} [regexp -all -inline -line {^\s*\.(?:lib|include|inc)\s+"?([^\s"]+)} $deck] {
+        if {[dict exists $preloads $path]} { return [dict get $preloads $path] }
+    }
+    return {}
+}
+
 # The limits are in the key: a run stopped by a lower limit is never taken
-# for one under a higher.
+# for one under a higher.  So are a .spiceinit and its environment, where
+# the deck has one.
 proc cibra::runner::key {deck control} {
-    return [string range [sha1::sha1 -hex "$deck\n----\n$control\n----\n[ModelSig $deck]\n----\n[Limits]"] 0 11]
+    set text "$deck\n----\n$control\n----\n[ModelSig $deck]\n----\n[Limits]"
+    set pre [Preload $deck]
+    if {[llength $pre]} {
+        append text "\n----\n[dict get $pre text]\n----\n[lsort -stride 2 [dict get $pre env]]"
+    }
+    return [string range [sha1::sha1 -hex $text] 0 11]
 }
 
 # Write a file whole or not at all: to NAME.PID, then renamed onto NAME.
@@ -104,7 +135,14 @@ proc cibra::runner::prepare {tag deck control conditions} {
     }
     set dir [file join [root] $tag-[key $deck $control]]
     file mkdir $dir
-    foreach {name text} [list deck.sp $deck control.sp $control conditions.dict $conditions limits.sp [Limits]] {
+    set files [list deck.sp $deck control.sp $control conditions.dict $conditions limits.sp [Limits]]
+    set pre [Preload $deck]
+    if {[llength $pre]} {
+        lappend files .spiceinit [dict get $pre text]
+        variable runenv
+        dict set runenv $dir [dict get $pre env]
+    }
+    foreach {name text} $files {
         Put [file join $dir $name] $text
     }
     return $dir
@@ -188,10 +226,12 @@ proc cibra::runner::execute {dirs {force 0}} {
     }
     if {[llength $todo]} {
         Debris [root] {.todo.[0-9]*}
+        set saved [Setenv [Env $todo]]
         # xargs runs each: cd DIR && ngspice -b deck.sp limits.sp control.sp > ngspice.out.PID
         catch {
             exec {*}[Leash] xargs -d \n -P [jobs] -I@ {*}[Command] << [join $todo \n] 2>@1
         }
+        Restore $saved
         variable ranhere
         variable fresh
         foreach dir $todo {
@@ -202,6 +242,40 @@ proc cibra::runner::execute {dirs {force 0}} {
         dict incr stats runs [llength $todo]
     }
     return $dirs
+}
+
+# The environment the .spiceinit files of the folders dirs read, as one
+# dict; BADVALUE where two folders need a variable set apart.
+proc cibra::runner::Env {dirs} {
+    variable runenv
+    set env [dict create]
+    foreach dir $dirs {
+        if {![dict exists $runenv $dir]} continue
+        dict for {k v} [dict get $runenv $dir] {
+            if {[dict exists $env $k] && [dict get $env $k] ne $v} {
+                cibra::report::raise BADVALUE "runs of one batch need $k set to both [dict get $env $k] and $v"
+            }
+            dict set env $k $v
+        }
+    }
+    return $env
+}
+
+# Set the environment variables of env (a dict); returns what they were
+# (variable -> {1 VALUE} or {0}), for Restore.
+proc cibra::runner::Setenv {env} {
+    set saved [dict create]
+    dict for {k v} $env {
+        dict set saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : 0}]
+        set ::env($k) $v
+    }
+    return $saved
+}
+
+proc cibra::runner::Restore {saved} {
+    dict for {k was} $saved {
+        if {[lindex $was 0]} { set ::env($k) [lindex $was 1] } else { unset -nocomplain ::env($k) }
+    }
 }
 
 # What ngspice printed when a run failed though it reached its end: a count

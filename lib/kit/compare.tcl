@@ -252,7 +252,7 @@ proc cibra::kitcompare::crosscheck {kit cells corners {outdir {}} {sources {plai
     set areas [dict create]
     foreach cell $cells {
         # The layout first: an unknown cell is refused before anything is made.
-        dict set areas $cell [cibra::layout::area $kit $cell]
+        dict set areas $cell [Area $kit $cell]
         foreach source $sources {
             dict set netlists $source $cell [cibra::layout::netlist $kit $cell $source]
         }
@@ -298,6 +298,17 @@ proc cibra::kitcompare::crosscheck {kit cells corners {outdir {}} {sources {plai
         }
     }
     return $out
+}
+
+# A kit cell's area (um^2): its layout's, or for a kit that ships no
+# layout of its cells (stdcells layout empty) the area rule's (spec
+# area_rule) on its plain netlist, as a drawn cell's.
+proc cibra::kitcompare::Area {kit cell} {
+    if {[cibra::kit::get $kit stdcells layout] ne ""} {
+        return [cibra::layout::area $kit $cell]
+    }
+    set sub [cibra::deck::cell $kit [cibra::kit::cellnetlist $kit] $cell]
+    return [dict get [cibra::area::rule $kit $sub] area]
 }
 
 # Rows for cibra::figures::add of one compare RESULT of crosscheck, named

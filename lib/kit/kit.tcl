@@ -38,15 +38,20 @@ proc cibra::kit::facts {kit} {
 # names the kit it is for.
 proc cibra::kit::readfile {file kit} {
     set d [cibra::spec::readdict $file]
-    foreach key {name models length_unit pins corners liberty stdcells magic devices} {
+    foreach key {name models length_unit vdd_nominal pins corners liberty stdcells magic devices} {
         if {![dict exists $d $key]} {
             cibra::report::raise BADSPEC "kit file $file has no \"$key\""
         }
     }
-    foreach key {power ground nwell pwell outputs} {
+    foreach key {power ground outputs} {
         if {![dict exists $d pins $key]} {
             cibra::report::raise BADSPEC "kit file $file: pins has no \"$key\""
         }
+    }
+    # Well bias pins: both or neither (a kit whose cells tie their wells
+    # inside has none).
+    if {[dict exists $d pins nwell] != [dict exists $d pins pwell]} {
+        cibra::report::raise BADSPEC "kit file $file: pins names one well bias pin; name both nwell and pwell or neither"
     }
     if {[dict get $d name] ne $kit} {
         cibra::report::raise BADSPEC "kit file $file names kit \"[dict get $d name]\", not $kit"
@@ -144,13 +149,32 @@ proc cibra::kit::modelcheck {kit name} {
     return $name
 }
 
-# The model library file decks load now (modelset).
+# The model library file decks load now (modelset).  Where the kit names
+# a .spiceinit, the runner is told to put it in the run folder of every deck
+# that loads this library (Preload).
 proc cibra::kit::models {kit} {
     set file [path $kit [get $kit models libraries [modelset $kit] library]]
     if {![file readable $file]} {
         cibra::report::raise NOFILE "model library $file is not readable"
     }
+    Preload $kit $file
     return $file
+}
+
+# The kit's .spiceinit (models spiceinit: file, relative to the kit, and the
+# environment it reads) as the runner takes it for decks that load the
+# model library FILE; nothing for a kit with none.  PDK_ROOT is always the
+# kit root Cibra reads (pdkroot).
+proc cibra::kit::Preload {kit file} {
+    set s [get $kit models spiceinit]
+    if {![dict exists $s file]} return
+    set init [path $kit [dict get $s file]]
+    if {![file readable $init]} {
+        cibra::report::raise NOFILE "kit $kit: .spiceinit $init is not readable"
+    }
+    set env [dict create PDK_ROOT [pdkroot]]
+    if {[dict exists $s env]} { set env [dict merge $env [dict get $s env]] }
+    cibra::runner::preload $file [cibra::deck::slurp $init] $env
 }
 
 # The deck lines that load the models for a process: .lib FILE SECTION.
@@ -188,16 +212,35 @@ proc cibra::kit::celllayout {kit cell} {
     return [path $kit [get $kit stdcells layout] [dict create CELL $cell]]
 }
 
-# Pin roles: power ground nwell pwell -> pin name; outputs -> names.
+# Pin roles: power ground (nwell pwell where the kit has them) -> pin
+# name; outputs -> names.
 proc cibra::kit::pins {kit} {
     return [get $kit pins]
+}
+
+# Whether the kit's cells have well bias pins.
+proc cibra::kit::wells {kit} {
+    return [dict exists [pins $kit] nwell]
 }
 
 # The supply pins of a kit with the rail each is tied to: dict pin -> vdd|0.
 proc cibra::kit::supplies {kit} {
     set p [pins $kit]
+    if {![wells $kit]} {
+        return [dict create [dict get $p power] vdd [dict get $p ground] 0]
+    }
     return [dict create [dict get $p power] vdd [dict get $p nwell] vdd \
         [dict get $p ground] 0 [dict get $p pwell] 0]
+}
+
+# The nominal supply of the kit's devices (V).
+proc cibra::kit::vddnominal {kit} {
+    return [get $kit vdd_nominal]
+}
+
+# A length as the kit's netlists write it (length_unit) in um.
+proc cibra::kit::um {kit value} {
+    return [expr {$value * ([get $kit length_unit] / 1e-6)}]
 }
 
 # Parse a corner name into a dict {name process temp vdd}, checked against
@@ -212,7 +255,7 @@ proc cibra::kit::corner {name {kit {}}} {
     foreach field [dict get $c fields] value [lrange $groups 1 end] {
         set f($field) $value
     }
-    set temp [expr {[scan $f(temp) %d] * ($f(neg) eq "n" ? -1 : 1)}]
+    set temp [expr {[scan $f(temp) %d] * ($f(neg) eq [dict get $c negative] ? -1 : 1)}]
     lassign [dict get $c temp] klo khi
     set lo [expr {max($klo, [cibra::spec::get temp_min])}]
     set hi [expr {min($khi, [cibra::spec::get temp_max])}]
@@ -240,7 +283,8 @@ proc cibra::kit::cornername {kit process temp vdd} {
     set t [expr {$temp < 0 ? [format $neg [expr {-$temp}]] : [format $pos $temp]}]
     set hundredths [expr {round($vdd * 100)}]
     set v [format [dict get $n vdd] [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
-    set name [join [list $process $t $v] [dict get $n join]]
+    set parts [dict create process $process temp $t vdd $v]
+    set name [join [lmap part [dict get $n order] {dict get $parts $part}] [dict get $n join]]
     set c [corner $name $kit]
     if {[dict get $c process] ne $process || [dict get $c temp] != $temp || abs([dict get $c vdd] - $vdd) > 0.005} {
         cibra::report::raise BADCORNER "corner $name does not name process $process at $temp C and $vdd V"

@@ -212,7 +212,12 @@ proc cibra::layout::Area {text lambda {what layout}} {
 proc cibra::layout::netlist {kit cell source} {
     switch -- $source {
         plain { return [cibra::kit::cellnetlist $kit] }
-        extracted { return [extract $kit $cell] }
+        extracted {
+            if {[cibra::kit::get $kit stdcells layout] eq ""} {
+                cibra::report::raise BADVALUE "kit $kit ships no layout of its cells: no extracted netlist (use plain)"
+            }
+            return [extract $kit $cell]
+        }
         magic { return [extract $kit $cell {} magic] }
         default { cibra::report::raise BADVALUE "netlist source \"$source\" is not plain, extracted or magic" }
     }

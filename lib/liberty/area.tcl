@@ -23,6 +23,7 @@ proc cibra::area::rule {kit sub} {
         if {![string is double -strict $w]} {
             cibra::report::raise BADNETLIST "[dict get $sub name]: device [dict get $d name] has W \"$w\", not a number for its area"
         }
+        set w [cibra::kit::um $kit $w]
         set max [dict get $a finger $type]
         # A width a hair over the finger (rounding in the netlist) is one finger.
         dict incr fingers $type [expr {[dict get $d m] * int(ceil($w / $max - 1e-6))}]

@@ -99,13 +99,13 @@ proc cibra::char::grid {idrive vdd {ref {}}} {
 }
 
 # The corner whose drive a reduced corner's grid is stretched against (spec
-# supply_grid): the same process and temperature at vdd_nominal, for a
-# corner below vdd_nominal that the kit ships no Liberty for; "" for any
+# supply_grid): the same process and temperature at the kit's vdd_nominal,
+# for a corner below it that the kit ships no Liberty for; "" for any
 # other corner (its grid is the nominal rule's, as the shipped tables').
 proc cibra::char::reference {kit corner} {
     if {[cibra::kit::shipped $kit $corner]} { return "" }
     set c [cibra::kit::corner $corner $kit]
-    set vnom [cibra::spec::get vdd_nominal]
+    set vnom [cibra::kit::vddnominal $kit]
     if {[dict get $c vdd] >= $vnom - 1e-9} { return "" }
     return [cibra::kit::cornername $kit [dict get $c process] [dict get $c temp] $vnom]
 }

@@ -25,6 +25,11 @@ proc cibra::liberty::Row {values scale} {
 # list of {pin pg_type rail related_bias_pin-or-{} physical-or-{}}.
 proc cibra::liberty::Pgpins {kit} {
     set p [cibra::kit::pins $kit]
+    if {![cibra::kit::wells $kit]} {
+        return [lsort -index 0 [list \
+            [list [dict get $p ground] primary_ground 0 {} {}] \
+            [list [dict get $p power] primary_power vdd {} {}]]]
+    }
     return [lsort -index 0 [list \
         [list [dict get $p ground] primary_ground 0 [dict get $p pwell] {}] \
         [list [dict get $p pwell] pwell 0 {} device_layer] \

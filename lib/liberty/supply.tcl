@@ -25,7 +25,7 @@ namespace eval cibra::supply {
 # The swept supplies (V, to the hundredth), highest first: vdd_nominal
 # down to the kit's lowest rated supply by supply_step.
 proc cibra::supply::supplies {kit} {
-    set hi [cibra::spec::get vdd_nominal]
+    set hi [cibra::kit::vddnominal $kit]
     set lo [lindex [cibra::kit::get $kit corners vdd] 0]
     set step [cibra::spec::get supply_step]
     set n [expr {int(round(($hi - $lo) / $step))}]
