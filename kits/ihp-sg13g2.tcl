@@ -34,6 +34,13 @@ length_unit 1
 # is typ_1p20V_25C (nom_voltage 1.2).
 vdd_nominal 1.2
 
+# Whether the models carry gate current that the inputs' sources supply:
+# yes.  Measured on the drawn x1 inverter at typ_1p20V_25C with its input
+# at 0 V: 6.60 pA from VDD, 2.92 pA into VSS, the other 3.68 pA out through
+# the input; so the leakage's check takes the supply's current as the
+# ground's less the inputs' (each measured in the DC session).
+gate_current 1
+
 # Pin names and their roles.  The kit's cells have a power and a ground pin
 # and no well bias pins (the devices' bulks are on VDD and VSS inside each
 # cell), so pins names no nwell or pwell.

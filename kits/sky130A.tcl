@@ -45,6 +45,10 @@ length_unit 1e-6
 # tests/kit.test checks they agree).
 vdd_nominal 1.8
 
+# Whether the models carry gate current that the inputs' sources supply:
+# no (the leakage's check reads the ground's current alone).
+gate_current 0
+
 # Pin names and their roles.  Supplies: the primary power and ground pins and
 # the wells' bias pins (tied to power and ground in every deck).  Outputs: the
 # pin names the kit gives outputs; every other pin is an input.

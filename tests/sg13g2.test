@@ -112,11 +112,11 @@ test sg13g2-liberty-1 {the committed Liberty holds the drawn set, with pg_pins V
     list [lsort $cells] [lmap p [cibra::liberty::children $c pg_pin] {lindex [dict get $p args] 0}]
 } -result {{cibra_buf_1 cibra_inv_1 cibra_inv_1p2 cibra_inv_2 cibra_inv_6 cibra_nand2_1 cibra_nor2_1} {VDD VSS}}
 
-test sg13g2-verify-1 {the x1 inverter of the committed Liberty against fresh transistor runs: every entry type within 5 % or 2 ps but leakage (the supply's and ground's currents differ by the input's gate current, unmet.tsv row 12)} -body {
+test sg13g2-verify-1 {the x1 inverter of the committed Liberty against fresh transistor runs: every entry type within 5 % or 2 ps (leakage by the ground's current less the input's)} -body {
     runs_into [makeDirectory sg13g2_runs]
     lassign [cibra_cli verify [sg13g2_planted sg13g2_inv_alone cibra_inv_1 {}] -netlist $::sg13g2_cases -kit $::sg13g2_kit] code out
     list $code [sg13g2_fails $out] [regexp -all -line { PASS$} $out]
-} -cleanup { runs_back } -result {1 {{cibra_inv_1 VDD cell_leakage_power} {cibra_inv_1 VDD leakage_power}} 10}
+} -cleanup { runs_back } -result {0 {} 12}
 
 test sg13g2-verify-2 {planted: cell_rise and cell_fall swapped on the x1 inverter, caught on those two entries} -body {
     runs_into [makeDirectory sg13g2_runs]
@@ -124,6 +124,24 @@ test sg13g2-verify-2 {planted: cell_rise and cell_fall swapped on the x1 inverte
     lassign [cibra_cli verify $bad -netlist $::sg13g2_cases -kit $::sg13g2_kit] code out
     list $code [lsearch -all -inline -not [sg13g2_fails $out] {* VDD *}]
 } -cleanup { runs_back } -result {1 {{cibra_inv_1 A_to_Y cell_fall} {cibra_inv_1 A_to_Y cell_rise}}}
+
+test sg13g2-verify-3 {planted: the x1 inverter's leakage_power with its input high taken twice, caught on leakage_power alone; without the input's gate current in the sum the true Liberty fails too} -body {
+    runs_into [makeDirectory sg13g2_runs]
+    set fh [open $::sg13g2_lib]; set text [read $fh]; close $fh
+    regexp -start [string first {cell ("cibra_inv_1")} $text] {when : "A"; value : ([0-9.e+-]+);} $text -> v
+    set bad [sg13g2_planted sg13g2_leak cibra_inv_1 [list "when : \"A\"; value : $v;" "when : \"A\"; value : [expr {$v * 2}];"]]
+    lassign [cibra_cli verify $bad -netlist $::sg13g2_cases -kit $::sg13g2_kit] code out
+    # The same verify with the ground's current alone (gate_current off).
+    set kits $::cibra::kit::kits
+    dict set ::cibra::kit::kits $::sg13g2_kit gate_current 0
+    try {
+        set rows [cibra::verify::verify [sg13g2_planted sg13g2_inv_alone2 cibra_inv_1 {}] $::sg13g2_cases $::sg13g2_kit {}]
+    } finally {
+        set ::cibra::kit::kits $kits
+    }
+    set off [lsort [lmap r $rows {expr {[dict get $r verdict] eq "FAIL" ? [dict get $r entry] : [continue]}}]]
+    list $code [sg13g2_fails $out] $off
+} -cleanup { runs_back } -result {1 {{cibra_inv_1 VDD leakage_power}} {cell_leakage_power leakage_power}}
 
 test sg13g2-read-1 {OpenSTA and Yosys read the committed Liberty with no warning} -body {
     cibra::study::Readcheck $::sg13g2_lib

@@ -41,7 +41,10 @@ proc cibra::control::script {body} {
 # With a tag the points are {tag}cK; with a vector name ivec (a vector the
 # session made before its first analysis) the weakest drive current is
 # kept in it, which must hold more than any current before the first op.
-proc cibra::control::dc {inputs outputs vdd {drive 1} {tag {}} {ivec {}}} {
+# With pins, each input's current into the cell at each point too,
+# iin__PIN__cK (where the kit's models carry gate current: kits/KIT.tcl
+# gate_current).
+proc cibra::control::dc {inputs outputs vdd {drive 1} {tag {}} {ivec {}} {pins 0}} {
     set body {}
     set n [llength $inputs]
     set half [num [expr {$vdd / 2.0}]]
@@ -65,6 +68,12 @@ proc cibra::control::dc {inputs outputs vdd {drive 1} {tag {}} {ivec {}}} {
             set name [cibra::measure::name $q $where ${tag}c$k]
             lappend body "let $name = $expr" "print $name"
         }
+        if {$pins} {
+            foreach pin $inputs {
+                set name [cibra::measure::name iin $pin ${tag}c$k]
+                lappend body "let $name = -i([cibra::deck::net src $pin])" "print $name"
+            }
+        }
         if {!$drive} continue
         foreach out $outputs {
             set o [cibra::deck::net out $out]
@@ -83,7 +92,7 @@ proc cibra::control::dc {inputs outputs vdd {drive 1} {tag {}} {ivec {}}} {
 }
 
 # Measure names dc prints.
-proc cibra::control::dcnames {inputs outputs {drive 1} {tag {}}} {
+proc cibra::control::dcnames {inputs outputs {drive 1} {tag {}} {pins 0}} {
     set names {}
     for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
         foreach out $outputs {
@@ -91,6 +100,9 @@ proc cibra::control::dcnames {inputs outputs {drive 1} {tag {}}} {
             if {$drive} { lappend names [cibra::measure::name drive $out ${tag}c$k] }
         }
         lappend names [cibra::measure::name idd VDD ${tag}c$k] [cibra::measure::name igs GND ${tag}c$k]
+        if {$pins} {
+            foreach pin $inputs { lappend names [cibra::measure::name iin $pin ${tag}c$k] }
+        }
     }
     return $names
 }

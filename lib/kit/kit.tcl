@@ -38,7 +38,7 @@ proc cibra::kit::facts {kit} {
 # names the kit it is for.
 proc cibra::kit::readfile {file kit} {
     set d [cibra::spec::readdict $file]
-    foreach key {name models length_unit vdd_nominal pins corners liberty stdcells magic devices} {
+    foreach key {name models length_unit vdd_nominal gate_current pins corners liberty stdcells magic devices} {
         if {![dict exists $d $key]} {
             cibra::report::raise BADSPEC "kit file $file has no \"$key\""
         }
@@ -236,6 +236,12 @@ proc cibra::kit::supplies {kit} {
 # The nominal supply of the kit's devices (V).
 proc cibra::kit::vddnominal {kit} {
     return [get $kit vdd_nominal]
+}
+
+# Whether the kit's models carry gate current (1 or 0): a DC session then
+# measures each input's current too, for the leakage's check.
+proc cibra::kit::gatecurrent {kit} {
+    return [expr {[get $kit gate_current] ? 1 : 0}]
 }
 
 # A length as the kit's netlists write it (length_unit) in um.

@@ -116,6 +116,8 @@ proc cibra::char::reference {kit corner} {
 #     table   {k -> {out -> 0|1}}
 #     idd     {k -> A}  (supply current, per input combination k)
 #     igs     {k -> A}  (ground current)
+#     iin     {k -> {A ...}}  (each input's current into the cell, per
+#             input combination, where the kit has gate_current; else empty)
 #     drive   {out -> {pull_up A pull_down A}}  (weakest over the states)
 #     idrive  the weakest of them all (A)
 #     margins the DC noise margins (cibra::margin::collect)
@@ -132,9 +134,10 @@ proc cibra::char::truthjob {netlist cellname kit corner} {
     set outputs [dict get $sub roles outputs]
     set vdd [dict get [cibra::kit::corner $corner $kit] vdd]
     set deck [cibra::deck::celldeck $kit $corner $sub dc]
-    set control [cibra::control::script [join [list [cibra::control::dc $inputs $outputs $vdd] \
+    set pins [cibra::kit::gatecurrent $kit]
+    set control [cibra::control::script [join [list [cibra::control::dc $inputs $outputs $vdd 1 {} {} $pins] \
         [cibra::margin::control $inputs $outputs $vdd]] \n]]
-    return [dict create sub $sub vdd $vdd corner $corner job [list dc_[dict get $sub name] $deck $control \
+    return [dict create sub $sub vdd $vdd corner $corner pins $pins job [list dc_[dict get $sub name] $deck $control \
         [dict create cell [dict get $sub name] corner $corner kit $kit models [cibra::kit::modelset $kit] purpose dc]]]
 }
 
@@ -143,16 +146,21 @@ proc cibra::char::truthcollect {plan dir text} {
     set vdd [dict get $plan vdd]
     set inputs [dict get $sub roles inputs]
     set outputs [dict get $sub roles outputs]
-    set v [cibra::measure::collect $dir $text [concat [cibra::control::dcnames $inputs $outputs] \
+    set pins [expr {[dict exists $plan pins] && [dict get $plan pins]}]
+    set v [cibra::measure::collect $dir $text [concat [cibra::control::dcnames $inputs $outputs 1 {} $pins] \
         [cibra::margin::names $inputs $outputs]]]
     set margin [cibra::spec::get logic_margin]
     set table [dict create]
     set idd [dict create]
     set igs [dict create]
+    set iin [dict create]
     set drive [dict create]
     for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
         dict set idd $k [dict get $v [cibra::measure::name idd VDD c$k]]
         dict set igs $k [dict get $v [cibra::measure::name igs GND c$k]]
+        if {$pins} {
+            dict set iin $k [lmap pin $inputs {dict get $v [cibra::measure::name iin $pin c$k]}]
+        }
         foreach out $outputs {
             set level [dict get $v [cibra::measure::name dcout $out c$k]]
             # A level within logic_margin of neither rail is no logic value.
@@ -185,7 +193,7 @@ proc cibra::char::truthcollect {plan dir text} {
         $table $inputs $outputs $vdd]
     cibra::margin::check [dict get $sub name] [dict get $plan corner] $vdd $margins
     return [dict create sub $sub inputs $inputs outputs $outputs table $table \
-        idd $idd igs $igs drive $drive idrive $idrive vdd $vdd dir $dir margins $margins]
+        idd $idd igs $igs iin $iin drive $drive idrive $idrive vdd $vdd dir $dir margins $margins]
 }
 
 # Arcs: for each input and output, every setting of the side inputs that

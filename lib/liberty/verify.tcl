@@ -172,7 +172,8 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
             cibra::report::raise BADLIB "cell $cell has no pin $out, which its netlist drives"
         }
     }
-    set body [list [cibra::control::dc $inputs $outputs $vdd 0]]
+    set pins [cibra::kit::gatecurrent $kit]
+    set body [list [cibra::control::dc $inputs $outputs $vdd 0 {} {} $pins]]
     # The grid's time scale (the settling time, cibra::control::Settle):
     # its largest input_net_transition over slew_max where that is larger
     # (a reduced supply's grid, spec supply_grid), else 1.
@@ -245,7 +246,7 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         [dict create cell $cell purpose verify netlist [file normalize $netlist] \
              arcs [lmap a $arcs {list [dict get [lindex $a 1] from] [dict get [lindex $a 1] to] [lindex $a 2]}]]]
     return [dict create cell $cell cellg $cellg inputs $inputs outputs $outputs arcs $arcs caps $caps \
-        pinpowers $pinpowers lacking $lacking job $job]
+        pinpowers $pinpowers lacking $lacking pins $pins job $job]
 }
 
 # The leakage values and input capacitances of a cell group, read as
@@ -267,7 +268,7 @@ proc cibra::verify::Scalars {cellg} {
 # Judge one cell's verify session: rows {cell arc entry err limit points verdict}.
 proc cibra::verify::Judge {plan dir text vdd header units} {
     set inputs [dict get $plan inputs]
-    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0]]
+    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0 {} [dict get $plan pins]]]
     set rows [JudgeFunction $plan $dc $vdd]
     lappend rows {*}[JudgeLeakage $plan $dc $vdd $units]
     lappend rows {*}[JudgeCaps $plan $dir $text $vdd $units]
@@ -327,7 +328,10 @@ proc cibra::verify::JudgeFunction {plan dc vdd} {
 
 # 2. Leakage: each leakage_power against the ground-side current of the
 # states its `when` holds in, times VDD; cell_leakage_power against the
-# mean over all states.  Relative limit only: leakage has no 2 ps.
+# mean over all states.  Relative limit only: leakage has no 2 ps.  Where
+# the kit's models carry gate current (the plan's pins), the supply's
+# current is the ground's less the inputs' currents into the cell
+# (Kirchhoff's sum at the cell, each measured in the session).
 proc cibra::verify::JudgeLeakage {plan dc vdd units} {
     set cell [dict get $plan cell]
     set cellg [dict get $plan cellg]
@@ -337,7 +341,11 @@ proc cibra::verify::JudgeLeakage {plan dc vdd units} {
     set rel [cibra::spec::get tol_rel]
     set sims {}
     for {set k 0} {$k < $nk} {incr k} {
-        lappend sims [expr {[dict get $dc [cibra::measure::name igs GND c$k]] * $vdd}]
+        set i [dict get $dc [cibra::measure::name igs GND c$k]]
+        if {[dict get $plan pins]} {
+            foreach pin $inputs { set i [expr {$i - [dict get $dc [cibra::measure::name iin $pin c$k]]}] }
+        }
+        lappend sims [expr {$i * $vdd}]
     }
     set rows {}
     set groups [cibra::liberty::children $cellg leakage_power]
