@@ -112,6 +112,8 @@ sg13g2_nand2_nmos_w {value 0.41 unit um
     reason "the ihp-sg13g2 NAND2's two series NMOS, sized so the stack's current at |Vgs| = |Vds| = VDD matches cibra_inv_1's pull-down there (82.33 uA at typ_1p20V_25C) on a 0.01 um grid: 81.82 uA (-0.6 %; 0.42 um gives +1.8 %). The textbook 2 x 0.15 = 0.30 um gives 60.95 uA (-26 %): the minimum-width device is weak for its width, so the stack needs more than twice it. Its PMOS are 0.30 um each, cibra_inv_1's"}
 sg13g2_nor2_pmos_w {value 0.65 unit um
     reason "the ihp-sg13g2 NOR2's two series PMOS, sized so the stack's current matches cibra_inv_1's pull-up (64.42 uA at typ_1p20V_25C) on a 0.01 um grid: 64.40 uA (-0.03 %). The textbook 2 x 0.30 = 0.60 um gives 59.51 uA (-7.6 %). Its NMOS are 0.15 um each, cibra_inv_1's"}
+qcrit_length {value 32 unit count
+    reason "the length of the x1 Load1 chain on which scripts/sg13g2.tcl compares the two kits' critical charge of INV001: the charge there does not depend on the stages past it (sky130A's INV001, input 0: 53.11 fC on 16 stages and on the study's 250), and 32 stages keep the comparison a minute's run"}
 drive_match {value 0.02 unit ratio
     reason "the NAND2's and NOR2's worst-case pull-up and pull-down currents, measured in their DC sessions, match cibra_inv_1's within 2 % (the 0.01 um sizing grid moves the current by about 1 %)"}
 logic_margin {value 0.1 unit ratio

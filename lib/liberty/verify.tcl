@@ -268,7 +268,7 @@ proc cibra::verify::Scalars {cellg} {
 # Judge one cell's verify session: rows {cell arc entry err limit points verdict}.
 proc cibra::verify::Judge {plan dir text vdd header units} {
     set inputs [dict get $plan inputs]
-    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0 {} [dict get $plan pins]]]
+    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0 {} [Pins $plan]]]
     set rows [JudgeFunction $plan $dc $vdd]
     lappend rows {*}[JudgeLeakage $plan $dc $vdd $units]
     lappend rows {*}[JudgeCaps $plan $dir $text $vdd $units]
@@ -286,6 +286,12 @@ proc cibra::verify::Judge {plan dir text vdd header units} {
         lappend rows [Row [dict get $plan cell] $where $entry Inf 0 0 FAIL]
     }
     return $rows
+}
+
+# Whether a plan's DC points measure the inputs' currents (the kit's
+# gate_current; a plan without the key: no).
+proc cibra::verify::Pins {plan} {
+    return [expr {[dict exists $plan pins] && [dict get $plan pins]}]
 }
 
 # Where a plan's Liberty entry is, for a message: "FILE cell CELL ENTRY"
@@ -342,7 +348,7 @@ proc cibra::verify::JudgeLeakage {plan dc vdd units} {
     set sims {}
     for {set k 0} {$k < $nk} {incr k} {
         set i [dict get $dc [cibra::measure::name igs GND c$k]]
-        if {[dict get $plan pins]} {
+        if {[Pins $plan]} {
             foreach pin $inputs { set i [expr {$i - [dict get $dc [cibra::measure::name iin $pin c$k]]}] }
         }
         lappend sims [expr {$i * $vdd}]

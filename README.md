@@ -93,6 +93,28 @@ cross-check, the standard-cell netlist and layouts, and the device minima (a net
 nfet/pfet_01v8 narrower than 0.42 um is refused before any simulation). The engine under
 `lib/` names no kit. A kit without a file is unknown: `nokit: NAME`, exit 2.
 
+The second kit, `kits/ihp-sg13g2.tcl` (`-kit ihp-sg13g2`): the low-voltage devices
+`sg13_lv_nmos`/`sg13_lv_pmos` (PSP 103 through OSDI) of `cornerMOSlv.lib`, its corners named as
+its Liberty files name them (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C` ...; process
+typ/slow/fast to sections `mos_tt`/`mos_ss`/`mos_ff`; supply 0.3 to 1.65 V, the kit's highest
+corner), nominal supply 1.2 V (each kit file holds its own `vdd_nominal`), cells with VDD and VSS
+and no well pins, netlists in metres (`length_unit 1`), device minima W 0.15 um and L 0.13 um.
+ngspice loads its models only after the kit's `libs.tech/ngspice/.spiceinit`: the runner copies
+that file into the run folder of every deck that loads the library (never `~/.spiceinit`: CI
+runs with an empty HOME), sets the `PDK_ROOT` and `PDK` it reads, and keys the run on both. The
+PSP models carry gate current: where a kit says `gate_current 1` the DC sessions also measure
+each input's current, and `cibra verify` checks leakage by the ground's current less the
+inputs' (on sky130A nothing changes). `tclsh scripts/sg13g2.tcl` makes the kit's figures apart
+from the main job: the drawn set of `tests/cases/sg13g2/cells.txt` (inverters at 0.15, 0.30 and
+0.90 um NMOS with PMOS twice, the 1.2x inverter, NAND2, NOR2 and the buffer, sized by the same
+rules, spec `sg13g2_*`), its Liberty `liberty/cibra_sg13g2_typ_1p20V_25C.lib`, verify, the
+sign-off in OpenSTA and Yosys, the plain-netlist kit cross-check of `sg13g2_inv_1`, `inv_2`,
+`nand2_1`, `nor2_1` at the kit's six shipped corners (the kit ships no Magic layout of its cells,
+so no extracted cross-check), and with `-compare 1` the two kits side by side: the critical charge
+of INV001 of the x1 Load1 chain (spec `qcrit_length`, 32 stages) and each drawn cell's
+cell_rise - cell_fall (`reports/sg13g2.md`, every figure in `reports/sg13g2_figures.tsv`). What is left of the
+study on this kit stands in `UNMET.md`, row 12.
+
 ## Kit cross-check
 
 The study characterises six of the kit's own cells (`sky130_fd_sc_hd__inv_1`, `inv_2`,
