@@ -202,10 +202,20 @@ proc cibra::runner::Leash {} {
     return {setpriv --pdeathsig KILL}
 }
 
-# The command xargs runs in a folder: ngspice, leashed, writing
-# ngspice.out.PID.
+# The words that make a program's stdout line-buffered, where stdbuf
+# exists: ngspice's stdout (the printed measures) and stderr (its notes)
+# share ngspice.out, and a note written while stdout sat in a block buffer
+# landed inside a measure's line (measured: "Note: Starting dynamic gmin
+# stepping" in the middle of a width's print on an sg13g2 chain window).
+proc cibra::runner::Linebuf {} {
+    if {[auto_execok stdbuf] eq ""} { return {} }
+    return {stdbuf -oL}
+}
+
+# The command xargs runs in a folder: ngspice, leashed, line-buffered,
+# writing ngspice.out.PID.
 proc cibra::runner::Command {} {
-    set leash [Leash]
+    set leash [concat [Leash] [Linebuf]]
     if {[llength $leash]} { append leash " " }
     return [list sh -c "cd \"\$1\" && exec ${leash}ngspice -b deck.sp limits.sp control.sp > \"\$2\" 2>&1 < /dev/null" \
         sh @ ngspice.out.[pid]]
