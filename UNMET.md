@@ -14,6 +14,6 @@ FAIL; the study and the tests fail on any other FAIL, and on a listed figure tha
 | 0b | Region 2 on the two stages nearest the strike at most 1 (5 % or 2 ps) (figures: `adder.region2_near_strike.bare.worst_of_limit`, `adder.region2_near_strike.four.worst_of_limit`, `chain.load1.x1.in0.region2_near_strike.bare.worst_of_limit`, `chain.load1.x1.in0.region2_near_strike.four.worst_of_limit`, `chain.load1.x1.in1.region2_near_strike.bare.worst_of_limit`, `chain.load1.x1.in1.region2_near_strike.four.worst_of_limit`, `chain.load1.x2.in0.region2_near_strike.bare.worst_of_limit`, `chain.load1.x2.in0.region2_near_strike.four.worst_of_limit`, `chain.load1.x2.in1.region2_near_strike.bare.worst_of_limit`, `chain.load1.x2.in1.region2_near_strike.four.worst_of_limit`, `chain.load1.x6.in0.region2_near_strike.bare.worst_of_limit`, `chain.load1.x6.in0.region2_near_strike.four.worst_of_limit`, `chain.load1.x6.in1.region2_near_strike.bare.worst_of_limit`, `chain.load1.x6.in1.region2_near_strike.four.worst_of_limit`, `chain.load3.x1.in0.region2_near_strike.bare.worst_of_limit`, `chain.load3.x1.in0.region2_near_strike.four.worst_of_limit`, `chain.load3.x1.in1.region2_near_strike.bare.worst_of_limit`, `chain.load3.x1.in1.region2_near_strike.four.worst_of_limit`, `chain.load3.x2.in0.region2_near_strike.bare.worst_of_limit`, `chain.load3.x2.in0.region2_near_strike.four.worst_of_limit`, `chain.load3.x2.in1.region2_near_strike.bare.worst_of_limit`, `chain.load3.x2.in1.region2_near_strike.four.worst_of_limit`, `chain.load3.x6.in0.region2_near_strike.bare.worst_of_limit`, `chain.load3.x6.in0.region2_near_strike.four.worst_of_limit`, `chain.load3.x6.in1.region2_near_strike.bare.worst_of_limit`, `chain.load3.x6.in1.region2_near_strike.four.worst_of_limit`, `chain.unbal.x1.in0.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x1.in0.region2_near_strike.four.worst_of_limit`, `chain.unbal.x1.in1.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x1.in1.region2_near_strike.four.worst_of_limit`, `chain.unbal.x2.in0.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x2.in0.region2_near_strike.four.worst_of_limit`, `chain.unbal.x2.in1.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x2.in1.region2_near_strike.four.worst_of_limit`, `chain.unbal.x6.in0.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x6.in0.region2_near_strike.four.worst_of_limit`, `chain.unbal.x6.in1.region2_near_strike.bare.worst_of_limit`, `chain.unbal.x6.in1.region2_near_strike.four.worst_of_limit`, `method.d.load1.x6.in1.1v80.region2_near_strike.worst_of_limit`) | Invariants: "In region 2, the per-stage pulse width from either model matches direct simulation within 5% or 2 ps." | the slew-aware model (method d, reports/methods.md: each stage's cell_rise/cell_fall from the Liberty at the transition time of each edge of the pulse, the struck node's two edges measured, its trailing one the strike current's tau_beta tail at 108 to 1348 ps 20-80 % over the 18 chains against the 15-20 ps of the x1 Load1 chain's own edges) predicts the two stages nearest the strike within the gate on 13 of the 14 chains whose cells are in the Liberty and on the adder's path (worst 0.84 of the limit; adder 0.36; `method.d.*.region2_near_strike.worst_of_limit`); the x6 Load1 chain with input 1 misses by 1.10 times (22.2 ps, 5.5 %). Strikes whose struck node never swings past both slew thresholds (near-critical: 2 to 4 of the 8 strikes of a chain, 19 of the adder's 40) are scored apart as partial swings, reported, not gated. Left: the four-region model and the bare rule on tp measured with a ramp still miss near the strike (their figures above: on the full swings up to 3.05 times, the unbalanced x6 chain with input 1); the unbalanced x2 and x6 chains' 1.2x cells (cibra_inv_2p4, cibra_inv_7p2) are not in the cell set's Liberty, so method d does not run on those 4 chains; a miss of method d on the x6 Load1 chain with input 1; the near-critical class, which no ramp describes |
 | 7 | k refitted per supply and critical charge per supply; the kit's own corners as the reference of the lower supplies | Outputs (1): "at lower supplies chosen by sweep"; "k is refitted per supply" | the supply sweep, the lower supplies it chooses and the set's Liberty at each, signed off, are built (reports/supply.md, sweep.*, supply.*). Not built yet: k refitted at each chosen supply and the critical charges there; the lower supplies' Liberty set against the kit's own corners as the reference |
 | 8 | Method comparison table with error histograms, including the model fed tp from the project's Liberty through OpenSTA report_dcalc (figures: `method.b.load3.x2.in0.1v80.region2.worst_of_limit`) | Outputs (4) | built at tt_025C_1v80 (reports/methods.md, reports/method_*.png, `method.*` figures): every scored width of the 18 chains and the adder predicted by (a) the four-region model on the chain's measured tp, (b) the same on tpLH/tpHL from the Liberty through OpenSTA report_dcalc (an 8-stage structural chain of each chain's cells, converged within 0.01 ps; the adder in place), (c) the bare rule and (d) the slew-aware model; per entry, method and region the count, median and worst error in ps and %, region 2 gated; histograms per method with the counts per bin; the first document's Table 6, Table 7 and Chain1-L3 Inv250 -13 % beside ours (ours at INV250 of Load3 x1 input 0: a -2.5 %, b -6.7 %, c -2.5 %, d -4.1 %). Misses: method b on the x2 Load3 chain with input 0 (2.84 times the region-2 limit): the Liberty's tpHL of the Load3 even stage is 1.8 to 2.7 ps under the chain's (-6 to -8 %), so a pulse the chain keeps in region 3 falls in method b's region 2. Left: the supply sweep (the step takes a corner and cibra::methods::study another supply's results and Liberty, figures named by the supply; the chain and adder studies, k and the Liberty at each supply are the sweep's); methods b and d on the unbalanced x2 and x6 chains (their 1.2x cells are not in the Liberty) |
-| 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | Built: the kit's facts as data (kits/ihp-sg13g2.tcl: the lv devices of cornerMOSlv.lib, corners typ/slow/fast to mos_tt/mos_ss/mos_ff, supply 0.3 to 1.65 V, nominal 1.2 V, pins VDD and VSS without wells, device minima W 0.15 um and L 0.13 um); the kit's .spiceinit copied into every run folder of its decks with the PDK_ROOT and PDK it reads, both in the run's key; the drawn set on sg13g2 (tests/cases/sg13g2, spec sg13g2_*); its Liberty liberty/cibra_sg13g2_typ_1p20V_25C.lib verified on every entry type (worst 0.62 of the limit, fall_transition of the x6 inverter; leakage by the ground's current less the inputs' gate current, kits gate_current), read by OpenSTA and Yosys with no warning, the 3-bit adder mapped and its path within 4.9 % of ngspice; the plain-netlist kit cross-check of sg13g2_inv_1, inv_2, nand2_1, nor2_1 at all six shipped corners, every median within 25 % (signed -11.2 to +0.2 %, ours faster); the critical charge of INV001 of the x1 Load1 chain on a 32-stage chain on both kits; all through tclsh scripts/sg13g2.tcl (reports/sg13g2.md, reports/sg13g2_figures.tsv). Left: the study's SET part on sg13g2 (on the 250-stage x1 Load1 chain the widths round stops with MEASMISSING width__INV221__i0: the chain's windows and k are not yet checked on this kit), the adder's SET study, the supply sweep (cibra::supply::label names supplies by the process tt), the Monte Carlo (no Monte Carlo sections declared for cornerMOSlv.lib), the Liberty at the other five corners, the extracted cross-check (the kit ships no Magic layout of its cells), and `cibra study -kit ihp-sg13g2` itself (the study reads tests/cases/cells.txt, sky130A's set) |
+| 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | Built: the kit's facts as data (kits/ihp-sg13g2.tcl: the lv devices of cornerMOSlv.lib, corners typ/slow/fast to mos_tt/mos_ss/mos_ff, supply 0.3 to 1.65 V, nominal 1.2 V, pins VDD and VSS without wells, device minima W 0.15 um and L 0.13 um); the kit's .spiceinit copied into every run folder of its decks with the PDK_ROOT and PDK it reads, both in the run's key; the drawn set on sg13g2 (tests/cases/sg13g2, spec sg13g2_*); its Liberty liberty/cibra_sg13g2_typ_1p20V_25C.lib verified on every entry type (worst 0.62 of the limit, fall_transition of the x6 inverter; leakage by the ground's current less the inputs' gate current, kits gate_current), read by OpenSTA and Yosys with no warning, the 3-bit adder mapped and its path within 4.9 % of ngspice; the plain-netlist kit cross-check of sg13g2_inv_1, inv_2, nand2_1, nor2_1 at all six shipped corners, every median within 25 % (signed -11.2 to +0.2 %, ours faster); the critical charge of INV001 of the x1 Load1 chain on both kits (sg13g2 23.40 fC input 0, 31.09 fC input 1; sky130A 53.11 and 72.37 fC; `cibra qcrit tests/cases/sg13g2 -cell cibra_inv_1 -kit ihp-sg13g2` on the 250-stage chain gives INV001 23.40 fC too); all through tclsh scripts/sg13g2.tcl -compare 1 (reports/sg13g2.md, reports/sg13g2_figures.tsv). Left: the study's SET part on sg13g2 (widths, k, the four-region model and the bare rule on the 18 chains), the adder's SET study, the supply sweep (cibra::supply::label names supplies by the process tt), the Monte Carlo (no Monte Carlo sections declared for cornerMOSlv.lib), the Liberty at the other five corners, the extracted cross-check (the kit ships no Magic layout of its cells), and `cibra study -kit ihp-sg13g2` itself (the study reads tests/cases/cells.txt, sky130A's set) |
 | 13 | Next release: a latching-window term for a flip-flop at the adder output | Next release | not built |
 | 14 | Next release: Monte Carlo of the critical charge of the flip-flop's storage nodes | Next release | built for INV001 of the x1, x2 and x6 Load1 chains with the input at 0 and at 1, and for tpLH/tpHL and the Load3 stage pair's dtp, process variation and mismatch apart, 50 samples a fixed seed (reports/montecarlo.md, mc.* figures). Not built: the flip-flop at the adder output is not drawn yet (row 13), so its storage nodes have no Monte Carlo |
