@@ -174,11 +174,13 @@ test study-5 {the committed figures have the study's names, units, limits and ve
     lappend others {*}[cibra::study::dffprefixes]
     # The latching window's widths the CI sample leaves out (-latch sample).
     lappend others {*}[cibra::study::latchonly]
-    # The benchmarks' rows (bench.) are written by scripts/bench_*.tcl, not
-    # the study; the other chains', supplies' and corners' rows (fullonly)
-    # by the full study only.
+    # The rows other producers write (cibra::study::kept: the benchmarks',
+    # the second kit's script's) are not the study's; the other chains',
+    # supplies' and corners' rows (fullonly) the full study's only.
     set committed [lmap r [cibra::figures::fromfile [file join $::cibra::root reports figures.tsv]] {
-        if {[string match bench.* [lindex $r 0]]} continue
+        set kept 0
+        foreach p [concat {*}[dict values $cibra::study::kept]] { if {[string match $p* [lindex $r 0]]} { set kept 1 } }
+        if {$kept} continue
         set other 0
         foreach p $others { if {[string match $p* [lindex $r 0]]} { set other 1 } }
         foreach p [fullonly] { if {[string match $p [lindex $r 0]]} { set other 1 } }

@@ -195,7 +195,8 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
             cibra::report::raise BADLIB "cell $cell has no pin $out, which its netlist drives"
         }
     }
-    set body [list [cibra::control::dc $inputs $outputs $vdd 0]]
+    set pins [cibra::kit::gatecurrent $kit]
+    set body [list [cibra::control::dc $inputs $outputs $vdd 0 {} {} $pins]]
     # The grid's time scale (the settling time, cibra::control::Settle):
     # its largest input_net_transition over slew_max where that is larger
     # (a reduced supply's grid, spec supply_grid), else 1.
@@ -268,7 +269,7 @@ proc cibra::verify::Plan {cellg cell truth kit corner vdd header templates units
         [dict create cell $cell purpose verify netlist [file normalize $netlist] \
              arcs [lmap a $arcs {list [dict get [lindex $a 1] from] [dict get [lindex $a 1] to] [lindex $a 2]}]]]
     return [dict create cell $cell cellg $cellg inputs $inputs outputs $outputs arcs $arcs caps $caps \
-        pinpowers $pinpowers lacking $lacking job $job]
+        pinpowers $pinpowers lacking $lacking pins $pins job $job]
 }
 
 # The leakage values and input capacitances of a cell group, read as
@@ -290,7 +291,7 @@ proc cibra::verify::Scalars {cellg} {
 # Judge one cell's verify session: rows {cell arc entry err limit points verdict}.
 proc cibra::verify::Judge {plan dir text vdd header units} {
     set inputs [dict get $plan inputs]
-    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0]]
+    set dc [cibra::measure::collect $dir $text [cibra::control::dcnames $inputs [dict get $plan outputs] 0 {} [Pins $plan]]]
     set rows [JudgeFunction $plan $dc $vdd]
     lappend rows {*}[JudgeLeakage $plan $dc $vdd $units]
     lappend rows {*}[JudgeCaps $plan $dir $text $vdd $units]
@@ -308,6 +309,12 @@ proc cibra::verify::Judge {plan dir text vdd header units} {
         lappend rows [Row [dict get $plan cell] $where $entry Inf 0 0 FAIL]
     }
     return $rows
+}
+
+# Whether a plan's DC points measure the inputs' currents (the kit's
+# gate_current; a plan without the key: no).
+proc cibra::verify::Pins {plan} {
+    return [expr {[dict exists $plan pins] && [dict get $plan pins]}]
 }
 
 # Where a plan's Liberty entry is, for a message: "FILE cell CELL ENTRY"
@@ -350,7 +357,10 @@ proc cibra::verify::JudgeFunction {plan dc vdd} {
 
 # 2. Leakage: each leakage_power against the ground-side current of the
 # states its `when` holds in, times VDD; cell_leakage_power against the
-# mean over all states.  Relative limit only: leakage has no 2 ps.
+# mean over all states.  Relative limit only: leakage has no 2 ps.  Where
+# the kit's models carry gate current (the plan's pins), the supply's
+# current is the ground's less the inputs' currents into the cell
+# (Kirchhoff's sum at the cell, each measured in the session).
 proc cibra::verify::JudgeLeakage {plan dc vdd units} {
     set cell [dict get $plan cell]
     set cellg [dict get $plan cellg]
@@ -360,7 +370,11 @@ proc cibra::verify::JudgeLeakage {plan dc vdd units} {
     set rel [cibra::spec::get tol_rel]
     set sims {}
     for {set k 0} {$k < $nk} {incr k} {
-        lappend sims [expr {[dict get $dc [cibra::measure::name igs GND c$k]] * $vdd}]
+        set i [dict get $dc [cibra::measure::name igs GND c$k]]
+        if {[Pins $plan]} {
+            foreach pin $inputs { set i [expr {$i - [dict get $dc [cibra::measure::name iin $pin c$k]]}] }
+        }
+        lappend sims [expr {$i * $vdd}]
     }
     set rows {}
     set groups [cibra::liberty::children $cellg leakage_power]

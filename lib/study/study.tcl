@@ -23,6 +23,12 @@ namespace eval cibra::study {
     variable cellsfile [file join $::cibra::root tests cases cells.txt]
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
+    # The figures other producers write into reports/figures.tsv, which
+    # the main job keeps as they are: by producer, their prefixes.
+    variable kept {
+        scripts/bench_*.tcl {bench.}
+        scripts/sg13g2.tcl {sg13g2. sky130A. kit_median.plain.lv. kit_median_abs.plain.lv. kit_pin_error.plain.lv.}
+    }
     # The count of steps, set by run.
     variable steps 12
     # The Monte Carlo's samples per cell and kind (cmd's -samples).
@@ -238,7 +244,8 @@ proc cibra::study::run {kit corner out} {
         foreach row [dict get $r rows] { cibra::figures::add {*}$row }
         if {[dict exists $r files]} { lappend files {*}[dict get $r files] }
     }
-    lappend files [cibra::figures::write [file join $out reports figures.tsv] {bench.}]
+    variable kept
+    lappend files [cibra::figures::write [file join $out reports figures.tsv] [concat {*}[dict values $kept]]]
     lappend files {*}[Reports $results [file join $out reports]]
     lappend files [Supplyreport [dict get $results supply] [cibra::figures::rows] [file join $out reports supply.md]]
     lappend files [Pvtreport [dict get $results pvt] [cibra::figures::rows] [file join $out reports pvt.md]]
