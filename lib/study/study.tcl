@@ -24,11 +24,9 @@ namespace eval cibra::study {
     # The SET study's chains: "KIND SIZE CELL ODDCELL TAU_BETA" a line.
     variable chainsfile [file join $::cibra::root tests cases chains.txt]
     # The figures other producers write into reports/figures.tsv, which
-    # the main job keeps as they are: by producer, their prefixes.
-    variable kept {
-        scripts/bench_*.tcl {bench.}
-        scripts/sg13g2.tcl {sg13g2. sky130A. kit_median.plain.lv. kit_median_abs.plain.lv. kit_pin_error.plain.lv.}
-    }
+    # the main job keeps as they are: by producer, their prefixes
+    # (scripts/producers.tcl).
+    variable kept [cibra::spec::readdict [file join $::cibra::root scripts producers.tcl]]
     # The count of steps, set by run.
     variable steps 12
     # The Monte Carlo's samples per cell and kind (cmd's -samples).

@@ -479,7 +479,8 @@ the same decks fail.
 - `kits/` one data file per process kit; `spec/spec.tcl` every number of the statement the
   code uses, with the client's sentence, and every fixed choice with its reason.
 - `decks/*.sp` deck templates filled with `string map`; `scripts/` OpenSTA, Yosys and Magic
-  scripts, and the benchmarks.
+  scripts, the benchmarks and the second kit's script, and `producers.tcl`, the figure prefixes
+  these write into `reports/figures.tsv` beside the main job's.
 - `tests/` tcltest files; `tests/cases/` inputs the project writes itself (the drawn cells and
   their list `cells.txt`, the chain lists `chains.txt`, `chains_ci.txt` and `chains_supply.txt`
   (the lower supplies'), small Verilog
