@@ -221,7 +221,7 @@ chain's direction turns over: its fanout-3 stage's tpHL (68 ns) far exceeds its 
 so with the input at 0 every pulse dies within three stages, and with the input at 1 it grows
 28-fold by INV250 (a propagated critical charge of 2.4 fC); at 1.25 and 1.00 V the Load3 chain
 with the input at 1 carries no strike up to 1750 fC to INV250. The region-2 gate from the third
-stage on holds at 1.25 and 1.00 V (worst 0.22 of the limit); what misses is in `UNMET.md` (row 7).
+stage on holds at 1.25 and 1.00 V (worst 0.22 of the limit); what misses is in `UNMET.md` (row 7b).
 CI runs the lowest supply on its sample chain (the x1 Load3) with the input at 0 only
 (`-supplies lowest`).
 
