@@ -18,3 +18,4 @@ FAIL; the study and the tests fail on any other FAIL, and on a listed figure tha
 | 12 | Next release: the same study on sg13g2 with the kit's .spiceinit | Next release | Built: the kit's facts as data (kits/ihp-sg13g2.tcl: the lv devices of cornerMOSlv.lib, corners typ/slow/fast to mos_tt/mos_ss/mos_ff, supply 0.3 to 1.65 V, nominal 1.2 V, pins VDD and VSS without wells, device minima W 0.15 um and L 0.13 um); the kit's .spiceinit copied into every run folder of its decks with the PDK_ROOT and PDK it reads, both in the run's key; the drawn set on sg13g2 (tests/cases/sg13g2, spec sg13g2_*); its Liberty liberty/cibra_sg13g2_typ_1p20V_25C.lib verified on every entry type (worst 0.62 of the limit, fall_transition of the x6 inverter; leakage by the ground's current less the inputs' gate current, kits gate_current), read by OpenSTA and Yosys with no warning, the 3-bit adder mapped and its path within 4.9 % of ngspice; the plain-netlist kit cross-check of sg13g2_inv_1, inv_2, nand2_1, nor2_1 at all six shipped corners, every median within 25 % (signed -11.2 to +0.2 %, ours faster); the critical charge of INV001 of the x1 Load1 chain on both kits (sg13g2 23.40 fC input 0, 31.09 fC input 1; sky130A 53.11 and 72.37 fC; `cibra qcrit tests/cases/sg13g2 -cell cibra_inv_1 -kit ihp-sg13g2` on the 250-stage chain gives INV001 23.40 fC too); all through tclsh scripts/sg13g2.tcl -compare 1 (reports/sg13g2.md, its figures in reports/figures.tsv). Left: the study's SET part on sg13g2 (widths, k, the four-region model and the bare rule on the 18 chains), the adder's SET study, the supply sweep (cibra::supply::label names supplies by the process tt), the Monte Carlo (no Monte Carlo sections declared for cornerMOSlv.lib), the Liberty at the other five corners, the extracted cross-check (the kit ships no Magic layout of its cells), and `cibra study -kit ihp-sg13g2` itself (the study reads tests/cases/cells.txt, sky130A's set) |
 | 13b | Next release: the flip-flop at the adder output at the lower supplies | Next release | built at tt_025C_1v80 (reports/latch.md; `latch.*`, `dff.qcrit.*`; lib/set/latch.tcl, lib/study/latch.tcl): the drawn flip-flop `tests/cases/cibra_dff_1.sp` (its Liberty `liberty/cibra_dff_tt_025C_1v80.lib`) at the adder's output. Its latching window by direct simulation: a pulse at D of 1 ps to 2.2 ns, both polarities, its arrival moved over the 2 ns period in 100 steps (spec latch_steps), the fraction that flips Q beside the window terms with t_setup and t_hold from the Liberty: the tight max(0, w - (t_setup + t_hold)) / T holds within 0.025 (0.018 for a pulse 010, setup plus hold 56.3 ps; for 101, -0.1 ps, the two terms coincide), the loose (w + t_setup + t_hold) / T misses 010 by up to 0.053; the planted 1 ps pulse latches at no arrival and 2.2 ns at every one (gated). The adder's outputs' registers latch its SETs (strikes at inv1, every vector and strike, 153 to 717 ps) with probability 0.213 (s0), 0.212 (s1), 0.226 (s2); none reaches cout. The storage nodes' critical charges by bisection, each checked by fresh decks at Q x 1.02 and x 0.98: master (CLK high) 31.6 fC holding 0, 47.9 fC holding 1; slave (CLK low) 47.2 fC holding 0, 31.4 fC holding 1. Not built: the flip-flop at the lower supplies the supply sweep chooses (its Liberty, the storage nodes' charges and the window there: the flip-flop is in its own Liberty at tt_025C_1v80 only); the pulse at D with the adder outputs' own edges (the runs give it spec latch_slew, 20 ps) |
 | 14 | Next release: Monte Carlo of the critical charge of the flip-flop's storage nodes | Next release | built for INV001 of the x1, x2 and x6 Load1 chains with the input at 0 and at 1, and for tpLH/tpHL and the Load3 stage pair's dtp, process variation and mismatch apart, 50 samples a fixed seed (reports/montecarlo.md, mc.* figures). Not built: the Monte Carlo of the flip-flop's storage nodes (the flip-flop is drawn and their nominal critical charges are found, 31.4 to 47.9 fC, row 13b and reports/latch.md; their 50 samples a kind are not run) |
+| ci | CI ends within 60 minutes on 2 cores | "and ends within 60 minutes" | not measured since the SET study at the lower supplies, the PVT corners, the reduced-supply cross-check, the flip-flop, its latching window, the Monte Carlo and the second kit joined the tests (650 tests, all passing on a clean clone with an empty HOME). That clean clone's tests took 6224 s on an 8-core machine that two other test runs (for the first 15 minutes) and other ngspice jobs kept at a load of 9 to 13, so the figure says nothing of an idle 2-core machine; the last measure on 2 cores was before these joined |
